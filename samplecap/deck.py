@@ -1,0 +1,192 @@
+import hashlib
+import os
+import string
+from dataclasses import dataclass
+
+from . import pins as pin_table
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+TEMPLATE = os.path.join(ROOT, "decks", "pin_cap.sp")
+
+# shipped simulation settings; doc/step_table.rst gives the run that chose them
+TMAX_PS = 5.0
+RELTOL = "1e-3"
+
+# waveform timing in seconds
+STEP_DV = 0.02
+T_START = 200e-12
+T_EDGE = 20e-12
+T_HOLD = 300e-12
+T_SETTLE = 3e-9
+
+C_LOAD_OPERATING = 5e-12
+R_PAD_OFF = 1e12
+R_PAD_DRIVE = 1e-3
+
+
+@dataclass(frozen=True)
+class Point:
+    pin: str
+    state: str
+    corner: str
+    process: str
+    vccd: float
+    vddio: float
+    temp: float
+    tr_ns: float
+    tmax_ps: float = TMAX_PS
+
+    @property
+    def swing(self):
+        supply = pin_table.PIN_BY_NAME[self.pin].supply
+        return self.vccd if supply == "vccd" else self.vddio
+
+    @property
+    def process_key(self):
+        """Points with the same key share one loaded circuit."""
+        return (self.process, self.temp)
+
+
+@dataclass(frozen=True)
+class Timeline:
+    low_step: float      # start of the 20 mV step at the low rail
+    low_back: float      # its return
+    rise: float          # start of the rising ramp
+    ramp: float          # ramp length, 0 to 100 percent
+    high_step: float
+    high_back: float
+    fall: float
+    stop: float
+
+
+def timeline(tr_ns):
+    ramp = tr_ns * 1e-9 / 0.6
+    low_step = T_START
+    low_back = low_step + T_EDGE + T_HOLD
+    rise = low_back + T_EDGE + T_HOLD
+    high_step = rise + ramp + T_SETTLE
+    high_back = high_step + T_EDGE + T_HOLD
+    fall = high_back + T_EDGE + T_HOLD
+    stop = fall + ramp + T_SETTLE
+    return Timeline(low_step, low_back, rise, ramp, high_step, high_back, fall, stop)
+
+
+def wave_points(tr_ns, swing):
+    line = timeline(tr_ns)
+    dv = STEP_DV
+    return [
+        (0.0, 0.0), (line.low_step, 0.0), (line.low_step + T_EDGE, dv),
+        (line.low_back, dv), (line.low_back + T_EDGE, 0.0),
+        (line.rise, 0.0), (line.rise + line.ramp, swing),
+        (line.high_step, swing), (line.high_step + T_EDGE, swing - dv),
+        (line.high_back, swing - dv), (line.high_back + T_EDGE, swing),
+        (line.fall, swing), (line.fall + line.ramp, 0.0), (line.stop, 0.0),
+    ]
+
+
+def level_value(level, vccd, vddio):
+    return {"0": 0.0, "vccd": vccd, "vddio": vddio}[level]
+
+
+def format_number(value):
+    return "%.9g" % float(value)
+
+
+def source_values(point):
+    """Every value that differs between points of one loaded circuit, by source name."""
+    state = pin_table.STATES[point.state]
+    values = {"V_VCCD": point.vccd, "V_VDDIO": point.vddio}
+    for name in pin_table.DRIVEN:
+        key = pin_table.node(name).upper()
+        selected = name == point.pin
+        level = 0.0 if selected else level_value(state[name], point.vccd, point.vddio)
+        values[f"V_LEVEL_{key}"] = level
+        values[f"V_SELECT_{key}"] = 1.0 if selected else 0.0
+    pad_driven = point.pin == "PAD"
+    values["C_LOAD"] = 0.0 if pad_driven else C_LOAD_OPERATING
+    values["R_PAD"] = R_PAD_DRIVE if pad_driven else R_PAD_OFF
+    return values
+
+
+def wave_text(point):
+    return " ".join(f"{format_number(t)} {format_number(v)}"
+                    for t, v in wave_points(point.tr_ns, point.swing))
+
+
+def alter_commands(point):
+    """Commands that take a loaded circuit of the same process key to this point."""
+    commands = []
+    for name, value in source_values(point).items():
+        if name.startswith("V_"):
+            commands.append(f"alter {name} dc = {format_number(value)}")
+        else:
+            commands.append(f"alter {name} = {format_number(value)}")
+    commands.append(f"alter V_WAVE pwl = [ {wave_text(point)} ]")
+    return commands
+
+
+def tran_command(point):
+    return f"tran 1p {format_number(timeline(point.tr_ns).stop)} 0 {format_number(point.tmax_ps * 1e-12)}"
+
+
+def pad_nodes():
+    nodes = []
+    for port in pin_table.PORTS:
+        if port in pin_table.SUPPLY_NODES:
+            nodes.append(pin_table.SUPPLY_NODES[port])
+        else:
+            nodes.append(pin_table.node(port))
+    return " ".join(nodes)
+
+
+def source_lines(values):
+    lines = []
+    for name in pin_table.DRIVEN:
+        key = pin_table.node(name)
+        upper = key.upper()
+        target = "pad_drive" if name == "PAD" else key
+        lines.append(f"V_LEVEL_{upper} level_{key} 0 dc {format_number(values['V_LEVEL_' + upper])}")
+        lines.append(f"V_SELECT_{upper} select_{key} 0 dc {format_number(values['V_SELECT_' + upper])}")
+        lines.append(f"B_{upper} {target}_e 0 V = v(level_{key}) + v(select_{key})*v(wave)")
+        lines.append(f"V_{upper} {target}_e {target} 0")
+    return "\n".join(lines)
+
+
+def selected_current():
+    return " + ".join(f"v(select_{pin_table.node(n)})*i(V_{pin_table.node(n).upper()})"
+                      for n in pin_table.DRIVEN)
+
+
+def sense_source(pin):
+    return f"V_{pin_table.node(pin).upper()}"
+
+
+def render(point, netlist, models, template=TEMPLATE):
+    """Deck text of one point with every value written out, so the text names the circuit run."""
+    with open(template) as handle:
+        text = handle.read()
+    values = source_values(point)
+    substitutions = {
+        "pin": point.pin, "state": point.state, "corner": point.corner,
+        "tr_ns": format_number(point.tr_ns),
+        "models": models, "process": point.process, "netlist": netlist,
+        "temp": format_number(point.temp), "vccd": format_number(point.vccd),
+        "vddio": format_number(point.vddio), "wave": wave_text(point),
+        "sources": source_lines(values), "selected_current": selected_current(),
+        "c_load": format_number(values["C_LOAD"]), "r_pad": format_number(values["R_PAD"]),
+        "pad_nodes": pad_nodes(), "reltol": RELTOL,
+        "tstop": format_number(timeline(point.tr_ns).stop),
+        "tmax": format_number(point.tmax_ps * 1e-12),
+    }
+    return string.Template(text).substitute(substitutions)
+
+
+def deck_hash(text, included_paths, extra):
+    digest = hashlib.sha256()
+    digest.update(text.encode())
+    for path in included_paths:
+        with open(path, "rb") as handle:
+            digest.update(handle.read())
+    for item in extra:
+        digest.update(str(item).encode())
+    return digest.hexdigest()

@@ -1,0 +1,157 @@
+import ctypes
+import ctypes.util
+import os
+import re
+
+LIBRARY_NAMES = ("libngspice.so.0", "libngspice.so")
+
+
+class NgspiceError(RuntimeError):
+    pass
+
+
+class VectorInfo(ctypes.Structure):
+    _fields_ = [
+        ("vname", ctypes.c_char_p),
+        ("vtype", ctypes.c_int),
+        ("vflags", ctypes.c_short),
+        ("vrealdata", ctypes.POINTER(ctypes.c_double)),
+        ("vcompdata", ctypes.c_void_p),
+        ("vlength", ctypes.c_int),
+    ]
+
+
+SEND_CHAR = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+SEND_STAT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+CONTROLLED_EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool,
+                                   ctypes.c_int, ctypes.c_void_p)
+
+# ngspice prints these for a run that cannot be trusted
+ERROR_PATTERNS = (
+    re.compile(r"^\s*(stderr\s+)?error", re.IGNORECASE),
+    re.compile(r"timestep too small", re.IGNORECASE),
+    re.compile(r"singular matrix", re.IGNORECASE),
+    re.compile(r"could not find a valid modelname", re.IGNORECASE),
+    re.compile(r"unknown (subckt|model|parameter)", re.IGNORECASE),
+    re.compile(r"no such vector", re.IGNORECASE),
+    re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
+    re.compile(r"iteration limit reached", re.IGNORECASE),
+    re.compile(r"gmin stepping failed", re.IGNORECASE),
+    re.compile(r"source stepping failed", re.IGNORECASE),
+)
+
+# resistor tref warnings of the kit, filtered by their exact text
+IGNORED_PATTERNS = (
+    re.compile(r"^stderr Warning: .*tref", re.IGNORECASE),
+)
+
+
+def find_library():
+    override = os.environ.get("SAMPLECAP_LIBNGSPICE")
+    if override:
+        return override
+    for name in LIBRARY_NAMES:
+        for folder in ("/usr/local/lib", "/usr/lib", "/usr/lib/x86_64-linux-gnu"):
+            path = os.path.join(folder, name)
+            if os.path.exists(path):
+                return path
+    found = ctypes.util.find_library("ngspice")
+    if not found:
+        raise NgspiceError("libngspice not found (set SAMPLECAP_LIBNGSPICE)")
+    return found
+
+
+class Ngspice:
+    """One libngspice instance. Load it once per worker process."""
+
+    def __init__(self, library=None):
+        path = library or find_library()
+        self.lib = ctypes.CDLL(path, mode=ctypes.RTLD_GLOBAL)
+        self.output = []
+        self.exited = None
+        self._send_char = SEND_CHAR(self._on_char)
+        self._send_stat = SEND_STAT(self._on_stat)
+        self._controlled_exit = CONTROLLED_EXIT(self._on_exit)
+        self.lib.ngSpice_Init.argtypes = [SEND_CHAR, SEND_STAT, CONTROLLED_EXIT,
+                                          ctypes.c_void_p, ctypes.c_void_p, ctypes.c_void_p,
+                                          ctypes.c_void_p]
+        self.lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        self.lib.ngSpice_Circ.argtypes = [ctypes.POINTER(ctypes.c_char_p)]
+        self.lib.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
+        self.lib.ngGet_Vec_Info.restype = ctypes.POINTER(VectorInfo)
+        self.lib.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self.lib.ngSpice_Init(self._send_char, self._send_stat, self._controlled_exit,
+                              None, None, None, None)
+        self.command("set num_threads=1")
+        self.version = self._read_version()
+
+    def _on_char(self, text, ident, user):
+        line = text.decode(errors="replace")
+        self.output.append(line)
+        return 0
+
+    def _on_stat(self, text, ident, user):
+        return 0
+
+    def _on_exit(self, status, unload, quit_request, ident, user):
+        self.exited = status
+        return 0
+
+    def _read_version(self):
+        self.output.clear()
+        self.command("version -s")
+        for line in self.output:
+            match = re.search(r"ngspice-(\d+\S*)", line)
+            if match:
+                return "ngspice-" + match.group(1)
+        raise NgspiceError("could not read the ngspice version: " + " | ".join(self.output))
+
+    def command(self, text):
+        if self.exited is not None:
+            raise NgspiceError(f"ngspice has exited with status {self.exited}")
+        status = self.lib.ngSpice_Command(text.encode())
+        if status != 0:
+            raise NgspiceError(f"ngspice refused command {text!r}")
+
+    def errors(self, since=0):
+        found = []
+        for line in self.output[since:]:
+            if any(p.search(line) for p in IGNORED_PATTERNS):
+                continue
+            if any(p.search(line) for p in ERROR_PATTERNS):
+                found.append(line.strip())
+        return found
+
+    def load(self, deck_text):
+        """Load a circuit from deck text. Raises NgspiceError with ngspice's words."""
+        mark = len(self.output)
+        lines = [line.encode() for line in deck_text.splitlines()]
+        array = (ctypes.c_char_p * (len(lines) + 1))(*lines, None)
+        status = self.lib.ngSpice_Circ(array)
+        problems = self.errors(mark)
+        if status != 0 or problems or self.exited is not None:
+            raise NgspiceError("circuit not loaded: " + "; ".join(problems or self.output[mark:][-5:]))
+
+    def run_commands(self, commands):
+        """Run control commands; raise NgspiceError with ngspice's message on any error."""
+        mark = len(self.output)
+        for text in commands:
+            self.command(text)
+            problems = self.errors(mark)
+            if problems or self.exited is not None:
+                raise NgspiceError("; ".join(problems) or f"ngspice exited ({self.exited})")
+
+    def vector(self, name):
+        info = self.lib.ngGet_Vec_Info(name.encode())
+        if not info:
+            raise NgspiceError(f"no such vector: {name}")
+        vector = info.contents
+        if not vector.vrealdata:
+            raise NgspiceError(f"vector {name} is not real")
+        return [vector.vrealdata[k] for k in range(vector.vlength)]
+
+    def current_plot(self):
+        return self.lib.ngSpice_CurPlot().decode()
+
+    def destroy_plots(self):
+        self.command("destroy all")
