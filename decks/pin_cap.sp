@@ -10,7 +10,8 @@ V_VCCD vccd 0 dc $vccd
 V_VDDIO vddio 0 dc $vddio
 
 * EDGE WAVEFORM: LOW-RAIL STEP, RISE, HIGH-RAIL STEP, FALL
-V_WAVE wave 0 dc 0 pwl($wave)
+* the DC value, mid-rail, serves only the operating point of the driver-off check
+V_WAVE wave 0 dc $middle pwl($wave)
 
 * PIN SOURCES: LEVEL PLUS SELECTED SHARE OF THE WAVEFORM, SENSED BY A 0 V SOURCE
 $sources
@@ -27,5 +28,6 @@ R_Q q 0 1e15
 Xpad $pad_nodes sky130_fd_io__top_gpiov2
 
 .options method=gear reltol=$reltol
+$op
 .tran 1p $tstop 0 $tmax
 .end

@@ -121,6 +121,7 @@ def alter_commands(point):
             commands.append(f"alter {name} dc = {format_number(value)}")
         else:
             commands.append(f"alter {name} = {format_number(value)}")
+    commands.append(f"alter V_WAVE dc = {format_number(point.swing / 2)}")
     commands.append(f"alter V_WAVE pwl = [ {wave_text(point)} ]")
     return commands
 
@@ -174,7 +175,8 @@ def render(point, netlist, models, template=TEMPLATE):
         "vddio": format_number(point.vddio), "wave": wave_text(point),
         "sources": source_lines(values), "selected_current": selected_current(),
         "c_load": format_number(values["C_LOAD"]), "r_pad": format_number(values["R_PAD"]),
-        "pad_nodes": pad_nodes(), "reltol": RELTOL,
+        "pad_nodes": pad_nodes(), "reltol": RELTOL, "middle": format_number(point.swing / 2),
+        "op": ".op" if point.pin == "PAD" else "* no DC check outside the PAD class",
         "tstop": format_number(timeline(point.tr_ns).stop),
         "tmax": format_number(point.tmax_ps * 1e-12),
     }

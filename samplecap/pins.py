@@ -1,3 +1,5 @@
+import os
+import tomllib
 from dataclasses import dataclass
 
 CELL = "sky130_fd_io__top_gpiov2"
@@ -56,23 +58,24 @@ PINS = (
 PIN_BY_NAME = {pin.name: pin for pin in PINS}
 DRIVEN = tuple(pin.name for pin in PINS)
 
-# side states: each control's level, as a rail name or 0
-OPERATING = {
-    "OUT": "0", "OE_N": "0", "INP_DIS": "0", "DM[2]": "vccd", "DM[1]": "vccd", "DM[0]": "0",
-    "SLOW": "0", "VTRIP_SEL": "0", "IB_MODE_SEL": "0", "HLD_OVR": "0", "ANALOG_EN": "0",
-    "ANALOG_POL": "0", "ANALOG_SEL": "0", "ENABLE_VDDIO": "vccd", "ENABLE_H": "vddio",
-    "ENABLE_INP_H": "vddio", "ENABLE_VDDA_H": "vddio", "ENABLE_VSWITCH_H": "vddio",
-    "HLD_H_N": "vddio", "PAD": "0",
-}
+SIDE_STATE_FILE = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                               "decks", "side_states.toml")
 
-STATES = {
-    # pad enabled and not held, DM = 110, OE_N low, PAD loaded with 5 pF
-    "operating": dict(OPERATING),
-    # input only: OE_N high, DM = 001, input buffer enabled
-    "driver_off": dict(OPERATING, **{"OE_N": "vccd", "DM[2]": "0", "DM[1]": "0", "DM[0]": "vccd"}),
-    # strong push-pull selected but OE_N high
-    "oe_n_high": dict(OPERATING, **{"OE_N": "vccd"}),
-}
+
+def load_states(path=SIDE_STATE_FILE):
+    with open(path, "rb") as handle:
+        table = tomllib.load(handle)
+    for state, levels in table.items():
+        missing = set(DRIVEN) - set(levels)
+        unknown = set(levels) - set(DRIVEN)
+        wrong = {pin: level for pin, level in levels.items() if level not in ("0", "vccd", "vddio")}
+        if missing or unknown or wrong:
+            raise ValueError(f"{path}: state {state}: missing {sorted(missing)}, "
+                             f"unknown {sorted(unknown)}, bad levels {wrong}")
+    return table
+
+
+STATES = load_states()
 
 # the state each pin class is written from
 CLASS_STATE = {"core": "operating", "hv": "operating", "pad": "driver_off"}

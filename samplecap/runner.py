@@ -1,0 +1,178 @@
+import multiprocessing
+import multiprocessing.connection
+import os
+import sys
+import time
+import traceback
+from dataclasses import asdict, dataclass, field
+
+import numpy as np
+
+from . import MEASUREMENT_VERSION, deck, measure
+from .ngspice import Ngspice, NgspiceError
+
+# figures are stored to this many significant digits: a run from a loaded circuit and one
+# from a fresh load agree to about 1e-13, because each DC solution starts from the last one
+STORED_DIGITS = 10
+
+# the same ramp figures from a trapezoid sum of the saved current, for the step table
+TRAPEZOID_FIGURES = ("c_rise", "c_fall", "c1_rise", "c1_fall", "c2_rise", "c2_fall")
+
+
+@dataclass
+class Outcome:
+    ok: bool
+    figures: dict = field(default_factory=dict)
+    message: str = ""
+    driver_off_current: float = None
+
+
+def round_figures(figures):
+    return {name: float(f"{value:.{STORED_DIGITS}g}") for name, value in figures.items()}
+
+
+# WORKER SIDE
+
+class Worker:
+    def __init__(self, netlist, models):
+        self.netlist = netlist
+        self.models = models
+        self.spice = Ngspice()
+        self.loaded_key = None
+
+    def prepare(self, point):
+        if self.loaded_key == point.process_key:
+            self.spice.run_commands(deck.alter_commands(point))
+        else:
+            self.loaded_key = None
+            self.spice.load(deck.render(point, self.netlist, self.models))
+            self.loaded_key = point.process_key
+
+    def driver_off_current(self, point):
+        """DC current into PAD with V_WAVE at its DC value, mid-rail."""
+        sense = deck.sense_source(point.pin).lower() + "#branch"
+        self.spice.run_commands([f"save {sense}", "op"])
+        current = self.spice.vector(sense)[0]
+        self.spice.destroy_plots()
+        return current
+
+    def run(self, point):
+        try:
+            self.prepare(point)
+            off_current = None
+            if point.pin == "PAD":
+                off_current = self.driver_off_current(point)
+                measure.driver_off(off_current)
+            sense = deck.sense_source(point.pin).lower() + "#branch"
+            self.spice.run_commands([f"save time {sense} q", deck.tran_command(point)])
+            waves = measure.Waveforms(np.array(self.spice.vector("time")),
+                                      np.array(self.spice.vector(sense)),
+                                      np.array(self.spice.vector("q")))
+            self.spice.destroy_plots()
+            line = deck.timeline(point.tr_ns)
+            if waves.time[-1] < line.stop * (1 - 1e-9):
+                raise measure.MeasurementError(f"run stopped at {waves.time[-1]:.4g} s")
+            figures = measure.measure(waves, line, point.swing, deck.STEP_DV)
+            trapezoid = measure.measure(waves, line, point.swing, deck.STEP_DV,
+                                        use_integrator=False, checked=False)
+            for name in TRAPEZOID_FIGURES:
+                figures["trapezoid_" + name] = trapezoid[name]
+            figures["points"] = float(len(waves.time))
+            return Outcome(True, round_figures(figures), driver_off_current=off_current)
+        except NgspiceError as error:
+            # the loaded circuit may be left in any state, so the next point loads afresh
+            self.loaded_key = None
+            self.spice.output.clear()
+            try:
+                self.spice.destroy_plots()
+            except NgspiceError:
+                pass
+            return Outcome(False, message=f"ngspice: {error}")
+        except measure.MeasurementError as error:
+            try:
+                self.spice.destroy_plots()
+            except NgspiceError:
+                pass
+            return Outcome(False, message=f"measurement: {error}")
+
+
+def worker_main(index, folder, netlist, models, points, connection):
+    os.makedirs(folder, exist_ok=True)
+    os.chdir(folder)
+    worker = Worker(netlist, models)
+    for number, point in points:
+        outcome = worker.run(point)
+        connection.send((number, asdict(outcome)))
+    connection.close()
+
+
+# PARENT SIDE
+
+def partition(items, count):
+    """Contiguous chunks in a fixed order, so each worker loads each circuit once."""
+    count = max(1, min(count, len(items)))
+    size, extra = divmod(len(items), count)
+    chunks, start = [], 0
+    for worker in range(count):
+        stop = start + size + (1 if worker < extra else 0)
+        chunks.append(items[start:stop])
+        start = stop
+    return [chunk for chunk in chunks if chunk]
+
+
+def run_points(points, netlist, models, jobs, run_root, progress=True, out=sys.stderr):
+    """Run every point; returns {index: Outcome}. A point whose worker dies is retried once."""
+    ordered = sorted(enumerate(points), key=lambda item: (item[1].process_key, item[1].pin,
+                                                          item[1].state, item[1].tr_ns,
+                                                          item[1].vccd, item[1].tmax_ps))
+    context = multiprocessing.get_context("spawn")
+    jobs = max(1, jobs)
+    pending = partition(ordered, jobs)
+    free_slots = list(range(jobs))
+    results, attempts = {}, {}
+    running = {}
+    started = time.monotonic()
+    last_report = 0.0
+    while pending or running:
+        while pending and free_slots:
+            slot = free_slots.pop(0)
+            chunk = pending.pop(0)
+            folder = os.path.join(run_root, f"w{slot:02d}")
+            receive, send = context.Pipe(duplex=False)
+            process = context.Process(target=worker_main,
+                                      args=(slot, folder, netlist, models, chunk, send))
+            process.start()
+            send.close()
+            running[receive] = (process, chunk, set(), slot)
+        for receive in multiprocessing.connection.wait(list(running)):
+            process, chunk, done, slot = running[receive]
+            try:
+                number, outcome = receive.recv()
+            except EOFError:
+                del running[receive]
+                process.join()
+                free_slots.append(slot)
+                left = [(number, point) for number, point in chunk if number not in done]
+                if left:
+                    number, point = left[0]
+                    attempts[number] = attempts.get(number, 0) + 1
+                    if attempts[number] > 1:
+                        results[number] = Outcome(False, message="worker died twice "
+                                                  f"(exit code {process.exitcode})")
+                        left = left[1:]
+                    if left:
+                        pending.append(left)
+                continue
+            results[number] = Outcome(**outcome)
+            done.add(number)
+        now = time.monotonic()
+        if progress and now - last_report > 15:
+            last_report = now
+            failed = sum(1 for item in results.values() if not item.ok)
+            print(f"samplecap: {len(results)}/{len(points)} runs, {failed} failed, "
+                  f"{now - started:.0f} s", file=out, flush=True)
+    if progress:
+        failed = sum(1 for item in results.values() if not item.ok)
+        print(f"samplecap: {len(results)}/{len(points)} runs, {failed} failed, "
+              f"{time.monotonic() - started:.0f} s", file=out, flush=True)
+    return results
