@@ -16,7 +16,13 @@ RELTOL = "1e-3"
 STEP_DV = 0.02
 T_START = 200e-12
 T_EDGE = 20e-12
-T_HOLD = 300e-12
+# PAD's ESD resistors and 0.45 pF make its 20 mV step settle slowly, so it holds longer
+T_HOLD = {"core": 300e-12, "hv": 300e-12, "pad": 2.5e-9}
+
+# PAD's first rise from the DC solution draws 1.3 percent more charge than every later one,
+# because the input stage does not start in the state that an edge leaves it in. PAD runs
+# therefore begin with one rise and fall at the same transition, which are not measured.
+PRECONDITION = {"core": False, "hv": False, "pad": True}
 T_SETTLE = 3e-9
 
 C_LOAD_OPERATING = 5e-12
@@ -49,6 +55,8 @@ class Point:
 
 @dataclass(frozen=True)
 class Timeline:
+    pre_rise: float      # unmeasured rise and fall, or None
+    pre_fall: float
     low_step: float      # start of the 20 mV step at the low rail
     low_back: float      # its return
     rise: float          # start of the rising ramp
@@ -59,28 +67,43 @@ class Timeline:
     stop: float
 
 
-def timeline(tr_ns):
+def timeline(tr_ns, pin):
     ramp = tr_ns * 1e-9 / 0.6
+    pin_class = pin_table.PIN_BY_NAME[pin].pin_class
+    hold = T_HOLD[pin_class]
+    pre_rise = pre_fall = None
     low_step = T_START
-    low_back = low_step + T_EDGE + T_HOLD
-    rise = low_back + T_EDGE + T_HOLD
+    if PRECONDITION[pin_class]:
+        pre_rise = T_START
+        pre_fall = pre_rise + ramp + T_SETTLE
+        low_step = pre_fall + ramp + T_SETTLE
+    low_back = low_step + T_EDGE + hold
+    rise = low_back + T_EDGE + hold
     high_step = rise + ramp + T_SETTLE
-    high_back = high_step + T_EDGE + T_HOLD
-    fall = high_back + T_EDGE + T_HOLD
+    high_back = high_step + T_EDGE + hold
+    fall = high_back + T_EDGE + hold
     stop = fall + ramp + T_SETTLE
-    return Timeline(low_step, low_back, rise, ramp, high_step, high_back, fall, stop)
+    return Timeline(pre_rise, pre_fall, low_step, low_back, rise, ramp, high_step, high_back,
+                    fall, stop)
 
 
-def wave_points(tr_ns, swing):
-    line = timeline(tr_ns)
+def wave_points(tr_ns, swing, pin):
+    """The PWL corners; each measured ramp has a corner at its 50 percent point too, so that
+    the simulator lands on the point where C1 ends and C2 begins."""
+    line = timeline(tr_ns, pin)
     dv = STEP_DV
-    return [
-        (0.0, 0.0), (line.low_step, 0.0), (line.low_step + T_EDGE, dv),
+    points = [(0.0, 0.0)]
+    if line.pre_rise is not None:
+        points += [(line.pre_rise, 0.0), (line.pre_rise + line.ramp, swing),
+                   (line.pre_fall, swing), (line.pre_fall + line.ramp, 0.0)]
+    return points + [
+        (line.low_step, 0.0), (line.low_step + T_EDGE, dv),
         (line.low_back, dv), (line.low_back + T_EDGE, 0.0),
-        (line.rise, 0.0), (line.rise + line.ramp, swing),
+        (line.rise, 0.0), (line.rise + 0.5 * line.ramp, 0.5 * swing), (line.rise + line.ramp, swing),
         (line.high_step, swing), (line.high_step + T_EDGE, swing - dv),
         (line.high_back, swing - dv), (line.high_back + T_EDGE, swing),
-        (line.fall, swing), (line.fall + line.ramp, 0.0), (line.stop, 0.0),
+        (line.fall, swing), (line.fall + 0.5 * line.ramp, 0.5 * swing), (line.fall + line.ramp, 0.0),
+        (line.stop, 0.0),
     ]
 
 
@@ -110,7 +133,7 @@ def source_values(point):
 
 def wave_text(point):
     return " ".join(f"{format_number(t)} {format_number(v)}"
-                    for t, v in wave_points(point.tr_ns, point.swing))
+                    for t, v in wave_points(point.tr_ns, point.swing, point.pin))
 
 
 def alter_commands(point):
@@ -127,7 +150,7 @@ def alter_commands(point):
 
 
 def tran_command(point):
-    return f"tran 1p {format_number(timeline(point.tr_ns).stop)} 0 {format_number(point.tmax_ps * 1e-12)}"
+    return f"tran 1p {format_number(timeline(point.tr_ns, point.pin).stop)} 0 {format_number(point.tmax_ps * 1e-12)}"
 
 
 def pad_nodes():
@@ -177,7 +200,7 @@ def render(point, netlist, models, template=TEMPLATE):
         "c_load": format_number(values["C_LOAD"]), "r_pad": format_number(values["R_PAD"]),
         "pad_nodes": pad_nodes(), "reltol": RELTOL, "middle": format_number(point.swing / 2),
         "op": ".op" if point.pin == "PAD" else "* no DC check outside the PAD class",
-        "tstop": format_number(timeline(point.tr_ns).stop),
+        "tstop": format_number(timeline(point.tr_ns, point.pin).stop),
         "tmax": format_number(point.tmax_ps * 1e-12),
     }
     return string.Template(text).substitute(substitutions)

@@ -80,11 +80,15 @@ class Integral:
         return self.q(end) - self.q(start) - leakage(start, end) * 1e15
 
     def settled(self, start, end, tail_time):
-        """The current stays within SETTLE_FRACTION of the window's peak over its last tail_time."""
-        inside = (self.time >= start) & (self.time <= end)
+        """The current stays within SETTLE_FRACTION of the window's peak over its last tail_time.
+
+        The window's last sample is left out, because the next edge of the waveform starts there."""
+        inside = (self.time >= start) & (self.time < end)
+        tail = (self.time >= end - tail_time) & (self.time < end)
+        if np.count_nonzero(tail) < 2:
+            raise MeasurementError(f"too few samples to judge settling before {end:.4g} s")
         peak = float(np.max(np.abs(self.current[inside])))
-        tail = (self.time >= end - tail_time) & (self.time <= end)
-        final = float(np.interp(end, self.time, self.current))
+        final = float(self.current[tail][-1])
         spread = float(np.max(np.abs(self.current[tail] - final)))
         return spread <= SETTLE_FRACTION * peak, spread, peak
 
@@ -97,49 +101,39 @@ def measure(waves, line, swing, dv, use_integrator=True, checked=True):
     if not (swing > 0 and dv > 0 and line.ramp > 0):
         raise MeasurementError("swing, step and ramp must be positive")
     run = Integral(waves, use_integrator)
+
     # DC current at each rail, read just before the edges
     i_low = run.dc_before(line.rise)
     i_high = run.dc_before(line.fall)
 
-    def leakage_linear(low_current, high_current, v_start, v_end, start, end):
-        return 0.5 * (low_current + (high_current - low_current) * v_start / swing
-                      + low_current + (high_current - low_current) * v_end / swing) * (end - start)
-
-    # leakage follows the pin voltage between the two rail values
-    def ramp_leakage(v_start, v_end):
-        return lambda start, end: leakage_linear(i_low, i_high, v_start, v_end, start, end)
-
+    # leakage: the DC current just before a window, times the window's length
     def flat(current):
         return lambda start, end: current * (end - start)
 
     # static capacitance from the 20 mV steps, up and back
     q_low_up = run.charge_between(line.low_step, line.low_back, flat(run.dc_before(line.low_step)))
     q_low_down = run.charge_between(line.low_back, line.rise, flat(run.dc_before(line.low_step)))
-    q_high_down = run.charge_between(line.high_step, line.high_back, flat(i_high))
-    q_high_up = run.charge_between(line.high_back, line.fall, flat(i_high))
+    i_before_high_step = run.dc_before(line.high_step)
+    q_high_down = run.charge_between(line.high_step, line.high_back, flat(i_before_high_step))
+    q_high_up = run.charge_between(line.high_back, line.fall, flat(i_before_high_step))
     c_static_low = 0.5 * (q_low_up - q_low_down) / dv
     c_static_high = 0.5 * (q_high_up - q_high_down) / dv
 
     # ramp figures
     half = line.rise + 0.5 * line.ramp
     end = line.rise + line.ramp
-    q_rise = run.charge_between(line.rise, end, ramp_leakage(0.0, swing))
-    q1_rise = run.charge_between(line.rise, half, ramp_leakage(0.0, swing / 2))
-    q2_rise = run.charge_between(half, end, ramp_leakage(swing / 2, swing))
+    q_rise = run.charge_between(line.rise, end, flat(i_low))
+    q1_rise = run.charge_between(line.rise, half, flat(i_low))
+    q2_rise = run.charge_between(half, end, flat(i_low))
     half_fall = line.fall + 0.5 * line.ramp
     end_fall = line.fall + line.ramp
-    q_fall = run.charge_between(line.fall, end_fall, ramp_leakage(swing, 0.0))
-    q1_fall = run.charge_between(line.fall, half_fall, ramp_leakage(swing, swing / 2))
-    q2_fall = run.charge_between(half_fall, end_fall, ramp_leakage(swing / 2, 0.0))
+    q_fall = run.charge_between(line.fall, end_fall, flat(i_high))
+    q1_fall = run.charge_between(line.fall, half_fall, flat(i_high))
+    q2_fall = run.charge_between(half_fall, end_fall, flat(i_high))
 
-    # whole edge: ramp plus settle interval, with the rail's DC current after the ramp
-    def whole_leakage(v_start, v_end, after):
-        def leakage(start, stop):
-            return ramp_leakage(v_start, v_end)(start, start + line.ramp) + after * (stop - start - line.ramp)
-        return leakage
-
-    q_whole_rise = run.charge_between(line.rise, line.high_step, whole_leakage(0.0, swing, i_high))
-    q_whole_fall = run.charge_between(line.fall, line.stop, whole_leakage(swing, 0.0, i_low))
+    # whole edge: ramp plus settle interval
+    q_whole_rise = run.charge_between(line.rise, line.high_step, flat(i_low))
+    q_whole_fall = run.charge_between(line.fall, line.stop, flat(i_high))
 
     # self-checks
     for name, start, stop, tail in (

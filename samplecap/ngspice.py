@@ -3,6 +3,8 @@ import ctypes.util
 import os
 import re
 
+import numpy as np
+
 LIBRARY_NAMES = ("libngspice.so.0", "libngspice.so")
 
 
@@ -148,7 +150,17 @@ class Ngspice:
         vector = info.contents
         if not vector.vrealdata:
             raise NgspiceError(f"vector {name} is not real")
-        return [vector.vrealdata[k] for k in range(vector.vlength)]
+        return np.ctypeslib.as_array(vector.vrealdata, shape=(vector.vlength,)).copy()
+
+    def complex_vector(self, name):
+        info = self.lib.ngGet_Vec_Info(name.encode())
+        if not info:
+            raise NgspiceError(f"no such vector: {name}")
+        vector = info.contents
+        if not vector.vcompdata:
+            raise NgspiceError(f"vector {name} is not complex")
+        pairs = ctypes.cast(vector.vcompdata, ctypes.POINTER(ctypes.c_double))
+        return [complex(pairs[2 * k], pairs[2 * k + 1]) for k in range(vector.vlength)]
 
     def current_plot(self):
         return self.lib.ngSpice_CurPlot().decode()

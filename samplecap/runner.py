@@ -11,9 +11,12 @@ import numpy as np
 from . import MEASUREMENT_VERSION, deck, measure
 from .ngspice import Ngspice, NgspiceError
 
-# figures are stored to this many significant digits: a run from a loaded circuit and one
-# from a fresh load agree to about 1e-13, because each DC solution starts from the last one
+# Figures are stored to a fixed precision. A run from a loaded circuit and one from a fresh
+# load agree to about 1e-13 in a capacitance, because each DC solution starts from the last
+# one, and to about 1e-8 in a DC current of a few pA, which is a difference of two charges.
 STORED_DIGITS = 10
+CURRENT_DIGITS = 3
+CURRENT_FIGURES = ("i_dc_low", "i_dc_high")
 
 # the same ramp figures from a trapezoid sum of the saved current, for the step table
 TRAPEZOID_FIGURES = ("c_rise", "c_fall", "c1_rise", "c1_fall", "c2_rise", "c2_fall")
@@ -28,7 +31,8 @@ class Outcome:
 
 
 def round_figures(figures):
-    return {name: float(f"{value:.{STORED_DIGITS}g}") for name, value in figures.items()}
+    return {name: float(f"{value:.{CURRENT_DIGITS if name in CURRENT_FIGURES else STORED_DIGITS}g}")
+            for name, value in figures.items()}
 
 
 # WORKER SIDE
@@ -69,7 +73,7 @@ class Worker:
                                       np.array(self.spice.vector(sense)),
                                       np.array(self.spice.vector("q")))
             self.spice.destroy_plots()
-            line = deck.timeline(point.tr_ns)
+            line = deck.timeline(point.tr_ns, point.pin)
             if waves.time[-1] < line.stop * (1 - 1e-9):
                 raise measure.MeasurementError(f"run stopped at {waves.time[-1]:.4g} s")
             figures = measure.measure(waves, line, point.swing, deck.STEP_DV)

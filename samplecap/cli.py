@@ -1,0 +1,96 @@
+import argparse
+import os
+import sys
+import time
+
+from . import build, corners, holdout, pins, steps
+
+
+def command_steps(arguments):
+    context = build.Context(arguments.corner, arguments.jobs)
+    entries, worst, cost, chosen, failures = steps.step_table(context)
+    command = f"samplecap steps --corner {arguments.corner}"
+    text = steps.render(entries, worst, cost, chosen, failures, command)
+    path = os.path.join(build.ROOT, "doc", "step_table.rst")
+    with open(path, "w") as handle:
+        handle.write(text)
+    for (method, step), error in sorted(worst.items()):
+        print(f"step {step:g} ps {method}: worst {100 * error:.3f} percent")
+    print(f"chosen: {chosen}")
+    return 0 if chosen else 1
+
+
+def command_holdout(arguments):
+    text = holdout.render(holdout.draw(list(corners.CORNERS)))
+    with open(build.HOLDOUT_FILE, "w") as handle:
+        handle.write(text)
+    print(f"wrote {build.HOLDOUT_FILE}")
+    return 0
+
+
+def command_build(arguments):
+    started = time.monotonic()
+    context = build.Context(arguments.corner, arguments.jobs)
+    generator = f"samplecap build --corner {arguments.corner}"
+    if arguments.ci:
+        from . import checks
+        return checks.ci_build(context, generator)
+    table_path, header, rows = build.full_build(context)
+    path, library, misses = build.write_liberty(context, header, rows, generator)
+    print(f"table: {table_path}")
+    print(f"liberty: {path}")
+    for pin, reason in misses:
+        print(f"left out: {pin}: {reason}")
+    for pin, curve, left, right, measured, predicted in build.interval_misses(header, rows):
+        print(f"interval miss: {pin} {curve} {left:g}-{right:g} ns: "
+              f"measured {measured:.4f} fF, interpolated {predicted:.4f} fF")
+    side = [row for row in rows if row["role"] == "side"]
+    for row in side:
+        if row["status"] == "ok":
+            print(f"side state {row['pin']} {row['state']} {row['tr_ns']:g} ns: "
+                  f"C_rise {row['c_rise']:.4f} fF, C_fall {row['c_fall']:.4f} fF")
+        else:
+            print(f"side state {row['pin']} {row['state']} {row['tr_ns']:g} ns: failed: {row['message']}")
+    print(f"build took {time.monotonic() - started:.0f} s")
+    return 0
+
+
+def command_check(arguments):
+    from . import checks
+    context = build.Context(arguments.corner, arguments.jobs)
+    options = {"fresh": True} if arguments.fresh else {}
+    if arguments.fresh and arguments.name != "unseen":
+        parser_error = "--fresh goes with the unseen check only"
+        print(parser_error, file=sys.stderr)
+        return 2
+    return checks.run_check(arguments.name, context, **options)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="samplecap")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    def add(name, function, help_text):
+        sub = commands.add_parser(name, help=help_text)
+        sub.add_argument("--corner", default="tt_025C_1v80", choices=sorted(corners.CORNERS))
+        sub.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
+                         help="worker processes (default: the core count)")
+        sub.set_defaults(function=function)
+        return sub
+
+    sub = add("build", command_build, "characterise the pad pins and write Liberty")
+    sub.add_argument("--ci", action="store_true",
+                     help="check the committed table, rerun its fixed sample and write Liberty from it")
+    add("steps", command_steps, "measure the time-step table")
+    add("holdout", command_holdout, "draw the Liberty hold-out points (seed 11)")
+    sub = add("check", command_check, "run one check; exits non-zero when it misses")
+    sub.add_argument("name", choices=["unseen", "order", "values", "reproduce", "pad-deck", "kit",
+                                      "alter"])
+    sub.add_argument("--fresh", action="store_true",
+                     help="unseen: also rerun a fixed subset of the hold-out points afresh")
+    arguments = parser.parse_args(argv)
+    return arguments.function(arguments)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,57 @@
+import os
+import re
+from dataclasses import dataclass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vccd: float
+    vddio: float
+    temp: float
+
+
+CORNERS = {
+    "tt_025C_1v80": Corner("tt_025C_1v80", "tt", 1.80, 3.30, 25.0),
+}
+
+
+def corner(name):
+    if name not in CORNERS:
+        raise KeyError(f"unknown corner {name}; built corners: {', '.join(CORNERS)}")
+    return CORNERS[name]
+
+
+def models_path():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set")
+    path = os.path.join(root, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+    if not os.path.exists(path):
+        raise RuntimeError(f"model library not found: {path}")
+    return path
+
+
+def included_files(library, section):
+    """The model library and every file that its section includes, for the cache key."""
+    folder = os.path.dirname(library)
+    with open(library) as handle:
+        text = handle.read()
+    match = re.search(rf"^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl\s+{re.escape(section)}\s*$",
+                      text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise RuntimeError(f"section {section} not found in {library}")
+    found, queue = [library], [(folder, match.group(1))]
+    while queue:
+        base, body = queue.pop(0)
+        for name in re.findall(r"^\.include\s+\"?([^\"\s]+)\"?", body, re.MULTILINE | re.IGNORECASE):
+            path = os.path.normpath(os.path.join(base, name))
+            if path in found:
+                continue
+            if not os.path.exists(path):
+                raise RuntimeError(f"included model file not found: {path}")
+            found.append(path)
+            with open(path, errors="replace") as handle:
+                queue.append((os.path.dirname(path), handle.read()))
+    return found

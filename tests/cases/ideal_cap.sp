@@ -1,0 +1,19 @@
+ideal capacitors through the samplecap measurement
+
+* EDGE WAVEFORM OF THE PIN DECK
+V_WAVE wave 0 dc 0 pwl($wave)
+B_PIN pin_e 0 V = v(wave)
+V_PIN pin_e pin 0
+
+* 10 fF, or C0 (1 + k V) with k = $slope per volt
+C_PIN pin 0 $cap
+B_NONLINEAR pin 0 I = $cap*$slope*v(pin)*ddt(v(pin))
+
+* CHARGE INTO THE PIN, 1 fF SO THAT V(Q) READS fC
+B_Q 0 q I = i(V_PIN)
+C_Q q 0 1f
+R_Q q 0 1e15
+
+.options method=gear reltol=1e-4
+.tran 1p $tstop 0 2p
+.end

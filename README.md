@@ -1,0 +1,55 @@
+# samplecap
+
+samplecap measures how the core-side pins of the sky130 GPIO pad (sky130_fd_io__top_gpiov2) load the cells that drive them, by integrating the charge that ngspice (libngspice in shared mode) draws through each pin over a ramp of known transition. It writes that load as per-corner Liberty (capacitance, rise and fall capacitance, their ranges and receiver_capacitance tables) that OpenSTA and Yosys read.
+
+## Commands
+
+On a fresh machine of the `chip` kind, from a clone of this repository:
+
+```
+scripts/venv && build/venv/bin/samplecap build --corner tt_025C_1v80
+scripts/venv && build/venv/bin/python -m pytest -q
+```
+
+The first runs the main job. It prepares the pad netlist from the kit, measures every input and inout pin of the core, hv and PAD classes on the transition index, writes the measurement table `char/tt_025C_1v80.csv` and the Liberty `build/lib/tt_025C_1v80/samplecap_gpiov2.lib`. It uses every core (`--jobs N` sets the worker count) and takes about 25 minutes on 8 cores. The second runs the tests. `scripts/venv` makes `build/venv` with Python 3.11 or newer, numpy and pytest.
+
+`.ci/run` is CI. It installs what it uses, runs the test command above, the CI build (`samplecap build --ci`, which checks that the committed table was made by the current netlist, decks and measurement code and writes the Liberty from it), the checks below, prints the pending list and runs `signoff run signoff/gpiov2.toml`.
+
+## What the project needs
+
+| tool | where it is found |
+|---|---|
+| ngspice 45 as `libngspice.so` | /usr/local/lib, or `SAMPLECAP_LIBNGSPICE` |
+| sky130A with sky130_fd_io and the combined models | `$PDK_ROOT` (default /opt/pdk) |
+| OpenSTA (`sta`) and Yosys | PATH, for the Liberty tests |
+| `signoff` | PATH |
+
+`signoff` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which also lists every part of the design not built yet, and no release is cut while it holds a row.
+
+The locked limits are copied into the project by `rsync -rl --exclude pending ../shared/lock/ .` from the repository's root.
+
+## Checks
+
+Each check is `samplecap check NAME` and exits non-zero when it misses.
+
+| check | what it compares |
+|---|---|
+| `unseen` | the written Liberty, read back and interpolated, against direct runs at the hold-out transitions of `tests/cases/holdout.toml` (5 percent or 0.1 fF, whichever is larger); `--fresh` reruns a fixed subset afresh |
+| `order` | where direct runs show C_rise and C_fall differing by more than 1.5 percent, the read-back Liberty has the same order |
+| `values` | capacitance, rise and fall capacitance and both range ends of every pin against the runs at 0.1 ns and at the transitions that set the range ends |
+| `reproduce` | OUT, OE_N, DM[0], ENABLE_H and PAD at 0.1 ns rerun within 0.5 percent of the committed Liberty |
+| `pad-deck` | renders the PAD deck and asserts that the driver is off (DC current into PAD at VDDIO/2 below 1 uA) |
+| `alter` | points reached by `alter` on a loaded circuit against the same points from a freshly loaded deck |
+| `kit` | a finding, never a gate: our capacitance against the kit's pad Liberty, written to `doc/kit_finding.rst` |
+
+## Layout
+
+```
+samplecap/      cli, ngspice, netlist, deck, measure, runner, cache, build, liberty, kit, checks
+decks/          the SPICE deck template and the side states of each pin class
+signoff/        signoff configuration, the locked limits and the pending list
+char/           measurement tables of the full build
+liberty/        committed Liberty of the full build
+doc/            method notes, the design review table, results with the run that made them
+tests/          pytest; cases/ for inputs we write, fixtures/ for files from elsewhere, faults/ for patches
+```
