@@ -21,8 +21,10 @@ TABLE_FIGURES = ("c_rise", "c_fall", "c1_rise", "c2_rise", "c1_fall", "c2_fall",
                  "q_whole_rise", "q_whole_fall", "i_dc_low", "i_dc_high")
 TABLE_COLUMNS = ("pin", "state", "role", "tr_ns", "vccd", "vddio", "temp", "status") \
     + TABLE_FIGURES + ("driver_off_current", "deck_sha256", "message")
-MEASURED_FILES = ("samplecap/measure.py", "samplecap/deck.py", "samplecap/runner.py",
-                  "decks/pin_cap.sp", "decks/side_states.toml")
+# the code that turns a deck into figures; its hash is part of every cache key and of the table
+MEASUREMENT_CODE = ("samplecap/measure.py", "samplecap/deck.py", "samplecap/runner.py",
+                    "samplecap/ngspice.py")
+DECK_TEMPLATES = ("decks/pin_cap.sp", "decks/side_states.toml")
 
 
 def within_bound(measured, predicted):
@@ -47,6 +49,7 @@ class Context:
         self.models = corners.models_path()
         self.included = [self.netlist] + corners.included_files(self.models, self.corner.process)
         self.ngspice_version = Ngspice().version
+        self.measurement_version = f"{MEASUREMENT_VERSION} {file_hash(MEASUREMENT_CODE)}"
         self.cache = cache.Cache(os.path.join(self.build_dir, "cache", "results.sqlite"))
         self.run_root = os.path.join(self.build_dir, "runs")
 
@@ -58,7 +61,8 @@ class Context:
 
     def key(self, point):
         text = deck.render(point, self.netlist, self.models)
-        return cache.cache_key(text, self.included, self.ngspice_version, MEASUREMENT_VERSION), text
+        return cache.cache_key(text, self.included, self.ngspice_version,
+                               self.measurement_version), text
 
     def run(self, points, use_cache=True):
         """Outcomes of the points, from the cache where present; new results go into the cache."""
@@ -119,9 +123,8 @@ def file_hash(paths):
 def table_hashes(context):
     return {
         "netlist_sha256": file_hash([context.netlist]),
-        "deck_templates_sha256": file_hash(["decks/pin_cap.sp", "decks/side_states.toml"]),
-        "measurement_code_sha256": file_hash(["samplecap/measure.py", "samplecap/deck.py",
-                                              "samplecap/runner.py"]),
+        "deck_templates_sha256": file_hash(DECK_TEMPLATES),
+        "measurement_code_sha256": file_hash(MEASUREMENT_CODE),
         "ngspice": context.ngspice_version,
         "measurement_version": MEASUREMENT_VERSION,
     }
@@ -252,6 +255,18 @@ def full_build(context, out=sys.stdout):
             rows.append(table_row(point, role, outcome, key))
         return outcomes
 
+    def parsed(rows):
+        found = []
+        for row in rows:
+            entry = dict(row)
+            for name in ("tr_ns", "vccd", "vddio", "temp"):
+                entry[name] = float(entry[name])
+            if entry["status"] == "ok":
+                for name in TABLE_FIGURES:
+                    entry[name] = float(entry[name])
+            found.append(entry)
+        return found
+
     # index points of every pin in its written state
     measure_points([(pin, tr, None, "index") for pin in pins.DRIVEN for tr in sorted(index)])
 
@@ -270,7 +285,7 @@ def full_build(context, out=sys.stdout):
         if not specs:
             break
         measure_points(specs)
-        misses = interval_misses(header, rows)
+        misses = interval_misses(header, parsed(rows))
         if not misses:
             break
         added = {round(math.sqrt(left * right), 4) for _, _, left, right, _, _ in misses}
@@ -300,17 +315,8 @@ def full_build(context, out=sys.stdout):
     header["unchecked_intervals"] = " ".join(f"{left:g}-{right:g}" for left, right in unchecked) \
         or "none"
     table_path = os.path.join(ROOT, "char", f"{corner.name}.csv")
-    parsed_rows = []
-    for row in rows:
-        parsed = dict(row)
-        for name in ("tr_ns", "vccd", "vddio", "temp"):
-            parsed[name] = float(parsed[name])
-        if parsed["status"] == "ok":
-            for name in TABLE_FIGURES:
-                parsed[name] = float(parsed[name])
-        parsed_rows.append(parsed)
     write_table(table_path, header, rows)
-    return table_path, header, parsed_rows
+    return table_path, header, parsed(rows)
 
 
 def write_liberty(context, header, rows, generator):

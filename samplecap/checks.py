@@ -24,14 +24,20 @@ def table(context):
     path = os.path.join(build.ROOT, "char", f"{context.corner.name}.csv")
     if not os.path.exists(path):
         raise CheckFailed(f"measurement table {path} is missing")
-    return build.read_table(path)
+    try:
+        return build.read_table(path)
+    except (ValueError, KeyError) as error:
+        raise CheckFailed(f"measurement table {path} not read: {error}")
 
 
 def written_library(context, header, rows):
     """Liberty written afresh from the committed table by the current writer, then read back."""
     generator = f"samplecap build --corner {context.corner.name}"
-    path, _, misses = build.write_liberty(context, header, rows, generator)
-    return path, liberty.read_library(path), dict(misses)
+    try:
+        path, _, misses = build.write_liberty(context, header, rows, generator)
+        return path, liberty.read_library(path), dict(misses)
+    except (ValueError, KeyError) as error:
+        raise CheckFailed(f"Liberty not written or not read back: {error}")
 
 
 def liberty_curve(parsed, pin, figure):
@@ -192,7 +198,10 @@ def check_values(context):
 
 def check_reproduce(context):
     committed = os.path.join(build.ROOT, "liberty", context.corner.name, "samplecap_gpiov2.lib")
-    parsed = liberty.read_library(committed)
+    try:
+        parsed = liberty.read_library(committed)
+    except liberty.LibertyError as error:
+        raise CheckFailed(f"reproduction missed: committed Liberty not read: {error}")
     points = [context.point(pin, REPRODUCTION_TRANSITION) for pin in REPRODUCTION_SAMPLE]
     outcomes, _ = context.run(points, use_cache=False)
     problems = []

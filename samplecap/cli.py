@@ -55,6 +55,13 @@ def command_build(arguments):
     return 0
 
 
+def command_report(arguments):
+    from . import report
+    command = f"samplecap report --corner {arguments.corner}"
+    print(f"wrote {report.write_results(arguments.corner, command)}")
+    return 0
+
+
 def command_check(arguments):
     from . import checks
     context = build.Context(arguments.corner, arguments.jobs)
@@ -83,6 +90,7 @@ def main(argv=None):
                      help="check the committed table, rerun its fixed sample and write Liberty from it")
     add("steps", command_steps, "measure the time-step table")
     add("holdout", command_holdout, "draw the Liberty hold-out points (seed 11)")
+    add("report", command_report, "write doc/results_CORNER.rst from the measurement table")
     sub = add("check", command_check, "run one check; exits non-zero when it misses")
     sub.add_argument("name", choices=["unseen", "order", "values", "reproduce", "pad-deck", "kit",
                                       "alter"])

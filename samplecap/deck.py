@@ -9,7 +9,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TEMPLATE = os.path.join(ROOT, "decks", "pin_cap.sp")
 
 # shipped simulation settings; doc/step_table.rst gives the run that chose them
-TMAX_PS = 5.0
+TMAX_PS = 20.0
 RELTOL = "1e-3"
 
 # waveform timing in seconds
@@ -19,10 +19,11 @@ T_EDGE = 20e-12
 # PAD's ESD resistors and 0.45 pF make its 20 mV step settle slowly, so it holds longer
 T_HOLD = {"core": 300e-12, "hv": 300e-12, "pad": 2.5e-9}
 
-# PAD's first rise from the DC solution draws 1.3 percent more charge than every later one,
-# because the input stage does not start in the state that an edge leaves it in. PAD runs
-# therefore begin with one rise and fall at the same transition, which are not measured.
-PRECONDITION = {"core": False, "hv": False, "pad": True}
+# The first rise from the DC solution draws more charge than every later one on some pins
+# (PAD 1.3 percent, ENABLE_VDDIO 0.7 percent), because internal nodes do not start in the
+# state that an edge leaves them in. Every run therefore begins with one rise and fall at
+# the same transition, which are not measured.
+PRECONDITION = {"core": True, "hv": True, "pad": True}
 T_SETTLE = 3e-9
 
 C_LOAD_OPERATING = 5e-12

@@ -10,6 +10,7 @@ SETTLE_TIME = 1e-9              # ... for the last 1 ns of each settle interval
 STEP_SETTLE_TIME = 100e-12      # ... and for the last 100 ps of each 20 mV step's hold
 DRIVER_OFF_LIMIT = 1e-6         # PAD's DC current at VDDIO/2
 DC_AVERAGE = 50e-12             # DC current is read over this much time before a window
+STOP_TOLERANCE = 1e-12          # ngspice may end a run this much short of its stop time
 
 FIGURES = ("c_rise", "c_fall", "c1_rise", "c2_rise", "c1_fall", "c2_fall",
            "c_static_low", "c_static_high", "miller_rise", "miller_fall",
@@ -61,7 +62,7 @@ class Integral:
             self.charge = cumulative_charge(self.time, self.current)
 
     def covers(self, start, end):
-        return self.time[0] <= start and end <= self.time[-1] * (1 + 1e-9)
+        return self.time[0] <= start and end <= self.time[-1] + STOP_TOLERANCE
 
     def q(self, moment):
         return float(np.interp(moment, self.time, self.charge))

@@ -74,7 +74,7 @@ class Worker:
                                       np.array(self.spice.vector("q")))
             self.spice.destroy_plots()
             line = deck.timeline(point.tr_ns, point.pin)
-            if waves.time[-1] < line.stop * (1 - 1e-9):
+            if waves.time[-1] < line.stop - measure.STOP_TOLERANCE:
                 raise measure.MeasurementError(f"run stopped at {waves.time[-1]:.4g} s")
             figures = measure.measure(waves, line, point.swing, deck.STEP_DV)
             trapezoid = measure.measure(waves, line, point.swing, deck.STEP_DV,
