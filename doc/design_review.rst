@@ -216,7 +216,26 @@ Findings of our own runs
      - The key holds the SHA-256 of the measurement code too.
      - ``samplecap/build.py`` (``Context.measurement_version``)
    * - ngspice ends some runs a few femtoseconds short of the stop time, and the window check
-       compared the ends to 1e-9 relative.
+       compared the ends to 1e-9 relative, so 39 of 80 middle runs of a first build failed.
      - low
      - The run's end is compared with the stop time within 1 ps.
-     - every run of the build
+     - every run of the build (``char/tt_025C_1v80.csv``: 268 runs, none failed)
+   * - The netlist fault (input-stage length doubled on OUT) was planned to move OUT by more
+       than 0.5 percent. On the patched netlist OUT's 20 mV step no longer settles within its
+       300 ps hold (2.17e-8 A moved against a limit of 1.73e-8 A), so the run fails instead.
+     - low
+     - None needed. A failed run is a reproduction miss, and the check prints "reproduction
+       missed" either way. The settle margin of the clean OUT run is not recorded in the table.
+     - fault ``out_input_length``; ``tests/test_faults.py`` checks that only OUT's input
+       devices are lengthened
+   * - signoff's logic check judges PAD as a three-state output by pulling it through
+       22.7 kOhm for 5.64 ns, and PAD's 0.53 pF reaches only 0.995 V and 0.656 V.
+     - medium
+     - None in the design. The row stands in ``signoff/pending`` as a 'tool:' row, and
+       ``samplecap check pad-deck`` stands in for the float.
+     - ``signoff/pending``
+   * - Our capacitances lie 56 percent below the kit's pad Liberty (median over 20 pins).
+     - finding
+     - Not a gate. The kit's SPICE netlist, which we simulate, holds no capacitor
+       elements, so our figures carry no wiring capacitance.
+     - ``doc/kit_finding.rst``

@@ -322,5 +322,6 @@ def full_build(context, out=sys.stdout):
 def write_liberty(context, header, rows, generator):
     library, misses = library_from_table(context.corner, header, rows, generator)
     path = os.path.join(context.build_dir, "lib", context.corner.name, "samplecap_gpiov2.lib")
+    os.makedirs(os.path.dirname(path), exist_ok=True)
     liberty.write_library(library, path)
     return path, library, misses

@@ -153,3 +153,18 @@ def test_holdout_file_is_well_formed():
         low, high = (0.01, 0.1) if entry["interval"] == "first" else (0.6, 1.5)
         assert low < entry["tr_ns"] < high
         assert entry["tr_ns"] not in INDEX
+
+
+def test_compare_row_reports_the_worst_figure_in_either_order(tmp_path):
+    header, rows = table()
+    parsed, _ = written(tmp_path, header, rows)
+    tr = 0.8
+    predicted = {figure: liberty.interpolate(*checks.liberty_curve(parsed, "OUT", figure), tr)
+                 for figure in ("c1_rise", "c2_fall")}
+    small, large = 1.02, 1.04
+    first = row("OUT", tr, role="holdout", c1_rise=predicted["c1_rise"] * large,
+                c2_fall=predicted["c2_fall"] * small)
+    last = row("OUT", tr, role="holdout", c1_rise=predicted["c1_rise"] * small,
+               c2_fall=predicted["c2_fall"] * large)
+    assert checks.compare_row(parsed, first, ["c1_rise", "c2_fall"])[1][0] == "c1_rise"
+    assert checks.compare_row(parsed, last, ["c1_rise", "c2_fall"])[1][0] == "c2_fall"

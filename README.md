@@ -42,6 +42,10 @@ Each check is `samplecap check NAME` and exits non-zero when it misses.
 | `alter` | points reached by `alter` on a loaded circuit against the same points from a freshly loaded deck |
 | `kit` | a finding, never a gate: our capacitance against the kit's pad Liberty, written to `doc/kit_finding.rst` |
 
+## Results
+
+The committed table `char/tt_025C_1v80.csv` and Liberty `liberty/tt_025C_1v80/samplecap_gpiov2.lib` were made by `samplecap build --corner tt_025C_1v80 --jobs 7`: 268 runs (120 on the index, 100 interval middles, 8 in other side states and 40 hold-out points), none failed, 1569 s on 7 workers. The index gained 0.0316 and 0.2449 ns, where linear interpolation first missed the bound, and every interval's middle then passed. Per-pin figures are in `doc/results_tt_025C_1v80.rst` (from `samplecap report`), the time-step table in `doc/step_table.rst`, the kit finding in `doc/kit_finding.rst` and CI's stage times in `doc/ci_times.rst`.
+
 ## Layout
 
 ```
