@@ -26,7 +26,7 @@ The first runs the main job. It prepares the pad netlist from the kit, measures 
 
 `signoff` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which also lists every part of the design not built yet, and no release is cut while it holds a row.
 
-The locked limits are copied into the project by `rsync -rl --exclude pending ../shared/lock/ .` from the repository's root.
+`signoff/gpiov2.limits.toml` is the locked part of the specification, copied into the project from the lock; `signoff run` compares it with the lock itself.
 
 ## Checks
 
