@@ -5,6 +5,7 @@ One transient run measures one pin at one input transition, in one side state. T
 driven by an ideal source whose 20 to 80 percent time equals the transition, so the ramp lasts
 the transition divided by 0.6. The waveform holds, in order:
 
+- one rise and fall that are not measured, each followed by a 3 ns settle interval,
 - a 20 mV step up from the low rail and back,
 - the rising ramp and a 3 ns settle interval,
 - a 20 mV step down from the high rail and back,
@@ -54,12 +55,13 @@ INP_DIS low, PAD loaded with 5 pF). PAD is measured with the driver off (OE_N hi
 DM = 001, input buffer enabled) and driven through 1 mOhm. OUT with OE_N high and OE_N
 with DM = 001 are measured and printed only.
 
-PAD runs start with one unmeasured rise and fall at the same transition. The first rise
-from the DC solution draws about 1.3 percent more charge than every later one (2030 fC
-against 2004 fC at 0.3 ns in a two-cycle probe run), because the input stage does not
-start in the state that an edge leaves it in. The whole-edge self-check failed on every
-PAD run before this was added. PAD's 20 mV steps hold for 2.5 ns, where core and hv pins
-hold for 300 ps, because its ESD resistors and 0.5 pF settle slowly.
+Every run starts with one unmeasured rise and fall at the same transition. The first rise
+from the DC solution draws more charge than every later one on some pins (PAD: 2030 fC
+against 2004 fC at 0.3 ns; ENABLE_VDDIO: 15.45 fC against 15.35 fC), because internal nodes
+do not start in the state that an edge leaves them in. Before this was added, the
+whole-edge self-check failed on every run of those two pins. PAD's 20 mV steps hold for
+2.5 ns, where core and hv pins hold for 300 ps, because its ESD resistors and 0.5 pF settle
+slowly.
 
 Engine
 ------
