@@ -46,6 +46,7 @@ class Context:
         self.progress = progress
         prepared = netlist.prepare(out_dir=os.path.join(self.build_dir, "netlist"))
         self.netlist = prepared.netlist_path
+        self.netlist_changes = prepared.changes
         self.models = corners.models_path()
         self.included = [self.netlist] + corners.included_files(self.models, self.corner.process)
         self.ngspice_version = Ngspice().version
@@ -317,6 +318,11 @@ def full_build(context, out=sys.stdout):
     table_path = os.path.join(ROOT, "char", f"{corner.name}.csv")
     write_table(table_path, header, rows)
     return table_path, header, parsed(rows)
+
+
+def change_lines(changes):
+    return [f"netlist change in {change.subcircuit}: {change.original.strip()} -> "
+            f"{change.new.strip()} ({change.reason})" for change in changes]
 
 
 def write_liberty(context, header, rows, generator):

@@ -32,6 +32,8 @@ def command_build(arguments):
     started = time.monotonic()
     context = build.Context(arguments.corner, arguments.jobs)
     generator = f"samplecap build --corner {arguments.corner}"
+    for line in build.change_lines(context.netlist_changes):
+        print(line)
     if arguments.ci:
         from . import checks
         return checks.ci_build(context, generator)

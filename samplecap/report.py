@@ -1,6 +1,6 @@
 import os
 
-from . import build, pins
+from . import build, netlist, pins
 
 
 def results_text(corner_name, header, rows, command):
@@ -58,7 +58,10 @@ def results_text(corner_name, header, rows, command):
 
 def write_results(corner_name, command):
     header, rows = build.read_table(os.path.join(build.ROOT, "char", f"{corner_name}.csv"))
+    prepared = netlist.prepare(out_dir=os.path.join(build.ROOT, "build", "netlist"))
     text = results_text(corner_name, header, rows, command)
+    text += "\n".join(["", "Netlist preparation made one substitution, in every run:", ""]
+                      + [f"- {line}" for line in build.change_lines(prepared.changes)]) + "\n"
     path = os.path.join(build.ROOT, "doc", f"results_{corner_name}.rst")
     with open(path, "w") as handle:
         handle.write(text)
