@@ -51,6 +51,8 @@ class Context:
         self.included = [self.netlist] + corners.included_files(self.models, self.corner.process)
         self.ngspice_version = Ngspice().version
         self.measurement_version = f"{MEASUREMENT_VERSION} {file_hash(MEASUREMENT_CODE)}"
+        # taken now, so that a source edited during a long build cannot enter the table
+        self.hashes = table_hashes(self)
         self.cache = cache.Cache(os.path.join(self.build_dir, "cache", "results.sqlite"))
         self.run_root = os.path.join(self.build_dir, "runs")
 
@@ -164,18 +166,24 @@ def read_table(path):
     for number, row in enumerate(reader, start=2):
         if None in row or any(value is None for value in row.values()):
             raise ValueError(f"{path}: row {number} is short or long")
-        for name in ("tr_ns", "vccd", "vddio", "temp"):
-            row[name] = float(row[name])
-        if row["status"] == "ok":
-            for name in TABLE_FIGURES:
-                value = float(row[name])
-                if not math.isfinite(value):
-                    raise ValueError(f"{path}: row {number}: {name} is not finite")
-                row[name] = value
-        elif row["status"] != "failed":
-            raise ValueError(f"{path}: row {number}: status {row['status']!r}")
-        rows.append(row)
+        rows.append(parse_row(row, f"{path}: row {number}"))
     return header, rows
+
+
+def parse_row(row, where):
+    """A table row with its conditions and, for an ok run, its figures as numbers."""
+    entry = dict(row)
+    for name in ("tr_ns", "vccd", "vddio", "temp"):
+        entry[name] = float(entry[name])
+    if entry["status"] == "ok":
+        for name in TABLE_FIGURES:
+            value = float(entry[name])
+            if not math.isfinite(value):
+                raise ValueError(f"{where}: {name} is not finite")
+            entry[name] = value
+    elif entry["status"] != "failed":
+        raise ValueError(f"{where}: status {entry['status']!r}")
+    return entry
 
 
 def table_row(point, role, outcome, key):
@@ -257,16 +265,7 @@ def full_build(context, out=sys.stdout):
         return outcomes
 
     def parsed(rows):
-        found = []
-        for row in rows:
-            entry = dict(row)
-            for name in ("tr_ns", "vccd", "vddio", "temp"):
-                entry[name] = float(entry[name])
-            if entry["status"] == "ok":
-                for name in TABLE_FIGURES:
-                    entry[name] = float(entry[name])
-            found.append(entry)
-        return found
+        return [parse_row(row, f"run {number}") for number, row in enumerate(rows)]
 
     # index points of every pin in its written state
     measure_points([(pin, tr, None, "index") for pin in pins.DRIVEN for tr in sorted(index)])
@@ -310,7 +309,7 @@ def full_build(context, out=sys.stdout):
     holdout = [row for row in load_holdout() if row["corner"] == corner.name]
     measure_points([(row["pin"], row["tr_ns"], None, "holdout") for row in holdout])
 
-    header = dict(table_hashes(context))
+    header = dict(context.hashes)
     header["corner"] = corner.name
     header["index"] = " ".join(f"{tr:g}" for tr in sorted(index))
     header["unchecked_intervals"] = " ".join(f"{left:g}-{right:g}" for left, right in unchecked) \

@@ -314,7 +314,7 @@ def check_kit(context):
 
 def ci_build(context, generator):
     header, rows = table(context)
-    current = build.table_hashes(context)
+    current = context.hashes
     differ = [name for name, value in current.items() if header.get(name) != value]
     if differ:
         print("table hashes differ from the current sources: " + ", ".join(
