@@ -1,39 +1,29 @@
-import csv
 import hashlib
-import io
 import math
 import os
 import sys
-import tomllib
 
-from . import MEASUREMENT_VERSION, cache, corners, deck, liberty, netlist, pins, runner
+from . import MEASUREMENT_VERSION, bound, cache, corners, deck, holdout, kit, liberty, netlist, pins
+from . import runner, table
+from .errors import ProjectError
 from .ngspice import Ngspice
 
 ROOT = deck.ROOT
 BASE_INDEX = (0.01, 0.1, 0.6, 1.5)
 REFINE_ROUNDS = 3                  # each round measures the middle of every unchecked interval
-BOUND_FRACTION = 0.05              # interpolation bound: 5 percent ...
-BOUND_FF = 0.1                     # ... or 0.1 fF, whichever is larger
-LIBERTY_CURVES = ("c_rise", "c_fall", "c1_rise", "c1_fall", "c2_rise", "c2_fall")
-HOLDOUT_FILE = os.path.join(ROOT, "tests", "cases", "holdout.toml")
-TABLE_FIGURES = ("c_rise", "c_fall", "c1_rise", "c2_rise", "c1_fall", "c2_fall",
-                 "c_static_low", "c_static_high", "miller_rise", "miller_fall",
-                 "q_whole_rise", "q_whole_fall", "i_dc_low", "i_dc_high")
-TABLE_COLUMNS = ("pin", "state", "role", "tr_ns", "vccd", "vddio", "temp", "status") \
-    + TABLE_FIGURES + ("driver_off_current", "deck_sha256", "message")
+LIBERTY_CURVES = liberty.CURVES
 # the code that turns a deck into figures; its hash is part of every cache key and of the table
 MEASUREMENT_CODE = ("samplecap/measure.py", "samplecap/deck.py", "samplecap/runner.py",
                     "samplecap/ngspice.py")
 DECK_TEMPLATES = ("decks/pin_cap.sp", "decks/side_states.toml")
 
 
-def within_bound(measured, predicted):
-    return abs(predicted - measured) <= max(BOUND_FRACTION * abs(measured), BOUND_FF)
+class BuildFailed(ProjectError):
+    pass
 
 
-def bound_error(measured, predicted):
-    """Error as a share of the bound: at most 1 passes."""
-    return abs(predicted - measured) / max(BOUND_FRACTION * abs(measured), BOUND_FF)
+def table_path(corner_name):
+    return os.path.join(ROOT, "char", f"{corner_name}.csv")
 
 
 # CONTEXT
@@ -47,7 +37,7 @@ class Context:
         prepared = netlist.prepare(out_dir=os.path.join(self.build_dir, "netlist"))
         self.netlist = prepared.netlist_path
         self.netlist_changes = prepared.changes
-        self.models = corners.models_path()
+        self.models = kit.models_path()
         self.included = [self.netlist] + corners.included_files(self.models, self.corner.process)
         self.ngspice_version = Ngspice().version
         self.measurement_version = f"{MEASUREMENT_VERSION} {file_hash(MEASUREMENT_CODE)}"
@@ -67,7 +57,7 @@ class Context:
         return cache.cache_key(text, self.included, self.ngspice_version,
                                self.measurement_version), text
 
-    def run(self, points, use_cache=True):
+    def run(self, points, use_cache=True, stage="runs"):
         """Outcomes of the points, from the cache where present; new results go into the cache."""
         keys = [self.key(point)[0] for point in points]
         outcomes, missing = {}, []
@@ -83,7 +73,7 @@ class Context:
                 outcomes[number] = runner.Outcome(False, message=stored.message)
         if missing:
             fresh = runner.run_points([points[n] for n in missing], self.netlist, self.models,
-                                      self.jobs, self.run_root, self.progress)
+                                      self.jobs, self.run_root, self.progress, stage=stage)
             for local, number in enumerate(missing):
                 outcome = fresh[local]
                 outcomes[number] = outcome
@@ -95,22 +85,6 @@ class Context:
                 else:
                     self.cache.put_failed(keys[number], points[number], outcome.message)
         return [outcomes[n] for n in range(len(points))], keys
-
-
-# HOLD-OUT POINTS
-
-def load_holdout(path=HOLDOUT_FILE):
-    with open(path, "rb") as handle:
-        data = tomllib.load(handle)
-    rows = data.get("liberty")
-    if not rows:
-        raise ValueError(f"{path}: no [[liberty]] rows")
-    for row in rows:
-        if set(row) != {"corner", "pin", "tr_ns", "interval"}:
-            raise ValueError(f"{path}: bad row {row}")
-        if row["pin"] not in pins.PIN_BY_NAME:
-            raise ValueError(f"{path}: unknown pin {row['pin']}")
-    return rows
 
 
 # MEASUREMENT TABLE
@@ -133,71 +107,6 @@ def table_hashes(context):
     }
 
 
-def write_table(path, header, rows):
-    buffer = io.StringIO()
-    buffer.write("# measurement table written by samplecap build; one row per run\n")
-    for name, value in header.items():
-        buffer.write(f"# {name} = {value}\n")
-    writer = csv.DictWriter(buffer, fieldnames=TABLE_COLUMNS, lineterminator="\n")
-    writer.writeheader()
-    for row in rows:
-        writer.writerow(row)
-    os.makedirs(os.path.dirname(path), exist_ok=True)
-    with open(path, "w") as handle:
-        handle.write(buffer.getvalue())
-
-
-def read_table(path):
-    with open(path) as handle:
-        lines = handle.read().splitlines()
-    header, body = {}, []
-    for line in lines:
-        if line.startswith("# ") and " = " in line:
-            name, value = line[2:].split(" = ", 1)
-            header[name] = value
-        elif line.startswith("#"):
-            continue
-        else:
-            body.append(line)
-    reader = csv.DictReader(body)
-    if tuple(reader.fieldnames or ()) != TABLE_COLUMNS:
-        raise ValueError(f"{path}: columns are not {TABLE_COLUMNS}")
-    rows = []
-    for number, row in enumerate(reader, start=2):
-        if None in row or any(value is None for value in row.values()):
-            raise ValueError(f"{path}: row {number} is short or long")
-        rows.append(parse_row(row, f"{path}: row {number}"))
-    return header, rows
-
-
-def parse_row(row, where):
-    """A table row with its conditions and, for an ok run, its figures as numbers."""
-    entry = dict(row)
-    for name in ("tr_ns", "vccd", "vddio", "temp"):
-        entry[name] = float(entry[name])
-    if entry["status"] == "ok":
-        for name in TABLE_FIGURES:
-            value = float(entry[name])
-            if not math.isfinite(value):
-                raise ValueError(f"{where}: {name} is not finite")
-            entry[name] = value
-    elif entry["status"] != "failed":
-        raise ValueError(f"{where}: status {entry['status']!r}")
-    return entry
-
-
-def table_row(point, role, outcome, key):
-    row = {"pin": point.pin, "state": point.state, "role": role, "tr_ns": point.tr_ns,
-           "vccd": point.vccd, "vddio": point.vddio, "temp": point.temp,
-           "status": "ok" if outcome.ok else "failed", "deck_sha256": key,
-           "driver_off_current": "" if outcome.driver_off_current is None
-           else f"{outcome.driver_off_current:.4g}",
-           "message": outcome.message.replace("\n", " ")[:300]}
-    for name in TABLE_FIGURES:
-        row[name] = f"{outcome.figures[name]:.7g}" if outcome.ok else ""
-    return row
-
-
 # LIBERTY FROM TABLE
 
 def operating_rows(rows, roles=("index",)):
@@ -209,18 +118,18 @@ def operating_rows(rows, roles=("index",)):
 
 
 def library_from_table(corner, header, rows, generator):
-    """Liberty data of every pin whose index runs all passed; the others are listed as misses."""
-    index = sorted({float(value) for value in header["index"].split()})
+    """Liberty data of every pin, and a miss for each pin that lacks a figure the Liberty needs:
+    (pin, figures, transition, message)."""
+    index = table.index_of(header)
     by_pin = operating_rows(rows)
     measured, misses = {}, []
     for pin in pins.DRIVEN:
         entries = by_pin.get(pin, {})
-        failed = [tr for tr in index if tr not in entries or entries[tr]["status"] != "ok"]
-        if failed:
-            messages = "; ".join(entries[tr]["message"] if tr in entries else f"{tr} ns not run"
-                                 for tr in failed)
-            misses.append((pin, f"runs failed at {', '.join(f'{tr:g}' for tr in failed)} ns: "
-                                f"{messages}"))
+        lacking = [tr for tr in index if tr not in entries or entries[tr]["status"] != "ok"]
+        for tr in lacking:
+            message = entries[tr]["message"] if tr in entries else "not run"
+            misses.append((pin, LIBERTY_CURVES, tr, message))
+        if lacking:
             continue
         # fF to pF
         measured[pin] = {curve: [entries[tr][curve] / 1000.0 for tr in index]
@@ -231,9 +140,14 @@ def library_from_table(corner, header, rows, generator):
     return library, misses
 
 
+def miss_lines(misses):
+    return [f"{pin} lacks {', '.join(figures)} at {tr:g} ns: {message}"
+            for pin, figures, tr, message in misses]
+
+
 def interval_misses(header, rows):
     """Index intervals whose middle run misses linear interpolation by more than the bound."""
-    index = sorted({float(value) for value in header["index"].split()})
+    index = table.index_of(header)
     by_pin = operating_rows(rows, roles=("index", "middle"))
     misses = []
     for pin in pins.DRIVEN:
@@ -245,8 +159,8 @@ def interval_misses(header, rows):
                 continue
             for curve in LIBERTY_CURVES:
                 values = [entries[left][curve], entries[right][curve]]
-                predicted = liberty.interpolate([left, right], values, middle)
-                if not within_bound(row[curve], predicted):
+                predicted = bound.interpolate([left, right], values, middle)
+                if not bound.within_bound(row[curve], predicted):
                     misses.append((pin, curve, left, right, row[curve], predicted))
     return misses
 
@@ -256,19 +170,28 @@ def interval_misses(header, rows):
 def full_build(context, out=sys.stdout):
     corner = context.corner
     rows, index = [], set(BASE_INDEX)
+    holdout_rows = [row for row in holdout.load_holdout() if row["corner"] == corner.name]
 
-    def measure_points(specs):
+    # the plan, before the first run
+    base = sorted(index)
+    print(f"samplecap: plan at {corner.name} on {context.jobs} workers: "
+          f"index {len(pins.DRIVEN) * len(base)} runs, interval middles in up to {REFINE_ROUNDS} "
+          f"rounds ({len(pins.DRIVEN) * (len(base) - 1)} runs in the first), "
+          f"side states {len(pins.SIDE_STATES) * len(BASE_INDEX)} runs, "
+          f"hold-out {len(holdout_rows)} runs", file=out, flush=True)
+
+    def measure_points(specs, stage):
         points = [context.point(pin, tr, state) for pin, tr, state, role in specs]
-        outcomes, keys = context.run(points)
+        outcomes, keys = context.run(points, stage=stage)
         for (pin, tr, state, role), point, outcome, key in zip(specs, points, outcomes, keys):
-            rows.append(table_row(point, role, outcome, key))
+            rows.append(table.table_row(point, role, outcome, key))
         return outcomes
 
     def parsed(rows):
-        return [parse_row(row, f"run {number}") for number, row in enumerate(rows)]
+        return [table.parse_row(row, f"run {number}") for number, row in enumerate(rows)]
 
     # index points of every pin in its written state
-    measure_points([(pin, tr, None, "index") for pin in pins.DRIVEN for tr in sorted(index)])
+    measure_points([(pin, tr, None, "index") for pin in pins.DRIVEN for tr in sorted(index)], "index")
 
     # middles of intervals, until linear interpolation holds or the rounds run out
     checked = set()
@@ -284,7 +207,7 @@ def full_build(context, out=sys.stdout):
             checked.add((left, right))
         if not specs:
             break
-        measure_points(specs)
+        measure_points(specs, f"middles, round {round_number + 1}")
         misses = interval_misses(header, parsed(rows))
         if not misses:
             break
@@ -303,20 +226,21 @@ def full_build(context, out=sys.stdout):
 
     # other side states, printed only
     side_specs = [(pin, tr, state, "side") for pin, state in pins.SIDE_STATES for tr in BASE_INDEX]
-    measure_points(side_specs)
+    measure_points(side_specs, "side states")
 
     # Liberty hold-out points
-    holdout = [row for row in load_holdout() if row["corner"] == corner.name]
-    measure_points([(row["pin"], row["tr_ns"], None, "holdout") for row in holdout])
+    measure_points([(row["pin"], row["tr_ns"], None, "holdout") for row in holdout_rows], "hold-out")
 
     header = dict(context.hashes)
     header["corner"] = corner.name
     header["index"] = " ".join(f"{tr:g}" for tr in sorted(index))
     header["unchecked_intervals"] = " ".join(f"{left:g}-{right:g}" for left, right in unchecked) \
         or "none"
-    table_path = os.path.join(ROOT, "char", f"{corner.name}.csv")
-    write_table(table_path, header, rows)
-    return table_path, header, parsed(rows)
+    for number, line in enumerate(change_lines(context.netlist_changes), 1):
+        header[f"netlist_change_{number}"] = line
+    path = table_path(corner.name)
+    table.write_table(path, header, rows)
+    return path, header, parsed(rows)
 
 
 def change_lines(changes):
@@ -325,8 +249,32 @@ def change_lines(changes):
 
 
 def write_liberty(context, header, rows, generator):
+    """The Liberty of the corner from the table; fails, naming each pin, figure and message,
+    when a measured pin lacks a figure that the Liberty needs."""
     library, misses = library_from_table(context.corner, header, rows, generator)
+    if misses:
+        raise BuildFailed("measured pins lack figures, so no Liberty is written:\n  "
+                          + "\n  ".join(miss_lines(misses)))
     path = os.path.join(context.build_dir, "lib", context.corner.name, "samplecap_gpiov2.lib")
     os.makedirs(os.path.dirname(path), exist_ok=True)
     liberty.write_library(library, path)
-    return path, library, misses
+    return path, library
+
+
+# CI BUILD
+
+def hash_problems(header, current):
+    return [f"{name} (table {header.get(name)}, now {value})" for name, value in current.items()
+            if header.get(name) != value]
+
+
+def ci_build(context, generator, out=sys.stdout):
+    """The committed table must come from the current netlist, decks and code; the Liberty is
+    written afresh from it."""
+    header, rows = table.read_table(table_path(context.corner.name))
+    differ = hash_problems(header, context.hashes)
+    if differ:
+        raise BuildFailed("table hashes differ from the current sources: " + ", ".join(differ))
+    path, _ = write_liberty(context, header, rows, generator)
+    print(f"liberty: {path} from the committed table", file=out)
+    return path

@@ -1,7 +1,9 @@
 import os
 import sys
 
-from . import build, deck, kit, liberty, measure, pins
+from . import bound, build, deck, holdout, kit, liberty, measure, pins, table
+from .errors import ProjectError
+from .liberty_reader import LibertyError, pin_figures, read_library
 from .ngspice import Ngspice, NgspiceError
 from .runner import Worker
 
@@ -16,33 +18,46 @@ RECEIVER_FIGURES = {"receiver_capacitance1_rise": "c1_rise", "receiver_capacitan
                     "receiver_capacitance1_fall": "c1_fall", "receiver_capacitance2_fall": "c2_fall"}
 
 
-class CheckFailed(Exception):
+class CheckFailed(ProjectError):
     pass
 
 
-def table(context):
-    path = os.path.join(build.ROOT, "char", f"{context.corner.name}.csv")
-    if not os.path.exists(path):
-        raise CheckFailed(f"measurement table {path} is missing")
+def committed_table(context):
     try:
-        return build.read_table(path)
-    except (ValueError, KeyError) as error:
-        raise CheckFailed(f"measurement table {path} not read: {error}")
+        return table.read_table(build.table_path(context.corner.name))
+    except table.TableError as error:
+        raise CheckFailed(f"measurement table not read: {error}") from None
 
 
 def written_library(context, header, rows):
-    """Liberty written afresh from the committed table by the current writer, then read back."""
+    """Liberty written afresh from the committed table by the current writer, then read back,
+    with every measured pin's figures."""
     generator = f"samplecap build --corner {context.corner.name}"
     try:
-        path, _, misses = build.write_liberty(context, header, rows, generator)
-        return path, liberty.read_library(path), dict(misses)
-    except (ValueError, KeyError) as error:
-        raise CheckFailed(f"Liberty not written or not read back: {error}")
+        path, _ = build.write_liberty(context, header, rows, generator)
+        parsed = read_library(path)
+    except ProjectError as error:
+        raise CheckFailed(f"Liberty not written or not read back: {error}") from None
+    measured_figures(parsed, path)
+    return path, parsed
+
+
+def measured_figures(parsed, path):
+    """Every measured pin's figures from a read library; a pin without them fails the check."""
+    figures, problems = {}, []
+    for pin in pins.DRIVEN:
+        try:
+            figures[pin] = pin_figures(parsed, pin)
+        except LibertyError as error:
+            problems.append(str(error))
+    if problems:
+        raise CheckFailed(f"{path}: measured pins without their figures: " + "; ".join(problems))
+    return figures
 
 
 def liberty_curve(parsed, pin, figure):
     """The receiver table of a figure in fF; c_rise and c_fall as the mean of C1 and C2."""
-    figures = liberty.pin_figures(parsed, pin)
+    figures = pin_figures(parsed, pin)
     if figure in ("c_rise", "c_fall"):
         edge = figure[2:]
         first = figures[f"receiver_capacitance1_{edge}"]
@@ -56,8 +71,8 @@ def compare_row(parsed, row, figures):
     worst = (0.0, None)
     for figure in figures:
         index, values = liberty_curve(parsed, row["pin"], figure)
-        predicted = liberty.interpolate(index, values, row["tr_ns"])
-        share = build.bound_error(row[figure], predicted)
+        predicted = bound.interpolate(index, values, row["tr_ns"])
+        share = bound.bound_error(row[figure], predicted)
         if share > worst[0] or worst[1] is None:
             worst = (share, (figure, row[figure], predicted))
     return worst
@@ -66,10 +81,10 @@ def compare_row(parsed, row, figures):
 # UNSEEN POINTS
 
 def check_unseen(context, fresh=False):
-    header, rows = table(context)
-    path, parsed, left_out = written_library(context, header, rows)
+    header, rows = committed_table(context)
+    path, parsed = written_library(context, header, rows)
     holdout = [row for row in rows if row["role"] == "holdout"]
-    expected = {(row["pin"], row["tr_ns"]) for row in build.load_holdout()
+    expected = {(row["pin"], row["tr_ns"]) for row in holdout.load_holdout()
                 if row["corner"] == context.corner.name}
     found = {(row["pin"], row["tr_ns"]) for row in holdout}
     problems = []
@@ -77,7 +92,7 @@ def check_unseen(context, fresh=False):
         problems.append(f"hold-out points missing from the table: {sorted(expected - found)}")
     compared = list(holdout)
     if fresh:
-        subset = [row for row in build.load_holdout() if row["corner"] == context.corner.name
+        subset = [row for row in holdout.load_holdout() if row["corner"] == context.corner.name
                   and (row["pin"], row["interval"]) in FRESH_HOLDOUT]
         points = [context.point(row["pin"], row["tr_ns"]) for row in subset]
         outcomes, _ = context.run(points, use_cache=False)
@@ -89,9 +104,6 @@ def check_unseen(context, fresh=False):
     worst_by_class = {}
     for row in compared:
         label = f"{row['pin']} at {row['tr_ns']:g} ns ({row['role']})"
-        if row["pin"] in left_out:
-            print(f"  {label}: pin left out of the library: {left_out[row['pin']]}")
-            continue
         if row["status"] != "ok":
             problems.append(f"{label}: run failed: {row['message']}")
             continue
@@ -114,12 +126,12 @@ def check_unseen(context, fresh=False):
 
 # RISE AND FALL ORDER
 
-def order_problems(parsed, rows, left_out):
+def order_problems(parsed, rows):
     problems, compared = [], 0
     for row in rows:
         if row["role"] not in ("index", "holdout") or row["status"] != "ok":
             continue
-        if row["pin"] in left_out or row["state"] != pins.state_for(row["pin"]):
+        if row["state"] != pins.state_for(row["pin"]):
             continue
         rise, fall = row["c_rise"], row["c_fall"]
         if abs(rise - fall) <= ORDER_THRESHOLD * 0.5 * (rise + fall):
@@ -127,13 +139,13 @@ def order_problems(parsed, rows, left_out):
         compared += 1
         index, rises = liberty_curve(parsed, row["pin"], "c_rise")
         _, falls = liberty_curve(parsed, row["pin"], "c_fall")
-        lib_rise = liberty.interpolate(index, rises, row["tr_ns"])
-        lib_fall = liberty.interpolate(index, falls, row["tr_ns"])
+        lib_rise = bound.interpolate(index, rises, row["tr_ns"])
+        lib_fall = bound.interpolate(index, falls, row["tr_ns"])
         if (rise > fall) != (lib_rise > lib_fall):
             problems.append(f"{row['pin']} at {row['tr_ns']:g} ns: runs give rise {rise:.4f} and "
                             f"fall {fall:.4f} fF, Liberty rise {lib_rise:.4f} and fall {lib_fall:.4f} fF")
         if row["tr_ns"] == liberty.TYPICAL_TRANSITION:
-            figures = liberty.pin_figures(parsed, row["pin"])
+            figures = pin_figures(parsed, row["pin"])
             if (rise > fall) != (figures["rise_capacitance"] > figures["fall_capacitance"]):
                 problems.append(f"{row['pin']}: rise_capacitance and fall_capacitance in the "
                                 f"wrong order")
@@ -141,9 +153,9 @@ def order_problems(parsed, rows, left_out):
 
 
 def check_order(context):
-    header, rows = table(context)
-    path, parsed, left_out = written_library(context, header, rows)
-    problems, compared = order_problems(parsed, rows, left_out)
+    header, rows = committed_table(context)
+    path, parsed = written_library(context, header, rows)
+    problems, compared = order_problems(parsed, rows)
     print(f"rise and fall order: {compared} runs differ by more than "
           f"{100 * ORDER_THRESHOLD:g} percent, compared with {path}")
     if compared == 0:
@@ -155,14 +167,12 @@ def check_order(context):
 
 # CAPACITANCE ATTRIBUTES THAT OPENSTA LOADS
 
-def value_problems(parsed, header, rows, left_out):
+def value_problems(parsed, header, rows):
     index = sorted(float(value) for value in header["index"].split())
     by_pin = build.operating_rows(rows)
     problems, compared = [], 0
     for pin in pins.DRIVEN:
-        if pin in left_out:
-            continue
-        figures = liberty.pin_figures(parsed, pin)
+        figures = pin_figures(parsed, pin)
         entries = by_pin[pin]
         typical = entries[liberty.TYPICAL_TRANSITION]
         expected = {
@@ -178,16 +188,16 @@ def value_problems(parsed, header, rows, left_out):
             expected[f"{edge}_capacitance_range high ({high_tr:g} ns)"] = (high, written[1])
         for name, (measured, value) in expected.items():
             compared += 1
-            if not build.within_bound(measured, 1000.0 * value):
+            if not bound.within_bound(measured, 1000.0 * value):
                 problems.append(f"{pin} {name}: runs give {measured:.4f} fF, "
                                 f"Liberty {1000.0 * value:.4f} fF")
     return problems, compared
 
 
 def check_values(context):
-    header, rows = table(context)
-    path, parsed, left_out = written_library(context, header, rows)
-    problems, compared = value_problems(parsed, header, rows, left_out)
+    header, rows = committed_table(context)
+    path, parsed = written_library(context, header, rows)
+    problems, compared = value_problems(parsed, header, rows)
     print(f"capacitance attributes: {compared} values compared with the runs, from {path}")
     if problems:
         raise CheckFailed("capacitance attribute check missed:\n  " + "\n  ".join(problems))
@@ -199,8 +209,8 @@ def check_values(context):
 def check_reproduce(context):
     committed = os.path.join(build.ROOT, "liberty", context.corner.name, "samplecap_gpiov2.lib")
     try:
-        parsed = liberty.read_library(committed)
-    except liberty.LibertyError as error:
+        parsed = read_library(committed)
+    except LibertyError as error:
         raise CheckFailed(f"reproduction missed: committed Liberty not read: {error}")
     points = [context.point(pin, REPRODUCTION_TRANSITION) for pin in REPRODUCTION_SAMPLE]
     outcomes, _ = context.run(points, use_cache=False)
@@ -211,7 +221,7 @@ def check_reproduce(context):
             continue
         for figure in build.LIBERTY_CURVES:
             index, values = liberty_curve(parsed, point.pin, figure)
-            stored = liberty.interpolate(index, values, point.tr_ns)
+            stored = bound.interpolate(index, values, point.tr_ns)
             error = abs(outcome.figures[figure] - stored) / stored
             print(f"  {point.pin} {figure} at {point.tr_ns:g} ns: rerun {outcome.figures[figure]:.4f} fF, "
                   f"committed {stored:.4f} fF ({100 * error:.3f} percent)")
@@ -281,14 +291,14 @@ def check_alter(context):
 # KIT FINDING
 
 def check_kit(context):
-    header, rows = table(context)
-    path, parsed, left_out = written_library(context, header, rows)
-    ours = {}
-    for pin in pins.DRIVEN:
-        if pin not in left_out:
-            ours[pin] = liberty.pin_figures(parsed, pin)["capacitance"]
+    header, rows = committed_table(context)
+    path, parsed = written_library(context, header, rows)
+    ours = {pin: figures["capacitance"] for pin, figures in measured_figures(parsed, path).items()}
     kit_path = kit.kit_liberty_path(context.corner.name)
-    theirs = kit.kit_pin_capacitances(kit_path)
+    try:
+        theirs = kit.kit_pin_capacitances(kit_path)
+    except LibertyError as error:
+        raise CheckFailed(f"kit Liberty not read: {error}") from None
     finding = kit.kit_finding(ours, theirs)
     lines = ["Kit finding", "===========", "",
              f"This file is generated by ``samplecap check kit --corner {context.corner.name}`` "
@@ -310,22 +320,6 @@ def check_kit(context):
     with open(target, "w") as handle:
         handle.write(text)
     print(text)
-
-
-def ci_build(context, generator):
-    header, rows = table(context)
-    current = context.hashes
-    differ = [name for name, value in current.items() if header.get(name) != value]
-    if differ:
-        print("table hashes differ from the current sources: " + ", ".join(
-            f"{name} (table {header.get(name)}, now {current[name]})" for name in differ),
-            file=sys.stderr)
-        return 1
-    path, library, misses = build.write_liberty(context, header, rows, generator)
-    print(f"liberty: {path} from the committed table")
-    for pin, reason in misses:
-        print(f"left out: {pin}: {reason}")
-    return 0
 
 
 CHECKS = {

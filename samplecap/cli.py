@@ -3,7 +3,9 @@ import os
 import sys
 import time
 
-from . import build, corners, holdout, pins, steps
+from . import build, corners, holdout, steps
+from .errors import ProjectError
+from .ngspice import NgspiceError
 
 
 def command_steps(arguments):
@@ -22,9 +24,9 @@ def command_steps(arguments):
 
 def command_holdout(arguments):
     text = holdout.render(holdout.draw(list(corners.CORNERS)))
-    with open(build.HOLDOUT_FILE, "w") as handle:
+    with open(holdout.HOLDOUT_FILE, "w") as handle:
         handle.write(text)
-    print(f"wrote {build.HOLDOUT_FILE}")
+    print(f"wrote {holdout.HOLDOUT_FILE}")
     return 0
 
 
@@ -35,14 +37,10 @@ def command_build(arguments):
     for line in build.change_lines(context.netlist_changes):
         print(line)
     if arguments.ci:
-        from . import checks
-        return checks.ci_build(context, generator)
+        build.ci_build(context, generator)
+        return 0
     table_path, header, rows = build.full_build(context)
-    path, library, misses = build.write_liberty(context, header, rows, generator)
     print(f"table: {table_path}")
-    print(f"liberty: {path}")
-    for pin, reason in misses:
-        print(f"left out: {pin}: {reason}")
     for pin, curve, left, right, measured, predicted in build.interval_misses(header, rows):
         print(f"interval miss: {pin} {curve} {left:g}-{right:g} ns: "
               f"measured {measured:.4f} fF, interpolated {predicted:.4f} fF")
@@ -53,6 +51,8 @@ def command_build(arguments):
                   f"C_rise {row['c_rise']:.4f} fF, C_fall {row['c_fall']:.4f} fF")
         else:
             print(f"side state {row['pin']} {row['state']} {row['tr_ns']:g} ns: failed: {row['message']}")
+    path, _ = build.write_liberty(context, header, rows, generator)
+    print(f"liberty: {path}")
     print(f"build took {time.monotonic() - started:.0f} s")
     return 0
 
@@ -76,6 +76,18 @@ def command_check(arguments):
 
 
 def main(argv=None):
+    try:
+        return dispatch(argv)
+    except ProjectError as error:
+        from .checks import CheckFailed
+        print(f"samplecap: {error}", file=sys.stdout if isinstance(error, CheckFailed) else sys.stderr)
+        return 1
+    except NgspiceError as error:
+        print(f"samplecap: ngspice: {error}", file=sys.stderr)
+        return 1
+
+
+def dispatch(argv=None):
     parser = argparse.ArgumentParser(prog="samplecap")
     commands = parser.add_subparsers(dest="command", required=True)
 

@@ -2,6 +2,8 @@ import os
 import re
 from dataclasses import dataclass
 
+from .errors import ProjectError
+
 
 @dataclass(frozen=True)
 class Corner:
@@ -17,20 +19,15 @@ CORNERS = {
 }
 
 
+class CornerError(ProjectError, KeyError):
+    def __str__(self):
+        return str(self.args[0])
+
+
 def corner(name):
     if name not in CORNERS:
-        raise KeyError(f"unknown corner {name}; built corners: {', '.join(CORNERS)}")
+        raise CornerError(f"unknown corner {name}; built corners: {', '.join(CORNERS)}")
     return CORNERS[name]
-
-
-def models_path():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise RuntimeError("PDK_ROOT is not set")
-    path = os.path.join(root, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
-    if not os.path.exists(path):
-        raise RuntimeError(f"model library not found: {path}")
-    return path
 
 
 def included_files(library, section):
@@ -41,7 +38,7 @@ def included_files(library, section):
     match = re.search(rf"^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl\s+{re.escape(section)}\s*$",
                       text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if not match:
-        raise RuntimeError(f"section {section} not found in {library}")
+        raise CornerError(f"section {section} not found in {library}")
     found, queue = [library], [(folder, match.group(1))]
     while queue:
         base, body = queue.pop(0)
@@ -50,7 +47,7 @@ def included_files(library, section):
             if path in found:
                 continue
             if not os.path.exists(path):
-                raise RuntimeError(f"included model file not found: {path}")
+                raise CornerError(f"included model file not found: {path}")
             found.append(path)
             with open(path, errors="replace") as handle:
                 queue.append((os.path.dirname(path), handle.read()))

@@ -16,14 +16,14 @@ RELTOL = "1e-3"
 STEP_DV = 0.02
 T_START = 200e-12
 T_EDGE = 20e-12
-# PAD's ESD resistors and 0.45 pF make its 20 mV step settle slowly, so it holds longer
+# PAD's ESD resistors and its large capacitance make its 20 mV step settle slowly, so it
+# holds longer
 T_HOLD = {"core": 300e-12, "hv": 300e-12, "pad": 2.5e-9}
 
 # The first rise from the DC solution draws more charge than every later one on some pins
 # (PAD 1.3 percent, ENABLE_VDDIO 0.7 percent), because internal nodes do not start in the
 # state that an edge leaves them in. Every run therefore begins with one rise and fall at
 # the same transition, which are not measured.
-PRECONDITION = {"core": True, "hv": True, "pad": True}
 T_SETTLE = 3e-9
 
 C_LOAD_OPERATING = 5e-12
@@ -56,7 +56,7 @@ class Point:
 
 @dataclass(frozen=True)
 class Timeline:
-    pre_rise: float      # unmeasured rise and fall, or None
+    pre_rise: float      # unmeasured rise and fall
     pre_fall: float
     low_step: float      # start of the 20 mV step at the low rail
     low_back: float      # its return
@@ -72,12 +72,9 @@ def timeline(tr_ns, pin):
     ramp = tr_ns * 1e-9 / 0.6
     pin_class = pin_table.PIN_BY_NAME[pin].pin_class
     hold = T_HOLD[pin_class]
-    pre_rise = pre_fall = None
-    low_step = T_START
-    if PRECONDITION[pin_class]:
-        pre_rise = T_START
-        pre_fall = pre_rise + ramp + T_SETTLE
-        low_step = pre_fall + ramp + T_SETTLE
+    pre_rise = T_START
+    pre_fall = pre_rise + ramp + T_SETTLE
+    low_step = pre_fall + ramp + T_SETTLE
     low_back = low_step + T_EDGE + hold
     rise = low_back + T_EDGE + hold
     high_step = rise + ramp + T_SETTLE
@@ -93,11 +90,10 @@ def wave_points(tr_ns, swing, pin):
     the simulator lands on the point where C1 ends and C2 begins."""
     line = timeline(tr_ns, pin)
     dv = STEP_DV
-    points = [(0.0, 0.0)]
-    if line.pre_rise is not None:
-        points += [(line.pre_rise, 0.0), (line.pre_rise + line.ramp, swing),
-                   (line.pre_fall, swing), (line.pre_fall + line.ramp, 0.0)]
-    return points + [
+    return [
+        (0.0, 0.0),
+        (line.pre_rise, 0.0), (line.pre_rise + line.ramp, swing),
+        (line.pre_fall, swing), (line.pre_fall + line.ramp, 0.0),
         (line.low_step, 0.0), (line.low_step + T_EDGE, dv),
         (line.low_back, dv), (line.low_back + T_EDGE, 0.0),
         (line.rise, 0.0), (line.rise + 0.5 * line.ramp, 0.5 * swing), (line.rise + line.ramp, swing),

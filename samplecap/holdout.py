@@ -1,21 +1,39 @@
 import math
+import os
+import tomllib
 
 import numpy as np
 
-from . import pins
+from . import pins, table
+from .errors import ProjectError
 
 SEED = 11
-FIRST = (0.01, 0.1)
-LAST = (0.6, 1.5)
+BASE_INDEX = (0.01, 0.1, 0.6, 1.5)
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+HOLDOUT_FILE = os.path.join(ROOT, "tests", "cases", "holdout.toml")
 
 
-def draw(corner_names, seed=SEED):
-    """Off-index transitions in the first and the last interval of the base index, per pin."""
+class HoldoutError(ProjectError):
+    pass
+
+
+def committed_index(corner, root=ROOT):
+    """The transition index of the corner's committed table, or the base index before any build."""
+    path = os.path.join(root, "char", f"{corner}.csv")
+    if not os.path.exists(path):
+        return list(BASE_INDEX)
+    return table.index_of(table.read_header(path))
+
+
+def draw(corner_names, seed=SEED, index_of=committed_index):
+    """Off-index transitions in the first and the last interval of each corner's index, per pin."""
     generator = np.random.default_rng(seed)
     rows = []
     for corner in corner_names:
+        index = index_of(corner)
+        intervals = (("first", (index[0], index[1])), ("last", (index[-2], index[-1])))
         for pin in pins.DRIVEN:
-            for interval, (low, high) in (("first", FIRST), ("last", LAST)):
+            for interval, (low, high) in intervals:
                 middle = math.sqrt(low * high)
                 while True:
                     value = float(np.exp(generator.uniform(math.log(low), math.log(high))))
@@ -28,9 +46,33 @@ def draw(corner_names, seed=SEED):
 
 
 def render(rows, seed=SEED):
-    lines = [f"# Liberty hold-out points, written by samplecap holdout (numpy default_rng, seed {seed}).",
-             "# Drawn before any build and never used to choose the index or any written value.", ""]
+    lines = [f"# Liberty hold-out points, written by samplecap holdout (numpy default_rng, seed {seed}),",
+             "# in the first and the last interval of each corner's committed index.",
+             "# Never used to choose the index or any written value.", ""]
     for row in rows:
         lines += ["[[liberty]]", f'corner = "{row["corner"]}"', f'pin = "{row["pin"]}"',
                   f'tr_ns = {row["tr_ns"]}', f'interval = "{row["interval"]}"', ""]
     return "\n".join(lines)
+
+
+def load_holdout(path=HOLDOUT_FILE):
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except FileNotFoundError:
+        raise HoldoutError(f"hold-out file {path} is missing") from None
+    except tomllib.TOMLDecodeError as error:
+        raise HoldoutError(f"{path}: {error}") from None
+    rows = data.get("liberty")
+    if not rows:
+        raise HoldoutError(f"{path}: no [[liberty]] rows")
+    for row in rows:
+        if set(row) != {"corner", "pin", "tr_ns", "interval"}:
+            raise HoldoutError(f"{path}: bad row {row}")
+        if row["pin"] not in pins.PIN_BY_NAME:
+            raise HoldoutError(f"{path}: unknown pin {row['pin']}")
+        if not isinstance(row["tr_ns"], float) or not row["tr_ns"] > 0:
+            raise HoldoutError(f"{path}: bad transition in {row}")
+        if row["interval"] not in ("first", "last"):
+            raise HoldoutError(f"{path}: bad interval in {row}")
+    return rows

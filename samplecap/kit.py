@@ -1,19 +1,73 @@
 import os
+import re
 import statistics
 
 from . import pins as pin_table
-from .liberty import LibertyError, pdk_root, read_library
+from .errors import ProjectError
+from .liberty_reader import LibertyError, read_library
+
+KIT = "sky130A"
+DEFAULT_PDK_ROOT = "/opt/pdk"
 
 # our corner to the kit's Liberty corner of the pad cell
 KIT_CORNERS = {"tt_025C_1v80": "tt_tt_025C_1v80_3v30"}
 
 
+class KitError(ProjectError):
+    pass
+
+
+# KIT FILES
+
+def pdk_root():
+    """PDK_ROOT, or /opt/pdk where it is unset; it must hold sky130A."""
+    root = os.environ.get("PDK_ROOT") or DEFAULT_PDK_ROOT
+    if not os.path.isdir(os.path.join(root, KIT)):
+        raise KitError(f"no {KIT} in {root} (set PDK_ROOT to the folder that holds {KIT}; "
+                       f"unset, it is {DEFAULT_PDK_ROOT})")
+    return root
+
+
+def kit_path(*parts, root=None):
+    return os.path.join(root or pdk_root(), KIT, *parts)
+
+
+def models_path():
+    path = kit_path("libs.tech", "combined", "sky130.lib.spice")
+    if not os.path.isfile(path):
+        raise KitError(f"model library not found: {path}")
+    return path
+
+
+def kit_lef_path():
+    return kit_path("libs.ref", "sky130_fd_io", "lef", "sky130_fd_io.lef")
+
+
 def kit_liberty_path(corner):
     if corner not in KIT_CORNERS:
-        raise ValueError(f"no kit Liberty is known for corner {corner}; known: {', '.join(KIT_CORNERS)}")
-    return os.path.join(pdk_root(), "sky130A", "libs.ref", "sky130_fd_io", "lib",
-                        f"{pin_table.CELL}_{KIT_CORNERS[corner]}.lib")
+        raise KitError(f"no kit Liberty is known for corner {corner}; known: {', '.join(KIT_CORNERS)}")
+    return kit_path("libs.ref", "sky130_fd_io", "lib", f"{pin_table.CELL}_{KIT_CORNERS[corner]}.lib")
 
+
+def cell_area(lef_path=None, cell=pin_table.CELL):
+    lef_path = lef_path or kit_lef_path()
+    try:
+        with open(lef_path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise KitError(f"cannot read the kit LEF {lef_path}: {error}") from error
+
+    macro = re.search(rf"^\s*MACRO\s+{re.escape(cell)}\s*$(.*?)^\s*END\s+{re.escape(cell)}\s*$",
+                      text, re.MULTILINE | re.DOTALL)
+    if not macro:
+        raise KitError(f"MACRO {cell} not found in {lef_path}")
+    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro.group(1), re.MULTILINE)
+    if not size:
+        raise KitError(f"MACRO {cell} in {lef_path} has no SIZE")
+    return float(size.group(1)) * float(size.group(2))
+
+
+# KIT FINDING
 
 def kit_pin_capacitances(path, cell=pin_table.CELL):
     parsed = read_library(path)

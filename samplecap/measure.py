@@ -13,8 +13,11 @@ DC_AVERAGE = 50e-12             # DC current is read over this much time before 
 STOP_TOLERANCE = 1e-12          # ngspice may end a run this much short of its stop time
 
 FIGURES = ("c_rise", "c_fall", "c1_rise", "c2_rise", "c1_fall", "c2_fall",
-           "c_static_low", "c_static_high", "miller_rise", "miller_fall",
-           "q_whole_rise", "q_whole_fall", "i_dc_low", "i_dc_high")
+           "c_static_low", "c_static_high", "c_whole_rise", "c_whole_fall",
+           "miller_total_rise", "miller_total_fall", "miller_ramp_rise", "miller_ramp_fall",
+           "after_rise", "after_fall", "q_whole_rise", "q_whole_fall", "i_dc_low", "i_dc_high")
+POSITIVE_FIGURES = ("c_rise", "c_fall", "c1_rise", "c2_rise", "c1_fall", "c2_fall",
+                    "c_static_low", "c_static_high")
 
 
 class MeasurementError(ValueError):
@@ -41,6 +44,12 @@ def validate(waves):
         charge = np.asarray(waves.charge, dtype=float)
         if charge.shape != time.shape or not np.all(np.isfinite(charge)):
             raise MeasurementError("charge vector missing, of unequal length or non-finite")
+
+
+def reached_stop(last_time, stop):
+    """A run that ngspice ended short of its stop time is a failed run."""
+    if not last_time >= stop - STOP_TOLERANCE:
+        raise MeasurementError(f"run stopped at {last_time:.6g} s, short of {stop:.6g} s")
 
 
 def cumulative_charge(time, current):
@@ -165,19 +174,25 @@ def measure(waves, line, swing, dv, use_integrator=True, checked=True):
         "c2_fall": -q2_fall / (swing / 2),
         "c_static_low": c_static_low,
         "c_static_high": c_static_high,
+        "c_whole_rise": q_whole_rise / swing,
+        "c_whole_fall": -q_whole_fall / swing,
         "q_whole_rise": q_whole_rise,
         "q_whole_fall": q_whole_fall,
         "i_dc_low": i_low,
         "i_dc_high": i_high,
     }
+
+    # split of the load: static mean, Miller part over the whole edge and within the ramp,
+    # and the charge that arrives after the ramp
     static = 0.5 * (c_static_low + c_static_high)
-    figures["miller_rise"] = figures["c_rise"] - static
-    figures["miller_fall"] = figures["c_fall"] - static
+    for edge in ("rise", "fall"):
+        figures[f"miller_total_{edge}"] = figures[f"c_whole_{edge}"] - static
+        figures[f"miller_ramp_{edge}"] = figures[f"c_{edge}"] - static
+        figures[f"after_{edge}"] = figures[f"c_whole_{edge}"] - figures[f"c_{edge}"]
     for name, value in figures.items():
         if not math.isfinite(value):
             raise MeasurementError(f"{name} is not finite")
-    for name in ("c_rise", "c_fall", "c1_rise", "c2_rise", "c1_fall", "c2_fall",
-                 "c_static_low", "c_static_high"):
+    for name in POSITIVE_FIGURES:
         if checked and figures[name] <= 0:
             raise MeasurementError(f"{name} is not positive: {figures[name]:.4g} fF")
     return figures

@@ -4,6 +4,8 @@ import re
 import tempfile
 from dataclasses import dataclass
 
+from . import kit as kit_files
+from .errors import ProjectError
 from .pins import CELL
 
 KITS = ("sky130A",)
@@ -23,7 +25,7 @@ CLAMP_REASON = (
 CLAMP_PATTERN = re.compile(r"(?<!\S)" + re.escape(CLAMP_MODEL) + r"(?!\S)", re.IGNORECASE)
 
 
-class NetlistError(RuntimeError):
+class NetlistError(ProjectError, RuntimeError):
     pass
 
 
@@ -47,9 +49,7 @@ def kit_file(kit, pdk_root=None):
     if kit not in KITS:
         raise NetlistError(f"unknown kit {kit!r} (accepted: {', '.join(KITS)})")
     if pdk_root is None:
-        pdk_root = os.environ.get("PDK_ROOT")
-        if not pdk_root:
-            raise NetlistError("PDK_ROOT is not set and no pdk_root was given")
+        pdk_root = kit_files.pdk_root()
     path = os.path.abspath(os.path.join(pdk_root, kit, KIT_FILE))
     if not os.path.isfile(path):
         raise NetlistError(f"kit file {path} not found")

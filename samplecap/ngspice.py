@@ -42,11 +42,6 @@ ERROR_PATTERNS = (
     re.compile(r"source stepping failed", re.IGNORECASE),
 )
 
-# resistor tref warnings of the kit, filtered by their exact text
-IGNORED_PATTERNS = (
-    re.compile(r"^stderr Warning: .*tref", re.IGNORECASE),
-)
-
 
 def find_library():
     override = os.environ.get("SAMPLECAP_LIBNGSPICE")
@@ -118,8 +113,6 @@ class Ngspice:
     def errors(self, since=0):
         found = []
         for line in self.output[since:]:
-            if any(p.search(line) for p in IGNORED_PATTERNS):
-                continue
             if any(p.search(line) for p in ERROR_PATTERNS):
                 found.append(line.strip())
         return found

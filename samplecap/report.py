@@ -1,6 +1,6 @@
 import os
 
-from . import build, netlist, pins
+from . import build, pins, table
 
 
 def results_text(corner_name, header, rows, command):
@@ -29,7 +29,7 @@ def results_text(corner_name, header, rows, command):
                   f"     - {min(rises):.3f} to {max(rises):.3f}",
                   f"     - {min(falls):.3f} to {max(falls):.3f}",
                   f"     - {typical['c_static_low']:.3f}", f"     - {typical['c_static_high']:.3f}",
-                  f"     - {typical['miller_rise']:.3f}", f"     - {typical['miller_fall']:.3f}"]
+                  f"     - {typical['miller_ramp_rise']:.3f}", f"     - {typical['miller_ramp_fall']:.3f}"]
     lines.append("")
     if failed:
         lines += [f"Left out of the Liberty (an index run failed): {', '.join(failed)}.", ""]
@@ -57,11 +57,11 @@ def results_text(corner_name, header, rows, command):
 
 
 def write_results(corner_name, command):
-    header, rows = build.read_table(os.path.join(build.ROOT, "char", f"{corner_name}.csv"))
-    prepared = netlist.prepare(out_dir=os.path.join(build.ROOT, "build", "netlist"))
+    header, rows = table.read_table(build.table_path(corner_name))
     text = results_text(corner_name, header, rows, command)
-    text += "\n".join(["", "Netlist preparation made one substitution, in every run:", ""]
-                      + [f"- {line}" for line in build.change_lines(prepared.changes)]) + "\n"
+    changes = [value for name, value in header.items() if name.startswith("netlist_change_")]
+    text += "\n".join(["", "Netlist preparation made these changes, in every run:", ""]
+                      + [f"- {line}" for line in changes]) + "\n"
     path = os.path.join(build.ROOT, "doc", f"results_{corner_name}.rst")
     with open(path, "w") as handle:
         handle.write(text)

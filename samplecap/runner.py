@@ -3,12 +3,11 @@ import multiprocessing.connection
 import os
 import sys
 import time
-import traceback
 from dataclasses import asdict, dataclass, field
 
 import numpy as np
 
-from . import MEASUREMENT_VERSION, deck, measure
+from . import deck, measure
 from .ngspice import Ngspice, NgspiceError
 
 # Figures are stored to a fixed precision. A run from a loaded circuit and one from a fresh
@@ -74,8 +73,7 @@ class Worker:
                                       np.array(self.spice.vector("q")))
             self.spice.destroy_plots()
             line = deck.timeline(point.tr_ns, point.pin)
-            if waves.time[-1] < line.stop - measure.STOP_TOLERANCE:
-                raise measure.MeasurementError(f"run stopped at {waves.time[-1]:.4g} s")
+            measure.reached_stop(waves.time[-1], line.stop)
             figures = measure.measure(waves, line, point.swing, deck.STEP_DV)
             trapezoid = measure.measure(waves, line, point.swing, deck.STEP_DV,
                                         use_integrator=False, checked=False)
@@ -100,7 +98,7 @@ class Worker:
             return Outcome(False, message=f"measurement: {error}")
 
 
-def worker_main(index, folder, netlist, models, points, connection):
+def worker_main(folder, netlist, models, points, connection):
     os.makedirs(folder, exist_ok=True)
     os.chdir(folder)
     worker = Worker(netlist, models)
@@ -124,8 +122,10 @@ def partition(items, count):
     return [chunk for chunk in chunks if chunk]
 
 
-def run_points(points, netlist, models, jobs, run_root, progress=True, out=sys.stderr):
-    """Run every point; returns {index: Outcome}. A point whose worker dies is retried once."""
+def run_points(points, netlist, models, jobs, run_root, progress=True, out=sys.stderr, stage="runs",
+               target=worker_main):
+    """Run every point; returns {index: Outcome}. A point whose worker dies is retried once, in a
+    fresh worker, and is a failure when that worker dies too."""
     ordered = sorted(enumerate(points), key=lambda item: (item[1].process_key, item[1].pin,
                                                           item[1].state, item[1].tr_ns,
                                                           item[1].vccd, item[1].tmax_ps))
@@ -137,14 +137,19 @@ def run_points(points, netlist, models, jobs, run_root, progress=True, out=sys.s
     running = {}
     started = time.monotonic()
     last_report = 0.0
+
+    def report():
+        failed = sum(1 for item in results.values() if not item.ok)
+        print(f"samplecap: {stage}: {len(results)}/{len(points)} runs, {failed} failed, "
+              f"{time.monotonic() - started:.0f} s", file=out, flush=True)
+
     while pending or running:
         while pending and free_slots:
             slot = free_slots.pop(0)
             chunk = pending.pop(0)
             folder = os.path.join(run_root, f"w{slot:02d}")
             receive, send = context.Pipe(duplex=False)
-            process = context.Process(target=worker_main,
-                                      args=(slot, folder, netlist, models, chunk, send))
+            process = context.Process(target=target, args=(folder, netlist, models, chunk, send))
             process.start()
             send.close()
             running[receive] = (process, chunk, set(), slot)
@@ -172,11 +177,7 @@ def run_points(points, netlist, models, jobs, run_root, progress=True, out=sys.s
         now = time.monotonic()
         if progress and now - last_report > 15:
             last_report = now
-            failed = sum(1 for item in results.values() if not item.ok)
-            print(f"samplecap: {len(results)}/{len(points)} runs, {failed} failed, "
-                  f"{now - started:.0f} s", file=out, flush=True)
+            report()
     if progress:
-        failed = sum(1 for item in results.values() if not item.ok)
-        print(f"samplecap: {len(results)}/{len(points)} runs, {failed} failed, "
-              f"{time.monotonic() - started:.0f} s", file=out, flush=True)
+        report()
     return results

@@ -32,7 +32,7 @@ def test_ideal_10fF_through_the_whole_measurement():
                  "c_static_low", "c_static_high"):
         assert figures[name] == pytest.approx(10.0, rel=2e-3), name
         assert trapezoid[name] == pytest.approx(10.0, rel=5e-3), name
-    assert figures["miller_rise"] == pytest.approx(0.0, abs=0.02)
+    assert figures["miller_ramp_rise"] == pytest.approx(0.0, abs=0.02)
 
 
 def test_voltage_dependent_capacitor_against_hand_calculation():

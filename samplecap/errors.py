@@ -1,0 +1,2 @@
+class ProjectError(Exception):
+    """An error of the project's inputs or results, printed as 'samplecap: <message>'."""
