@@ -1,9 +1,15 @@
 Measurement method
 ==================
 
-One transient run measures one pin at one input transition, in one side state. The pin is
-driven by an ideal source whose 20 to 80 percent time equals the transition, so the ramp lasts
-the transition divided by 0.6. The waveform holds, in order:
+We measure how each core-side pin of sky130_fd_io__top_gpiov2 loads the cell that drives
+it. One transient run in ngspice measures one pin at one input transition, in one side
+state, and the charge that the pin draws is integrated over windows of the run.
+
+Waveform
+--------
+
+The pin is driven by an ideal source whose 20 to 80 percent time equals the transition, so
+the ramp lasts the transition divided by 0.6. The waveform holds, in order:
 
 - one rise and fall that are not measured, each followed by a 3 ns settle interval,
 - a 20 mV step up from the low rail and back,
@@ -14,67 +20,147 @@ the transition divided by 0.6. The waveform holds, in order:
 Each measured ramp has a waveform corner at its 50 percent point, so that the simulator
 lands where C1 ends and C2 begins.
 
-The charge into the pin is formed inside the simulation, by a behavioural current source that
-copies the current of the pin's 0 V sense source into 1 fF, so that ngspice's own error control
-covers it and v(q) reads femtocoulombs. Leakage is removed by subtracting the DC current just
-before each window times the window's length.
+The first rise from the DC solution draws more charge than every later one on some pins,
+because internal nodes do not start in the state that an edge leaves them in. The
+unmeasured edge pair puts them there before any window opens. PAD's 20 mV steps hold for
+2.5 ns, where core and hv pins hold for 300 ps, because PAD's ESD resistors and large
+capacitance settle slowly.
+
+Charge
+------
+
+The charge into the pin is formed inside the simulation, by a behavioural current source
+that copies the current of the pin's 0 V sense source into 1 fF, so that ngspice's own
+error control covers it and v(q) reads femtocoulombs. Leakage is removed by subtracting
+the DC current just before each window times the window's length. The maximum time step
+comes from ``doc/step_table.rst``.
+
+Figures
+-------
+
+Every figure is kept per pin, edge and transition in the measurement table. Values are
+in fF, and the swing is VCCD for core pins and VDDIO for hv pins and PAD.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
+     - table columns
      - definition
    * - C_rise, C_fall
+     - ``c_rise``, ``c_fall``
      - charge while the input ramps from 0 to 100 percent, divided by the swing
    * - C1 per edge
+     - ``c1_rise``, ``c1_fall``
      - charge from the ramp's start to its 50 percent point, divided by half the swing
    * - C2 per edge
+     - ``c2_rise``, ``c2_fall``
      - charge from the 50 percent point to the ramp's end, divided by half the swing
-   * - C_static_low, C_static_high
-     - mean charge of the 20 mV step and its return, divided by 20 mV
-   * - Miller part per edge
-     - C_rise (or C_fall) minus the mean of the two static values
+   * - static value at each rail
+     - ``c_static_low``, ``c_static_high``
+     - mean charge of the 20 mV step and its return, divided by 20 mV, with no internal
+       node switching
    * - whole-edge charge
-     - charge from the ramp's start to the end of its settle interval
+     - ``q_whole_rise``, ``q_whole_fall``
+     - charge in fC from the ramp's start to the end of its settle interval
+   * - C_whole per edge
+     - ``c_whole_rise``, ``c_whole_fall``
+     - whole-edge charge divided by the swing
+   * - Miller part, total
+     - ``miller_total_rise``, ``miller_total_fall``
+     - C_whole minus the mean of the two static values
+   * - Miller part within the ramp
+     - ``miller_ramp_rise``, ``miller_ramp_fall``
+     - C_rise (or C_fall) minus the mean of the two static values
+   * - charge after the ramp
+     - ``after_rise``, ``after_fall``
+     - C_whole minus C_rise (or C_fall)
+
+These figures place a pin's load so that an error can be put in rise, fall or Miller
+charge:
+
+- The static values are the load with no internal node switching.
+- The total Miller part is the charge of the internal switching over the whole edge. A
+  pin that reaches only gates and junctions charges the same on both edges over the whole
+  edge, so C_whole and the total Miller part are the same on both edges and do not depend
+  on the transition.
+- The Miller part within the ramp is the share of the switching charge that arrives while
+  the driver's own edge lasts. It is negative where less than the static charge arrives
+  within the ramp, as on PAD at short transitions, where the charge behind the ESD
+  resistors arrives after the ramp.
+- The charge after the ramp is what arrives once the input has stopped moving. Its name
+  claims no cause: OUT has no series resistance and still shows some.
+
+The Liberty carries the ramp figures, because they are the load that a driver sees during
+its own edge. Each kind of figure is compared with a second calculation: the whole
+measurement on an ideal capacitor behind a resistor against the closed-form charge of an
+RC driven by a linear ramp (``tests/test_ideal_deck.py``), the static values against an
+AC small-signal capacitance at the same rail and bias (``tests/test_pad_engine.py``), and
+the charge after the ramp against the run at a ten times longer ramp, where it must
+shrink on both edges (the results page, and ``tests/test_ideal_deck.py`` for OUT).
+
+Failed runs
+-----------
 
 A run is a failed run, stored with its reason and never turned into a value, when:
 
-- ngspice reports an error or does not reach the stop time,
-- the whole-edge charges of the two edges differ by more than 0.5 percent,
-- the current has moved by more than 0.1 percent of the window's peak in the last 1 ns of a
-  settle interval, or in the last 100 ps of a 20 mV step's hold,
-- a PAD run's DC current at VDDIO/2 is 1 uA or more (the driver is on), checked before the
-  transient.
+- ngspice reports an error or does not reach the stop time within 1 ps,
+- the whole-edge charges of the two edges have the wrong sign or differ by more than
+  0.5 percent,
+- the current has moved by more than 0.1 percent of the window's peak in the last 1 ns
+  of a settle interval, or in the last 100 ps of a 20 mV step's hold,
+- a ramp or static figure is not positive,
+- a PAD run's DC current at VDDIO/2 is 1 uA or more (the driver is on), checked before
+  the transient.
+
+Liberty attributes
+------------------
+
+The Liberty is written from the index rows of the table in the written state of each pin
+class. Values are divided by 1000 to pF and printed to 6 significant digits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attribute
+     - from the rows
+   * - ``rise_capacitance``, ``fall_capacitance``
+     - C_rise and C_fall at the typical transition, 0.1 ns
+   * - ``capacitance``
+     - the mean of C_rise and C_fall at 0.1 ns
+   * - ``rise_capacitance_range``, ``fall_capacitance_range``
+     - the least and greatest C_rise (C_fall) over the transition index
+   * - ``receiver_capacitance1_rise`` and the other three tables
+     - C1 and C2 of each edge at every index transition
+
+A measured pin whose index run failed has no figures, and the build then fails, naming
+the pin, the figures and ngspice's message. No measured pin is written with direction
+only. The analog inouts of no pin class (AMUXBUS_A, AMUXBUS_B and the PAD_A pins) are
+written with direction only and stand in ``signoff/pending``.
 
 Side states
 -----------
 
-The levels of every driven pin in each state are in ``decks/side_states.toml``. Core and hv
-pins are measured in the operating state (pad enabled and not held, DM = 110, OE_N low,
-INP_DIS low, PAD loaded with 5 pF). PAD is measured with the driver off (OE_N high,
+The levels of every driven pin in each state are in ``decks/side_states.toml``. Core and
+hv pins are measured in the operating state (pad enabled and not held, DM = 110, OE_N
+low, INP_DIS low, PAD loaded with 5 pF). PAD is measured with the driver off (OE_N high,
 DM = 001, input buffer enabled) and driven through 1 mOhm. OUT with OE_N high and OE_N
 with DM = 001 are measured and printed only.
-
-Every run starts with one unmeasured rise and fall at the same transition. The first rise
-from the DC solution draws more charge than every later one on some pins (PAD: 2030 fC
-against 2004 fC at 0.3 ns; ENABLE_VDDIO: 15.45 fC against 15.35 fC), because internal nodes
-do not start in the state that an edge leaves them in. Before this was added, the
-whole-edge self-check failed on every run of those two pins. PAD's 20 mV steps hold for
-2.5 ns, where core and hv pins hold for 300 ps, because its ESD resistors and 0.5 pF settle
-slowly.
 
 Engine
 ------
 
 Each worker is a process that loads libngspice once, owns a run folder under
 ``build/runs/``, sets ``num_threads=1`` and loads the models and the prepared pad netlist
-once for each process and temperature (about 40 s). Further points reach the loaded
-circuit by ``alter`` on the level, select and waveform sources, the supplies, the PAD load
-and the PAD drive resistor. The deck text is still rendered for every point with every
-value written out, and its hash keys the cache. ``samplecap check alter`` compares points
+once for each process and temperature. Further points reach the loaded circuit by
+``alter`` on the level, select and waveform sources, the supplies, the PAD load and the
+PAD drive resistor. The deck text is still rendered for every point with every value
+written out, and its hash keys the cache. ``samplecap check alter`` compares points
 reached by alteration (other pin, transition and VCCD) with the same decks loaded afresh.
+A worker that dies has its point retried once in a fresh worker, and the point is a
+failed run when that worker dies too.
 
-Figures are stored to 10 significant digits, and the DC currents to 3. Runs reached by
-alteration and by a fresh load agree to about 1e-13 in a capacitance, because each DC
-solution starts from the previous one, so results with one and with two workers are equal
-at that precision.
+The cache stores figures to 10 significant digits and DC currents to 3, because runs
+reached by alteration and by a fresh load differ in the last digits (each DC solution
+starts from the previous one), so results with one and with two workers are equal at that
+precision. The measurement table stores every figure to 7 significant digits.
