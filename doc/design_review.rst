@@ -1,10 +1,11 @@
 Design review
 =============
 
-Each finding of the review of the plan, and each case of the second review, with its
-severity, the fix (or the reason for none) and what covers it. Parts not built yet are held
-by a row of ``signoff/pending``, named here by its key. Findings of our own runs close the
-table.
+samplecap measures the core-side pin capacitance of the sky130 GPIO pad in ngspice and
+writes it as Liberty. This page lists the faults found in that design, by the review of the
+plan, by the second review and by our own runs, each with its severity, the fix (or the
+reason for none) and what covers it. Parts not built yet are held by a row of
+``signoff/pending``, named here by its key. Findings of our own runs close the page.
 
 Severity: high means a wrong model could ship or CI could not finish, medium means a check
 could pass without judging, low means cost or clarity.
@@ -30,16 +31,16 @@ Ordinary operation
        calculation), the build's OUT rows (whole-edge agree, ramp figures differ)
    * - OpenSTA loads a pin with its range, not with rise_capacitance.
      - high
-     - Ranges hold the transition index in the operating state only; ``samplecap check
+     - Ranges hold the transition index in the operating state only. ``samplecap check
        values`` compares every range end and the capacitance attributes with the runs.
        The zeroed and perturbed Liberty copies belong to the STA part.
-     - ``samplecap check values``, ``tests/test_build_checks.py``; report_net and the
-       planted shift: pending row ``samplecap:design-sta``
+     - ``samplecap check values`` and ``tests/test_build_checks.py``. The report_net test
+       and the planted shift stand under pending row ``samplecap:design-sta``.
    * - The unseen-point gate had no Liberty value to compare.
      - high
      - Liberty hold-out points at the written corner, off the index in the first and last
        interval (seed 11, ``tests/cases/holdout.toml``), compared with the Liberty read back.
-     - ``samplecap check unseen``; fault ``pf_as_ff``
+     - ``samplecap check unseen`` and fault ``pf_as_ff``
    * - The SVM rarely ranks pins by shift size when each path ends at one pin.
      - high
      - Not built yet. The ranking is designed on STA data over 200 planting seeds.
@@ -70,7 +71,7 @@ Limits, errors and mode changes
      - ``signoff/gpiov2.toml`` biases the supplies and the held controls (HV controls at
        VDDIO, DM = 110) and sets PAD's levels at VDDIO. Every fault is caught by a project
        check run as a fault command. The pad arcs are not built yet.
-     - ``signoff run signoff/gpiov2.toml`` in CI with its time printed; pending row
+     - ``signoff run signoff/gpiov2.toml`` in CI with its time printed, and pending row
        ``samplecap:pad-arcs``
    * - The driver-enabled patch could be a no-op (OE_N alone leaves DM = 001).
      - medium
@@ -117,11 +118,11 @@ Budgets
      - high
      - In-simulation integrator and a measured step table against 2.5 ps.
      - ``doc/step_table.rst``
-   * - The receiver index must be fixed per release; libngspice keeps every plot.
+   * - The receiver index must be fixed per release, and libngspice keeps every plot.
      - low
      - The index is written in the table's header and the Liberty is rebuilt entry by entry
        from it. Each run saves only its vectors and destroys its plot.
-     - ``[[rebuilt]]`` in ``signoff/gpiov2.toml``; ``samplecap/runner.py``
+     - ``[[rebuilt]]`` in ``signoff/gpiov2.toml`` and ``samplecap/runner.py``
 
 Second review
 -------------
@@ -143,31 +144,31 @@ Second review
      - pending row ``samplecap:replay``
    * - 2. The CI refit can train on the held-out points that it is then judged by.
      - high
-     - The measurement table has a role column (index, middle, side, holdout) now; the
+     - The measurement table has a role column (index, middle, side, holdout) now, and the
        written Liberty takes index rows only. The surrogate fit is not built yet, and its
        row holds the rule that every fit leaves out held-out rows.
-     - ``samplecap/build.py`` (``library_from_table`` reads index rows only); pending row
+     - ``samplecap/build.py`` (``library_from_table`` reads index rows only) and pending row
        ``samplecap:surrogate``
    * - 3. CI checks unseen points only for a fixed subset.
      - high
      - CI compares the written Liberty with every held-out row of the table (no ngspice
        runs) and reruns a fixed subset afresh.
-     - ``samplecap check unseen --fresh`` in ``.ci/run``; pending row ``samplecap:full-build``
-       for the refit
+     - ``samplecap check unseen --fresh`` in ``.ci/run``, and pending row
+       ``samplecap:full-build`` for the refit
    * - 4. The capacitance values that OpenSTA uses are never checked for accuracy.
      - high
      - ``samplecap check values`` reads back capacitance, rise and fall capacitance and both
        ends of both ranges for every pin and compares them with the runs at 0.1 ns and at
        the transitions that set the range ends.
-     - ``samplecap check values`` in CI; ``tests/test_build_checks.py`` (ranges built from C1
-       are caught)
+     - ``samplecap check values`` in CI and ``tests/test_build_checks.py`` (ranges built
+       from C1 are caught)
    * - 5. No check shows that an altered circuit matches the deck its result is stored
        under.
      - high
      - ``samplecap check alter`` runs points with another pin, transition and VCCD by
        alteration and from a freshly loaded deck, and requires the figures to agree within
        1e-6. A point at another temperature loads its circuit afresh today.
-     - ``samplecap check alter`` in CI; pending row ``samplecap:alter-temperature``
+     - ``samplecap check alter`` in CI and pending row ``samplecap:alter-temperature``
 
 Findings of our own runs
 ------------------------
@@ -182,31 +183,33 @@ Findings of our own runs
      - covered by
    * - The first rise from the DC solution draws more charge than every later one on PAD
        (2030 fC against 2004 fC at 0.3 ns) and on ENABLE_VDDIO (15.45 fC against 15.35 fC),
-       so the whole-edge self-check failed on every run of those pins.
+       so the whole-edge self-check failed on every run of those pins (runs of the first
+       build at tt_025C_1v80, before the unmeasured edge pair was added).
      - high
      - Every run begins with one unmeasured rise and fall at the same transition.
-     - the whole-edge self-check of every run of the build; ``doc/method.rst``
-   * - PAD's 20 mV step did not settle within 300 ps, nor within 1.2 ns at a 2.5 ps step.
+     - the whole-edge self-check of every run of the build, described in ``doc/method.rst``
+   * - PAD's 20 mV step did not settle within 300 ps, nor within 1.2 ns at a 2.5 ps step
+       (PAD runs of the first build).
      - medium
      - PAD's steps hold for 2.5 ns.
      - the settle check of every PAD run
    * - With a 5 ps or 10 ps step, C1 and C2 at 0.01 ns missed the 2.5 ps result by up to
        0.84 percent, while 20 ps passed, because the split point of a 16.7 ps ramp fell
-       between time points.
+       between time points (``samplecap steps`` before the 50 percent corner was added).
      - medium
      - The waveform has a corner at each ramp's 50 percent point, so the simulator lands
        there.
      - ``doc/step_table.rst``
    * - Pin sources written as plain PWL sources made the OUT run stop with "timestep too
-       small" at the ramp; a behavioural source with a 0 V sense source in series runs.
+       small" at the ramp.
      - medium
-     - Every pin is driven by a behavioural source set by a level and a select source, which
-       ``alter`` changes without reloading (a reset after ``alterparam`` costs 20 s, a load
-       40 s).
+     - Every pin is driven by a behavioural source with a 0 V sense source in series, set by
+       a level and a select source, which ``alter`` changes without reloading the circuit.
      - ``samplecap check alter``
    * - A run reached by alteration and the same run from a fresh load differ by about 1e-13
        in a capacitance and 1e-8 in a DC current of a few pA, because the DC solution starts
-       from the previous one, so one and two workers did not give equal figures.
+       from the previous one, so one and two workers did not give equal figures (the one
+       against two workers test of ``tests/test_pad_engine.py``).
      - low
      - Figures are stored to 10 significant digits and DC currents to 3.
      - ``tests/test_pad_engine.py``
@@ -216,26 +219,144 @@ Findings of our own runs
      - The key holds the SHA-256 of the measurement code too.
      - ``samplecap/build.py`` (``Context.measurement_version``)
    * - ngspice ends some runs a few femtoseconds short of the stop time, and the window check
-       compared the ends to 1e-9 relative, so 39 of 80 middle runs of a first build failed.
+       compared the ends to 1e-9 relative, so 39 of 80 middle runs of the first build failed.
      - low
      - The run's end is compared with the stop time within 1 ps.
-     - every run of the build (``char/tt_025C_1v80.csv``: 268 runs, none failed)
+     - every run of the build (268 runs in ``char/tt_025C_1v80.csv``, none failed) and
+       ``tests/test_measure.py`` (a run 2 ps short fails, 0.5 ps short passes)
    * - The netlist fault (input-stage length doubled on OUT) was planned to move OUT by more
        than 0.5 percent. On the patched netlist OUT's 20 mV step no longer settles within its
-       300 ps hold (2.17e-8 A moved against a limit of 1.73e-8 A), so the run fails instead.
+       300 ps hold (2.17e-8 A moved against a limit of 1.73e-8 A in ``samplecap check
+       reproduce`` on the patched copy), so the run fails instead.
      - low
      - None needed. A failed run is a reproduction miss, and the check prints "reproduction
        missed" either way. The settle margin of the clean OUT run is not recorded in the table.
-     - fault ``out_input_length``; ``tests/test_faults.py`` checks that only OUT's input
+     - fault ``out_input_length``, and ``tests/test_faults.py`` checks that only OUT's input
        devices are lengthened
    * - signoff's logic check judges PAD as a three-state output by pulling it through
-       22.7 kOhm for 5.64 ns, and PAD's 0.53 pF reaches only 0.995 V and 0.656 V.
+       22.7 kOhm, and PAD's capacitance does not reach the float levels within the pull
+       (the figures are in the pending row).
      - medium
      - None in the design. The row stands in ``signoff/pending`` as a 'tool:' row, and
        ``samplecap check pad-deck`` stands in for the float.
      - ``signoff/pending``
-   * - Our capacitances lie 56 percent below the kit's pad Liberty (median over 20 pins).
+   * - Our capacitances lie far below the kit's pad Liberty (``samplecap check kit`` writes
+       the median over 20 pins to ``doc/kit_finding.rst``).
      - finding
      - Not a gate. The kit's SPICE netlist, which we simulate, holds no capacitor
        elements, so our figures carry no wiring capacitance.
      - ``doc/kit_finding.rst``
+
+Repairs after the first review
+------------------------------
+
+Faults found by running the landed characteriser from a clean clone and by reading it,
+each with the case that showed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 8 35 32
+
+   * - failing case
+     - severity
+     - fix
+     - covered by
+   * - A pin whose run failed shipped with no capacitance. With the SLOW row at 0.1 ns marked
+       failed in a copy of the table, ``samplecap build --ci`` wrote ``pin (SLOW)`` with
+       direction only, OpenSTA loaded it as 0 pF, the build exited 0, and ``check values``,
+       ``order`` and ``unseen`` passed, because they passed over pins without figures. OUT
+       without a value was sampled by ``reproduce`` but not compared.
+     - high
+     - The writer refuses a library in which a measured pin has no figures. The full and
+       CI builds fail and name the pin, the figures, the transition and ngspice's message.
+       Every check that reads a Liberty fails when a measured pin has no figures, and
+       ``check reproduce`` reads and validates its Liberty before any run.
+     - ``tests/test_build_checks.py`` (the SLOW copy fails the CI build, values, order and
+       unseen, and a Liberty with OUT as direction only fails reproduce before any run),
+       ``tests/test_liberty.py`` (the writer refuses an absent pin)
+   * - ``check values`` compared copies within the interpolation bound. A writer that put
+       C_rise into ``capacitance`` passed on 17 of 20 pins, and ranges taken from the
+       0.0316 ns rows passed on 4 pins.
+     - high
+     - Every attribute that copies a table row (capacitance, rise and fall capacitance,
+       both range ends and every receiver table entry) is compared at the writer's print
+       precision of 6 significant digits.
+     - ``tests/test_build_checks.py`` (C_rise as capacitance caught on all 20 pins, ranges
+       from the 0.0316 ns rows, least and greatest inside the index in either order,
+       receiver halves exchanged, half a printed unit just inside and past)
+   * - The Miller column was window loss on PAD. PAD at 0.1 ns gave 447 and 471 fF over the
+       ramp, 608 fF over the whole edge and 531 and 629 fF static, and the Miller column
+       was negative in 118 of 268 rows (PAD -298 fF at 0.01 ns, in the table rebuilt with
+       the split). A 10 fF capacitor behind 2 kOhm reads 3.21 fF at 0.01 ns.
+     - medium
+     - The table keeps, per pin, edge and transition, the static value at each rail,
+       C_whole, the total Miller part, the Miller part within the ramp and the charge after
+       the ramp, defined once in ``doc/method.rst``. The results page gives the split per
+       pin at 0.1 and 1.5 ns. The Liberty keeps the ramp figures.
+     - ``tests/test_ideal_deck.py`` (the RC against its closed-form charge at 0.01 and
+       1.5 ns, and OUT's charge after the ramp at 0.01 and 0.1 ns),
+       ``tests/test_pad_engine.py`` (both static values against AC analysis),
+       ``tests/test_measure.py`` (a late charge on one edge only, and the static step)
+   * - Errors ended in tracebacks. PDK_ROOT unset made ``report`` and ``check order``
+       raise, PDK_ROOT=/nonexistent gave a 15-line traceback from ``build``, ``report`` and
+       ``check pad-deck``, a Liberty without the pad cell given to ``check reproduce`` ran
+       5 simulations (139 s) before its traceback, a truncated kit Liberty broke ``check
+       kit``, and ``report`` needed the kit although it reads only the table.
+     - medium
+     - One PDK root lookup with the default that the README states (/opt/pdk). Every
+       project error prints ``samplecap: <message>`` and exits 1. Inputs are read and
+       validated before any simulation, and ``report`` takes the netlist changes from the
+       table's header.
+     - ``tests/test_cli.py``, ``tests/test_netlist.py``, ``tests/test_build_checks.py``
+   * - Limits and picks had no tests that could fail. A mutated copy passed with the order
+       threshold at 5 percent, the settle time at 0.6 ns, the step settle time at 20 ps, the
+       stop tolerance at 1e-9, without the whole-edge sign check or the positive-figure
+       check, and with first and last values in place of least and greatest. The hold-out
+       test compared with its own index, the kit test compared the kit with itself and the
+       deck test accepted any exception.
+     - medium
+     - Each limit has a case just inside and just past it, each pick is fed unequal values in
+       both orders, and each missing or garbled input has a test that must fail.
+     - ``tests/test_measure.py``, ``tests/test_build_checks.py``, ``tests/test_steps.py``,
+       ``tests/test_kit.py``, ``tests/test_deck.py``, ``tests/test_cli.py``
+   * - The hold-out points of the first interval were drawn over 0.01 to 0.1 ns, and the
+       index gained 0.0316 ns, so 12 of 20 pins had no hold-out point in the committed
+       first interval.
+     - medium
+     - ``samplecap holdout`` draws in the first and last interval of each corner's committed
+       index (seed 11), and the table was rebuilt with the new points.
+     - ``tests/test_build_checks.py`` (the hold-out file against the committed index)
+   * - A test input copied the kit. ``tests/cases/liberty_kit_small.lib`` had 40 of its 69
+       lines equal to lines of the kit's pad Liberty.
+     - low
+     - Written afresh in our own form with made-up values.
+     - ``tests/test_kit.py``
+   * - Documents gave figures without their runs, the same number in several files, a wrong
+       pull time in the 'tool:' row (5.64 ns for 5.36 ns) and a stored precision of 10
+       digits for a table written with 7.
+     - low
+     - Each figure names its run, PAD's capacitance is given in the pending row and the
+       results page only, and ``doc/method.rst`` states both precisions and how each
+       Liberty attribute comes from the rows.
+     - ``README.md``, ``doc/method.rst``, ``signoff/pending``
+   * - The build printed no plan, its progress lines named no stage, and ``check pad-deck``,
+       ``reproduce`` and ``alter`` printed no progress.
+     - low
+     - ``samplecap build`` prints its plan (runs per stage and workers) before the first
+       run, and every progress line names its stage or check.
+     - the build log of the committed table, ``tests/test_build_checks.py`` (progress of
+       alter and pad-deck)
+   * - ``liberty.py`` did four jobs, the table code sat in the build and the CI build in the
+       checks, and dead code remained (an always-true map, unused imports and worker index,
+       an rsync install, a warning filter that matched nothing).
+     - low
+     - The Liberty reader, writer, kit files, bound and interpolation, table and CI build
+       each have their place. The dead code is gone. The measurement code's hash changed,
+       so the table and Liberty were rebuilt.
+     - ``char/tt_025C_1v80.csv`` (``samplecap build --corner tt_025C_1v80 --jobs 6``: 268
+       runs, none failed, 831 s), whose Liberty equals the previous one entry by entry
+   * - A worker's death was never tested.
+     - medium
+     - None needed in the runner. A test kills a worker in the middle of a point.
+     - ``tests/test_runner.py`` (the point is retried once in a fresh worker, and stored
+       as a failure when that worker dies too)

@@ -1,9 +1,11 @@
+import math
 import os
 import sys
+import time
 
 from . import bound, build, deck, holdout, kit, liberty, measure, pins, table
 from .errors import ProjectError
-from .liberty_reader import LibertyError, pin_figures, read_library
+from .liberty_reader import RECEIVER_TABLES, LibertyError, pin_figures, read_library
 from .ngspice import Ngspice, NgspiceError
 from .runner import Worker
 
@@ -14,8 +16,9 @@ REPRODUCTION_SAMPLE = ("OUT", "OE_N", "DM[0]", "ENABLE_H", "PAD")
 REPRODUCTION_TRANSITION = 0.1
 FRESH_HOLDOUT = (("OUT", "first"), ("DM[0]", "last"), ("ENABLE_H", "first"),
                  ("HLD_H_N", "last"), ("PAD", "first"), ("PAD", "last"))
-RECEIVER_FIGURES = {"receiver_capacitance1_rise": "c1_rise", "receiver_capacitance2_rise": "c2_rise",
-                    "receiver_capacitance1_fall": "c1_fall", "receiver_capacitance2_fall": "c2_fall"}
+# A table figure has seven digits and the Liberty prints six, so an expected value often lies
+# exactly half a unit from the printed one; this share of the half unit covers binary rounding.
+FLOAT_SLACK = 1e-6                # share of half a printed unit
 
 
 class CheckFailed(ProjectError):
@@ -43,7 +46,10 @@ def written_library(context, header, rows):
 
 
 def measured_figures(parsed, path):
-    """Every measured pin's figures from a read library; a pin without them fails the check."""
+    """Every measured pin's figures from a read library; a library without the pad cell, or a
+    measured pin without its figures, fails the check."""
+    if pins.CELL not in parsed["cells"]:
+        raise CheckFailed(f"{path}: no cell {pins.CELL} in library {parsed['name']}")
     figures, problems = {}, []
     for pin in pins.DRIVEN:
         try:
@@ -63,7 +69,7 @@ def liberty_curve(parsed, pin, figure):
         first = figures[f"receiver_capacitance1_{edge}"]
         second = figures[f"receiver_capacitance2_{edge}"]
         return first["index"], [500.0 * (a + b) for a, b in zip(first["values"], second["values"])]
-    table_name = {value: key for key, value in RECEIVER_FIGURES.items()}[figure]
+    table_name = {value: key for key, value in RECEIVER_TABLES.items()}[figure]
     return figures[table_name]["index"], [1000.0 * value for value in figures[table_name]["values"]]
 
 
@@ -78,42 +84,86 @@ def compare_row(parsed, row, figures):
     return worst
 
 
+class Progress:
+    """Lines before and after each run of a check that runs in this process, in the form of the
+    runner's progress lines."""
+
+    def __init__(self, check, total, enabled=True):
+        self.check = check
+        self.total = total
+        self.enabled = enabled
+        self.done = 0
+        self.failed = 0
+        self.started = time.monotonic()
+
+    def before(self, what):
+        self.line(f"run {self.done + 1}/{self.total}: {what}")
+
+    def after(self, ok):
+        self.done += 1
+        self.failed += 0 if ok else 1
+        self.line(f"{self.done}/{self.total} runs, {self.failed} failed, "
+                  f"{time.monotonic() - self.started:.0f} s")
+
+    def line(self, text):
+        if self.enabled:
+            print(f"samplecap: {self.check}: {text}", file=sys.stderr, flush=True)
+
+
 # UNSEEN POINTS
 
-def check_unseen(context, fresh=False):
-    header, rows = committed_table(context)
-    path, parsed = written_library(context, header, rows)
-    holdout = [row for row in rows if row["role"] == "holdout"]
-    expected = {(row["pin"], row["tr_ns"]) for row in holdout.load_holdout()
-                if row["corner"] == context.corner.name}
-    found = {(row["pin"], row["tr_ns"]) for row in holdout}
-    problems = []
-    if expected - found:
-        problems.append(f"hold-out points missing from the table: {sorted(expected - found)}")
-    compared = list(holdout)
-    if fresh:
-        subset = [row for row in holdout.load_holdout() if row["corner"] == context.corner.name
-                  and (row["pin"], row["interval"]) in FRESH_HOLDOUT]
-        points = [context.point(row["pin"], row["tr_ns"]) for row in subset]
-        outcomes, _ = context.run(points, use_cache=False)
-        for row, outcome in zip(subset, outcomes):
-            entry = {"pin": row["pin"], "tr_ns": row["tr_ns"], "role": "fresh",
-                     "status": "ok" if outcome.ok else "failed", "message": outcome.message}
-            entry.update(outcome.figures)
-            compared.append(entry)
-    worst_by_class = {}
+def listed_holdout(corner_name):
+    try:
+        return [row for row in holdout.load_holdout() if row["corner"] == corner_name]
+    except holdout.HoldoutError as error:
+        raise CheckFailed(f"hold-out points not read: {error}") from None
+
+
+def unseen_problems(parsed, compared):
+    """Rows past the bound, and the worst row of each pin class as (share, label, figure,
+    measured, predicted)."""
+    problems, worst_by_class = [], {}
     for row in compared:
         label = f"{row['pin']} at {row['tr_ns']:g} ns ({row['role']})"
         if row["status"] != "ok":
             problems.append(f"{label}: run failed: {row['message']}")
             continue
-        share, (figure, measured, predicted) = compare_row(parsed, row, build.LIBERTY_CURVES)
+        try:
+            share, (figure, measured, predicted) = compare_row(parsed, row, build.LIBERTY_CURVES)
+        except (LibertyError, ValueError) as error:
+            problems.append(f"{label}: not compared: {error}")
+            continue
         pin_class = pins.PIN_BY_NAME[row["pin"]].pin_class
-        if share > worst_by_class.get(pin_class, (0.0,))[0]:
+        if share > worst_by_class.get(pin_class, (-1.0,))[0]:
             worst_by_class[pin_class] = (share, label, figure, measured, predicted)
         if share > 1.0:
             problems.append(f"{label}: {figure} measured {measured:.4f} fF, "
                             f"Liberty {predicted:.4f} fF")
+    return problems, worst_by_class
+
+
+def check_unseen(context, fresh=False):
+    header, rows = committed_table(context)
+    path, parsed = written_library(context, header, rows)
+    listed = listed_holdout(context.corner.name)
+    stored = [row for row in rows if row["role"] == "holdout"]
+    expected = {(row["pin"], row["tr_ns"]) for row in listed}
+    found = {(row["pin"], row["tr_ns"]) for row in stored}
+    problems = []
+    if expected - found:
+        problems.append(f"hold-out points missing from the table: {sorted(expected - found)}")
+    compared = list(stored)
+    if fresh:
+        subset = [row for row in listed if (row["pin"], row["interval"]) in FRESH_HOLDOUT]
+        points = [context.point(row["pin"], row["tr_ns"]) for row in subset]
+        outcomes, _ = context.run(points, use_cache=False, stage="unseen")
+        for row, outcome in zip(subset, outcomes):
+            entry = {"pin": row["pin"], "tr_ns": row["tr_ns"], "role": "fresh",
+                     "status": "ok" if outcome.ok else "failed", "message": outcome.message}
+            entry.update(outcome.figures)
+            compared.append(entry)
+    missed, worst_by_class = unseen_problems(parsed, compared)
+    problems += missed
     print(f"Liberty unseen points: {len(compared)} compared with {path}")
     for pin_class, (share, label, figure, measured, predicted) in sorted(worst_by_class.items()):
         error = 100 * abs(predicted - measured) / measured
@@ -167,14 +217,35 @@ def check_order(context):
 
 # CAPACITANCE ATTRIBUTES THAT OPENSTA LOADS
 
+def printed_from(expected, written, digits=liberty.PRINT_DIGITS):
+    """Whether a written number is the expected one printed to its significant digits, that is at
+    most half a unit of the last printed digit away."""
+    if expected == 0:
+        return written == 0
+    half_unit = 0.5 * 10.0 ** (math.floor(math.log10(abs(expected))) - digits + 1)
+    return abs(written - expected) <= half_unit * (1 + FLOAT_SLACK)
+
+
 def value_problems(parsed, header, rows):
-    index = sorted(float(value) for value in header["index"].split())
+    """The attributes and receiver table entries that copy a table row, against the runs at the
+    writer's print precision."""
+    index = table.index_of(header)
     by_pin = build.operating_rows(rows)
     problems, compared = [], 0
     for pin in pins.DRIVEN:
-        figures = pin_figures(parsed, pin)
-        entries = by_pin[pin]
+        try:
+            figures = pin_figures(parsed, pin)
+        except LibertyError as error:
+            problems.append(str(error))
+            continue
+        entries = by_pin.get(pin, {})
+        needed = sorted(set(index) | {liberty.TYPICAL_TRANSITION})
+        lacking = [tr for tr in needed if tr not in entries or entries[tr]["status"] != "ok"]
+        if lacking:
+            problems.append(f"{pin}: no ok run at {', '.join(f'{tr:g}' for tr in lacking)} ns")
+            continue
         typical = entries[liberty.TYPICAL_TRANSITION]
+        # fF from the runs, pF in the Liberty
         expected = {
             "rise_capacitance": (typical["c_rise"], figures["rise_capacitance"]),
             "fall_capacitance": (typical["c_fall"], figures["fall_capacitance"]),
@@ -186,11 +257,21 @@ def value_problems(parsed, header, rows):
             written = figures[f"{edge}_capacitance_range"]
             expected[f"{edge}_capacitance_range low ({low_tr:g} ns)"] = (low, written[0])
             expected[f"{edge}_capacitance_range high ({high_tr:g} ns)"] = (high, written[1])
+        for table_name, curve in RECEIVER_TABLES.items():
+            written = figures[table_name]
+            if len(written["index"]) != len(index) or not all(
+                    printed_from(tr, value) for tr, value in zip(index, written["index"])):
+                problems.append(f"{pin} {table_name}: index {written['index']} is not the "
+                                f"table's index {index}")
+                continue
+            for tr, value in zip(index, written["values"]):
+                expected[f"{table_name} at {tr:g} ns"] = (entries[tr][curve], value)
         for name, (measured, value) in expected.items():
             compared += 1
-            if not bound.within_bound(measured, 1000.0 * value):
-                problems.append(f"{pin} {name}: runs give {measured:.4f} fF, "
-                                f"Liberty {1000.0 * value:.4f} fF")
+            if not printed_from(measured / 1000.0, value):
+                problems.append(f"{pin} {name}: runs give {measured:.7g} fF, Liberty "
+                                f"{1000.0 * value:.7g} fF, not the run printed to "
+                                f"{liberty.PRINT_DIGITS} digits")
     return problems, compared
 
 
@@ -206,15 +287,23 @@ def check_values(context):
 
 # REPRODUCTION
 
-def check_reproduce(context):
-    committed = os.path.join(build.ROOT, "liberty", context.corner.name, "samplecap_gpiov2.lib")
+def committed_liberty(path):
+    """A Liberty read and checked for the pad cell and every measured pin's figures."""
     try:
-        parsed = read_library(committed)
+        parsed = read_library(path)
     except LibertyError as error:
-        raise CheckFailed(f"reproduction missed: committed Liberty not read: {error}")
-    points = [context.point(pin, REPRODUCTION_TRANSITION) for pin in REPRODUCTION_SAMPLE]
-    outcomes, _ = context.run(points, use_cache=False)
-    problems = []
+        raise CheckFailed(f"Liberty {path} not read: {error}") from None
+    except (ValueError, IndexError, KeyError, TypeError) as error:
+        # the reader names most faults itself; any other fault of the file fails the same way
+        raise CheckFailed(f"Liberty {path} not read: {type(error).__name__}: {error}") from None
+    measured_figures(parsed, path)
+    return parsed
+
+
+def reproduction_problems(parsed, points, outcomes):
+    """Reruns against the Liberty interpolated at their transitions: the problems past
+    REPRODUCTION_LIMIT, and one line per figure."""
+    problems, lines = [], []
     for point, outcome in zip(points, outcomes):
         if not outcome.ok:
             problems.append(f"{point.pin}: run failed: {outcome.message}")
@@ -222,12 +311,32 @@ def check_reproduce(context):
         for figure in build.LIBERTY_CURVES:
             index, values = liberty_curve(parsed, point.pin, figure)
             stored = bound.interpolate(index, values, point.tr_ns)
-            error = abs(outcome.figures[figure] - stored) / stored
-            print(f"  {point.pin} {figure} at {point.tr_ns:g} ns: rerun {outcome.figures[figure]:.4f} fF, "
-                  f"committed {stored:.4f} fF ({100 * error:.3f} percent)")
+            rerun = outcome.figures[figure]
+            if stored <= 0:
+                problems.append(f"{point.pin} {figure}: committed {stored:.4f} fF is not positive")
+                continue
+            error = abs(rerun - stored) / stored
+            lines.append(f"  {point.pin} {figure} at {point.tr_ns:g} ns: rerun {rerun:.4f} fF, "
+                         f"committed {stored:.4f} fF ({100 * error:.3f} percent)")
             if error > REPRODUCTION_LIMIT:
-                problems.append(f"{point.pin} {figure}: rerun {outcome.figures[figure]:.4f} fF, "
+                problems.append(f"{point.pin} {figure}: rerun {rerun:.4f} fF, "
                                 f"committed {stored:.4f} fF")
+    return problems, lines
+
+
+def check_reproduce(context, liberty_path=None):
+    path = liberty_path or os.path.join(build.ROOT, "liberty", context.corner.name,
+                                        "samplecap_gpiov2.lib")
+    try:
+        parsed = committed_liberty(path)
+    except CheckFailed as error:
+        raise CheckFailed(f"reproduction missed: {error}") from None
+
+    points = [context.point(pin, REPRODUCTION_TRANSITION) for pin in REPRODUCTION_SAMPLE]
+    outcomes, _ = context.run(points, use_cache=False, stage="reproduce")
+    problems, lines = reproduction_problems(parsed, points, outcomes)
+    for line in lines:
+        print(line)
     if problems:
         raise CheckFailed("reproduction missed:\n  " + "\n  ".join(problems))
     print("reproduction check passed")
@@ -243,13 +352,17 @@ def check_pad_deck(context):
     path = os.path.join(folder, "pad_driver_off.sp")
     with open(path, "w") as handle:
         handle.write(text)
+    progress = Progress("pad-deck", 1, context.progress)
+    progress.before(f"PAD operating point at VDDIO/2 from {path}")
     spice = Ngspice()
     try:
         spice.load(text)
         spice.run_commands(["save v_pad#branch", "op"])
         current = spice.vector("v_pad#branch")[0]
     except NgspiceError as error:
+        progress.after(False)
         raise CheckFailed(f"PAD deck {path} did not run: {error}")
+    progress.after(True)
     try:
         measure.driver_off(current)
     except measure.MeasurementError as error:
@@ -259,30 +372,50 @@ def check_pad_deck(context):
 
 # ALTERATION AGAINST A FRESH LOAD
 
-def check_alter(context):
-    start = context.point("OUT", REPRODUCTION_TRANSITION)
-    corner = context.corner
-    targets = [context.point("OUT", 0.3, vccd=corner.vccd - 0.1),
-               context.point("DM[0]", 1.0, vccd=corner.vccd + 0.1)]
-    altered = Worker(context.netlist, context.models)
-    first = altered.run(start)
-    if not first.ok:
-        raise CheckFailed(f"alteration check: start point failed: {first.message}")
-    problems = []
-    for target in targets:
-        by_alter = altered.run(target)
-        fresh = Worker(context.netlist, context.models).run(target)
+def alteration_problems(pairs):
+    """(target, altered outcome, fresh outcome) triples: the problems past ALTER_LIMIT, and one
+    line per figure."""
+    problems, lines = [], []
+    for target, by_alter, fresh in pairs:
         if not (by_alter.ok and fresh.ok):
             problems.append(f"{target.pin}: altered {by_alter.message or 'ok'}, "
                             f"fresh {fresh.message or 'ok'}")
             continue
         for figure in build.LIBERTY_CURVES:
             a, b = by_alter.figures[figure], fresh.figures[figure]
-            error = abs(a - b) / abs(b)
-            print(f"  {target.pin} at {target.tr_ns:g} ns, VCCD {target.vccd:g} V, {figure}: "
-                  f"altered {a:.6f} fF, fresh load {b:.6f} fF")
+            error = abs(a - b) / abs(b) if b else math.inf
+            lines.append(f"  {target.pin} at {target.tr_ns:g} ns, VCCD {target.vccd:g} V, {figure}: "
+                         f"altered {a:.6f} fF, fresh load {b:.6f} fF")
             if error > ALTER_LIMIT:
                 problems.append(f"{target.pin} {figure}: altered {a:.6f}, fresh {b:.6f} fF")
+    return problems, lines
+
+
+def check_alter(context):
+    start = context.point("OUT", REPRODUCTION_TRANSITION)
+    corner = context.corner
+    targets = [context.point("OUT", 0.3, vccd=corner.vccd - 0.1),
+               context.point("DM[0]", 1.0, vccd=corner.vccd + 0.1)]
+    progress = Progress("alter", 1 + 2 * len(targets), context.progress)
+
+    def timed(worker, point, how):
+        progress.before(f"{point.pin} at {point.tr_ns:g} ns, VCCD {point.vccd:g} V, {how}")
+        outcome = worker.run(point)
+        progress.after(outcome.ok)
+        return outcome
+
+    altered = Worker(context.netlist, context.models)
+    first = timed(altered, start, "loaded")
+    if not first.ok:
+        raise CheckFailed(f"alteration check: start point failed: {first.message}")
+    pairs = []
+    for target in targets:
+        by_alter = timed(altered, target, "altered circuit")
+        fresh = timed(Worker(context.netlist, context.models), target, "fresh load")
+        pairs.append((target, by_alter, fresh))
+    problems, lines = alteration_problems(pairs)
+    for line in lines:
+        print(line)
     if problems:
         raise CheckFailed("alteration check missed:\n  " + "\n  ".join(problems))
     print("alteration check passed: altered circuits give the figures of freshly loaded decks")
@@ -330,9 +463,6 @@ CHECKS = {
 
 
 def run_check(name, context, **options):
-    try:
-        CHECKS[name](context, **options)
-    except CheckFailed as failure:
-        print(str(failure))
-        return 1
+    """One check; a miss raises CheckFailed, which the command line prints as its last line."""
+    CHECKS[name](context, **options)
     return 0

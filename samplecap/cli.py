@@ -66,12 +66,18 @@ def command_report(arguments):
 
 def command_check(arguments):
     from . import checks
+    options = {}
+    if arguments.fresh:
+        if arguments.name != "unseen":
+            print("--fresh goes with the unseen check only", file=sys.stderr)
+            return 2
+        options["fresh"] = True
+    if arguments.liberty:
+        if arguments.name != "reproduce":
+            print("--liberty goes with the reproduce check only", file=sys.stderr)
+            return 2
+        options["liberty_path"] = arguments.liberty
     context = build.Context(arguments.corner, arguments.jobs)
-    options = {"fresh": True} if arguments.fresh else {}
-    if arguments.fresh and arguments.name != "unseen":
-        parser_error = "--fresh goes with the unseen check only"
-        print(parser_error, file=sys.stderr)
-        return 2
     return checks.run_check(arguments.name, context, **options)
 
 
@@ -110,6 +116,8 @@ def dispatch(argv=None):
                                       "alter"])
     sub.add_argument("--fresh", action="store_true",
                      help="unseen: also rerun a fixed subset of the hold-out points afresh")
+    sub.add_argument("--liberty", metavar="PATH",
+                     help="reproduce: the Liberty to compare with (default: the committed one)")
     arguments = parser.parse_args(argv)
     return arguments.function(arguments)
 

@@ -43,7 +43,7 @@ def included_files(library, section):
     while queue:
         base, body = queue.pop(0)
         for name in re.findall(r"^\.include\s+\"?([^\"\s]+)\"?", body, re.MULTILINE | re.IGNORECASE):
-            path = os.path.normpath(os.path.join(base, name))
+            path = os.path.realpath(os.path.join(base, name))
             if path in found:
                 continue
             if not os.path.exists(path):

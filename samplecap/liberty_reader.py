@@ -184,10 +184,12 @@ class Parser:
 def parse_file(path):
     path = os.fspath(path)
     try:
-        with open(path) as handle:
+        with open(path, encoding="utf-8") as handle:
             text = handle.read()
     except OSError as error:
         raise LibertyError(f"cannot read {path}: {error}") from error
+    except UnicodeDecodeError as error:
+        raise LibertyError(f"{path}: byte {error.start} is not UTF-8 text") from None
     return Parser(tokenize(text, path), path).library()
 
 
@@ -200,10 +202,16 @@ def float_list(value, where):
         raise LibertyError(f"{where}: {value!r} is not a list of numbers") from error
 
 
+def one_list(arguments, where, name):
+    if len(arguments) != 1:
+        raise LibertyError(f"{where}: {name} must hold one quoted list, found {len(arguments)} values")
+    return float_list(arguments[0], where)
+
+
 def receiver_table(group, templates, where):
     index = group.complex.get("index_1")
     if index:
-        index = float_list(index[-1][0], where)
+        index = one_list(index[-1], where, "index_1")
     else:
         index = templates.get(group.name())
         if index is None:
@@ -212,7 +220,7 @@ def receiver_table(group, templates, where):
     if not values or len(values[-1]) != 1:
         raise LibertyError(f"{where}: values must be one row")
     values = float_list(values[-1][0], where)
-    if len(values) != len(index):
+    if not values or len(values) != len(index):
         raise LibertyError(f"{where}: {len(values)} values for {len(index)} index points")
     return {"index": index, "values": values}
 
@@ -234,7 +242,8 @@ def read_library(path):
     for template in library.children("lu_table_template"):
         index = template.complex.get("index_1")
         if index:
-            templates[template.name()] = float_list(index[-1][0], f"{path} template {template.name()}")
+            templates[template.name()] = one_list(index[-1], f"{path} template {template.name()}",
+                                                  "index_1")
 
     cells = {}
     for cell in library.children("cell"):

@@ -16,6 +16,8 @@ FIGURES = ("c_rise", "c_fall", "c1_rise", "c2_rise", "c1_fall", "c2_fall",
            "c_static_low", "c_static_high", "c_whole_rise", "c_whole_fall",
            "miller_total_rise", "miller_total_fall", "miller_ramp_rise", "miller_ramp_fall",
            "after_rise", "after_fall", "q_whole_rise", "q_whole_fall", "i_dc_low", "i_dc_high")
+SPLIT_FIGURES = ("miller_total_rise", "miller_total_fall", "miller_ramp_rise", "miller_ramp_fall",
+                 "after_rise", "after_fall")
 POSITIVE_FIGURES = ("c_rise", "c_fall", "c1_rise", "c2_rise", "c1_fall", "c2_fall",
                     "c_static_low", "c_static_high")
 
@@ -182,13 +184,7 @@ def measure(waves, line, swing, dv, use_integrator=True, checked=True):
         "i_dc_high": i_high,
     }
 
-    # split of the load: static mean, Miller part over the whole edge and within the ramp,
-    # and the charge that arrives after the ramp
-    static = 0.5 * (c_static_low + c_static_high)
-    for edge in ("rise", "fall"):
-        figures[f"miller_total_{edge}"] = figures[f"c_whole_{edge}"] - static
-        figures[f"miller_ramp_{edge}"] = figures[f"c_{edge}"] - static
-        figures[f"after_{edge}"] = figures[f"c_whole_{edge}"] - figures[f"c_{edge}"]
+    figures.update(split(figures))
     for name, value in figures.items():
         if not math.isfinite(value):
             raise MeasurementError(f"{name} is not finite")
@@ -196,6 +192,18 @@ def measure(waves, line, swing, dv, use_integrator=True, checked=True):
         if checked and figures[name] <= 0:
             raise MeasurementError(f"{name} is not positive: {figures[name]:.4g} fF")
     return figures
+
+
+def split(figures):
+    """The Miller parts over the whole edge and within the ramp, and the charge after the ramp,
+    from the static, whole-edge and ramp figures."""
+    static = 0.5 * (figures["c_static_low"] + figures["c_static_high"])
+    parts = {}
+    for edge in ("rise", "fall"):
+        parts[f"miller_total_{edge}"] = figures[f"c_whole_{edge}"] - static
+        parts[f"miller_ramp_{edge}"] = figures[f"c_{edge}"] - static
+        parts[f"after_{edge}"] = figures[f"c_whole_{edge}"] - figures[f"c_{edge}"]
+    return parts
 
 
 def driver_off(current, limit=DRIVER_OFF_LIMIT):

@@ -13,6 +13,8 @@ from .ngspice import Ngspice, NgspiceError
 # Figures are stored to a fixed precision. A run from a loaded circuit and one from a fresh
 # load agree to about 1e-13 in a capacitance, because each DC solution starts from the last
 # one, and to about 1e-8 in a DC current of a few pA, which is a difference of two charges.
+# The split figures are differences of nearly equal capacitances, so they are formed again
+# from the rounded figures rather than rounded themselves.
 STORED_DIGITS = 10
 CURRENT_DIGITS = 3
 CURRENT_FIGURES = ("i_dc_low", "i_dc_high")
@@ -30,8 +32,10 @@ class Outcome:
 
 
 def round_figures(figures):
-    return {name: float(f"{value:.{CURRENT_DIGITS if name in CURRENT_FIGURES else STORED_DIGITS}g}")
-            for name, value in figures.items()}
+    rounded = {name: float(f"{value:.{CURRENT_DIGITS if name in CURRENT_FIGURES else STORED_DIGITS}g}")
+               for name, value in figures.items() if name not in measure.SPLIT_FIGURES}
+    rounded.update(measure.split(rounded))
+    return rounded
 
 
 # WORKER SIDE

@@ -1,3 +1,5 @@
+import tomllib
+
 import pytest
 
 from samplecap import deck, pins
@@ -36,25 +38,32 @@ def test_waveform_times_increase_and_ramps_meet_the_transition():
 def test_garbled_template_fails(tmp_path):
     template = tmp_path / "broken.sp"
     template.write_text("title\n.lib $models $process\nV1 a 0 dc $unknown_value\n.end\n")
-    with pytest.raises(KeyError):
+    with pytest.raises(KeyError, match="unknown_value"):
         deck.render(POINT, "/netlist.spice", "/models.lib", template=str(template))
 
 
 def test_garbled_side_states_fail(tmp_path):
     states = tmp_path / "states.toml"
     good = open(pins.SIDE_STATE_FILE).read()
+    # every message names all three lists, so each match takes the faulty entry too
     states.write_text(good.replace('SLOW = "0"', 'SLOW = "half"', 1))
-    with pytest.raises(ValueError, match="bad levels"):
+    with pytest.raises(ValueError, match=r"state operating: missing \[\], unknown \[\], "
+                                         r"bad levels \{'SLOW': 'half'\}"):
         pins.load_states(str(states))
     states.write_text(good.replace('SLOW = "0"\n', "", 1))
-    with pytest.raises(ValueError, match="missing"):
+    with pytest.raises(ValueError, match=r"state operating: missing \['SLOW'\], unknown \[\], "
+                                         r"bad levels \{\}"):
+        pins.load_states(str(states))
+    states.write_text(good.replace('SLOW = "0"\n', 'SLOW = "0"\nNOPIN = "0"\n', 1))
+    with pytest.raises(ValueError, match=r"state operating: missing \[\], unknown \['NOPIN'\], "
+                                         r"bad levels \{\}"):
         pins.load_states(str(states))
     states.write_text(good + "\n[broken\n")
-    with pytest.raises(Exception):
+    with pytest.raises(tomllib.TOMLDecodeError):
         pins.load_states(str(states))
 
 
 def test_garbled_deck_is_an_ngspice_error():
     spice = Ngspice()
-    with pytest.raises(NgspiceError):
+    with pytest.raises(NgspiceError, match="circuit not loaded: .*unknown subckt"):
         spice.load("garbled deck\nX1 a b no_such_subcircuit\nR1 a 0 1k\n.end\n")

@@ -9,13 +9,29 @@ import tomllib
 
 import pytest
 
-from samplecap import build, checks, netlist, pins
+from samplecap import build, checks, liberty_reader, netlist, pins, table
 
 ROOT = build.ROOT
 FAULT_FOLDER = os.path.join(ROOT, "tests", "faults")
 CONFIGURATION = os.path.join(ROOT, "signoff", "gpiov2.toml")
 CORNER = "tt_025C_1v80"
 NAMES = ("pf_as_ff", "swapped_rise_fall", "pad_driver_on", "out_input_length")
+PROBE = """
+import json
+from samplecap import liberty, liberty_reader, pins
+index = [0.01, 0.1, 1.5]
+measured = {}
+for number, pin in enumerate(pins.DRIVEN):
+    measured[pin] = {curve: [0.001 * (number + 1) * (1 + 0.1 * place) * (1 + 0.01 * position)
+                             for position in range(len(index))]
+                     for place, curve in enumerate(liberty.CURVES)}
+library = {"name": "probe", "corner": "tt_025C_1v80", "process": "tt", "vccd": 1.8, "vddio": 3.3,
+           "temp": 25.0, "generator": "probe", "index": index, "pins": measured}
+liberty.write_library(library, "probe.lib")
+parsed = liberty_reader.read_library("probe.lib")
+figures = {pin: liberty_reader.pin_figures(parsed, pin) for pin in pins.DRIVEN}
+print(json.dumps({"unit": parsed["complex"]["capacitive_load_unit"], "figures": figures}))
+"""
 
 
 def faults():
@@ -54,6 +70,12 @@ def python_in(copy, code):
     result = run_in(copy, ["-c", code])
     assert result.returncode == 0, result.stdout + result.stderr
     return result.stdout
+
+
+def missed_pins(stdout, says):
+    """The pins named on the problem lines that follow the check's failure message."""
+    problems = stdout.split(says, 1)[1].splitlines()[1:]
+    return {line.strip().split(":")[0].split(" ")[0] for line in problems if line.startswith("  ")}
 
 
 # CONFIGURATION
@@ -98,33 +120,78 @@ def test_writer_fault_is_caught(tmp_path, name):
     assert result.returncode != 0, result.stdout + result.stderr
     assert entry["says"] in result.stdout, result.stdout + result.stderr
 
+    # pf_as_ff misses every hold-out pin, swapped_rise_fall the swapped pin alone
+    _, rows = table.read_table(build.table_path(CORNER))
+    expected = {"pf_as_ff": {row["pin"] for row in rows if row["role"] == "holdout"},
+                "swapped_rise_fall": {"DM[1]"}}[name]
+    assert missed_pins(result.stdout, entry["says"]) == expected, result.stdout
+
+
+def probe(copy):
+    """A library of every measured pin, written and read back by the copy's own writer and reader."""
+    return json.loads(python_in(copy, PROBE))
+
+
+def written_values(figures):
+    """Every capacitance value of a pin as written, by name."""
+    values = {name: figures[name] for name in ("capacitance", "rise_capacitance", "fall_capacitance")}
+    for name in ("rise_capacitance_range", "fall_capacitance_range"):
+        values[f"{name} low"], values[f"{name} high"] = figures[name]
+    for table_name in liberty_reader.RECEIVER_TABLES:
+        for position, value in enumerate(figures[table_name]["values"]):
+            values[f"{table_name}[{position}]"] = value
+    return values
+
 
 def test_pf_as_ff_scales_every_value(tmp_path):
+    clean = probe(project_copy(tmp_path / "clean"))
     copy = project_copy(tmp_path / "project")
     apply_patch(copy, "pf_as_ff")
-    code = """
-from samplecap import liberty
-figures = {curve: [0.001 * (position + 1) for position in range(3)] for curve in liberty.CURVES}
-library = {"name": "probe", "corner": "tt_025C_1v80", "process": "tt", "vccd": 1.8, "vddio": 3.3,
-           "temp": 25.0, "generator": "probe", "index": [0.01, 0.1, 1.5], "pins": {"OUT": figures}}
-liberty.write_library(library, "probe.lib")
-print(liberty.read_library("probe.lib")["complex"]["capacitive_load_unit"])
-figures = liberty.pin_figures(liberty.read_library("probe.lib"), "OUT")
-print(figures["capacitance"], figures["rise_capacitance_range"][1],
-      figures["receiver_capacitance1_fall"]["values"][2])
-"""
-    unit, values = python_in(copy, code).splitlines()
-    assert unit == "[[1.0, 'pf']]"
-    capacitance, highest, receiver = (float(value) for value in values.split())
-    assert capacitance == pytest.approx(2.0)
-    assert highest == pytest.approx(3.0)
-    assert receiver == pytest.approx(3.0)
+    planted = probe(copy)
+
+    assert clean["unit"] == planted["unit"] == [[1.0, "pf"]]
+    assert sorted(planted["figures"]) == sorted(pins.DRIVEN)
+    for pin in pins.DRIVEN:
+        before = written_values(clean["figures"][pin])
+        after = written_values(planted["figures"][pin])
+        assert sorted(after) == sorted(before)
+        for name, value in before.items():
+            assert after[name] == pytest.approx(1000.0 * value, rel=1e-5), (pin, name)
+
+    # the clean writer gives the figures in pF
+    out = clean["figures"]["OUT"]
+    assert out["capacitance"] == pytest.approx(0.5 * (0.001 * 1.01 + 0.0011 * 1.01), rel=1e-5)
+    assert out["rise_capacitance_range"][1] == pytest.approx(0.001 * 1.02, rel=1e-5)
+
+
+def test_swapped_rise_fall_exchanges_one_pin(tmp_path):
+    clean = probe(project_copy(tmp_path / "clean"))
+    copy = project_copy(tmp_path / "project")
+    apply_patch(copy, "swapped_rise_fall")
+    planted = probe(copy)
+
+    exchanged = {"rise_capacitance": "fall_capacitance", "fall_capacitance": "rise_capacitance",
+                 "rise_capacitance_range": "fall_capacitance_range",
+                 "fall_capacitance_range": "rise_capacitance_range",
+                 "receiver_capacitance1_rise": "receiver_capacitance1_fall",
+                 "receiver_capacitance1_fall": "receiver_capacitance1_rise",
+                 "receiver_capacitance2_rise": "receiver_capacitance2_fall",
+                 "receiver_capacitance2_fall": "receiver_capacitance2_rise",
+                 "capacitance": "capacitance"}
+    for pin in pins.DRIVEN:
+        before, after = clean["figures"][pin], planted["figures"][pin]
+        if pin == "DM[1]":
+            assert before["rise_capacitance"] != before["fall_capacitance"]
+            for name, other in exchanged.items():
+                assert after[name] == before[other], name
+        else:
+            assert after == before, pin
 
 
 def test_swapped_pin_differs_most_and_enough():
     with open(os.path.join(FAULT_FOLDER, "swapped_rise_fall.patch")) as handle:
         swapped = re.search(r'^\+SWAPPED_PIN = "([^"]+)"', handle.read(), re.MULTILINE).group(1)
-    _, rows = build.read_table(os.path.join(ROOT, "char", f"{CORNER}.csv"))
+    _, rows = table.read_table(build.table_path(CORNER))
     difference = {}
     for row in rows:
         if row["role"] == "index" and row["status"] == "ok" and row["state"] == pins.state_for(row["pin"]):
@@ -132,6 +199,46 @@ def test_swapped_pin_differs_most_and_enough():
             difference[row["pin"]] = max(difference.get(row["pin"], 0.0), share)
     assert max(difference, key=difference.get) == swapped, difference
     assert difference[swapped] > checks.ORDER_THRESHOLD
+
+
+# FAULTS CAUGHT BY A RUN IN NGSPICE
+
+def test_pad_driver_on_is_caught(tmp_path):
+    entry = faults()["pad_driver_on"]
+
+    clean = project_copy(tmp_path / "clean")
+    result = run_command(clean, entry["command"])
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert entry["says"] not in result.stdout
+
+    planted = project_copy(tmp_path / "planted")
+    apply_patch(planted, "pad_driver_on")
+    result = run_command(planted, entry["command"])
+    assert result.returncode != 0, result.stdout + result.stderr
+    assert entry["says"] in result.stdout, result.stdout + result.stderr
+
+
+def test_missed_pins_reads_the_problem_lines():
+    stdout = ("  OE_N c_rise at 0.1 ns: rerun 8.1447 fF, committed 8.1447 fF (0.000 percent)\n"
+              "samplecap: reproduction missed:\n"
+              "  OUT: run failed: measurement: low-rail step: current not settled\n"
+              "  DM[0] c_fall: rerun 3.2000 fF, committed 3.1280 fF\n")
+    assert missed_pins(stdout, "reproduction missed") == {"OUT", "DM[0]"}
+
+
+def test_out_input_length_is_caught(tmp_path):
+    """The planted copy only: a clean reproduction run is the reproduce check's own."""
+    entry = faults()["out_input_length"]
+    planted = project_copy(tmp_path / "planted")
+    apply_patch(planted, "out_input_length")
+    result = run_command(planted, entry["command"])
+    assert result.returncode != 0, result.stdout + result.stderr
+    assert entry["says"] in result.stdout, result.stdout + result.stderr
+
+    # OUT is missed; the sampled pins whose gates the fault leaves alone still reproduce
+    missed = missed_pins(result.stdout, entry["says"])
+    assert "OUT" in missed, result.stdout
+    assert not missed & {"OE_N", "DM[0]", "ENABLE_H"}, result.stdout
 
 
 # PAD DECK FAULT

@@ -1,3 +1,4 @@
+import math
 import string
 from pathlib import Path
 
@@ -7,23 +8,28 @@ import pytest
 from samplecap import deck, measure
 from samplecap.ngspice import Ngspice
 
-CASE = Path(__file__).parent / "cases" / "ideal_cap.sp"
+CASES = Path(__file__).parent / "cases"
 SWING = 1.8
 
 
-def run_ideal(slope, tr_ns=0.3):
+def run_case(name, tr_ns, tmax, **values):
+    """Both sets of figures of one deck in tests/cases, driven by the deck's own waveform of OUT."""
     line = deck.timeline(tr_ns, "OUT")
     wave = " ".join(f"{t:.9g} {v:.9g}" for t, v in deck.wave_points(tr_ns, SWING, "OUT"))
-    text = string.Template(CASE.read_text()).substitute(
-        wave=wave, cap="10f", slope=f"{slope:g}", tstop=f"{line.stop:.9g}")
+    text = string.Template((CASES / name).read_text()).substitute(
+        wave=wave, tstop=f"{line.stop:.9g}", tmax=tmax, **values)
     spice = Ngspice()
     spice.load(text)
-    spice.run_commands(["save time v_pin#branch q", f"tran 1p {line.stop:.9g} 0 2p"])
+    spice.run_commands(["save time v_pin#branch q", f"tran 1p {line.stop:.9g} 0 {tmax}"])
     waves = measure.Waveforms(np.array(spice.vector("time")), np.array(spice.vector("v_pin#branch")),
                               np.array(spice.vector("q")))
     spice.destroy_plots()
     return measure.measure(waves, line, SWING, deck.STEP_DV), \
         measure.measure(waves, line, SWING, deck.STEP_DV, use_integrator=False, checked=False)
+
+
+def run_ideal(slope, tr_ns=0.3):
+    return run_case("ideal_cap.sp", tr_ns, "2p", cap="10f", slope=f"{slope:g}")
 
 
 def test_ideal_10fF_through_the_whole_measurement():
@@ -33,6 +39,9 @@ def test_ideal_10fF_through_the_whole_measurement():
         assert figures[name] == pytest.approx(10.0, rel=2e-3), name
         assert trapezoid[name] == pytest.approx(10.0, rel=5e-3), name
     assert figures["miller_ramp_rise"] == pytest.approx(0.0, abs=0.02)
+    # a 20 mV step taken as 10 mV, or the two rails mixed up, is far outside these
+    assert figures["c_static_low"] == pytest.approx(10.0, rel=1e-6)
+    assert figures["c_static_high"] == pytest.approx(10.0, rel=1e-6)
 
 
 def test_voltage_dependent_capacitor_against_hand_calculation():
@@ -49,5 +58,47 @@ def test_voltage_dependent_capacitor_against_hand_calculation():
     assert figures["c2_fall"] == pytest.approx(low_half, rel=3e-3)
     assert figures["c_rise"] == pytest.approx(c0 * (1 + slope * SWING / 2), rel=3e-3)
     # 20 mV steps at 0 and at the top rail, taken at their middle voltage
-    assert figures["c_static_low"] == pytest.approx(c0 * (1 + slope * 0.01), rel=3e-3)
-    assert figures["c_static_high"] == pytest.approx(c0 * (1 + slope * (SWING - 0.01)), rel=3e-3)
+    assert figures["c_static_low"] == pytest.approx(c0 * (1 + slope * 0.01), rel=1e-5)
+    assert figures["c_static_high"] == pytest.approx(c0 * (1 + slope * (SWING - 0.01)), rel=1e-5)
+
+
+# RC DRIVEN BY A LINEAR RAMP
+
+RC_CAP = 10.0           # fF
+RC_TAU = 20e-12         # 10 fF behind 2 kOhm, s
+RC_STEP = "0.5p"        # maximum time step of the RC runs
+
+
+def rc_figures(tr_ns):
+    """Closed-form figures of the RC: during a ramp of length T the capacitor charges as
+    C/T (t - tau (1 - exp(-t/tau))) per volt of swing, and it settles fully after the ramp."""
+    ramp = tr_ns * 1e-9 / 0.6
+
+    def charge(moment):
+        return RC_CAP / ramp * (moment - RC_TAU * (1 - math.exp(-moment / RC_TAU)))
+
+    c_ramp = charge(ramp)
+    c1 = 2 * charge(ramp / 2)
+    c2 = 2 * (charge(ramp) - charge(ramp / 2))
+    figures = {"c_static_low": RC_CAP, "c_static_high": RC_CAP}
+    for edge in ("rise", "fall"):
+        figures.update({f"c_{edge}": c_ramp, f"c1_{edge}": c1, f"c2_{edge}": c2,
+                        f"c_whole_{edge}": RC_CAP, f"after_{edge}": RC_CAP - c_ramp,
+                        f"miller_total_{edge}": 0.0, f"miller_ramp_{edge}": c_ramp - RC_CAP})
+    return figures
+
+
+def test_rc_closed_form_at_0p01ns():
+    expected = rc_figures(0.01)
+    assert expected["c_rise"] == pytest.approx(3.2152, abs=1e-4)
+    figures, _ = run_case("ideal_rc.sp", 0.01, RC_STEP, cap="10f", resistance="2k")
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, rel=0.005, abs=1e-4), name
+
+
+def test_rc_closed_form_at_1p5ns():
+    expected = rc_figures(1.5)
+    assert expected["after_rise"] == pytest.approx(0.08, rel=1e-6)
+    figures, _ = run_case("ideal_rc.sp", 1.5, RC_STEP, cap="10f", resistance="2k")
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, rel=0.005, abs=1e-4), name

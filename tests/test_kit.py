@@ -1,23 +1,46 @@
 import math
 import os
+import re
 
 import pytest
 
-from samplecap import kit, liberty, pins
+from samplecap import kit, liberty_reader, pins
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+
+PIN_START = re.compile(r'^\s*pin\s*\(\s*"?([^")]+?)"?\s*\)\s*\{')
+CAPACITANCE = re.compile(r"^\s*(capacitance|rise_capacitance|fall_capacitance)\s*:\s*([-+0-9.eE]+)\s*;")
+
+
+def line_capacitances(path):
+    """The pin groups' capacitance lines, read line by line with no Liberty parser."""
+    found = {}
+    pin = None
+    with open(path) as handle:
+        for line in handle:
+            start = PIN_START.match(line)
+            if start:
+                pin = start.group(1)
+                continue
+            value = CAPACITANCE.match(line)
+            if value and pin is not None:
+                found.setdefault(pin, {})[value.group(1)] = float(value.group(2))
+    return {name: tuple(values.get(key) for key in ("capacitance", "rise_capacitance", "fall_capacitance"))
+            for name, values in found.items()}
 
 
 # SMALL LIBERTY OF OUR OWN
 
 def test_small_liberty():
-    capacitances = kit.kit_pin_capacitances(os.path.join(CASES, "liberty_kit_small.lib"))
+    path = os.path.join(CASES, "liberty_kit_small.lib")
+    capacitances = kit.kit_pin_capacitances(path)
     assert capacitances == {
-        "DM[2]": (0.002, 0.0022, 0.0018),
-        "DM[1]": (0.003, 0.0033, 0.0027),
-        "OUT": (0.01, 0.011, 0.009),
-        "PAD": (1.5, None, None),
+        "DM[2]": (0.0042, 0.0045, 0.0039),
+        "DM[1]": (0.0031, 0.0034, 0.0028),
+        "OUT": (0.0125, 0.0131, 0.0119),
+        "PAD": (2.25, None, None),
     }
+    assert capacitances == line_capacitances(path)
 
 
 def test_finding():
@@ -36,12 +59,12 @@ def test_finding():
 
 
 def test_unknown_corner():
-    with pytest.raises(ValueError):
+    with pytest.raises(kit.KitError, match="no kit Liberty is known for corner nokit"):
         kit.kit_liberty_path("nokit")
 
 
 def test_missing_kit_file(tmp_path):
-    with pytest.raises(liberty.LibertyError):
+    with pytest.raises(liberty_reader.LibertyError, match="cannot read .*nokit.lib"):
         kit.kit_pin_capacitances(tmp_path / "nokit.lib")
 
 
@@ -49,7 +72,7 @@ def test_missing_kit_file(tmp_path):
 
 def test_real_kit_liberty():
     path = kit.kit_liberty_path("tt_025C_1v80")
-    assert path.startswith(os.environ["PDK_ROOT"])
+    assert path.startswith(kit.pdk_root())
     capacitances = kit.kit_pin_capacitances(path)
 
     for pin in pins.PINS:
@@ -59,6 +82,13 @@ def test_real_kit_liberty():
             assert min(rise, fall) <= capacitance <= max(rise, fall), pin.name
     assert all(value is not None for value in capacitances["DM[0]"])
 
-    finding = kit.kit_finding({name: values[0] for name, values in capacitances.items()}, capacitances)
-    assert finding["median_abs_error"] == 0.0
+    # a second reading of the same file
+    assert capacitances == line_capacitances(path)
+    assert len(capacitances) > len(pins.PINS)
+
+    # every pin 10 percent above the kit
+    ours = {name: 1.1 * values[0] for name, values in capacitances.items()}
+    finding = kit.kit_finding(ours, capacitances)
+    assert sorted(finding["errors"]) == sorted(capacitances)
+    assert finding["median_abs_error"] == pytest.approx(0.1, rel=1e-12)
     assert finding["uncompared"] == []

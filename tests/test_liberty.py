@@ -1,10 +1,11 @@
 import math
+import re
 import shutil
 import subprocess
 
 import pytest
 
-from samplecap import liberty, pins
+from samplecap import bound, kit, liberty, liberty_reader, pins
 
 INDEX = [0.01, 0.03, 0.1, 0.3, 0.6, 1.0, 1.5]
 TYPICAL = INDEX.index(0.1)
@@ -23,17 +24,18 @@ def curves(scale):
     }
 
 
-def sample_library(absent=("SLOW",)):
+def sample_library(absent=()):
     measured = {}
     for number, pin in enumerate(pins.PINS):
         if pin.name in absent:
             continue
         measured[pin.name] = curves(0.001 * (number + 1) * 1.0123456789)
     # greatest first on c_rise and greatest last on c_fall
-    measured["OUT"]["c_rise"] = [0.0412345678, 0.0371111111, 0.0365432101, 0.0360000001, 0.0362222222,
-                                 0.0383333333, 0.0399999999]
-    measured["OUT"]["c_fall"] = [0.0351234567, 0.0349876543, 0.0355555555, 0.0348765432, 0.0360987654,
-                                 0.0377777777, 0.0423456789]
+    if "OUT" in measured:
+        measured["OUT"]["c_rise"] = [0.0412345678, 0.0371111111, 0.0365432101, 0.0360000001, 0.0362222222,
+                                     0.0383333333, 0.0399999999]
+        measured["OUT"]["c_fall"] = [0.0351234567, 0.0349876543, 0.0355555555, 0.0348765432, 0.0360987654,
+                                     0.0377777777, 0.0423456789]
     return {
         "name": "samplecap_gpiov2", "corner": "tt_025C_1v80", "process": "tt",
         "vccd": 1.8, "vddio": 3.3, "temp": 25.0,
@@ -56,68 +58,130 @@ def written(tmp_path, library=None):
 
 def test_round_trip(tmp_path):
     library = sample_library()
-    parsed = liberty.read_library(written(tmp_path, library))
+    parsed = liberty_reader.read_library(written(tmp_path, library))
 
     assert parsed["name"] == "samplecap_gpiov2"
     cell = parsed["cells"][pins.CELL]
-    assert cell["attributes"]["area"] == liberty.cell_area() > 0
+    assert cell["attributes"]["area"] == kit.cell_area() > 0
     assert cell["attributes"]["dont_use"] == "true"
     assert parsed["voltage_map"]["VCCHIB"] == 1.8
     assert parsed["voltage_map"]["VSWITCH"] == 3.3
     assert parsed["voltage_map"]["VSSIO_Q"] == 0.0
 
     for name, measured in library["pins"].items():
-        figures = liberty.pin_figures(parsed, name)
+        figures = liberty_reader.pin_figures(parsed, name)
         rise, fall = measured["c_rise"], measured["c_fall"]
         assert figures["capacitance"] == rounded((rise[TYPICAL] + fall[TYPICAL]) / 2)
         assert figures["rise_capacitance"] == rounded(rise[TYPICAL])
         assert figures["fall_capacitance"] == rounded(fall[TYPICAL])
         assert figures["rise_capacitance_range"] == (rounded(min(rise)), rounded(max(rise)))
         assert figures["fall_capacitance_range"] == (rounded(min(fall)), rounded(max(fall)))
-        for table, curve in liberty.RECEIVER_TABLES.items():
+        for table, curve in liberty_reader.RECEIVER_TABLES.items():
             assert figures[table]["index"] == INDEX
             assert figures[table]["values"] == [rounded(value) for value in measured[curve]]
 
 
 def test_ranges_are_least_and_greatest(tmp_path):
-    figures = liberty.pin_figures(liberty.read_library(written(tmp_path)), "OUT")
+    figures = liberty_reader.pin_figures(liberty_reader.read_library(written(tmp_path)), "OUT")
     assert figures["rise_capacitance_range"] == (0.036, 0.0412346)
     assert figures["fall_capacitance_range"] == (0.0348765, 0.0423457)
 
 
 def test_pin_directions_and_absent_pin(tmp_path):
-    parsed = liberty.read_library(written(tmp_path))
+    parsed = liberty_reader.read_library(written(tmp_path))
     cell = parsed["cells"][pins.CELL]
     signal_ports = [port for port in pins.PORTS if port not in pins.SUPPLY_NODES]
     assert sorted(cell["pins"]) == sorted(signal_ports)
     assert sorted(cell["pg_pins"]) == sorted(pins.SUPPLY_NODES)
 
-    slow = cell["pins"]["SLOW"]
-    assert slow["attributes"] == {"direction": "input", "related_power_pin": "VCCD", "related_ground_pin": "VSSD"}
-    assert slow["receiver"] == {}
-    with pytest.raises(liberty.LibertyError):
-        liberty.pin_figures(parsed, "SLOW")
-
+    slow = cell["pins"]["SLOW"]["attributes"]
+    assert (slow["direction"], slow["related_power_pin"], slow["related_ground_pin"]) \
+        == ("input", "VCCD", "VSSD")
     pad = cell["pins"]["PAD"]["attributes"]
     assert (pad["direction"], pad["function"], pad["three_state"]) == ("inout", "OUT", "OE_N")
     assert cell["pins"]["IN_H"]["attributes"]["related_power_pin"] == "VDDIO_Q"
     assert cell["pins"]["DM[1]"]["bus"] == "DM"
     assert "capacitance" not in cell["pins"]["AMUXBUS_A"]["attributes"]
 
+    # SLOW absent: refused, nothing written
+    folder = tmp_path / "absent"
+    folder.mkdir()
+    with pytest.raises(liberty.WriteError, match=re.escape("SLOW")):
+        liberty.write_library(sample_library(absent=("SLOW",)), folder / "absent.lib")
+    assert list(folder.iterdir()) == []
+
+
+@pytest.mark.parametrize("name", pins.DRIVEN)
+def test_every_measured_pin_is_required(tmp_path, name):
+    with pytest.raises(liberty.WriteError) as raised:
+        liberty.write_library(sample_library(absent=(name,)), tmp_path / "absent.lib")
+    assert name in str(raised.value)
+    assert not [other for other in pins.DRIVEN if other != name and other in str(raised.value)]
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_two_absent_pins_are_both_named(tmp_path):
+    with pytest.raises(liberty.WriteError) as raised:
+        liberty.write_library(sample_library(absent=("PAD", "OUT")), tmp_path / "absent.lib")
+    assert "PAD" in str(raised.value) and "OUT" in str(raised.value)
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_direction_only_pins_are_the_other_ports(tmp_path):
+    parsed = liberty_reader.read_library(written(tmp_path))
+    cell = parsed["cells"][pins.CELL]
+    bare = {name for name, pin in cell["pins"].items()
+            if not pin["receiver"] and not pin["complex"]
+            and not {"capacitance", "rise_capacitance", "fall_capacitance"} & set(pin["attributes"])}
+    assert bare == {"IN", "IN_H", "TIE_HI_ESD", "TIE_LO_ESD", "AMUXBUS_A", "AMUXBUS_B",
+                    "PAD_A_NOESD_H", "PAD_A_ESD_0_H", "PAD_A_ESD_1_H"}
+    assert bare == set(liberty.OTHER_PORTS)
+    assert not bare & set(pins.DRIVEN)
+
+    for name in bare:
+        direction, power, ground, function = liberty.OTHER_PORTS[name]
+        expected = {"direction": direction, "related_power_pin": power, "related_ground_pin": ground}
+        if function:
+            expected["function"] = function
+        assert cell["pins"][name]["attributes"] == expected, name
+    for name in pins.DRIVEN:
+        liberty_reader.pin_figures(parsed, name)
+
 
 # INTERPOLATION
 
 def test_interpolate():
     values = [5.0, 4.2, 3.9, 3.1, 2.0, 2.6, 7.5]
+    assert len(set(INDEX)) == len(INDEX) and len(set(values)) == len(values)
     for point, value in zip(INDEX, values):
-        assert liberty.interpolate(INDEX, values, point) == value
-    assert math.isclose(liberty.interpolate(INDEX, values, 0.02), 4.6)
-    assert math.isclose(liberty.interpolate(INDEX, values, 0.015), 4.8)
-    assert math.isclose(liberty.interpolate(INDEX, values, 1.25), 5.05)
-    assert math.isclose(liberty.interpolate(INDEX, values, 1.4), 6.52)
-    for outside in (0.005, 1.6):
+        assert bound.interpolate(INDEX, values, point) == value
+
+    # first interval
+    assert math.isclose(bound.interpolate(INDEX, values, 0.02), 4.6)
+    assert math.isclose(bound.interpolate(INDEX, values, 0.015), 4.8)
+
+    # a middle interval
+    assert math.isclose(bound.interpolate(INDEX, values, 0.2), 3.5)
+
+    # last interval
+    assert math.isclose(bound.interpolate(INDEX, values, 1.25), 5.05)
+    assert math.isclose(bound.interpolate(INDEX, values, 1.4), 6.52)
+
+    for outside in (0.005, 1.6, 0.01 - 1e-9, 1.5 + 1e-9):
         with pytest.raises(ValueError):
-            liberty.interpolate(INDEX, values, outside)
+            bound.interpolate(INDEX, values, outside)
+
+
+@pytest.mark.parametrize("index, values", [
+    ([0.01, 0.1, 1.5], [1.0, 2.0]),
+    ([0.01, 0.1], [1.0, 2.0, 3.0]),
+    ([], []),
+    ([0.01, 0.1, 0.1], [1.0, 2.0, 3.0]),
+    ([0.01, 1.5, 0.1], [1.0, 2.0, 3.0]),
+], ids=["short values", "short index", "empty", "repeated point", "not increasing"])
+def test_interpolate_refuses_bad_tables(index, values):
+    with pytest.raises(ValueError):
+        bound.interpolate(index, values, 0.05)
 
 
 # GARBLED INPUT
@@ -141,13 +205,13 @@ def garble(tmp_path, change):
 ], ids=["truncated", "truncated at a line end", "closing brace missing", "extra brace", "garbage line",
         "colon missing", "word in table", "empty"])
 def test_garbled_file_raises(tmp_path, change):
-    with pytest.raises(liberty.LibertyError):
-        liberty.read_library(garble(tmp_path, change))
+    with pytest.raises(liberty_reader.LibertyError):
+        liberty_reader.read_library(garble(tmp_path, change))
 
 
 def test_missing_file_raises(tmp_path):
-    with pytest.raises(liberty.LibertyError):
-        liberty.read_library(tmp_path / "absent.lib")
+    with pytest.raises(liberty_reader.LibertyError):
+        liberty_reader.read_library(tmp_path / "absent.lib")
 
 
 def spoil_value(library, value):
@@ -176,13 +240,14 @@ def spoil_index(library, index):
     lambda library: spoil_index(library, [0.01, None, 0.1, 0.3, 0.6, 1.0, 1.5]),
     lambda library: library.pop("index"),
     lambda library: library["pins"].update(NOPIN=curves(1.0)),
+    lambda library: library["pins"].pop("SLOW"),
 ], ids=["nan", "negative", "none", "short list", "curve missing", "index without 0.1", "index entry missing",
-        "no index", "unknown pin"])
+        "no index", "unknown pin", "measured pin absent"])
 def test_bad_library_writes_nothing(tmp_path, spoil):
     library = sample_library()
     spoil(library)
     path = tmp_path / "bad.lib"
-    with pytest.raises(ValueError):
+    with pytest.raises(liberty.WriteError):
         liberty.write_library(library, path)
     assert list(tmp_path.iterdir()) == []
 
@@ -190,11 +255,11 @@ def test_bad_library_writes_nothing(tmp_path, spoil):
 def test_area_needs_the_macro(tmp_path):
     lef = tmp_path / "other.lef"
     lef.write_text("MACRO other_cell\n  SIZE 1.000 BY 2.000 ;\nEND other_cell\n")
-    with pytest.raises(liberty.LibertyError):
-        liberty.cell_area(str(lef))
-    with pytest.raises(liberty.LibertyError):
-        liberty.cell_area(str(tmp_path / "absent.lef"))
-    assert liberty.cell_area(str(lef), "other_cell") == 2.0
+    with pytest.raises(kit.KitError):
+        kit.cell_area(str(lef))
+    with pytest.raises(kit.KitError):
+        kit.cell_area(str(tmp_path / "absent.lef"))
+    assert kit.cell_area(str(lef), "other_cell") == 2.0
 
 
 # TOOLS
@@ -228,3 +293,16 @@ def test_yosys_reads(tmp_path):
     text = verilog.read_text()
     assert "input [2:0] DM;" in text
     assert "inout PAD;" in text
+
+
+def test_empty_index_and_foreign_bytes_raise_liberty_errors(tmp_path):
+    text = written(tmp_path).read_text()
+    start = text.index("receiver_capacitance1_rise")
+    end = text.index(");", text.index("index_1", start)) + 2
+    empty = text[:text.index("index_1", start)] + "index_1 ();" + text[end:]
+    (tmp_path / "empty.lib").write_text(empty)
+    with pytest.raises(liberty_reader.LibertyError, match="index_1"):
+        liberty_reader.read_library(tmp_path / "empty.lib")
+    (tmp_path / "bytes.lib").write_bytes(text.encode()[:200] + b"\xff\xfe" + text.encode()[200:])
+    with pytest.raises(liberty_reader.LibertyError, match="UTF-8"):
+        liberty_reader.read_library(tmp_path / "bytes.lib")

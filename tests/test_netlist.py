@@ -1,9 +1,10 @@
 import os
+import re
 import shutil
 
 import pytest
 
-from samplecap import netlist
+from samplecap import kit, netlist
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 
@@ -74,10 +75,32 @@ def test_pdk_root_from_environment(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(root))
     result = netlist.prepare(out_dir=str(tmp_path / "out"))
     assert len(result.changes) == 1
+    assert f"kit file: {root / 'sky130A' / netlist.KIT_FILE}\n" in open(result.log_path).read()
 
-    monkeypatch.delenv("PDK_ROOT")
-    with pytest.raises(netlist.NetlistError, match="PDK_ROOT"):
-        netlist.prepare(out_dir=str(tmp_path / "other"))
+
+@pytest.mark.parametrize("value", [None, ""])
+def test_pdk_root_default(tmp_path, monkeypatch, value):
+    """Unset or empty, PDK_ROOT is /opt/pdk."""
+    if value is None:
+        monkeypatch.delenv("PDK_ROOT", raising=False)
+    else:
+        monkeypatch.setenv("PDK_ROOT", value)
+    result = netlist.prepare(out_dir=str(tmp_path / "out"))
+    expected = os.path.join(kit.DEFAULT_PDK_ROOT, "sky130A", netlist.KIT_FILE)
+    assert f"kit file: {expected}\n" in open(result.log_path).read()
+
+
+@pytest.mark.parametrize("folder", ["empty", "missing"])
+def test_pdk_root_without_kit(tmp_path, monkeypatch, folder):
+    """A PDK_ROOT that holds no sky130A is named in the error, and nothing is written."""
+    root = tmp_path / folder
+    if folder == "empty":
+        root.mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(root))
+    out = tmp_path / "out"
+    with pytest.raises(kit.KitError, match=rf"no sky130A in {re.escape(str(root))} "):
+        netlist.prepare(out_dir=str(out))
+    assert not out.exists()
 
 
 # ERRORS

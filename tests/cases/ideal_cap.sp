@@ -15,5 +15,5 @@ C_Q q 0 1f
 R_Q q 0 1e15
 
 .options method=gear reltol=1e-4
-.tran 1p $tstop 0 2p
+.tran 1p $tstop 0 $tmax
 .end

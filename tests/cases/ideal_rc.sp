@@ -1,0 +1,19 @@
+ideal capacitor behind a resistor through the samplecap measurement
+
+* EDGE WAVEFORM OF THE PIN DECK
+V_WAVE wave 0 dc 0 pwl($wave)
+B_PIN pin_e 0 V = v(wave)
+V_PIN pin_e pin 0
+
+* $cap BEHIND $resistance
+R_PIN pin inner $resistance
+C_PIN inner 0 $cap
+
+* CHARGE INTO THE PIN, 1 fF SO THAT V(Q) READS fC
+B_Q 0 q I = i(V_PIN)
+C_Q q 0 1f
+R_Q q 0 1e15
+
+.options method=gear reltol=1e-4
+.tran 1p $tstop 0 $tmax
+.end

@@ -11,7 +11,7 @@ scripts/venv && build/venv/bin/samplecap build --corner tt_025C_1v80
 scripts/venv && build/venv/bin/python -m pytest -q
 ```
 
-The first runs the main job. It prepares the pad netlist from the kit, measures every input and inout pin of the core, hv and PAD classes on the transition index, writes the measurement table `char/tt_025C_1v80.csv` and the Liberty `build/lib/tt_025C_1v80/samplecap_gpiov2.lib`. It uses every core (`--jobs N` sets the worker count) and takes about 25 minutes on 8 cores. The second runs the tests. `scripts/venv` makes `build/venv` with Python 3.11 or newer, numpy and pytest.
+The first runs the main job. It prepares the pad netlist from the kit, measures every input and inout pin of the core, hv and PAD classes on the transition index, writes the measurement table `char/tt_025C_1v80.csv` and the Liberty `build/lib/tt_025C_1v80/samplecap_gpiov2.lib`. It uses every core (`--jobs N` sets the worker count). The committed build took 831 s on 6 workers (see Results). The second runs the tests. `scripts/venv` makes `build/venv` with Python 3.11 or newer, numpy and pytest.
 
 `.ci/run` is CI. It installs what it uses, runs the test command above, the CI build (`samplecap build --ci`, which checks that the committed table was made by the current netlist, decks and measurement code and writes the Liberty from it), the checks below, prints the pending list and runs `signoff run signoff/gpiov2.toml`.
 
@@ -30,27 +30,29 @@ The first runs the main job. It prepares the pad netlist from the kit, measures 
 
 ## Checks
 
-Each check is `samplecap check NAME` and exits non-zero when it misses.
+Each check is `samplecap check NAME` and exits non-zero when it misses. Every error of the project's inputs or results is printed as one line, `samplecap: <message>`, with exit code 1.
 
 | check | what it compares |
 |---|---|
 | `unseen` | the written Liberty, read back and interpolated, against direct runs at the hold-out transitions of `tests/cases/holdout.toml` (5 percent or 0.1 fF, whichever is larger); `--fresh` reruns a fixed subset afresh |
 | `order` | where direct runs show C_rise and C_fall differing by more than 1.5 percent, the read-back Liberty has the same order |
-| `values` | capacitance, rise and fall capacitance and both range ends of every pin against the runs at 0.1 ns and at the transitions that set the range ends |
-| `reproduce` | OUT, OE_N, DM[0], ENABLE_H and PAD at 0.1 ns rerun within 0.5 percent of the committed Liberty |
+| `values` | capacitance, rise and fall capacitance, both range ends and every receiver table entry of every pin against the runs, at the writer's print precision of 6 significant digits |
+| `reproduce` | OUT, OE_N, DM[0], ENABLE_H and PAD at 0.1 ns rerun within 0.5 percent of the committed Liberty (`--liberty PATH` names another), which is read and validated before any run |
 | `pad-deck` | renders the PAD deck and asserts that the driver is off (DC current into PAD at VDDIO/2 below 1 uA) |
 | `alter` | points reached by `alter` on a loaded circuit against the same points from a freshly loaded deck |
 | `kit` | a finding, never a gate: our capacitance against the kit's pad Liberty, written to `doc/kit_finding.rst` |
 
 ## Results
 
-The committed table `char/tt_025C_1v80.csv` and Liberty `liberty/tt_025C_1v80/samplecap_gpiov2.lib` were made by `samplecap build --corner tt_025C_1v80 --jobs 7`: 268 runs (120 on the index, 100 interval middles, 8 in other side states and 40 hold-out points), none failed, 1569 s on 7 workers. The index gained 0.0316 and 0.2449 ns, where linear interpolation first missed the bound, and every interval's middle then passed. Per-pin figures are in `doc/results_tt_025C_1v80.rst` (from `samplecap report`), the time-step table in `doc/step_table.rst`, the kit finding in `doc/kit_finding.rst` and CI's stage times in `doc/ci_times.rst`.
+The committed table `char/tt_025C_1v80.csv` and Liberty `liberty/tt_025C_1v80/samplecap_gpiov2.lib` were made by `samplecap build --corner tt_025C_1v80 --jobs 6` on an 8-core machine (measurement version measure-4): 268 runs (120 on the index, 100 interval middles, 8 in other side states and 40 hold-out points), none failed, 831 s on 6 workers. The build prints its plan before the first run and names the stage in every progress line. The index gained 0.0316 and 0.2449 ns, where linear interpolation first missed the bound, and every interval's middle then passed. Per-pin figures are in `doc/results_tt_025C_1v80.rst` (from `samplecap report`), which splits each pin's load into its static values, the Miller part over the whole edge and within the ramp, and the charge after the ramp, at 0.1 and 1.5 ns, as `doc/method.rst` defines them. The time-step table is in `doc/step_table.rst`, the kit finding in `doc/kit_finding.rst` and CI's stage times in `doc/ci_times.rst`.
 
 ## Layout
 
 ```
-samplecap/      cli, ngspice, netlist, deck, measure, runner, cache, build, liberty, kit, checks
+samplecap/      cli, errors, corners, pins, kit, netlist, deck, ngspice, measure, runner, cache,
+                table, holdout, bound, build, liberty (writer), liberty_reader, checks, steps, report
 decks/          the SPICE deck template and the side states of each pin class
+scripts/        venv, ci-times, check-pending
 signoff/        signoff configuration, the locked limits and the pending list
 char/           measurement tables of the full build
 liberty/        committed Liberty of the full build
