@@ -354,9 +354,17 @@ each with the case that showed it.
        each have their place. The dead code is gone. The measurement code's hash changed,
        so the table and Liberty were rebuilt.
      - ``char/tt_025C_1v80.csv`` (``samplecap build --corner tt_025C_1v80 --jobs 6``: 268
-       runs, none failed, 831 s), whose Liberty equals the previous one entry by entry
+       runs, none failed, 949 s), whose Liberty equals the previous one entry by entry
    * - A worker's death was never tested.
      - medium
      - None needed in the runner. A test kills a worker in the middle of a point.
      - ``tests/test_runner.py`` (the point is retried once in a fresh worker, and stored
        as a failure when that worker dies too)
+   * - The split figures first depended on the worker count. OUT's charge after the ramp at
+       1.5 ns read 0.002484588426 fF from one worker and 0.002484588425 fF from two, because
+       a difference of two figures near 11 fF carries their noise of about 1e-12 fF into its
+       tenth digit (the one against two workers test of ``tests/test_pad_engine.py``).
+     - high
+     - The Miller parts and the charge after the ramp are formed from the rounded figures,
+       so they are equal whenever those are. The table was built again with this code.
+     - ``tests/test_pad_engine.py`` (one against two workers, exact)

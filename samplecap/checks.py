@@ -293,9 +293,6 @@ def committed_liberty(path):
         parsed = read_library(path)
     except LibertyError as error:
         raise CheckFailed(f"Liberty {path} not read: {error}") from None
-    except (ValueError, IndexError, KeyError, TypeError) as error:
-        # the reader names most faults itself; any other fault of the file fails the same way
-        raise CheckFailed(f"Liberty {path} not read: {type(error).__name__}: {error}") from None
     measured_figures(parsed, path)
     return parsed
 

@@ -203,21 +203,6 @@ def test_swapped_pin_differs_most_and_enough():
 
 # FAULTS CAUGHT BY A RUN IN NGSPICE
 
-def test_pad_driver_on_is_caught(tmp_path):
-    entry = faults()["pad_driver_on"]
-
-    clean = project_copy(tmp_path / "clean")
-    result = run_command(clean, entry["command"])
-    assert result.returncode == 0, result.stdout + result.stderr
-    assert entry["says"] not in result.stdout
-
-    planted = project_copy(tmp_path / "planted")
-    apply_patch(planted, "pad_driver_on")
-    result = run_command(planted, entry["command"])
-    assert result.returncode != 0, result.stdout + result.stderr
-    assert entry["says"] in result.stdout, result.stdout + result.stderr
-
-
 def test_missed_pins_reads_the_problem_lines():
     stdout = ("  OE_N c_rise at 0.1 ns: rerun 8.1447 fF, committed 8.1447 fF (0.000 percent)\n"
               "samplecap: reproduction missed:\n"

@@ -11,7 +11,7 @@ scripts/venv && build/venv/bin/samplecap build --corner tt_025C_1v80
 scripts/venv && build/venv/bin/python -m pytest -q
 ```
 
-The first runs the main job. It prepares the pad netlist from the kit, measures every input and inout pin of the core, hv and PAD classes on the transition index, writes the measurement table `char/tt_025C_1v80.csv` and the Liberty `build/lib/tt_025C_1v80/samplecap_gpiov2.lib`. It uses every core (`--jobs N` sets the worker count). The committed build took 831 s on 6 workers (see Results). The second runs the tests. `scripts/venv` makes `build/venv` with Python 3.11 or newer, numpy and pytest.
+The first runs the main job. It prepares the pad netlist from the kit, measures every input and inout pin of the core, hv and PAD classes on the transition index, writes the measurement table `char/tt_025C_1v80.csv` and the Liberty `build/lib/tt_025C_1v80/samplecap_gpiov2.lib`. It uses every core (`--jobs N` sets the worker count). The committed build took 949 s on 6 workers (see Results). The second runs the tests. `scripts/venv` makes `build/venv` with Python 3.11 or newer, numpy and pytest.
 
 `.ci/run` is CI. It installs what it uses, runs the test command above, the CI build (`samplecap build --ci`, which checks that the committed table was made by the current netlist, decks and measurement code and writes the Liberty from it), the checks below, prints the pending list and runs `signoff run signoff/gpiov2.toml`.
 
@@ -44,7 +44,7 @@ Each check is `samplecap check NAME` and exits non-zero when it misses. Every er
 
 ## Results
 
-The committed table `char/tt_025C_1v80.csv` and Liberty `liberty/tt_025C_1v80/samplecap_gpiov2.lib` were made by `samplecap build --corner tt_025C_1v80 --jobs 6` on an 8-core machine (measurement version measure-4): 268 runs (120 on the index, 100 interval middles, 8 in other side states and 40 hold-out points), none failed, 831 s on 6 workers. The build prints its plan before the first run and names the stage in every progress line. The index gained 0.0316 and 0.2449 ns, where linear interpolation first missed the bound, and every interval's middle then passed. Per-pin figures are in `doc/results_tt_025C_1v80.rst` (from `samplecap report`), which splits each pin's load into its static values, the Miller part over the whole edge and within the ramp, and the charge after the ramp, at 0.1 and 1.5 ns, as `doc/method.rst` defines them. The time-step table is in `doc/step_table.rst`, the kit finding in `doc/kit_finding.rst` and CI's stage times in `doc/ci_times.rst`.
+The committed table `char/tt_025C_1v80.csv` and Liberty `liberty/tt_025C_1v80/samplecap_gpiov2.lib` were made by `samplecap build --corner tt_025C_1v80 --jobs 6` on an 8-core machine (measurement version measure-4): 268 runs (120 on the index, 100 interval middles, 8 in other side states and 40 hold-out points), none failed, 949 s on 6 workers. The build prints its plan before the first run and names the stage in every progress line. The index gained 0.0316 and 0.2449 ns, where linear interpolation first missed the bound, and every interval's middle then passed. Per-pin figures are in `doc/results_tt_025C_1v80.rst` (from `samplecap report`), which splits each pin's load into its static values, the Miller part over the whole edge and within the ramp, and the charge after the ramp, at 0.1 and 1.5 ns, as `doc/method.rst` defines them. The time-step table is in `doc/step_table.rst`, the kit finding in `doc/kit_finding.rst` and CI's stage times in `doc/ci_times.rst`.
 
 ## Layout
 
