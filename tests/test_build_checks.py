@@ -607,6 +607,13 @@ def test_holdout_file_is_well_formed():
         low, high = (index[0], index[1]) if entry["interval"] == "first" else (index[-2], index[-1])
         assert low < entry["tr_ns"] < high
         assert entry["tr_ns"] not in index
+    for pin in pins.DRIVEN:
+        assert sorted(row["interval"] for row in rows if row["pin"] == pin) == ["first", "last"]
+
+
+def test_holdout_file_is_what_its_generator_draws():
+    with open(holdout.HOLDOUT_FILE) as handle:
+        assert handle.read() == holdout.render(holdout.draw(list(corners.CORNERS)))
 
 
 def test_compare_row_reports_the_worst_figure_in_either_order(tmp_path):

@@ -26,7 +26,7 @@ The first runs the main job. It prepares the pad netlist from the kit, measures 
 
 `signoff` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which also lists every part of the design not built yet, and no release is cut while it holds a row.
 
-`signoff/gpiov2.limits.toml` is the locked part of the specification, copied into the project from the lock; `signoff run` compares it with the lock itself.
+`signoff/gpiov2.limits.toml` is the locked part of the specification, copied into the project from the lock. `signoff run` compares it with the lock itself.
 
 ## Checks
 
@@ -34,7 +34,7 @@ Each check is `samplecap check NAME` and exits non-zero when it misses. Every er
 
 | check | what it compares |
 |---|---|
-| `unseen` | the written Liberty, read back and interpolated, against direct runs at the hold-out transitions of `tests/cases/holdout.toml` (5 percent or 0.1 fF, whichever is larger); `--fresh` reruns a fixed subset afresh |
+| `unseen` | the written Liberty, read back and interpolated, against direct runs at the hold-out transitions of `tests/cases/holdout.toml` (5 percent or 0.1 fF, whichever is larger), and with `--fresh` a fixed subset rerun afresh |
 | `order` | where direct runs show C_rise and C_fall differing by more than 1.5 percent, the read-back Liberty has the same order |
 | `values` | capacitance, rise and fall capacitance, both range ends and every receiver table entry of every pin against the runs, at the writer's print precision of 6 significant digits |
 | `reproduce` | OUT, OE_N, DM[0], ENABLE_H and PAD at 0.1 ns rerun within 0.5 percent of the committed Liberty (`--liberty PATH` names another), which is read and validated before any run |
@@ -57,5 +57,5 @@ signoff/        signoff configuration, the locked limits and the pending list
 char/           measurement tables of the full build
 liberty/        committed Liberty of the full build
 doc/            method notes, the design review table, results with the run that made them
-tests/          pytest; cases/ for inputs we write, fixtures/ for files from elsewhere, faults/ for patches
+tests/          pytest, with cases/ for inputs we write, fixtures/ for files from elsewhere, faults/ for patches
 ```
