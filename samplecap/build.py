@@ -9,7 +9,7 @@ from .errors import ProjectError
 from .ngspice import Ngspice
 
 ROOT = deck.ROOT
-BASE_INDEX = (0.01, 0.1, 0.6, 1.5)
+BASE_INDEX = holdout.BASE_INDEX
 REFINE_ROUNDS = 3                  # each round measures the middle of every unchecked interval
 LIBERTY_CURVES = liberty.CURVES
 # the code that turns a deck into figures; its hash is part of every cache key and of the table

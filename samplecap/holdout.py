@@ -5,11 +5,11 @@ import tomllib
 import numpy as np
 
 from . import pins, table
+from .deck import ROOT
 from .errors import ProjectError
 
 SEED = 11
-BASE_INDEX = (0.01, 0.1, 0.6, 1.5)
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BASE_INDEX = (0.01, 0.1, 0.6, 1.5)         # transition index before any refinement
 HOLDOUT_FILE = os.path.join(ROOT, "tests", "cases", "holdout.toml")
 
 
