@@ -3,9 +3,10 @@ Design review
 
 samplecap measures the core-side pin capacitance of the sky130 GPIO pad in ngspice and
 writes it as Liberty. This page lists the faults found in that design, by the review of the
-plan, by the second review and by our own runs, each with its severity, the fix (or the
-reason for none) and what covers it. Parts not built yet are held by a row of
-``signoff/pending``, named here by its key. Findings of our own runs close the page.
+plan, by the second review, by the review of the extracted view and by our own runs, each
+with its severity, the fix (or the reason for none) and what covers it. Parts not built
+yet are held by a row of ``signoff/pending``, named here by its key. Findings of our own
+runs close the page.
 
 Severity: high means a wrong model could ship or CI could not finish, medium means a check
 could pass without judging, low means cost or clarity.
@@ -170,6 +171,92 @@ Second review
        1e-6. A point at another temperature loads its circuit afresh today.
      - ``samplecap check alter`` in CI and pending row ``samplecap:alter-temperature``
 
+Review of the extracted view
+----------------------------
+
+After the first landing, the plan changed to characterise the pad as laid out, with the
+schematic as a devices-only comparison. One reader, given only the requirements and the
+changed plan, worked cases through it and ran the extraction twice (findings 1 to 5).
+Findings 6 and 7 come from our own runs after that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 8 35 32
+
+   * - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1. signoff's extraction writes nothing for the pad, and its own would not simulate.
+       ``signoff extract`` ends with exit 1 on the two extra metal1 resistors at VDDIO_Q,
+       and signoff's own extraction keeps the ESD clamps at w = 5.57 um, below the model's
+       smallest bin, so every pad run would be void.
+     - high
+     - We extract the pad ourselves with Magic, C only. ``extract/flatten.py`` flattens the
+       kit's GDS with KLayout and keeps only the top cell's labels, and
+       ``extract/extract.tcl`` extracts in ``build/extract``, never in the PDK. Preparation
+       substitutes the clamp model wherever a device of that model is narrower than 17.5 um.
+       ``samplecap/compare.py`` compares the layout with the schematic by netgen, and every
+       difference must be explained in ``extract/differences.toml``. signoff takes the
+       prepared netlist as ``netlist =`` in ``signoff/gpiov2.toml``.
+     - ``tests/test_compare.py`` (explained, unexplained and stale differences, a garbled
+       table, netgen failures, and the real pad with nothing unexplained), the build's
+       preparation log ``build/netlist/extracted/changes.log``, ``signoff run``
+   * - 2. The extraction's hash changes on every run. Two runs differed only in Magic's
+       capacitor order (18,801 capacitors, 7,563 of them 0 F), so the CI hash check would
+       fail on every landing and no cache entry would be reused.
+     - high
+     - The prepared netlist is canonical. Capacitors are sorted by node pair, zeros are
+       dropped, every element is renumbered and the devices are sorted.
+     - ``tests/test_extracted.py`` (two extractions give the same bytes, and shuffled input
+       gives the same bytes)
+   * - 3. The schematic has no junction capacitance, so wiring would include junctions.
+       None of the kit netlist's FET lines carries ad, as, pd or ps, while Magic writes them
+       (ad = 3.767 on the clamp), so PAD's driver drains would be counted as wiring.
+     - medium
+     - The devices view is the prepared extracted netlist without its wiring capacitors, and
+       the wiring is what the extracted view adds to it. The schematic is measured for the
+       kit finding only.
+     - the table's view column, the section Devices and wiring of the results page
+       (``samplecap report``), ``tests/test_build_checks.py`` (rows of other views never
+       reach the Liberty or a check)
+   * - 4. The Miller split put OUT's edge difference on series resistance that OUT does not
+       have, and its figures had no second calculation, so a late charge taken with the
+       wrong edge or a step divided by 10 mV would pass every check.
+     - medium
+     - Fixed in the repairs after the first review (the row on the Miller column), with the
+       static values compared with AC small-signal capacitance and the charge after the ramp
+       with a ten times longer ramp. The AC comparison now runs on a small stand-in circuit,
+       beside a hand estimate of its gate capacitance that would catch a factor of 2.
+     - as in the repairs, ``tests/test_pad_engine.py`` on ``tests/cases/small_pad.spice``
+       (static values against AC analysis and against the hand estimate), and the section
+       Charge after the ramp at a ten times longer ramp of the results page
+   * - 5. The CI budget does not close. The pad checks took 13.2 minutes at one corner, so
+       52.8 at four, before unit tests (6.3), signoff (12) and 51 replays (at least 17).
+     - high
+     - The run cost of each view is measured by ``samplecap cost`` before the full build.
+       The unit tests no longer simulate the pad (``tests/test_pad_engine.py`` went from
+       201.5 s to 21.6 s on a stand-in), and held-out comparisons read stored rows.
+     - ``doc/cost_table.rst``, ``doc/ci_times.rst`` (stage times of both CI runs)
+   * - 6. (our runs) signoff's runs on the extraction never finished. With the metal1 pieces
+       shorted, its logic and arcs runs on the pad hit the 30-minute time-out on 2 cores
+       (463 and 285 s on the schematic), because 150 nets are metal held only by coupling
+       capacitors and the DC point is singular.
+     - high
+     - Preparation ties every net without a DC path (through a FET's drain, source or body,
+       or a resistor) to VSSD through 1 TOhm, 150 nets today. The first trial of signoff's
+       arcs deck then took 58 s against 27 s on the schematic.
+     - ``tests/test_extracted.py`` (the tie count, nets with and without a DC path),
+       ``signoff run``
+   * - 7. (our runs) Four extracted corners do not fit 60 minutes on 2 cores. signoff's logic
+       run on the pad is one process of about 1000 s per corner, twice the schematic's cost,
+       and two cores run two processes at a time, so four corners take over an hour before
+       any of our own checks.
+     - high
+     - CI must end within 60 minutes on the 8-core machine and within 120 minutes under
+       ``taskset -c 0,1``. Both times are measured.
+     - ``doc/ci_times.rst``
+
 Findings of our own runs
 ------------------------
 
@@ -246,6 +333,62 @@ Findings of our own runs
      - Not a gate. The kit's SPICE netlist, which we simulate, holds no capacitor
        elements, so our figures carry no wiring capacitance.
      - ``doc/kit_finding.rst``
+   * - The flat extraction holds 224 metal and local-interconnect pieces, all below
+       0.3 Ohm, and with them the netlist was too stiff to simulate.
+     - high
+     - Pieces below 1 Ohm are shorted by merging their nodes. One piece family joins two
+       ports (PAD and PAD_A_NOESD_H), and merging it would leave a port with nothing inside,
+       so it becomes one 0 V source.
+     - ``tests/test_extracted.py`` (pieces just below and just above the limit, the port
+       link, and OUT's AC capacitance at a rail with and without the shorts within
+       0.5 percent)
+   * - OUT's current on the extracted view had not settled 3 ns after its ramp (2.43e-6 A
+       moved in the last ns against a peak of 4.83e-4 A), nor after 6 ns (8.35e-7 A,
+       0.17 percent of the peak), because OUT's wiring couples to the output stage, which
+       moves the 5 pF on PAD for several ns.
+     - medium
+     - Every settle interval is 10 ns (``samplecap/deck.py``), within which OUT settles. The
+       measurement code's hash changed, so every table row was measured again.
+     - the full build (every index run settles or fails)
+   * - The extracted pad's DC point with PAD at mid-rail needs true gmin stepping after
+       dynamic gmin stepping fails, and our run treated ngspice's warning "gmin stepping
+       failed" as an error.
+     - medium
+     - Only a failed source stepping, ngspice's last method, or an error line fails the run
+       (``samplecap/ngspice.py``).
+     - the build's PAD runs, ``samplecap check pad-deck``
+   * - The extraction holds 1,844 devices, of which 661 are identical parallel fingers.
+     - low
+     - Identical parallel devices are merged into one with the multiplier m, which ngspice
+       applies to every current and charge. A finger drawn the other way, with drain and
+       source and their areas swapped, counts as identical. OUT at 0.1 ns gave the same
+       C_rise, C_fall and static values to 7 digits with and without the merge (41.8407,
+       40.6860, 41.8510 and 40.2453 fF), and the run took 122 s against 178 s.
+     - ``tests/test_extracted.py`` (the merging rules, and OUT's AC capacitance merged and
+       unmerged within 0.5 percent)
+   * - Two preparations started at the same time (two views in two processes) ran netgen in
+       one folder, and one of them found no report.
+     - medium
+     - One process at a time extracts and compares, under a file lock beside the extraction
+       folder.
+     - the cost run (``samplecap cost``), which prepares the views in turn
+   * - netgen finds the extraction and the schematic different in two places. Two of the
+       four stray metal1 stubs left by the short markers are at VDDIO_Q in the layout only,
+       because the clamp cell's schematic ties that end to VDDIO_Q through its sixth port,
+       which the layout cell does not have, so the layout leaves a 15 nm stub (the two at
+       VSSD are in the schematic too). Eight poly resistor scraps at the heads of the two
+       250 Ohm resistors come from the poly resistor marker covering the gap between the
+       contact rows, and both ends of each are on one net, so no current flows.
+     - low
+     - None needed in the circuit. The schematic is right about the scraps, and the circuits
+       are the same. Each difference is explained with its reason, and any other difference
+       fails the comparison.
+     - ``extract/differences.toml``, ``tests/test_compare.py``
+   * - The unit tests that simulate the pad took 305 of the suite's 311 s.
+     - low
+     - ``tests/test_pad_engine.py`` runs on a small stand-in circuit instead of the pad, in
+       21.6 s.
+     - ``tests/test_pad_engine.py`` on ``tests/cases/small_pad.spice``
 
 Repairs after the first review
 ------------------------------

@@ -11,11 +11,11 @@ Waveform
 The pin is driven by an ideal source whose 20 to 80 percent time equals the transition, so
 the ramp lasts the transition divided by 0.6. The waveform holds, in order:
 
-- one rise and fall that are not measured, each followed by a 3 ns settle interval,
+- one rise and fall that are not measured, each followed by a 10 ns settle interval,
 - a 20 mV step up from the low rail and back,
-- the rising ramp and a 3 ns settle interval,
+- the rising ramp and a 10 ns settle interval,
 - a 20 mV step down from the high rail and back,
-- the falling ramp and a 3 ns settle interval.
+- the falling ramp and a 10 ns settle interval.
 
 Each measured ramp has a waveform corner at its 50 percent point, so that the simulator
 lands where C1 ends and C2 begins.
@@ -25,6 +25,12 @@ because internal nodes do not start in the state that an edge leaves them in. Th
 unmeasured edge pair puts them there before any window opens. PAD's 20 mV steps hold for
 2.5 ns, where core and hv pins hold for 300 ps, because PAD's ESD resistors and large
 capacitance settle slowly.
+
+The settle interval was 3 ns on the schematic. On the extracted pad, OUT's wiring couples
+to the output stage, which moves the 5 pF on PAD for several ns after OUT's edge, and OUT's
+current was still 0.17 percent of its peak 6 ns after its ramp, against the 0.1 percent
+that ends the whole-edge window. At 10 ns it settles (single runs of OUT at 0.1 ns on the
+extracted view with 3, 6 and 10 ns).
 
 Charge
 ------
@@ -116,8 +122,9 @@ A run is a failed run, stored with its reason and never turned into a value, whe
 Liberty attributes
 ------------------
 
-The Liberty is written from the index rows of the table in the written state of each pin
-class. Values are divided by 1000 to pF and printed to 6 significant digits.
+The Liberty is written from the index rows of the extracted view in the table, in the
+written state of each pin class. Values are divided by 1000 to pF and printed to 6
+significant digits.
 
 .. list-table::
    :header-rows: 1

@@ -26,17 +26,22 @@ def table_path(corner_name):
     return os.path.join(ROOT, "char", f"{corner_name}.csv")
 
 
+def netlist_folder(build_dir):
+    return os.path.join(build_dir, "netlist")
+
+
 # CONTEXT
 
 class Context:
-    def __init__(self, corner_name, jobs=None, build_dir=None, progress=True):
+    def __init__(self, corner_name, jobs=None, build_dir=None, progress=True, view=None):
         self.corner = corners.corner(corner_name)
+        self.view = view or netlist.LIBERTY_VIEW
         self.build_dir = build_dir or os.path.join(ROOT, "build")
         self.jobs = jobs or os.cpu_count() or 1
         self.progress = progress
-        prepared = netlist.prepare(out_dir=os.path.join(self.build_dir, "netlist"))
+        prepared = netlist.prepare(self.view, out_dir=netlist_folder(self.build_dir))
         self.netlist = prepared.netlist_path
-        self.netlist_changes = prepared.changes
+        self.netlist_summary = list(prepared.summary)
         self.models = kit.models_path()
         self.included = [self.netlist] + corners.included_files(self.models, self.corner.process)
         self.ngspice_version = Ngspice().version
@@ -99,7 +104,7 @@ def file_hash(paths):
 
 def table_hashes(context):
     return {
-        "netlist_sha256": file_hash([context.netlist]),
+        table.netlist_hash_name(context.view): file_hash([context.netlist]),
         "deck_templates_sha256": file_hash(DECK_TEMPLATES),
         "measurement_code_sha256": file_hash(MEASUREMENT_CODE),
         "ngspice": context.ngspice_version,
@@ -109,17 +114,19 @@ def table_hashes(context):
 
 # LIBERTY FROM TABLE
 
-def operating_rows(rows, roles=("index",)):
+def operating_rows(rows, roles=("index",), view=None):
+    """Rows of one view (by default the Liberty's) in each pin's written state, by pin and
+    transition."""
     found = {}
-    for row in rows:
+    for row in table.view_rows(rows, view):
         if row["role"] in roles and row["state"] == pins.state_for(row["pin"]):
             found.setdefault(row["pin"], {})[row["tr_ns"]] = row
     return found
 
 
 def library_from_table(corner, header, rows, generator):
-    """Liberty data of every pin, and a miss for each pin that lacks a figure the Liberty needs:
-    (pin, figures, transition, message)."""
+    """Liberty data of every pin from the rows of the Liberty's view, and a miss for each pin that
+    lacks a figure the Liberty needs: (pin, figures, transition, message)."""
     index = table.index_of(header)
     by_pin = operating_rows(rows)
     measured, misses = {}, []
@@ -167,31 +174,80 @@ def interval_misses(header, rows):
 
 # FULL BUILD
 
+def view_contexts(context):
+    """A context of every netlist view, the given one for its own view; the others share its
+    workers, build folder and cache."""
+    return {view: context if view == context.view else
+            Context(context.corner.name, context.jobs, context.build_dir, context.progress, view=view)
+            for view in netlist.VIEWS}
+
+
+def view_hashes(contexts):
+    """The netlist hash of every view, then the hashes of the decks and code, which every
+    context must have taken alike."""
+    hashes = {}
+    for view in netlist.VIEWS:
+        name = table.netlist_hash_name(view)
+        hashes[name] = contexts[view].hashes[name]
+    for view in netlist.VIEWS:
+        for name, value in contexts[view].hashes.items():
+            if hashes.setdefault(name, value) != value:
+                raise BuildFailed(f"{name} changed while the views were prepared "
+                                  f"({hashes[name]}, then {value} for the {view} view)")
+    return hashes
+
+
+def note_header(summaries):
+    """One header entry per line of each view's preparation summary."""
+    return {f"netlist_note_{view}_{number}": line for view, lines in summaries.items()
+            for number, line in enumerate(lines, 1)}
+
+
+def note_lines(summaries):
+    return [f"netlist {view}: {line}" for view, lines in summaries.items() for line in lines]
+
+
 def full_build(context, out=sys.stdout):
     corner = context.corner
+    if context.view != netlist.LIBERTY_VIEW:
+        raise BuildFailed(f"the full build measures the {netlist.LIBERTY_VIEW} view first, "
+                          f"not the {context.view} view")
+    contexts = view_contexts(context)
+    others = [view for view in netlist.VIEWS if view != context.view]
+    hashes = view_hashes(contexts)
+    summaries = {view: contexts[view].netlist_summary for view in netlist.VIEWS}
+    for line in note_lines(summaries):
+        print(line, file=out)
     rows, index = [], set(BASE_INDEX)
     holdout_rows = [row for row in holdout.load_holdout() if row["corner"] == corner.name]
 
     # the plan, before the first run
     base = sorted(index)
-    print(f"samplecap: plan at {corner.name} on {context.jobs} workers: "
+    print(f"samplecap: plan at {corner.name} on {context.jobs} workers", file=out)
+    print(f"samplecap: plan, {context.view} view: "
           f"index {len(pins.DRIVEN) * len(base)} runs, interval middles in up to {REFINE_ROUNDS} "
           f"rounds ({len(pins.DRIVEN) * (len(base) - 1)} runs in the first), "
           f"side states {len(pins.SIDE_STATES) * len(BASE_INDEX)} runs, "
-          f"hold-out {len(holdout_rows)} runs", file=out, flush=True)
+          f"hold-out {len(holdout_rows)} runs", file=out)
+    for view in others:
+        print(f"samplecap: plan, {view} view: index on the final {context.view} index, "
+              f"{len(pins.DRIVEN)} runs per transition ({len(pins.DRIVEN) * len(base)} runs "
+              f"without refinement)", file=out)
+    out.flush()
 
-    def measure_points(specs, stage):
-        points = [context.point(pin, tr, state) for pin, tr, state, role in specs]
-        outcomes, keys = context.run(points, stage=stage)
+    def measure_points(view_context, specs, stage):
+        points = [view_context.point(pin, tr, state) for pin, tr, state, role in specs]
+        outcomes, keys = view_context.run(points, stage=f"{view_context.view}, {stage}")
         for (pin, tr, state, role), point, outcome, key in zip(specs, points, outcomes, keys):
-            rows.append(table.table_row(point, role, outcome, key))
+            rows.append(table.table_row(view_context.view, point, role, outcome, key))
         return outcomes
 
     def parsed(rows):
         return [table.parse_row(row, f"run {number}") for number, row in enumerate(rows)]
 
     # index points of every pin in its written state
-    measure_points([(pin, tr, None, "index") for pin in pins.DRIVEN for tr in sorted(index)], "index")
+    measure_points(context, [(pin, tr, None, "index") for pin in pins.DRIVEN for tr in sorted(index)],
+                   "index")
 
     # middles of intervals, until linear interpolation holds or the rounds run out
     checked = set()
@@ -207,12 +263,12 @@ def full_build(context, out=sys.stdout):
             checked.add((left, right))
         if not specs:
             break
-        measure_points(specs, f"middles, round {round_number + 1}")
+        measure_points(context, specs, f"middles, round {round_number + 1}")
         misses = interval_misses(header, parsed(rows))
         if not misses:
             break
         added = {round(math.sqrt(left * right), 4) for _, _, left, right, _, _ in misses}
-        print(f"samplecap: round {round_number + 1}: {len(misses)} interval misses, "
+        print(f"samplecap: {context.view}, round {round_number + 1}: {len(misses)} interval misses, "
               f"index gains {', '.join(f'{tr:g}' for tr in sorted(added))} ns", file=out)
         for tr in added:
             index.add(tr)
@@ -226,26 +282,28 @@ def full_build(context, out=sys.stdout):
 
     # other side states, printed only
     side_specs = [(pin, tr, state, "side") for pin, state in pins.SIDE_STATES for tr in BASE_INDEX]
-    measure_points(side_specs, "side states")
+    measure_points(context, side_specs, "side states")
 
     # Liberty hold-out points
-    measure_points([(row["pin"], row["tr_ns"], None, "holdout") for row in holdout_rows], "hold-out")
+    measure_points(context, [(row["pin"], row["tr_ns"], None, "holdout") for row in holdout_rows],
+                   "hold-out")
 
-    header = dict(context.hashes)
+    # the other views on the final index
+    final_specs = [(pin, tr, None, "index") for pin in pins.DRIVEN for tr in final]
+    print(f"samplecap: {' and '.join(others)} views: {len(final_specs)} runs each on the final "
+          f"index", file=out, flush=True)
+    for view in others:
+        measure_points(contexts[view], final_specs, "index")
+
+    header = dict(hashes)
     header["corner"] = corner.name
-    header["index"] = " ".join(f"{tr:g}" for tr in sorted(index))
+    header["index"] = " ".join(f"{tr:g}" for tr in final)
     header["unchecked_intervals"] = " ".join(f"{left:g}-{right:g}" for left, right in unchecked) \
         or "none"
-    for number, line in enumerate(change_lines(context.netlist_changes), 1):
-        header[f"netlist_change_{number}"] = line
+    header.update(note_header(summaries))
     path = table_path(corner.name)
     table.write_table(path, header, rows)
     return path, header, parsed(rows)
-
-
-def change_lines(changes):
-    return [f"netlist change in {change.subcircuit}: {change.original.strip()} -> "
-            f"{change.new.strip()} ({change.reason})" for change in changes]
 
 
 def write_liberty(context, header, rows, generator):
@@ -269,12 +327,22 @@ def hash_problems(header, current):
 
 
 def ci_build(context, generator, out=sys.stdout):
-    """The committed table must come from the current netlist, decks and code; the Liberty is
-    written afresh from it."""
+    """The committed table must come from the current netlist of every view, decks and code; the
+    Liberty is written afresh from its rows of the Liberty's view."""
     header, rows = table.read_table(table_path(context.corner.name))
-    differ = hash_problems(header, context.hashes)
+    current, summaries = dict(context.hashes), {}
+    for view in netlist.VIEWS:
+        if view == context.view:
+            summaries[view] = context.netlist_summary
+            continue
+        prepared = netlist.prepare(view, out_dir=netlist_folder(context.build_dir))
+        current[table.netlist_hash_name(view)] = file_hash([prepared.netlist_path])
+        summaries[view] = list(prepared.summary)
+    for line in note_lines(summaries):
+        print(line, file=out)
+    differ = hash_problems(header, current)
     if differ:
         raise BuildFailed("table hashes differ from the current sources: " + ", ".join(differ))
     path, _ = write_liberty(context, header, rows, generator)
-    print(f"liberty: {path} from the committed table", file=out)
+    print(f"liberty: {path} from the {netlist.LIBERTY_VIEW} view of the committed table", file=out)
     return path

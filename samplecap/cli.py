@@ -3,7 +3,7 @@ import os
 import sys
 import time
 
-from . import build, corners, holdout, steps
+from . import build, corners, holdout, netlist, steps, table
 from .errors import ProjectError
 from .ngspice import NgspiceError
 
@@ -34,8 +34,6 @@ def command_build(arguments):
     started = time.monotonic()
     context = build.Context(arguments.corner, arguments.jobs)
     generator = f"samplecap build --corner {arguments.corner}"
-    for line in build.change_lines(context.netlist_changes):
-        print(line)
     if arguments.ci:
         build.ci_build(context, generator)
         return 0
@@ -44,7 +42,7 @@ def command_build(arguments):
     for pin, curve, left, right, measured, predicted in build.interval_misses(header, rows):
         print(f"interval miss: {pin} {curve} {left:g}-{right:g} ns: "
               f"measured {measured:.4f} fF, interpolated {predicted:.4f} fF")
-    side = [row for row in rows if row["role"] == "side"]
+    side = [row for row in table.view_rows(rows) if row["role"] == "side"]
     for row in side:
         if row["status"] == "ok":
             print(f"side state {row['pin']} {row['state']} {row['tr_ns']:g} ns: "
@@ -52,9 +50,14 @@ def command_build(arguments):
         else:
             print(f"side state {row['pin']} {row['state']} {row['tr_ns']:g} ns: failed: {row['message']}")
     path, _ = build.write_liberty(context, header, rows, generator)
-    print(f"liberty: {path}")
+    print(f"liberty: {path} from the {netlist.LIBERTY_VIEW} view")
     print(f"build took {time.monotonic() - started:.0f} s")
     return 0
+
+
+def command_cost(arguments):
+    from . import cost
+    return cost.main(arguments.corner, arguments.stage)
 
 
 def command_report(arguments):
@@ -110,6 +113,10 @@ def dispatch(argv=None):
                      help="check the committed table, rerun its fixed sample and write Liberty from it")
     add("steps", command_steps, "measure the time-step table")
     add("holdout", command_holdout, "draw the Liberty hold-out points (seed 11)")
+    sub = add("cost", command_cost, "time one OUT and one PAD run of each view, then signoff")
+    sub.add_argument("--stage", choices=["engine", "signoff", "page"], required=True,
+                     help="engine: our runs, stored under build/; signoff: signoff's runs and the "
+                          "page; page: the page from both")
     add("report", command_report, "write doc/results_CORNER.rst from the measurement table")
     sub = add("check", command_check, "run one check; exits non-zero when it misses")
     sub.add_argument("name", choices=["unseen", "order", "values", "reproduce", "pad-deck", "kit",

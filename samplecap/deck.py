@@ -21,10 +21,13 @@ T_EDGE = 20e-12
 T_HOLD = {"core": 300e-12, "hv": 300e-12, "pad": 2.5e-9}
 
 # The first rise from the DC solution draws more charge than every later one on some pins
-# (PAD 1.3 percent, ENABLE_VDDIO 0.7 percent), because internal nodes do not start in the
-# state that an edge leaves them in. Every run therefore begins with one rise and fall at
-# the same transition, which are not measured.
-T_SETTLE = 3e-9
+# (PAD and ENABLE_VDDIO), because internal nodes do not start in the state that an edge leaves
+# them in. Every run therefore begins with one rise and fall at the same transition, which are
+# not measured.
+# On the extracted pad, OUT's wiring couples to the output stage, which moves the 5 pF on PAD
+# for several ns after OUT's edge. OUT's current was still 0.17 percent of its peak 6 ns after
+# the ramp, so every interval settles for 10 ns.
+T_SETTLE = 10e-9
 
 C_LOAD_OPERATING = 5e-12
 R_PAD_OFF = 1e12

@@ -1,17 +1,22 @@
 import hashlib
 import os
 import re
+import subprocess
 import tempfile
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from . import kit as kit_files
 from .errors import ProjectError
-from .pins import CELL
+from .pins import CELL, PORTS
 
 KITS = ("sky130A",)
 KIT_FILE = os.path.join("libs.ref", "sky130_fd_io", "spice", "sky130_fd_io.spice")
+KIT_GDS = os.path.join("libs.ref", "sky130_fd_io", "gds", "sky130_fd_io.gds")
 NETLIST_NAME = CELL + ".spice"
 LOG_NAME = "changes.log"
+
+VIEWS = ("extracted", "devices", "schematic")
+LIBERTY_VIEW = "extracted"
 
 CLAMP_SUBCIRCUIT = "sky130_fd_io__signal_5_sym_hv_local_5term"
 CLAMP_MODEL = "sky130_fd_pr__esd_nfet_g5v0d10v5"
@@ -43,6 +48,8 @@ class Prepared:
     netlist_path: str
     log_path: str
     changes: list
+    view: str = "schematic"
+    summary: list = field(default_factory=list)
 
 
 def kit_file(kit, pdk_root=None):
@@ -165,7 +172,7 @@ def stage(folder, name, data):
     return temporary
 
 
-def prepare(kit="sky130A", pdk_root=None, out_dir="build/netlist"):
+def prepare_schematic(kit, pdk_root, out_dir):
     kit_path = kit_file(kit, pdk_root)
     with open(kit_path, "rb") as handle:
         kit_data = handle.read()
@@ -186,7 +193,14 @@ def prepare(kit="sky130A", pdk_root=None, out_dir="build/netlist"):
     netlist_data = (header + "\n".join(lines)).encode("latin-1")
     log_data = log_text(kit_path, kit_data, netlist_data, changes).encode("latin-1")
 
-    # write both files, renamed only once both are staged
+    write_pair(out_dir, netlist_data, log_data)
+    summary = [f"{len(changes)} {CLAMP_MODEL} in {CLAMP_SUBCIRCUIT} simulated as {CLAMP_REPLACEMENT}"]
+    return Prepared(os.path.join(out_dir, NETLIST_NAME), os.path.join(out_dir, LOG_NAME), changes,
+                    "schematic", summary)
+
+
+def write_pair(out_dir, netlist_data, log_data):
+    """Both files, renamed only once both are staged."""
     os.makedirs(out_dir, exist_ok=True)
     staged = []
     try:
@@ -201,4 +215,16 @@ def prepare(kit="sky130A", pdk_root=None, out_dir="build/netlist"):
             if os.path.exists(temporary):
                 os.unlink(temporary)
 
-    return Prepared(os.path.join(out_dir, NETLIST_NAME), os.path.join(out_dir, LOG_NAME), changes)
+
+# VIEWS
+
+def prepare(view=LIBERTY_VIEW, kit="sky130A", pdk_root=None, out_dir="build/netlist"):
+    """The prepared netlist of one view in out_dir/<view>/, with its change log."""
+    if view not in VIEWS:
+        raise NetlistError(f"unknown view {view!r} (views: {', '.join(VIEWS)})")
+    folder = os.path.join(out_dir, view)
+    if view == "schematic":
+        return prepare_schematic(kit, pdk_root, folder)
+    from . import extracted
+    return extracted.prepare(view, kit, pdk_root, folder,
+                             os.path.join(os.path.dirname(os.path.abspath(out_dir)), "extract"))

@@ -28,7 +28,9 @@ SEND_STAT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes
 CONTROLLED_EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool,
                                    ctypes.c_int, ctypes.c_void_p)
 
-# ngspice prints these for a run that cannot be trusted
+# ngspice prints these for a run that cannot be trusted. A failed gmin stepping is not among
+# them, because ngspice goes on to true gmin and source stepping and reports an error only when
+# every method fails (the extracted pad's DC point with PAD at mid-rail needs true gmin stepping).
 ERROR_PATTERNS = (
     re.compile(r"^\s*(stderr\s+)?error", re.IGNORECASE),
     re.compile(r"timestep too small", re.IGNORECASE),
@@ -38,7 +40,6 @@ ERROR_PATTERNS = (
     re.compile(r"no such vector", re.IGNORECASE),
     re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
     re.compile(r"iteration limit reached", re.IGNORECASE),
-    re.compile(r"gmin stepping failed", re.IGNORECASE),
     re.compile(r"source stepping failed", re.IGNORECASE),
 )
 

@@ -3,11 +3,11 @@ import io
 import math
 import os
 
-from . import measure
+from . import measure, netlist
 from .errors import ProjectError
 
 FIGURES = measure.FIGURES
-COLUMNS = ("pin", "state", "role", "tr_ns", "vccd", "vddio", "temp", "status") \
+COLUMNS = ("view", "pin", "state", "role", "tr_ns", "vccd", "vddio", "temp", "status") \
     + FIGURES + ("driver_off_current", "deck_sha256", "message")
 DIGITS = 7                  # significant digits of a stored figure
 
@@ -81,6 +81,8 @@ def read_header(path):
 def parse_row(row, where):
     """A table row with its conditions and, for an ok run, its figures as numbers."""
     entry = dict(row)
+    if entry["view"] not in netlist.VIEWS:
+        raise TableError(f"{where}: view {entry['view']!r} is not one of {', '.join(netlist.VIEWS)}")
     try:
         for name in ("tr_ns", "vccd", "vddio", "temp"):
             entry[name] = float(entry[name])
@@ -99,8 +101,8 @@ def parse_row(row, where):
     return entry
 
 
-def table_row(point, role, outcome, key):
-    row = {"pin": point.pin, "state": point.state, "role": role, "tr_ns": point.tr_ns,
+def table_row(view, point, role, outcome, key):
+    row = {"view": view, "pin": point.pin, "state": point.state, "role": role, "tr_ns": point.tr_ns,
            "vccd": point.vccd, "vddio": point.vddio, "temp": point.temp,
            "status": "ok" if outcome.ok else "failed", "deck_sha256": key,
            "driver_off_current": "" if outcome.driver_off_current is None
@@ -109,6 +111,21 @@ def table_row(point, role, outcome, key):
     for name in FIGURES:
         row[name] = f"{outcome.figures[name]:.{DIGITS}g}" if outcome.ok else ""
     return row
+
+
+def view_rows(rows, view=None):
+    """The rows of one netlist view, by default of the view that the Liberty and every check come
+    from; a table without rows of that view fails."""
+    view = view or netlist.LIBERTY_VIEW
+    chosen = [row for row in rows if row["view"] == view]
+    if not chosen and view == netlist.LIBERTY_VIEW:
+        raise TableError(f"the table holds no rows of the {view} view, from which the Liberty "
+                         f"and every check are taken")
+    return chosen
+
+
+def netlist_hash_name(view):
+    return f"netlist_sha256_{view}"
 
 
 def index_of(header):

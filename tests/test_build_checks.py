@@ -1,4 +1,5 @@
 import csv
+import hashlib
 import io
 import math
 import os
@@ -7,7 +8,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from samplecap import bound, build, checks, cli, corners, holdout, liberty, pins, table
+from samplecap import bound, build, checks, cli, corners, holdout, liberty, netlist, pins, report
+from samplecap import table
 from samplecap.errors import ProjectError
 from samplecap.liberty_reader import read_library
 from samplecap.runner import Outcome
@@ -15,8 +17,9 @@ from samplecap.runner import Outcome
 CORNER = corners.corner("tt_025C_1v80")
 INDEX = (0.01, 0.0316, 0.1, 0.2449, 0.6, 1.5)
 COMMITTED = build.table_path(CORNER.name)
-HASH_NAMES = ("netlist_sha256", "deck_templates_sha256", "measurement_code_sha256", "ngspice",
-              "measurement_version")
+VIEWS = ("extracted", "devices", "schematic")
+COMMON_HASHES = ("deck_templates_sha256", "measurement_code_sha256", "ngspice", "measurement_version")
+HASH_NAMES = tuple(f"netlist_sha256_{view}" for view in VIEWS) + COMMON_HASHES
 
 # shapes over INDEX, like the committed table's: a peak inside the index, or a dip near its start
 PEAK = (0.951, 0.987, 1.0, 1.026, 1.043, 1.038)
@@ -39,7 +42,38 @@ def index_curves(pin):
     return rise, fall
 
 
-def row(pin, tr, role="index", state=None, status="ok", rise=None, fall=None, **figures):
+@pytest.fixture(autouse=True)
+def views(monkeypatch):
+    """The netlist views, and a preparation that writes a small file per view."""
+    monkeypatch.setattr(netlist, "VIEWS", VIEWS, raising=False)
+    monkeypatch.setattr(netlist, "LIBERTY_VIEW", "extracted", raising=False)
+    monkeypatch.setattr(netlist, "prepare", fake_prepare)
+
+
+def netlist_text(view):
+    return f"* {view} netlist written by the tests\n"
+
+
+def netlist_hash(view):
+    return hashlib.sha256(netlist_text(view).encode()).hexdigest()
+
+
+def summary(view):
+    return [f"{view} summary line one", f"{view} summary line two"]
+
+
+def fake_prepare(view, kit="sky130A", pdk_root=None, out_dir="build/netlist"):
+    folder = os.path.join(out_dir, view)
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, f"{pins.CELL}.spice")
+    with open(path, "w") as handle:
+        handle.write(netlist_text(view))
+    return SimpleNamespace(view=view, netlist_path=path, log_path=os.path.join(folder, "changes.log"),
+                           changes=[], summary=summary(view))
+
+
+def row(pin, tr, role="index", state=None, status="ok", rise=None, fall=None, view="extracted",
+        **figures):
     """A table row; off the index, C_rise and C_fall are interpolated linearly, and C1 and C2
     lie either side of them."""
     if rise is None or fall is None:
@@ -56,7 +90,7 @@ def row(pin, tr, role="index", state=None, status="ok", rise=None, fall=None, **
               "i_dc_high": 2e-11}
     values = {name: stored(value) for name, value in values.items()}
     values.update(figures)
-    entry = {"pin": pin, "state": state or pins.state_for(pin), "role": role, "tr_ns": tr,
+    entry = {"view": view, "pin": pin, "state": state or pins.state_for(pin), "role": role, "tr_ns": tr,
              "vccd": 1.8, "vddio": 3.3, "temp": 25.0, "status": status,
              "driver_off_current": "", "deck_sha256": "0" * 64,
              "message": "" if status == "ok" else "ngspice: timestep too small"}
@@ -65,7 +99,16 @@ def row(pin, tr, role="index", state=None, status="ok", rise=None, fall=None, **
 
 
 def hashes():
-    return {name: f"{name} of the sources" for name in HASH_NAMES}
+    """The hashes of a table header: every view's netlist and the common sources."""
+    found = {f"netlist_sha256_{view}": netlist_hash(view) for view in VIEWS}
+    found.update({name: f"{name} of the sources" for name in COMMON_HASHES})
+    return found
+
+
+def context_hashes(view="extracted"):
+    """The hashes that a context of one view takes."""
+    return {name: value for name, value in hashes().items()
+            if name in COMMON_HASHES or name == f"netlist_sha256_{view}"}
 
 
 def table_of(extra=(), holdout_rows=False):
@@ -94,10 +137,13 @@ def written(tmp_path, header, rows, name="lib.lib"):
 class FakeContext:
     """A context that runs nothing unless given outcomes."""
 
-    def __init__(self, tmp_path, outcomes=None, table_hashes=None):
+    def __init__(self, tmp_path, outcomes=None, table_hashes=None, view="extracted", jobs=2):
         self.corner = CORNER
+        self.view = view
+        self.jobs = jobs
         self.build_dir = str(tmp_path / "build")
-        self.hashes = table_hashes or hashes()
+        self.hashes = table_hashes or context_hashes(view)
+        self.netlist_summary = summary(view)
         self.progress = True
         self.netlist = "netlist.spice"
         self.models = "models.spice"
@@ -106,7 +152,8 @@ class FakeContext:
 
     def point(self, pin, tr_ns, state=None, vccd=None):
         return SimpleNamespace(pin=pin, tr_ns=float(tr_ns), state=pins.state_for(pin, state),
-                               vccd=CORNER.vccd if vccd is None else vccd)
+                               vccd=CORNER.vccd if vccd is None else vccd, vddio=CORNER.vddio,
+                               temp=CORNER.temp)
 
     def run(self, points, use_cache=True, stage="runs"):
         if self.outcomes is None:
@@ -146,6 +193,31 @@ def test_table_round_trip_and_garbled_tables(tmp_path):
         table.read_table(str(tmp_path / "missing.csv"))
 
 
+@pytest.mark.parametrize("view", ["layout", "", "Extracted"])
+def test_table_refuses_a_garbled_view(tmp_path, view):
+    header, rows = table_of()
+    path = tmp_path / "table.csv"
+    table.write_table(str(path), header, rows)
+    assert {entry["view"] for entry in table.read_table(str(path))[1]} == {"extracted"}
+    text = path.read_text()
+    (tmp_path / "view.csv").write_text(text.replace("\nextracted,", f"\n{view},", 1))
+    with pytest.raises(table.TableError, match=re.escape(
+            f"row 2: view {view!r} is not one of extracted, devices, schematic")):
+        table.read_table(str(tmp_path / "view.csv"))
+
+
+def test_table_refuses_a_missing_view_column(tmp_path):
+    header, rows = table_of()
+    path = tmp_path / "table.csv"
+    table.write_table(str(path), header, rows)
+    lines = path.read_text().splitlines()
+    dropped = [line if line.startswith("#") else line.split(",", 1)[1] for line in lines]
+    assert dropped[-1].startswith(rows[-1]["pin"] + ",")
+    (tmp_path / "no_view.csv").write_text("\n".join(dropped) + "\n")
+    with pytest.raises(table.TableError, match="columns are not"):
+        table.read_table(str(tmp_path / "no_view.csv"))
+
+
 def test_a_pin_with_a_failed_index_run_is_left_out():
     header, rows = table_of()
     rows = [r for r in rows if not (r["pin"] == "SLOW" and r["tr_ns"] == 0.6)]
@@ -180,17 +252,21 @@ def test_interval_miss_just_past_the_bound():
 
 # A FAILED RUN NEVER PASSES
 
-def failed_copy(source, target, pin="SLOW", tr=0.1, message="ngspice: timestep too small"):
-    """A copy of a table with one operating index run marked failed; returns its header."""
+def failed_copy(source, target, pin="SLOW", tr=0.1, message="ngspice: timestep too small",
+                header_values=None):
+    """A copy of a table with one operating index run of the extracted view marked failed, and
+    header entries replaced by header_values; returns its header."""
     with open(source) as handle:
         lines = handle.read().splitlines(keepends=True)
     head = [line for line in lines if line.startswith("#")]
+    for name, value in (header_values or {}).items():
+        head = [f"# {name} = {value}\n" if line.startswith(f"# {name} = ") else line for line in head]
     reader = csv.DictReader([line for line in lines if not line.startswith("#")])
     rows = list(reader)
     marked = 0
     for entry in rows:
-        if (entry["pin"], entry["role"], entry["state"]) == (pin, "index", pins.state_for(pin)) \
-                and float(entry["tr_ns"]) == tr:
+        if (entry["view"], entry["pin"], entry["role"], entry["state"]) \
+                == ("extracted", pin, "index", pins.state_for(pin)) and float(entry["tr_ns"]) == tr:
             entry.update({name: "" for name in table.FIGURES if name in entry})
             entry.update(status="failed", message=message)
             marked += 1
@@ -206,9 +282,11 @@ def failed_copy(source, target, pin="SLOW", tr=0.1, message="ngspice: timestep t
 
 def test_ci_build_fails_on_a_failed_run_in_the_committed_table(tmp_path, monkeypatch):
     copy = tmp_path / "table.csv"
-    header = failed_copy(COMMITTED, copy)
+    header = failed_copy(COMMITTED, copy, header_values={
+        f"netlist_sha256_{view}": netlist_hash(view) for view in ("devices", "schematic")})
     point_table(monkeypatch, copy)
-    context = FakeContext(tmp_path, table_hashes={name: header[name] for name in HASH_NAMES})
+    context = FakeContext(tmp_path, table_hashes={
+        name: header[name] for name in ("netlist_sha256_extracted",) + COMMON_HASHES})
     with pytest.raises(build.BuildFailed) as failure:
         build.ci_build(context, "test", out=io.StringIO())
     text = str(failure.value)
@@ -629,6 +707,310 @@ def test_compare_row_reports_the_worst_figure_in_either_order(tmp_path):
                c2_fall=predicted["c2_fall"] * large)
     assert checks.compare_row(parsed, first, ["c1_rise", "c2_fall"])[1][0] == "c1_rise"
     assert checks.compare_row(parsed, last, ["c1_rise", "c2_fall"])[1][0] == "c2_fall"
+
+
+# NETLIST VIEWS
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+VIEW_SCALE = {"extracted": 1.0, "devices": 0.75, "schematic": 0.5}
+
+
+def view_figures(view, pin, tr):
+    """The figures of a run on one view: those of row(), scaled per view."""
+    base = row(pin, tr)
+    return {name: base[name] * VIEW_SCALE[view] for name in table.FIGURES}
+
+
+def other_view_rows(view, rows, scale):
+    """Rows of another view at the same points, scaled and with rise and fall exchanged, so that
+    both the values and the order of the edges differ from the given rows."""
+    return [row(entry["pin"], entry["tr_ns"], role=entry["role"], state=entry["state"], view=view,
+                rise=scale * entry["c_fall"], fall=scale * entry["c_rise"]) for entry in rows]
+
+
+def mixed_table():
+    """A table whose devices rows come before its extracted rows and its schematic rows after."""
+    header, extracted = table_of(holdout_rows=True)
+    rows = other_view_rows("devices", extracted, 0.7) + extracted \
+        + other_view_rows("schematic", extracted, 0.5)
+    return header, extracted, rows
+
+
+def test_context_prepares_the_liberty_view_unless_told(tmp_path, monkeypatch):
+    monkeypatch.setattr(build, "Ngspice", lambda: SimpleNamespace(version="ngspice-test"))
+    folder = tmp_path / "build"
+    for view in (None, "devices"):
+        context = build.Context(CORNER.name, 1, str(folder), False, view=view)
+        named = view or "extracted"
+        assert context.view == named
+        assert context.netlist == str(folder / "netlist" / named / f"{pins.CELL}.spice")
+        assert context.netlist_summary == summary(named)
+        netlist_names = [name for name in context.hashes if name.startswith("netlist_sha256")]
+        assert netlist_names == [f"netlist_sha256_{named}"]
+        assert context.hashes[netlist_names[0]] == netlist_hash(named)
+
+
+def test_full_build_measures_every_view_and_writes_their_rows(tmp_path, monkeypatch):
+    out = io.StringIO()
+    printed_at_first_run, made = [], []
+
+    def outcomes_of(view):
+        def outcome(point):
+            if not printed_at_first_run:
+                printed_at_first_run.append(out.getvalue())
+            return Outcome(True, view_figures(view, point.pin, point.tr_ns))
+        return outcome
+
+    def make_context(corner_name, jobs, build_dir, progress, view):
+        made.append((corner_name, jobs, build_dir, view))
+        context = FakeContext(tmp_path, outcomes=outcomes_of(view), view=view, jobs=jobs)
+        contexts[view] = context
+        return context
+
+    monkeypatch.setattr(build, "Context", make_context)
+    point_table(monkeypatch, tmp_path / "table.csv")
+    context = FakeContext(tmp_path, outcomes=outcomes_of("extracted"), jobs=3)
+    contexts = {"extracted": context}
+    path, header, rows = build.full_build(context, out=out)
+
+    # the plan of every view and every preparation summary, before the first run
+    plan = printed_at_first_run[0]
+    for view in VIEWS:
+        assert f"samplecap: plan, {view} view: " in plan
+        for line in summary(view):
+            assert f"netlist {view}: {line}" in plan
+    assert made == [(CORNER.name, 3, context.build_dir, "devices"),
+                    (CORNER.name, 3, context.build_dir, "schematic")]
+
+    # stages named by view
+    assert context.stages[0] == "extracted, index"
+    assert context.stages[1] == "extracted, middles, round 1"
+    assert context.stages[-2:] == ["extracted, side states", "extracted, hold-out"]
+    assert contexts["devices"].stages == ["devices, index"]
+    assert contexts["schematic"].stages == ["schematic, index"]
+
+    # the table holds every view, the other views on the final index
+    index = table.index_of(header)
+    read_header, read_rows = table.read_table(path)
+    assert read_header == header
+    for view in VIEWS:
+        assert header[f"netlist_sha256_{view}"] == netlist_hash(view)
+        for number, line in enumerate(summary(view), 1):
+            assert header[f"netlist_note_{view}_{number}"] == line
+    assert {entry["view"] for entry in read_rows} == set(VIEWS)
+    for view in ("devices", "schematic"):
+        chosen = [entry for entry in read_rows if entry["view"] == view]
+        assert sorted((entry["pin"], entry["tr_ns"]) for entry in chosen) \
+            == sorted((pin, tr) for pin in pins.DRIVEN for tr in index)
+        assert {entry["role"] for entry in chosen} == {"index"}
+        assert chosen[0]["c_rise"] == pytest.approx(
+            view_figures(view, chosen[0]["pin"], chosen[0]["tr_ns"])["c_rise"], rel=1e-6)
+
+    # the Liberty from the extracted rows
+    library, misses = build.library_from_table(CORNER, header, read_rows, "test")
+    assert not misses
+    assert library["pins"]["OUT"]["c_rise"][index.index(0.1)] == pytest.approx(
+        view_figures("extracted", "OUT", 0.1)["c_rise"] / 1000.0, rel=1e-6)
+
+
+def test_full_build_refuses_code_hashes_that_differ_between_views(tmp_path):
+    contexts = {view: FakeContext(tmp_path, view=view) for view in VIEWS}
+    assert build.view_hashes(contexts) == hashes()
+    contexts["schematic"].hashes = dict(contexts["schematic"].hashes, measurement_code_sha256="0" * 64)
+    with pytest.raises(build.BuildFailed, match="measurement_code_sha256 changed .* for the schematic view"):
+        build.view_hashes(contexts)
+
+
+def test_liberty_and_checks_come_from_the_extracted_rows_only(tmp_path, monkeypatch, capsys):
+    header, extracted, rows = mixed_table()
+    library, misses = build.library_from_table(CORNER, header, rows, "test")
+    assert not misses
+    assert library == build.library_from_table(CORNER, header, extracted, "test")[0]
+    # the devices rows alone would give another library
+    devices = [dict(entry, view="extracted") for entry in rows if entry["view"] == "devices"]
+    assert build.library_from_table(CORNER, header, devices, "test")[0] != library
+
+    parsed = written(tmp_path, header, rows)
+    problems, compared = checks.order_problems(parsed, rows)
+    assert compared > 0 and not problems
+    assert compared == checks.order_problems(parsed, extracted)[1]
+    problems, compared = checks.value_problems(parsed, header, rows)
+    assert compared > 0 and not problems
+    middle = round(math.sqrt(0.6 * 1.5), 4)
+    far = [row("OUT", middle, role="middle", view=view, rise=100.0) for view in ("devices", "schematic")]
+    assert build.interval_misses(header, far + rows) == []
+    assert build.interval_misses(header, far + rows + [row("OUT", middle, role="middle", rise=100.0)])
+
+    path = tmp_path / "table.csv"
+    table.write_table(str(path), header, rows)
+    point_table(monkeypatch, path)
+    for check in (checks.check_values, checks.check_order, checks.check_unseen):
+        check(FakeContext(tmp_path))
+    out = capsys.readouterr().out
+    for text in ("capacitance attribute check passed", "rise and fall order check passed",
+                 "unseen-point check passed"):
+        assert text in out
+
+    build.ci_build(FakeContext(tmp_path), "test", out=io.StringIO())
+    written_path = os.path.join(str(tmp_path / "build"), "lib", CORNER.name, "samplecap_gpiov2.lib")
+    figures = checks.measured_figures(read_library(written_path), written_path)
+    typical = next(entry for entry in extracted if entry["pin"] == "OUT" and entry["tr_ns"] == 0.1)
+    assert checks.printed_from(typical["c_rise"] / 1000.0, figures["OUT"]["rise_capacitance"])
+    assert checks.printed_from(typical["c_fall"] / 1000.0, figures["OUT"]["fall_capacitance"])
+
+
+def test_a_table_without_extracted_rows_fails_clearly(tmp_path, monkeypatch):
+    header, extracted, rows = mixed_table()
+    others = [entry for entry in rows if entry["view"] != "extracted"]
+    message = "no rows of the extracted view"
+    with pytest.raises(table.TableError, match=message):
+        build.library_from_table(CORNER, header, others, "test")
+    with pytest.raises(table.TableError, match=message):
+        report.results_text(CORNER.name, header, others, "test")
+
+    path = tmp_path / "table.csv"
+    table.write_table(str(path), header, others)
+    point_table(monkeypatch, path)
+    with pytest.raises(table.TableError, match=message):
+        build.ci_build(FakeContext(tmp_path), "test", out=io.StringIO())
+    assert not os.path.exists(os.path.join(str(tmp_path / "build"), "lib"))
+    for check in (checks.check_values, checks.check_order, checks.check_unseen, checks.check_kit):
+        with pytest.raises(checks.CheckFailed, match=message):
+            check(FakeContext(tmp_path))
+
+
+def test_ci_build_checks_the_netlist_hash_of_every_view(tmp_path, monkeypatch):
+    header, rows = table_of()
+    path = tmp_path / "table.csv"
+    table.write_table(str(path), header, rows)
+    point_table(monkeypatch, path)
+    out = io.StringIO()
+    build.ci_build(FakeContext(tmp_path), "test", out=out)
+    for view in VIEWS:
+        for line in summary(view):
+            assert f"netlist {view}: {line}" in out.getvalue()
+    assert "from the extracted view of the committed table" in out.getvalue()
+
+    for view in VIEWS:
+        name = f"netlist_sha256_{view}"
+        for changed in (dict(header, **{name: "0" * 64}),
+                        {key: value for key, value in header.items() if key != name}):
+            table.write_table(str(path), changed, rows)
+            with pytest.raises(build.BuildFailed) as failure:
+                build.ci_build(FakeContext(tmp_path), "test", out=io.StringIO())
+            text = str(failure.value)
+            assert f"{name} (table {changed.get(name)}, now {netlist_hash(view)})" in text
+            assert text.count("netlist_sha256") == 1
+
+
+def list_tables(text):
+    """The list-tables of a page as rows of cells."""
+    tables, current = [], None
+    for line in text.splitlines():
+        if line.startswith(".. list-table::"):
+            current = []
+            tables.append(current)
+        elif current is not None and line.startswith("   * - "):
+            current.append([line[len("   * - "):]])
+        elif current is not None and line.startswith("     - "):
+            current[-1].append(line[len("     - "):])
+        elif current is not None and line and not line.startswith("   "):
+            current = None
+    return tables
+
+
+def table_headed(text, first_cells):
+    found = [rows for rows in list_tables(text) if rows and rows[0][:len(first_cells)] == first_cells]
+    assert len(found) == 1, first_cells
+    return {tuple(cells[:2]) if first_cells[1] == "view" else cells[0]: cells for cells in found[0][1:]}
+
+
+def view_table():
+    """Rows of every view with unequal values: each view scaled, rise and fall apart, the
+    Miller totals of the two edges apart. OUT lacks its devices rows and PAD its schematic run
+    at 1.5 ns; the devices rows come first."""
+    header, extracted = table_of()
+    rows = []
+    for view in ("devices", "extracted", "schematic"):
+        for entry in extracted:
+            if view == "devices" and entry["pin"] == "OUT":
+                continue
+            if view == "schematic" and entry["pin"] == "PAD" and entry["tr_ns"] == 1.5:
+                rows.append(row("PAD", 1.5, view=view, status="failed"))
+                continue
+            figures = view_figures(view, entry["pin"], entry["tr_ns"])
+            figures.update(miller_total_rise=0.3 * VIEW_SCALE[view] + 0.01 * INDEX.index(entry["tr_ns"]),
+                           miller_total_fall=0.2 * VIEW_SCALE[view] - 0.01 * INDEX.index(entry["tr_ns"]))
+            rows.append(dict(entry, view=view, **figures))
+    return header, rows
+
+
+def test_report_splits_each_pin_into_devices_and_wiring():
+    header, rows = view_table()
+    text = report.results_text(CORNER.name, header, rows, "samplecap report")
+    by_key = {(entry["view"], entry["pin"], entry["tr_ns"]): entry for entry in rows}
+
+    # today's sections from the extracted view
+    liberty_rows = table_headed(text, ["pin", "class", "C_rise 0.1 ns"])
+    assert liberty_rows["OUT"][2] == f"{by_key[('extracted', 'OUT', 0.1)]['c_rise']:.3f}"
+    assert liberty_rows["OUT"][3] == f"{by_key[('extracted', 'OUT', 0.1)]['c_fall']:.3f}"
+
+    # every view
+    figures = [("c_rise", 0.1), ("c_fall", 0.1), ("c_rise", 1.5), ("c_fall", 1.5),
+               ("c_static_low", 0.1), ("c_static_high", 0.1), ("miller_total_rise", 0.1),
+               ("miller_total_fall", 0.1)]
+    each = table_headed(text, ["pin", "view", "C_rise 0.1 ns", "C_fall 0.1 ns", "C_rise 1.5 ns",
+                               "C_fall 1.5 ns", "static low 0.1 ns", "static high 0.1 ns",
+                               "Miller total rise 0.1 ns", "Miller total fall 0.1 ns"])
+    assert len(each) == len(pins.DRIVEN) * len(VIEWS)
+    for pin in pins.DRIVEN:
+        for view in VIEWS:
+            cells = each[(pin, view)]
+            if (pin, view) in (("OUT", "devices"), ("PAD", "schematic")):
+                continue
+            assert cells[2:] == [f"{by_key[(view, pin, tr)][name]:.3f}" for name, tr in figures], (pin, view)
+    assert each[("OUT", "devices")][2:] == ["lacks the devices view (no ok run at 0.1, 1.5 ns)"] + [""] * 7
+    assert each[("PAD", "schematic")][2:] == ["lacks the schematic view (no ok run at 1.5 ns)"] + [""] * 7
+
+    # wiring share at 0.1 ns
+    wiring = table_headed(text, ["pin", "wiring C_rise", "wiring C_rise (percent)", "wiring C_fall",
+                                 "wiring C_fall (percent)"])
+    for pin in pins.DRIVEN:
+        if pin == "OUT":
+            assert wiring[pin][1:] == ["lacks the devices view (no ok run at 0.1, 1.5 ns)", "", "", ""]
+            continue
+        cells = []
+        for name in ("c_rise", "c_fall"):
+            whole = by_key[("extracted", pin, 0.1)][name]
+            share = whole - by_key[("devices", pin, 0.1)][name]
+            cells += [f"{share:+.3f}", f"{100 * share / whole:+.1f}"]
+        assert wiring[pin][1:] == cells, pin
+    assert wiring["OE_N"][2] == "+25.0" and wiring["OE_N"][4] == "+25.0"
+    assert "Pins lacking a view: OUT (devices), PAD (schematic)." in text
+
+    # runs of each view, failures named with their view
+    assert f"Runs of each view: extracted {len(pins.DRIVEN) * len(INDEX)} (0 failed)" in text
+    assert "- schematic, PAD (index, driver_off) at 1.5 ns: ngspice: timestep too small" in text
+
+
+def test_kit_page_names_the_view_and_the_run(tmp_path, monkeypatch, capsys):
+    header, extracted, rows = mixed_table()
+    path = tmp_path / "char" / "table.csv"
+    table.write_table(str(path), header, rows)
+    point_table(monkeypatch, path)
+    monkeypatch.setattr(build, "ROOT", str(tmp_path))
+    (tmp_path / "doc").mkdir()
+    monkeypatch.setattr(checks.kit, "kit_liberty_path",
+                        lambda corner: os.path.join(CASES, "liberty_kit_small.lib"))
+    checks.check_kit(FakeContext(tmp_path))
+    page = (tmp_path / "doc" / "kit_finding.rst").read_text()
+    joined = " ".join(page.split())
+    assert "is taken from the extracted view of the pad, in the runs recorded in ``char/table.csv``" in joined
+    assert f"(extracted netlist sha256 ``{netlist_hash('extracted')}``, " \
+           f"measurement_version of the sources, ngspice of the sources)" in joined
+    typical = next(entry for entry in extracted if entry["pin"] == "OUT" and entry["tr_ns"] == 0.1)
+    out_row = table_headed(page, ["pin", "ours (pF)"])["OUT"]
+    assert out_row[1] == f"{(typical['c_rise'] + typical['c_fall']) / 2000.0:.5f}"
 
 
 # COMMAND LINE

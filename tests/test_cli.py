@@ -5,7 +5,7 @@ import subprocess
 
 import pytest
 
-from samplecap import build, cli, kit, ngspice, runner, table
+from samplecap import build, cli, kit, netlist, ngspice, runner, table
 from samplecap.errors import ProjectError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -54,11 +54,13 @@ def passed(result):
 
 
 @pytest.fixture
-def project(tmp_path):
-    """A copy of the project without its history and build folder, so that commands write there."""
+def project(tmp_path, extraction):
+    """A copy of the project without its history and build folder, so that commands write there,
+    holding the session's extraction."""
     copy = tmp_path / "project"
     shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns(".git", "build", "__pycache__",
                                                              ".pytest_cache"))
+    shutil.copytree(extraction, copy / "build" / "extract")
     return copy
 
 
@@ -73,10 +75,12 @@ def test_report_reads_only_the_table(project, pdk_root):
 
     page = page.read_text()
     header = table.read_header(project / TABLE)
-    changes = [value for name, value in header.items() if name.startswith("netlist_change_")]
-    assert changes
-    for line in changes:
-        assert f"- {line}" in page
+    for view in netlist.VIEWS:
+        notes = [value for name, value in header.items() if name.startswith(f"netlist_note_{view}_")]
+        assert notes, view
+        for line in notes:
+            assert f"- {view}: {line}" in page
+    assert "Devices and wiring" in page
 
 
 def test_check_order_without_pdk_root(project):
@@ -121,7 +125,7 @@ def fake_pdk(root, liberty_text):
     for library in os.listdir(os.path.join(installed, "libs.ref")):
         if library != "sky130_fd_io":
             os.symlink(os.path.join(installed, "libs.ref", library), ours / "libs.ref" / library)
-    for folder in ("spice", "lef"):
+    for folder in ("spice", "lef", "gds"):
         os.symlink(os.path.join(installed, "libs.ref", "sky130_fd_io", folder),
                    ours / "libs.ref" / "sky130_fd_io" / folder)
 
@@ -165,6 +169,8 @@ def test_check_kit_with_kit_liberty(project, tmp_path, kept):
     result = samplecap("check", "kit", "--corner", CORNER, cwd=project, pdk_root=tmp_path / "pdk")
     if kept == "whole":
         assert "Median absolute error" in passed(result)
+        page = " ".join(finding.read_text().split())
+        assert f"from the {netlist.LIBERTY_VIEW} view of the pad, in the runs recorded in ``{TABLE}``" in page
     else:
         refused(result, "kit Liberty", str(path), FAULTS[kept])
         assert (finding.read_bytes() if finding.exists() else None) == before
@@ -198,7 +204,7 @@ def test_short_table_row(project, command):
     """A table whose last row lost its end (an interrupted write) is refused."""
     header = "".join(f"# {name} = {value}\n" for name, value in
                      table.read_header(project / TABLE).items())
-    row = ["OUT", "operating", "index", "0.1", "1.8", "3.3", "25.0", "ok", "10.4"]
+    row = ["extracted", "OUT", "operating", "index", "0.1", "1.8", "3.3", "25.0", "ok", "10.4"]
     (project / TABLE).write_text(header + ",".join(table.COLUMNS) + "\n" + ",".join(row) + "\n")
 
     result = samplecap(*command, "--corner", CORNER, cwd=project)

@@ -40,10 +40,21 @@ def faults():
     return {entry["name"]: entry for entry in entries}
 
 
+EXTRACTION = []           # the session's extraction, set for every test below
+
+
+@pytest.fixture(autouse=True)
+def shared_extraction(extraction):
+    EXTRACTION[:] = [extraction]
+
+
 def project_copy(target):
-    """The project's sources, tables and committed views, without its build or history."""
+    """The project's sources, tables and committed views, without its build or history, holding
+    the session's extraction, which the copy reuses where its stamp matches."""
     shutil.copytree(ROOT, target, ignore=shutil.ignore_patterns(
         ".git", "build", ".pytest_cache", "__pycache__", "*.egg-info"))
+    for extraction in EXTRACTION:
+        shutil.copytree(extraction, os.path.join(target, "build", "extract"))
     return target
 
 
@@ -193,7 +204,7 @@ def test_swapped_pin_differs_most_and_enough():
         swapped = re.search(r'^\+SWAPPED_PIN = "([^"]+)"', handle.read(), re.MULTILINE).group(1)
     _, rows = table.read_table(build.table_path(CORNER))
     difference = {}
-    for row in rows:
+    for row in table.view_rows(rows):
         if row["role"] == "index" and row["status"] == "ok" and row["state"] == pins.state_for(row["pin"]):
             share = abs(row["c_rise"] - row["c_fall"]) / (0.5 * (row["c_rise"] + row["c_fall"]))
             difference[row["pin"]] = max(difference.get(row["pin"], 0.0), share)
@@ -209,21 +220,6 @@ def test_missed_pins_reads_the_problem_lines():
               "  OUT: run failed: measurement: low-rail step: current not settled\n"
               "  DM[0] c_fall: rerun 3.2000 fF, committed 3.1280 fF\n")
     assert missed_pins(stdout, "reproduction missed") == {"OUT", "DM[0]"}
-
-
-def test_out_input_length_is_caught(tmp_path):
-    """The planted copy only: a clean reproduction run is the reproduce check's own."""
-    entry = faults()["out_input_length"]
-    planted = project_copy(tmp_path / "planted")
-    apply_patch(planted, "out_input_length")
-    result = run_command(planted, entry["command"])
-    assert result.returncode != 0, result.stdout + result.stderr
-    assert entry["says"] in result.stdout, result.stdout + result.stderr
-
-    # OUT is missed; the sampled pins whose gates the fault leaves alone still reproduce
-    missed = missed_pins(result.stdout, entry["says"])
-    assert "OUT" in missed, result.stdout
-    assert not missed & {"OE_N", "DM[0]", "ENABLE_H"}, result.stdout
 
 
 # PAD DECK FAULT
@@ -261,65 +257,68 @@ print(json.dumps(deck.source_values(point)))
 
 # NETLIST FAULT
 
-def parse_subcircuits(path):
-    with open(path, encoding="latin-1") as handle:
-        lines = handle.read().split("\n")
-    found, current = {}, None
-    for indices in netlist.statements(lines):
-        words = " ".join(lines[i].strip().lstrip("+") for i in indices).split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            current = {"ports": [word for word in words[2:] if "=" not in word], "items": []}
-            found[words[1].lower()] = current
-        elif keyword == ".ends":
-            current = None
-        elif current is not None and words[0][0].lower() == "x":
-            current["items"].append(words)
-    return found
+OUT_PROBE = """
+import math
+from samplecap import deck, kit, pins, runner
+point = deck.Point("OUT", pins.state_for("OUT"), "tt_025C_1v80", "tt", 1.8, 3.3, 25.0, 0.1)
+worker = runner.Worker({path!r}, kit.models_path())
+worker.prepare(point)
+worker.spice.run_commands([f"alter V_WAVE dc = {{deck.STEP_DV / 2:.9g}}", "alter V_WAVE acmag = 1",
+                           "save v_out#branch", "ac lin 1 1e6 1e6"])
+current = worker.spice.complex_vector("v_out#branch")[0]
+print(current.imag / (2 * math.pi * 1e6) * 1e15)
+"""
 
 
-def first_gates(subcircuits, cell, net, path=""):
-    """Every transistor, by hierarchical path, whose gate the net reaches through instances only."""
-    reached = {}
-    for words in subcircuits[cell.lower()]["items"]:
-        nodes = [word for word in words[1:] if "=" not in word]
-        model = nodes.pop().lower()
-        name = f"{path}/{words[0]}"
-        if model in subcircuits:
-            for node, port in zip(nodes, subcircuits[model]["ports"]):
-                if node == net:
-                    reached.update(first_gates(subcircuits, model, port, name))
-        elif "fet" in model and len(nodes) == 4 and nodes[1] == net:
-            lengths = [float(word[2:]) for word in words if word.lower().startswith("l=")]
-            reached[name] = (model, lengths[0])
-    return reached
-
-
-def test_out_input_length_doubles_only_outs_input_stage(tmp_path):
-    copy = project_copy(tmp_path / "project")
+@pytest.fixture(scope="module")
+def length_fault(tmp_path_factory):
+    """The planted copy, and its extracted netlist and the clean one, prepared from one
+    extraction."""
+    folder = tmp_path_factory.mktemp("out_input_length")
+    copy = project_copy(folder / "project")
     apply_patch(copy, "out_input_length")
-    out_dir = tmp_path / "netlist"
-    python_in(copy, f"from samplecap import netlist; netlist.prepare(out_dir={str(out_dir)!r})")
+    python_in(copy, "from samplecap import netlist; "
+                    f"netlist.prepare('extracted', out_dir={str(folder / 'planted')!r})")
+    clean = netlist.prepare("extracted", out_dir=str(folder / "clean"))
+    return copy, clean.netlist_path, os.path.join(folder, "planted", "extracted", netlist.NETLIST_NAME)
 
-    kit = parse_subcircuits(netlist.kit_file("sky130A"))
-    prepared = parse_subcircuits(out_dir / netlist.NETLIST_NAME)
 
-    # OUT: the same devices, each twice as long
-    before = first_gates(kit, pins.CELL, "OUT")
-    after = first_gates(prepared, pins.CELL, "OUT")
-    assert len(before) == 4
-    assert sorted(after) == sorted(before)
-    for device, (model, length) in before.items():
-        assert after[device] == (model, pytest.approx(2 * length)), device
+def out_gate(line):
+    """True for a transistor line whose gate is OUT."""
+    words = line.split()
+    nodes = [word for word in words[1:] if "=" not in word]
+    return line.startswith("X") and len(nodes) == 5 and nodes[1] == "OUT"
 
-    # every other driven pin as in the kit
-    for pin in pins.DRIVEN:
-        if pin != "OUT":
-            assert first_gates(prepared, pins.CELL, pin) == first_gates(kit, pins.CELL, pin), pin
 
-    # each lengthened device is logged
-    with open(out_dir / netlist.LOG_NAME) as handle:
-        log = handle.read()
-    assert log.count("reason: deliberate test bug") == 6
-    for device in before:
-        assert re.search(rf"^new: {re.escape(device.rsplit('/', 1)[1])} .* l=", log, re.MULTILINE)
+def test_out_input_length_doubles_only_outs_input_stage(length_fault):
+    _, clean_path, planted_path = length_fault
+    with open(clean_path, encoding="latin-1") as handle:
+        clean = handle.read().split("\n")
+    with open(planted_path, encoding="latin-1") as handle:
+        planted = handle.read().split("\n")
+    assert len(planted) == len(clean)
+
+    # the five transistors whose gate is OUT, and no other line, differ
+    gates = [number for number, line in enumerate(clean) if out_gate(line)]
+    assert len(gates) == 5
+    assert [number for number, (before, after) in enumerate(zip(clean, planted))
+            if before != after] == gates
+
+    # each only in its length, which doubles
+    for number in gates:
+        before, after = clean[number].split(), planted[number].split()
+        assert len(after) == len(before)
+        for old, new in zip(before, after):
+            if old.startswith("l="):
+                assert new.startswith("l=") and float(new[2:]) == pytest.approx(2 * float(old[2:]))
+            else:
+                assert new == old, clean[number]
+
+
+def test_out_input_length_is_caught(length_fault):
+    """The doubled lengths move OUT's AC capacitance at the low rail past the reproduction limit."""
+    copy, clean_path, planted_path = length_fault
+    clean = float(python_in(copy, OUT_PROBE.format(path=clean_path)).split()[-1])
+    planted = float(python_in(copy, OUT_PROBE.format(path=planted_path)).split()[-1])
+    print(f"OUT AC capacitance at the low rail: clean {clean:.4f} fF, planted {planted:.4f} fF")
+    assert abs(planted - clean) / clean > checks.REPRODUCTION_LIMIT

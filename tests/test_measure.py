@@ -300,10 +300,11 @@ def test_no_charge_fails_and_a_small_charge_does_not():
 # COMMITTED TABLE
 
 def after_ramp_figures(pin):
-    """after_rise and after_fall of the pin's written state at 0.01 and 0.1 ns, from the table."""
+    """after_rise and after_fall of the pin's written state at 0.01 and 0.1 ns, from the extracted
+    rows of the table."""
     _, rows = table.read_table(build.table_path("tt_025C_1v80"))
     found = {}
-    for row in rows:
+    for row in table.view_rows(rows):
         if (row["pin"], row["state"], row["role"]) == (pin, pins.state_for(pin), "index") \
                 and row["tr_ns"] in (0.01, 0.1):
             assert row["tr_ns"] not in found, (pin, row["tr_ns"])
