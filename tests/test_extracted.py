@@ -1,3 +1,4 @@
+import hashlib
 import os
 import random
 import subprocess
@@ -6,11 +7,10 @@ from pathlib import Path
 
 import pytest
 
-from samplecap import compare, extracted, kit, netlist, pins
+from samplecap import build, compare, extracted, kit, netlist, pins, table
 from samplecap.extracted import ExtractionError
 
 CASES = Path(__file__).parent / "cases"
-SHIPPED = Path(extracted.ROOT) / "build" / "netlist" / "extracted" / netlist.NETLIST_NAME
 AC_LIMIT = 0.005           # shorts and merging move OUT's AC capacitance by less than 0.5 percent
 AC_FREQUENCY = 1e6         # Hz
 
@@ -255,6 +255,12 @@ def first_extraction(tmp_path_factory):
     return folder
 
 
+def table_hash():
+    """The extracted netlist's hash that the committed measurement table records."""
+    header = table.read_header(build.table_path("tt_025C_1v80"))
+    return header[table.netlist_hash_name("extracted")]
+
+
 def read_raw(folder):
     return extracted.parse_flat((folder / "raw.spice").read_bytes().decode("latin-1"))
 
@@ -273,7 +279,7 @@ def test_two_extractions_prepare_to_the_shipped_bytes(first_extraction, tmp_path
                                    str(tmp_path / f"netlist{number}"), str(folder))
         outputs.append(Path(result.netlist_path).read_bytes())
     assert outputs[0] == outputs[1]
-    assert outputs[0] == SHIPPED.read_bytes()
+    assert hashlib.sha256(outputs[0]).hexdigest() == table_hash()
     assert result.summary[1].startswith(f"{REAL_COUNTS['shorted']} metal and local-interconnect")
 
     ports, elements = read_raw(first_extraction)
@@ -303,7 +309,7 @@ def test_shorts_and_merging_keep_outs_ac_capacitance(first_extraction, tmp_path,
         return path, log
 
     shipped, _ = write("shipped")
-    assert shipped.read_bytes() == SHIPPED.read_bytes()
+    assert hashlib.sha256(shipped.read_bytes()).hexdigest() == table_hash()
     unshorted, log = write("unshorted", short_limit=0.0)
     assert log["shorted"] == [] and len(log["kept"]) == REAL_COUNTS["shorted"]
     monkeypatch.setattr(extracted, "merge_parallel", lambda devices: (list(devices), 0))
