@@ -363,7 +363,8 @@ Findings of our own runs
        applies to every current and charge. A finger drawn the other way, with drain and
        source and their areas swapped, counts as identical. OUT at 0.1 ns gave the same
        C_rise, C_fall and static values to 7 digits with and without the merge (41.8407,
-       40.6860, 41.8510 and 40.2453 fF), and the run took 122 s against 178 s.
+       40.6860, 41.8510 and 40.2453 fF). The merged run took 122 s against 178 s, two single
+       runs under different loads of the machine, so the time is a rough figure.
      - ``tests/test_extracted.py`` (the merging rules, and OUT's AC capacitance merged and
        unmerged within 0.5 percent)
    * - Two preparations started at the same time (two views in two processes) ran netgen in
