@@ -59,7 +59,7 @@ Each check is `samplecap check NAME`, runs on the extracted view, and exits non-
 
 The committed table `char/tt_025C_1v80.csv` and Liberty `liberty/tt_025C_1v80/samplecap_gpiov2.lib` were made by `samplecap build --corner tt_025C_1v80 --jobs 6` on cores 0 to 5 of the 8-core machine (measurement version measure-4), in 4667 s. It ran 268 runs on the extracted view (120 on the index, 100 interval middles, 8 in other side states and 40 hold-out points), none failed, and 120 index runs each on the devices and schematic views. The build took its results from the cache where a run of the same deck was stored: 24 extracted index runs at 0.01, 0.1 and 1.5 ns come from a trial of the same decks just before it, and every schematic run from a run of the same points on cores 6 and 7 that shared the cache during the build. The index gained 0.0316 and 0.2449 ns, where linear interpolation first missed the bound, and every interval's middle then passed. ENABLE_VDDIO at 1.5 ns failed on the devices and schematic views, because its whole-edge rise and fall charges disagreed by 0.52 and 0.56 percent (limit 0.5 percent), so those two views lack that point. The Liberty comes from the extracted view alone.
 
-Per-pin figures are in `doc/results_tt_025C_1v80.rst` (from `samplecap report`). It splits each pin's load into its static values, the Miller part over the whole edge and within the ramp, and the charge after the ramp, as `doc/method.rst` defines them, and gives each pin's extracted, devices and schematic figures with the wiring share. Wiring is 30 to 91 percent of a pin's C_rise at 0.1 ns, and PAD's junctions make its devices view 70 percent larger than its schematic. The kit finding (`doc/kit_finding.rst`) is a median error of 13.2 percent against the kit's pad Liberty, where the schematic gave 56.1 percent. The run cost of the three views is in `doc/cost_table.rst` and CI's stage times in `doc/ci_times.rst`. The time-step table in `doc/step_table.rst` was measured again on the extracted view with the 10 ns settle intervals (`samplecap steps --corner tt_025C_1v80 --jobs 6` on cores 2 to 7, beside a CI run on cores 0 and 1). The shipped 20 ps step stays within 0.055 percent of the 2.5 ps result on every entry.
+Per-pin figures are in `doc/results_tt_025C_1v80.rst` (from `samplecap report`). It splits each pin's load into its static values, the Miller part over the whole edge and within the ramp, and the charge after the ramp, as `doc/method.rst` defines them, and gives each pin's extracted, devices and schematic figures with the wiring share. Wiring is 30 to 91 percent of a pin's C_rise at 0.1 ns, and PAD's junctions make its devices view 70 percent larger than its schematic. The kit finding (`doc/kit_finding.rst`) is a median error of 13.2 percent against the kit's pad Liberty, where the schematic gave 56.1 percent. The run cost of the three views is in `doc/cost_table.rst`. CI's stage times are in `doc/ci_times.rst`: 2048 s on all 8 cores and 2685 s under `taskset -c 0,1`, both of commit a81566b. The 8-core run had the machine to itself. The 2-core run shared it with the time-step table and a CI run of the next commit, both on cores 2 to 7. The time-step table in `doc/step_table.rst` was measured again on the extracted view with the 10 ns settle intervals (`samplecap steps --corner tt_025C_1v80 --jobs 6` on cores 2 to 7, beside a CI run on cores 0 and 1). The shipped 20 ps step stays within 0.055 percent of the 2.5 ps result on every entry.
 
 ## Layout
 
