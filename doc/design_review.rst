@@ -84,8 +84,10 @@ Limits, errors and mode changes
      - as above
    * - A failed run stalls active sampling.
      - medium
-     - Not built yet. A failed candidate leaves the grid and counts as an attempt.
-     - pending row ``samplecap:surrogate``
+     - A failed candidate leaves the grid, counts as an attempt and is listed with its
+       message in the sweep table and on the surrogate page.
+     - ``tests/test_sweep.py`` (a stub engine fails one candidate, which is never offered
+       again and counts), ``doc/surrogate_tt.rst`` (failed runs of the build)
 
 Budgets
 -------
@@ -105,8 +107,11 @@ Budgets
      - ``doc/step_table.rst``, ``doc/ci_times.rst``
    * - Six runs per pin cannot reach the bound over the sweep.
      - high
-     - Not built yet (surrogate over VCCD and temperature).
-     - pending row ``samplecap:surrogate``
+     - The full build samples each pin from 20 start points until the largest relative
+       deviation is below 0.2 or it has made 40 attempts, outside CI. CI refits from the
+       table and reruns a fixed sample of 8 runs.
+     - the surrogate unseen-point gate in ``samplecap build`` and ``samplecap build --ci``,
+       ``doc/surrogate_tt.rst``
    * - Mismatch replays at 51 minutes or more.
      - high
      - Not built yet. Paths launched in waves.
@@ -145,17 +150,17 @@ Second review
      - pending row ``samplecap:replay``
    * - 2. The CI refit can train on the held-out points that it is then judged by.
      - high
-     - The measurement table has a role column (index, middle, side, holdout) now, and the
-       written Liberty takes index rows only. The surrogate fit is not built yet, and its
-       row holds the rule that every fit leaves out held-out rows.
-     - ``samplecap/build.py`` (``library_from_table`` reads index rows only) and pending row
-       ``samplecap:surrogate``
+     - Every fit reads the rows whose role is start or sampled, never holdout, and the
+       sampler and the index refinement read only the fits.
+     - ``tests/test_surrogate.py`` (a changed held-out value leaves every fitted model
+       unchanged)
    * - 3. CI checks unseen points only for a fixed subset.
      - high
      - CI compares the written Liberty with every held-out row of the table (no ngspice
        runs) and reruns a fixed subset afresh.
-     - ``samplecap check unseen --fresh`` in ``.ci/run``, and pending row
-       ``samplecap:full-build`` for the refit
+     - ``samplecap build --ci`` in ``.ci/run`` refits every surrogate from the table and
+       compares it with every surrogate hold-out row, and each corner's Liberty with every
+       Liberty hold-out row and 4 fresh runs
    * - 4. The capacitance values that OpenSTA uses are never checked for accuracy.
      - high
      - ``samplecap check values`` reads back capacitance, rise and fall capacitance and both
@@ -168,8 +173,11 @@ Second review
      - high
      - ``samplecap check alter`` runs points with another pin, transition and VCCD by
        alteration and from a freshly loaded deck, and requires the figures to agree within
-       1e-6. A point at another temperature loads its circuit afresh today.
-     - ``samplecap check alter`` in CI and pending row ``samplecap:alter-temperature``
+       1e-6. A point at another temperature loads its circuit afresh, and the runner sorts a
+       batch by temperature, so a worker loads each temperature once. No temperature is
+       reached by alteration.
+     - ``samplecap check alter`` in CI, ``tests/test_runner.py`` (40 points at 4
+       temperatures on 3 workers)
 
 Review of the extracted view
 ----------------------------
@@ -512,3 +520,38 @@ each with the case that showed it.
      - The Miller parts and the charge after the ramp are formed from the rounded figures,
        so they are equal whenever those are. The table was built again with this code.
      - ``tests/test_pad_engine.py`` (one against two workers, exact)
+   * - (sweep build) Hold-out runs can fail the measurement's own checks. At
+       tt_025C_1v40, DM[1] at 1.107 ns failed the whole-edge self-check (0.54 percent) and
+       ANALOG_EN at 1.108 ns did not settle, so a gate that fails on every failed hold-out
+       run could never pass, and a redrawn point would replace a failing case.
+     - high
+     - A failed hold-out run holds no figures, so it is named by the check and on the
+       surrogate page and is not compared. Every pin must keep at least one hold-out run
+       that succeeded of each kind, and of the Liberty points at each corner, or the check
+       fails. A fresh run that fails in CI fails the build.
+     - ``tests/test_build_checks.py`` (a failed hold-out run is named and the pin judged by
+       its other run, a pin without a run that succeeded fails, a failed fresh run fails)
+   * - (sweep build) The whole-edge self-check fails at long ramps, at -40 C and at low
+       VCCD. Of the start points, 11 of 400 failed, 9 of them at 1.5 ns, and the sampler
+       spends attempts on neighbours of those corners.
+     - medium
+     - Not fixed here, because the measurement code keys every cached run. The failed runs
+       are listed in the table and on the surrogate page, and the surrogates near the cold,
+       long-ramp corner of the box rest on fewer runs.
+     - ``doc/surrogate_tt.rst`` (failed runs)
+   * - (sweep build) The runner gives each worker a fixed contiguous share of a batch, so the
+       last worker of the hold-out stage ran 9 points alone, each with its own temperature
+       and load, and one PAD hold-out point took over 20 minutes in it.
+     - low
+     - Not fixed here, because the runner is measurement code. The build was stopped, the
+       finished runs stayed in the cache, the other points ran in a pool of their own, and
+       the build was started again from the cache.
+     - ``tests/test_cache.py`` (each run is in the cache as soon as it finishes)
+   * - (sweep build) The Liberty of tt_025C_1v40 misses the hold-out point INP_DIS at
+       1.1053 ns in C2 rise (8.6248 fF against 8.1163 fF, 6.26 percent, 1.25 of the bound).
+       INP_DIS stopped sampling at its limit of 40 attempts.
+     - high
+     - The corner is left out of the written library and stands on the pending list with its
+       error. The build and the CI build leave out a missing corner only where the list names
+       it, and fail on a listed corner that no longer misses.
+     - ``samplecap build --ci`` in CI, ``signoff/pending`` row ``samplecap:corner:tt_025C_1v40``

@@ -119,18 +119,44 @@ A run is a failed run, stored with its reason and never turned into a value, whe
 - a PAD run's DC current at VDDIO/2 is 1 uA or more (the driver is on), checked before
   the transient.
 
+Surrogates
+----------
+
+The Liberty of a corner is not taken from direct runs at that corner. Each pin is sampled
+over a box of input transition (0.01 to 1.5 ns, on a log scale), VCCD (1.35 to 1.95 V)
+and temperature (-40 to 100 C) at VDDIO 3.3 V, and a Gaussian process regression is
+fitted for each pin and figure of each process. The inputs are mapped to the unit cube,
+the kernel is a constant times an anisotropic RBF plus white noise, the targets are
+normalised by their mean and deviation, and the optimiser restarts four times from a
+fixed random state. The fitted figures are C_rise, C_fall, the four receiver halves, both
+static values and both whole-edge values. The Miller parts and the charge after the ramp
+follow from them.
+
+Sampling starts from the 8 corners of the box and a Latin hypercube of 12 points (seed 7),
+the same for every pin. Each round then gives every pin up to 3 points of a fixed grid of
+350 candidates, chosen one after the other by the largest predictive deviation relative to
+the bound (5 percent or 0.1 fF), each with the points chosen before it added to the fit.
+A pin stops when the largest relative deviation on the grid is below 0.2, or after 40
+attempts. A failed run is an attempt, and its candidate leaves the grid. The full build
+can be stopped and started again, because every finished run is in the cache and the
+choices read only the table.
+
 Liberty attributes
 ------------------
 
-The Liberty is written from the index rows of the extracted view in the table, in the
-written state of each pin class. Values are divided by 1000 to pF and printed to 6
-significant digits.
+The Liberty of every corner of a process is written from that process's surrogates at
+the corner's VCCD and temperature, on one transition index for every corner of the
+release. The index starts at 0.01, 0.03, 0.1, 0.3, 0.6, 1.0 and 1.5 ns, and gains the
+log middle of an interval wherever linear interpolation between its ends misses a
+surrogate by more than half the bound at 7 transitions inside it, at any corner, pin and
+curve, for up to 4 rounds. Values are divided by 1000 to pF and printed to 6 significant
+digits.
 
 .. list-table::
    :header-rows: 1
 
    * - attribute
-     - from the rows
+     - from the surrogates
    * - ``rise_capacitance``, ``fall_capacitance``
      - C_rise and C_fall at the typical transition, 0.1 ns
    * - ``capacitance``
@@ -140,10 +166,10 @@ significant digits.
    * - ``receiver_capacitance1_rise`` and the other three tables
      - C1 and C2 of each edge at every index transition
 
-A measured pin whose index run failed has no figures, and the build then fails, naming
-the pin, the figures and ngspice's message. No measured pin is written with direction
-only. The analog inouts of no pin class (AMUXBUS_A, AMUXBUS_B and the PAD_A pins) are
-written with direction only and stand in ``signoff/pending``.
+A pin with fewer than 4 ok runs cannot be fitted, and the build then fails, naming the
+pin. The writer refuses a library that lacks a measured pin, so no measured pin is
+written with direction only. The analog inouts of no pin class (AMUXBUS_A, AMUXBUS_B and
+the PAD_A pins) are written with direction only and stand in ``signoff/pending``.
 
 Side states
 -----------
@@ -159,7 +185,9 @@ Engine
 
 Each worker is a process that loads libngspice once, owns a run folder under
 ``build/runs/``, sets ``num_threads=1`` and loads the models and the prepared pad netlist
-once for each process and temperature. Further points reach the loaded circuit by
+once for each process and temperature. A batch is sorted by temperature and each worker
+takes a contiguous share of it, so a worker loads each temperature once. Further points
+reach the loaded circuit by
 ``alter`` on the level, select and waveform sources, the supplies, the PAD load and the
 PAD drive resistor. The deck text is still rendered for every point with every value
 written out, and its hash keys the cache. ``samplecap check alter`` compares points
@@ -170,4 +198,4 @@ failed run when that worker dies too.
 The cache stores figures to 10 significant digits and DC currents to 3, because runs
 reached by alteration and by a fresh load differ in the last digits (each DC solution
 starts from the previous one), so results with one and with two workers are equal at that
-precision. The measurement table stores every figure to 7 significant digits.
+precision. The measurement tables store every figure to 7 significant digits.

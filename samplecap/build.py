@@ -1,15 +1,20 @@
+import dataclasses
+import functools
 import hashlib
 import math
 import os
 import sys
+import time
+
+import numpy as np
 
 from . import MEASUREMENT_VERSION, bound, cache, corners, deck, holdout, kit, liberty, netlist, pins
-from . import runner, table
+from . import runner, sweep, table
 from .errors import ProjectError
 from .ngspice import Ngspice
 
 ROOT = deck.ROOT
-BASE_INDEX = holdout.BASE_INDEX
+VIEWS_BASE_INDEX = (0.01, 0.1, 0.6, 1.5)    # transition index of the views table before refinement
 REFINE_ROUNDS = 3                  # each round measures the middle of every unchecked interval
 LIBERTY_CURVES = liberty.CURVES
 # the code that turns a deck into figures; its hash is part of every cache key and of the table
@@ -57,6 +62,13 @@ class Context:
                           vccd if vccd is not None else corner.vccd, corner.vddio, corner.temp,
                           float(tr_ns), tmax_ps)
 
+    def sweep_point(self, pin, condition, label=None):
+        """A point of the process's sweep box at VDDIO 3.3 V in the pin's written state; a point at
+        a written corner carries that corner's name in its deck title."""
+        return deck.Point(pin, pins.state_for(pin), label or f"{self.corner.process} sweep",
+                          self.corner.process, condition.vccd, sweep.VDDIO, condition.temp,
+                          condition.tr_ns)
+
     def key(self, point):
         text = deck.render(point, self.netlist, self.models)
         return cache.cache_key(text, self.included, self.ngspice_version,
@@ -77,19 +89,41 @@ class Context:
             else:
                 outcomes[number] = runner.Outcome(False, message=stored.message)
         if missing:
+            target = functools.partial(cached_worker_main, self.cache.path,
+                                       {local: keys[number] for local, number in enumerate(missing)})
             fresh = runner.run_points([points[n] for n in missing], self.netlist, self.models,
-                                      self.jobs, self.run_root, self.progress, stage=stage)
+                                      self.jobs, self.run_root, self.progress, stage=stage,
+                                      target=target)
+            # again from here, for a point whose worker died
             for local, number in enumerate(missing):
-                outcome = fresh[local]
-                outcomes[number] = outcome
-                if outcome.ok:
-                    figures = dict(outcome.figures)
-                    if outcome.driver_off_current is not None:
-                        figures["driver_off_current"] = outcome.driver_off_current
-                    self.cache.put_ok(keys[number], points[number], figures)
-                else:
-                    self.cache.put_failed(keys[number], points[number], outcome.message)
+                outcomes[number] = fresh[local]
+                store(self.cache, keys[number], points[number], fresh[local])
         return [outcomes[n] for n in range(len(points))], keys
+
+
+def store(results, key, point, outcome):
+    if outcome.ok:
+        figures = dict(outcome.figures)
+        if outcome.driver_off_current is not None:
+            figures["driver_off_current"] = outcome.driver_off_current
+        results.put_ok(key, point, figures)
+    else:
+        results.put_failed(key, point, outcome.message)
+
+
+def cached_worker_main(cache_path, keys, folder, netlist, models, points, connection):
+    """The runner's worker loop, storing each outcome in the cache as soon as it is known, so a
+    build that is stopped keeps every run it finished."""
+    os.makedirs(folder, exist_ok=True)
+    os.chdir(folder)
+    results = cache.Cache(cache_path)
+    worker = runner.Worker(netlist, models)
+    for number, point in points:
+        outcome = worker.run(point)
+        store(results, keys[number], point, outcome)
+        connection.send((number, dataclasses.asdict(outcome)))
+    results.close()
+    connection.close()
 
 
 # MEASUREMENT TABLE
@@ -112,7 +146,7 @@ def table_hashes(context):
     }
 
 
-# LIBERTY FROM TABLE
+# VIEWS TABLE ROWS
 
 def operating_rows(rows, roles=("index",), view=None):
     """Rows of one view (by default the Liberty's) in each pin's written state, by pin and
@@ -122,34 +156,6 @@ def operating_rows(rows, roles=("index",), view=None):
         if row["role"] in roles and row["state"] == pins.state_for(row["pin"]):
             found.setdefault(row["pin"], {})[row["tr_ns"]] = row
     return found
-
-
-def library_from_table(corner, header, rows, generator):
-    """Liberty data of every pin from the rows of the Liberty's view, and a miss for each pin that
-    lacks a figure the Liberty needs: (pin, figures, transition, message)."""
-    index = table.index_of(header)
-    by_pin = operating_rows(rows)
-    measured, misses = {}, []
-    for pin in pins.DRIVEN:
-        entries = by_pin.get(pin, {})
-        lacking = [tr for tr in index if tr not in entries or entries[tr]["status"] != "ok"]
-        for tr in lacking:
-            message = entries[tr]["message"] if tr in entries else "not run"
-            misses.append((pin, LIBERTY_CURVES, tr, message))
-        if lacking:
-            continue
-        # fF to pF
-        measured[pin] = {curve: [entries[tr][curve] / 1000.0 for tr in index]
-                         for curve in LIBERTY_CURVES}
-    library = {"name": "samplecap_gpiov2", "corner": corner.name, "process": corner.process,
-               "vccd": corner.vccd, "vddio": corner.vddio, "temp": corner.temp,
-               "generator": generator, "index": index, "pins": measured}
-    return library, misses
-
-
-def miss_lines(misses):
-    return [f"{pin} lacks {', '.join(figures)} at {tr:g} ns: {message}"
-            for pin, figures, tr, message in misses]
 
 
 def interval_misses(header, rows):
@@ -172,7 +178,7 @@ def interval_misses(header, rows):
     return misses
 
 
-# FULL BUILD
+# VIEWS BUILD: DIRECT RUNS OF EVERY NETLIST VIEW AT ONE CORNER, FOR THE REPORT
 
 def view_contexts(context):
     """A context of every netlist view, the given one for its own view; the others share its
@@ -207,7 +213,7 @@ def note_lines(summaries):
     return [f"netlist {view}: {line}" for view, lines in summaries.items() for line in lines]
 
 
-def full_build(context, out=sys.stdout):
+def views_build(context, out=sys.stdout):
     corner = context.corner
     if context.view != netlist.LIBERTY_VIEW:
         raise BuildFailed(f"the full build measures the {netlist.LIBERTY_VIEW} view first, "
@@ -218,7 +224,7 @@ def full_build(context, out=sys.stdout):
     summaries = {view: contexts[view].netlist_summary for view in netlist.VIEWS}
     for line in note_lines(summaries):
         print(line, file=out)
-    rows, index = [], set(BASE_INDEX)
+    rows, index = [], set(VIEWS_BASE_INDEX)
     holdout_rows = [row for row in holdout.load_holdout() if row["corner"] == corner.name]
 
     # the plan, before the first run
@@ -227,7 +233,7 @@ def full_build(context, out=sys.stdout):
     print(f"samplecap: plan, {context.view} view: "
           f"index {len(pins.DRIVEN) * len(base)} runs, interval middles in up to {REFINE_ROUNDS} "
           f"rounds ({len(pins.DRIVEN) * (len(base) - 1)} runs in the first), "
-          f"side states {len(pins.SIDE_STATES) * len(BASE_INDEX)} runs, "
+          f"side states {len(pins.SIDE_STATES) * len(VIEWS_BASE_INDEX)} runs, "
           f"hold-out {len(holdout_rows)} runs", file=out)
     for view in others:
         print(f"samplecap: plan, {view} view: index on the final {context.view} index, "
@@ -281,7 +287,7 @@ def full_build(context, out=sys.stdout):
                  if (left, right) not in checked]
 
     # other side states, printed only
-    side_specs = [(pin, tr, state, "side") for pin, state in pins.SIDE_STATES for tr in BASE_INDEX]
+    side_specs = [(pin, tr, state, "side") for pin, state in pins.SIDE_STATES for tr in VIEWS_BASE_INDEX]
     measure_points(context, side_specs, "side states")
 
     # Liberty hold-out points
@@ -306,19 +312,6 @@ def full_build(context, out=sys.stdout):
     return path, header, parsed(rows)
 
 
-def write_liberty(context, header, rows, generator):
-    """The Liberty of the corner from the table; fails, naming each pin, figure and message,
-    when a measured pin lacks a figure that the Liberty needs."""
-    library, misses = library_from_table(context.corner, header, rows, generator)
-    if misses:
-        raise BuildFailed("measured pins lack figures, so no Liberty is written:\n  "
-                          + "\n  ".join(miss_lines(misses)))
-    path = os.path.join(context.build_dir, "lib", context.corner.name, "samplecap_gpiov2.lib")
-    os.makedirs(os.path.dirname(path), exist_ok=True)
-    liberty.write_library(library, path)
-    return path, library
-
-
 # CI BUILD
 
 def hash_problems(header, current):
@@ -326,23 +319,308 @@ def hash_problems(header, current):
             if header.get(name) != value]
 
 
-def ci_build(context, generator, out=sys.stdout):
-    """The committed table must come from the current netlist of every view, decks and code; the
-    Liberty is written afresh from its rows of the Liberty's view."""
-    header, rows = table.read_table(table_path(context.corner.name))
-    current, summaries = dict(context.hashes), {}
+def views_hash_problems(context, path):
+    """The views table of a corner must come from the current netlist of every view, decks and
+    code."""
+    header = table.read_header(path)
+    current = dict(context.hashes)
     for view in netlist.VIEWS:
-        if view == context.view:
-            summaries[view] = context.netlist_summary
+        if view != context.view:
+            prepared = netlist.prepare(view, out_dir=netlist_folder(context.build_dir))
+            current[table.netlist_hash_name(view)] = file_hash([prepared.netlist_path])
+    return hash_problems(header, current)
+
+
+# PROCESS BUILD: SWEEP, SURROGATES AND THE LIBERTY OF EVERY CORNER
+
+INDEX_REFINE_ROUNDS = 4            # rounds of index refinement against the surrogates
+REFINE_SHARE = 0.5                 # linear interpolation stays within half the bound ...
+REFINE_PROBES = 7                  # ... at this many transitions inside each interval
+
+
+def sweep_table_path(process, root=ROOT):
+    return os.path.join(root, "char", f"{process}.csv")
+
+
+def models_path(build_dir, process):
+    return os.path.join(build_dir, "surrogate", f"{process}.json")
+
+
+def liberty_path(build_dir, corner_name):
+    return os.path.join(build_dir, "lib", corner_name, "samplecap_gpiov2.lib")
+
+
+class Stages:
+    """Prints each stage's name when it starts and its measured time when it ends."""
+
+    def __init__(self, out):
+        self.out = out
+        self.started = None
+        self.name = None
+
+    def start(self, name):
+        self.end()
+        self.name, self.started = name, time.monotonic()
+        print(f"samplecap: stage {name}", file=self.out, flush=True)
+
+    def end(self):
+        if self.name is not None:
+            print(f"samplecap: stage {self.name}: {time.monotonic() - self.started:.0f} s",
+                  file=self.out, flush=True)
+        self.name = None
+
+
+def holdout_specs(process):
+    """(pin, condition, deck label) of every hold-out point of the process: surrogate points,
+    then Liberty points at each written corner."""
+    try:
+        surrogate_points = holdout.load_holdout(kind="surrogate")
+        liberty_points = holdout.load_holdout(kind="liberty")
+    except holdout.HoldoutError as error:
+        raise BuildFailed(f"hold-out points not read: {error}") from None
+    specs = [(row["pin"], sweep.Condition(row["tr_ns"], row["vccd"], row["temp"]), None)
+             for row in surrogate_points if row["process"] == process]
+    names = {corner.name for corner in corners.process_corners(process)}
+    specs += [(row["pin"], sweep.corner_condition(row["corner"], row["tr_ns"]), row["corner"])
+              for row in liberty_points if row["corner"] in names]
+    return specs
+
+
+def run_specs(context, specs, role, stage):
+    """Table rows of (pin, condition, label) specs, from the cache where present."""
+    points = [context.sweep_point(pin, condition, label) for pin, condition, label in specs]
+    outcomes, keys = context.run(points, stage=stage)
+    rows = []
+    for number, (point, outcome, key) in enumerate(zip(points, outcomes, keys)):
+        text = table.sweep_row(point, role, outcome, key)
+        entry = table.parse_sweep_row(text, f"{stage}, run {number}")
+        entry["text"] = text
+        rows.append(entry)
+    return rows
+
+
+def refine_index(models, corner_list, base=holdout.BASE_INDEX):
+    """The base index, with the middle of every interval added where linear interpolation
+    between its ends misses a surrogate by more than REFINE_SHARE of the bound, at any corner,
+    pin and curve; and the intervals that still miss after the last round."""
+    index = sorted(base)
+
+    def missing(left, right):
+        probes = np.exp(np.linspace(math.log(left), math.log(right), REFINE_PROBES + 2)[1:-1])
+        weights = (probes - left) / (right - left)
+        for corner in corner_list:
+            conditions = [sweep.Condition(float(tr), corner.vccd, corner.temp)
+                          for tr in [left, right, *probes]]
+            for model in models.values():
+                for curve in LIBERTY_CURVES:
+                    values, _ = model.predict(conditions, curve)
+                    linear = values[0] + weights * (values[1] - values[0])
+                    limit = REFINE_SHARE * np.maximum(bound.BOUND_FRACTION * np.abs(values[2:]),
+                                                      bound.BOUND_FF)
+                    if np.any(np.abs(linear - values[2:]) > limit):
+                        return True
+        return False
+
+    for _ in range(INDEX_REFINE_ROUNDS):
+        added = {round(math.sqrt(left * right), 4) for left, right in zip(index, index[1:])
+                 if missing(left, right)}
+        if not added:
+            return index, []
+        index = sorted(set(index) | added)
+    return index, [(left, right) for left, right in zip(index, index[1:]) if missing(left, right)]
+
+
+def corner_library(models, corner, index, generator):
+    """Liberty data of a corner from the surrogates, in pF."""
+    conditions = [sweep.Condition(tr, corner.vccd, corner.temp) for tr in index]
+    measured = {pin: {curve: [value / 1000.0 for value in model.predict(conditions, curve)[0]]
+                      for curve in LIBERTY_CURVES}
+                for pin, model in models.items()}
+    return {"name": "samplecap_gpiov2", "corner": corner.name, "process": corner.process,
+            "vccd": corner.vccd, "vddio": corner.vddio, "temp": corner.temp,
+            "generator": generator, "index": list(index), "pins": measured}
+
+
+PENDING_FILE = os.path.join(ROOT, "signoff", "pending")
+CORNER_ROW = "samplecap:corner:"
+
+
+def listed_corners(path=PENDING_FILE):
+    """Corners that stand on the pending list, whose Liberty is left out of the release."""
+    try:
+        with open(path) as handle:
+            keys = [line.split()[0] for line in handle if line.strip() and not line.startswith("#")]
+    except OSError as error:
+        raise BuildFailed(f"pending list {path} not read: {error}") from None
+    return {key[len(CORNER_ROW):] for key in keys if key.startswith(CORNER_ROW)}
+
+
+def write_corner_libraries(models, process, index, build_dir, generator, leave_out=()):
+    paths = {}
+    for corner in corners.process_corners(process):
+        if corner.name in leave_out:
             continue
-        prepared = netlist.prepare(view, out_dir=netlist_folder(context.build_dir))
-        current[table.netlist_hash_name(view)] = file_hash([prepared.netlist_path])
-        summaries[view] = list(prepared.summary)
-    for line in note_lines(summaries):
-        print(line, file=out)
-    differ = hash_problems(header, current)
+        path = liberty_path(build_dir, corner.name)
+        os.makedirs(os.path.dirname(path), exist_ok=True)
+        liberty.write_library(corner_library(models, corner, index, generator), path)
+        paths[corner.name] = path
+    return paths
+
+
+def remove_left_out(paths, left_out):
+    """A corner whose Liberty misses a hold-out point is left out of the written library."""
+    for corner_name in left_out:
+        os.remove(paths[corner_name])
+    return {name: path for name, path in paths.items() if name not in left_out}
+
+
+def sweep_hashes(context):
+    name = table.netlist_hash_name(netlist.LIBERTY_VIEW)
+    return {name: context.hashes[name], **{key: value for key, value in context.hashes.items()
+                                           if not key.startswith("netlist_sha256_")}}
+
+
+def stop_header(stops, rows):
+    """One header entry per pin: its attempts, failures and why sampling stopped."""
+    header = {}
+    for pin, stop in stops.items():
+        failed = [row for row in sweep.sampling_rows(rows, pin) if row["status"] != "ok"]
+        header[f"sampling_{pin}"] = f"{stop.reason} {stop.attempts} {len(failed)} " \
+            f"{'' if stop.deviation is None else repr(stop.deviation)}".rstrip()
+    return header
+
+
+def process_build(context, generator, out=sys.stdout):
+    """Hold-out points, start points and active sampling of every pin at the context's process,
+    then the table, the fitted models and the Liberty of every corner of the process; fails
+    when a surrogate or a Liberty file misses a hold-out point."""
+    from . import checks, surrogate
+
+    process = context.corner.process
+    stages = Stages(out)
+    started = time.monotonic()
+    if context.view != netlist.LIBERTY_VIEW:
+        raise BuildFailed(f"the process build measures the {netlist.LIBERTY_VIEW} view")
+    held = holdout_specs(process)
+    start = [(pin, condition, None) for condition in sweep.start_conditions() for pin in pins.DRIVEN]
+    corner_names = [corner.name for corner in corners.process_corners(process)]
+
+    # the plan, before the first run
+    print(f"samplecap: plan for process {process} on {context.jobs} workers, corners "
+          f"{', '.join(corner_names)}", file=out)
+    print(f"samplecap: plan: hold-out {len(held)} runs, start {len(start)} runs "
+          f"({len(sweep.start_conditions())} per pin), then rounds of up to {sweep.BATCH} runs per "
+          f"pin until the relative deviation is below {sweep.DEVIATION_LIMIT:g} or a pin has made "
+          f"{sweep.ATTEMPT_LIMIT} attempts (at most "
+          f"{len(pins.DRIVEN) * (sweep.ATTEMPT_LIMIT - len(sweep.start_conditions()))} more runs)",
+          file=out, flush=True)
+
+    stages.start("start points")
+    rows = run_specs(context, start, "start", "start")
+
+    stages.start("active sampling")
+
+    def measure_batch(batch, round_number):
+        specs = [(pin, condition, None) for pin, condition in batch]
+        return run_specs(context, specs, "sampled", f"sampling round {round_number}")
+
+    rows, stops = sweep.sample(rows, measure_batch, surrogate.fit_pin, pins.DRIVEN, out=out)
+
+    # no fit, index refinement or sampling step reads these rows
+    stages.start("hold-out points")
+    rows += run_specs(context, held, "holdout", "hold-out")
+
+    stages.start("fit and index")
+    models = surrogate.fit_all(rows)
+    index, unchecked = refine_index(models, corners.process_corners(process))
+    print(f"samplecap: index {' '.join(f'{tr:g}' for tr in index)} ns", file=out, flush=True)
+
+    stages.start("table, models and Liberty")
+    header = sweep_hashes(context)
+    header.update({
+        "process": process, "corners": " ".join(corner_names),
+        "index": " ".join(f"{tr:g}" for tr in index),
+        "unchecked_intervals": " ".join(f"{left:g}-{right:g}" for left, right in unchecked) or "none",
+        "start_seed": sweep.START_SEED, "holdout_seed": holdout.SEED,
+        "attempt_limit": sweep.ATTEMPT_LIMIT, "deviation_limit": sweep.DEVIATION_LIMIT,
+        "batch": sweep.BATCH,
+    })
+    header.update(stop_header(stops, rows))
+    header.update(note_header({context.view: context.netlist_summary}))
+    path = sweep_table_path(process)
+    table.write_table(path, header, [row["text"] for row in rows], table.SWEEP_COLUMNS)
+    parsed = table.read_sweep_table(path)[1]
+    model_file = models_path(context.build_dir, process)
+    os.makedirs(os.path.dirname(model_file), exist_ok=True)
+    surrogate.save_models(models, parsed, model_file, process)
+    libraries = write_corner_libraries(models, process, index, context.build_dir, generator)
+
+    stages.start("hold-out comparison")
+    left_out = checks.holdout_gates(models, parsed, libraries, process)
+    libraries = remove_left_out(libraries, left_out)
+    stages.end()
+    print(f"samplecap: process build took {time.monotonic() - started:.0f} s", file=out, flush=True)
+    return path, libraries
+
+
+def ci_process_build(context, generator, out=sys.stdout):
+    """The committed sweep table must come from the current netlist, decks and code. Every
+    surrogate is fitted again from it and every corner's Liberty written on its index; the
+    fixed CI sample (reproduction rows and fresh Liberty hold-out points) runs in one pool; the
+    surrogates and the Liberty are compared with every stored hold-out row and the fresh runs."""
+    from . import checks, surrogate
+
+    process = context.corner.process
+    stages = Stages(out)
+    started = time.monotonic()
+
+    stages.start("table hashes")
+    header, rows = checks.sweep_table(process)
+    differ = hash_problems(header, sweep_hashes(context))
+    for corner in corners.process_corners(process):
+        views = table_path(corner.name)
+        if os.path.exists(views):
+            differ += [f"{os.path.basename(views)}: {line}"
+                       for line in views_hash_problems(context, views)]
     if differ:
         raise BuildFailed("table hashes differ from the current sources: " + ", ".join(differ))
-    path, _ = write_liberty(context, header, rows, generator)
-    print(f"liberty: {path} from the {netlist.LIBERTY_VIEW} view of the committed table", file=out)
-    return path
+    print(f"samplecap: {len(rows)} rows of {sweep_table_path(process)} were made by the current "
+          f"netlist, decks and measurement code", file=out, flush=True)
+
+    stages.start("refit")
+    models = surrogate.fit_all(rows)
+    model_file = models_path(context.build_dir, process)
+    os.makedirs(os.path.dirname(model_file), exist_ok=True)
+    surrogate.save_models(models, rows, model_file, process)
+
+    stages.start("Liberty")
+    paths = write_corner_libraries(models, process, table.index_of(header), context.build_dir,
+                                   generator)
+    for corner_name, path in paths.items():
+        print(f"liberty: {path}", file=out, flush=True)
+
+    stages.start("CI sample")
+    reproduced = checks.reproduction_rows(rows)
+    fresh = checks.fresh_holdout_points(context)
+    points = checks.reproduction_points(context, reproduced) + [point for _, point in fresh]
+    print(f"samplecap: CI sample of {len(points)} runs: {len(reproduced)} reproduction rows and "
+          f"{len(fresh)} fresh Liberty hold-out points", file=out, flush=True)
+    outcomes, _ = context.run(points, use_cache=False, stage="CI sample")
+
+    stages.start("comparison")
+    missed = []
+    try:
+        checks.report_reproduction(reproduced, outcomes[:len(reproduced)])
+    except checks.CheckFailed as error:
+        missed.append(str(error))
+    try:
+        left_out = checks.holdout_gates(models, rows, paths, process,
+                                        checks.fresh_rows(fresh, outcomes[len(reproduced):]))
+        paths = remove_left_out(paths, left_out)
+    except checks.CheckFailed as error:
+        missed.append(str(error))
+    stages.end()
+    print(f"samplecap: CI build took {time.monotonic() - started:.0f} s", file=out, flush=True)
+    if missed:
+        raise BuildFailed("\n".join(missed))
+    return paths

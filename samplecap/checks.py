@@ -3,7 +3,8 @@ import os
 import sys
 import time
 
-from . import bound, build, deck, holdout, kit, liberty, measure, netlist, pins, table
+from . import bound, build, corners, deck, holdout, kit, liberty, measure, netlist, pins
+from . import sweep, table
 from .errors import ProjectError
 from .liberty_reader import RECEIVER_TABLES, LibertyError, pin_figures, read_library
 from .ngspice import Ngspice, NgspiceError
@@ -12,10 +13,13 @@ from .runner import Worker
 ORDER_THRESHOLD = 0.015           # direct runs must differ by more than this to fix an order
 REPRODUCTION_LIMIT = 0.005
 ALTER_LIMIT = 1e-6
-REPRODUCTION_SAMPLE = ("OUT", "OE_N", "DM[0]", "ENABLE_H", "PAD")
-REPRODUCTION_TRANSITION = 0.1
-FRESH_HOLDOUT = (("OUT", "first"), ("DM[0]", "last"), ("ENABLE_H", "first"),
-                 ("HLD_H_N", "last"), ("PAD", "first"), ("PAD", "last"))
+# CI SAMPLE, A FIXED TOTAL OVER THE CORNERS
+# table rows rerun: pin and the number of its start point (the Latin hypercube follows the corners)
+REPRODUCTION_SAMPLE = (("OUT", 8), ("DM[0]", 9), ("ENABLE_H", 10), ("PAD", 11))
+# Liberty hold-out points rerun afresh: corner, pin and interval
+FRESH_HOLDOUT = (("tt_025C_1v80", "OUT", "first"), ("tt_025C_1v40", "DM[0]", "last"),
+                 ("tt_025C_1v40", "HLD_H_N", "first"), ("tt_025C_1v80", "PAD", "last"))
+PAD_DECK_TRANSITION = 0.1
 # A table figure has seven digits and the Liberty prints six, so an expected value often lies
 # exactly half a unit from the printed one; this share of the half unit covers binary rounding.
 FLOAT_SLACK = 1e-6                # share of half a printed unit
@@ -25,26 +29,40 @@ class CheckFailed(ProjectError):
     pass
 
 
-def committed_table(context):
-    """The header and the rows of the Liberty's view of the committed table."""
+def sweep_table(process):
+    """The header and rows of the process's committed sweep table."""
     try:
-        header, rows = table.read_table(build.table_path(context.corner.name))
-        return header, table.view_rows(rows)
+        return table.read_sweep_table(build.sweep_table_path(process))
     except table.TableError as error:
         raise CheckFailed(f"measurement table not read: {error}") from None
 
 
-def written_library(context, header, rows):
-    """Liberty written afresh from the committed table by the current writer, then read back,
-    with every measured pin's figures."""
-    generator = f"samplecap build --corner {context.corner.name}"
+def fitted_models(context, rows):
+    """The surrogates that the CI build fitted, refitted from the table with their stored
+    hyperparameters."""
+    from . import surrogate
+    process = context.corner.process
     try:
-        path, _ = build.write_liberty(context, header, rows, generator)
-        parsed = read_library(path)
+        return surrogate.load_models(build.models_path(context.build_dir, process), rows, process)
+    except surrogate.SurrogateError as error:
+        raise CheckFailed(f"surrogates not loaded: {error}") from None
+
+
+def written_libraries(context, header, models, leave_out=None):
+    """The Liberty of every corner of the process but those the pending list leaves out, written
+    afresh from the surrogates on the table's index by the current writer, then read back with
+    every measured pin's figures."""
+    leave_out = build.listed_corners() if leave_out is None else leave_out
+    generator = f"samplecap build --process {context.corner.process}"
+    try:
+        paths = build.write_corner_libraries(models, context.corner.process, table.index_of(header),
+                                             context.build_dir, generator, leave_out)
+        parsed = {name: read_library(path) for name, path in paths.items()}
     except ProjectError as error:
         raise CheckFailed(f"Liberty not written or not read back: {error}") from None
-    measured_figures(parsed, path)
-    return path, parsed
+    for name, library in parsed.items():
+        measured_figures(library, paths[name])
+    return paths, parsed
 
 
 def measured_figures(parsed, path):
@@ -81,6 +99,8 @@ def compare_row(parsed, row, figures):
         index, values = liberty_curve(parsed, row["pin"], figure)
         predicted = bound.interpolate(index, values, row["tr_ns"])
         share = bound.bound_error(row[figure], predicted)
+        if not math.isfinite(share):
+            raise ValueError(f"{figure}: measured {row[figure]}, Liberty {predicted}")
         if share > worst[0] or worst[1] is None:
             worst = (share, (figure, row[figure], predicted))
     return worst
@@ -114,11 +134,19 @@ class Progress:
 
 # UNSEEN POINTS
 
-def listed_holdout(corner_name):
+def listed_holdout(kind):
     try:
-        return [row for row in holdout.load_holdout() if row["corner"] == corner_name]
+        return holdout.load_holdout(kind=kind)
     except holdout.HoldoutError as error:
         raise CheckFailed(f"hold-out points not read: {error}") from None
+
+
+def holdout_row(rows, pin, condition):
+    for row in rows:
+        if (row["role"] == "holdout" and row["pin"] == pin and row["tr_ns"] == condition.tr_ns
+                and row["vccd"] == condition.vccd and row["temp"] == condition.temp):
+            return row
+    return None
 
 
 def unseen_problems(parsed, compared):
@@ -144,47 +172,178 @@ def unseen_problems(parsed, compared):
     return problems, worst_by_class
 
 
-def check_unseen(context, fresh=False):
-    header, rows = committed_table(context)
-    path, parsed = written_library(context, header, rows)
-    listed = listed_holdout(context.corner.name)
-    stored = [row for row in table.view_rows(rows) if row["role"] == "holdout"]
-    expected = {(row["pin"], row["tr_ns"]) for row in listed}
-    found = {(row["pin"], row["tr_ns"]) for row in stored}
-    problems = []
-    if expected - found:
-        problems.append(f"hold-out points missing from the table: {sorted(expected - found)}")
-    compared = list(stored)
-    if fresh:
-        subset = [row for row in listed if (row["pin"], row["interval"]) in FRESH_HOLDOUT]
-        points = [context.point(row["pin"], row["tr_ns"]) for row in subset]
-        outcomes, _ = context.run(points, use_cache=False, stage="unseen")
-        for row, outcome in zip(subset, outcomes):
-            entry = {"pin": row["pin"], "tr_ns": row["tr_ns"], "role": "fresh",
-                     "status": "ok" if outcome.ok else "failed", "message": outcome.message}
-            entry.update(outcome.figures)
-            compared.append(entry)
-    missed, worst_by_class = unseen_problems(parsed, compared)
-    problems += missed
-    print(f"Liberty unseen points: {len(compared)} compared with {path}")
+def surrogate_problems(models, rows, process):
+    """Every surrogate hold-out point of the process against every fitted figure: problems, the
+    worst of each pin class, and the number of points compared."""
+    from . import surrogate
+    problems, worst_by_class, compared, judged = [], {}, 0, set()
+    for listed in listed_holdout("surrogate"):
+        if listed["process"] != process:
+            continue
+        condition = sweep.Condition(listed["tr_ns"], listed["vccd"], listed["temp"])
+        label = f"{listed['pin']} at {condition.label()}"
+        row = holdout_row(rows, listed["pin"], condition)
+        if row is None:
+            problems.append(f"{label}: hold-out point missing from the table")
+            continue
+        if row["status"] != "ok":
+            print(f"  not compared: {label} (holdout) failed: {row['message']}")
+            continue
+        compared += 1
+        judged.add(listed["pin"])
+        model = models[listed["pin"]]
+        for figure in surrogate.FIGURES:
+            predicted = float(model.predict([condition], figure)[0][0])
+            share = bound.bound_error(row[figure], predicted)
+            if not math.isfinite(share):
+                problems.append(f"{label}: {figure} measured {row[figure]}, surrogate {predicted}")
+                continue
+            pin_class = pins.PIN_BY_NAME[listed["pin"]].pin_class
+            if share > worst_by_class.get(pin_class, (-1.0,))[0]:
+                worst_by_class[pin_class] = (share, label, figure, row[figure], predicted)
+            if share > 1.0:
+                problems.append(f"{label}: {figure} measured {row[figure]:.4f} fF, surrogate "
+                                f"{predicted:.4f} fF")
+    problems += [f"{pin}: no surrogate hold-out run of the pin succeeded"
+                 for pin in models if pin not in judged]
+    return problems, worst_by_class, compared
+
+
+def liberty_rows(rows, corner_name):
+    """The stored runs at the Liberty hold-out points of a corner, or the problems of those
+    that are missing."""
+    found, problems = [], []
+    for listed in listed_holdout("liberty"):
+        if listed["corner"] != corner_name:
+            continue
+        condition = sweep.corner_condition(corner_name, listed["tr_ns"])
+        row = holdout_row(rows, listed["pin"], condition)
+        if row is None:
+            problems.append(f"{listed['pin']} at {listed['tr_ns']:g} ns: Liberty hold-out point "
+                            f"of {corner_name} missing from the table")
+        else:
+            found.append(row)
+    return found, problems
+
+
+def print_worst(title, worst_by_class, source):
     for pin_class, (share, label, figure, measured, predicted) in sorted(worst_by_class.items()):
-        error = 100 * abs(predicted - measured) / measured
-        print(f"  worst {pin_class}: {label} {figure}: measured {measured:.4f} fF, Liberty "
+        error = 100 * abs(predicted - measured) / abs(measured)
+        print(f"  worst {pin_class}: {label} {figure}: measured {measured:.4f} fF, {source} "
               f"{predicted:.4f} fF ({error:.2f} percent, {share:.2f} of the bound)")
+
+
+def liberty_unseen(parsed_by_corner, paths, rows, extra=None):
+    """Every written corner against its stored Liberty hold-out runs, and any extra rows by
+    corner; returns the problems by corner."""
+    problems = {}
+    for corner_name, parsed in parsed_by_corner.items():
+        stored, missing = liberty_rows(rows, corner_name)
+        # a failed run holds no figures to compare; it is named, and every pin must keep one
+        # run that succeeded at the corner
+        compared = [row for row in stored if row["status"] == "ok"]
+        for row in stored:
+            if row["status"] != "ok":
+                print(f"  not compared at {corner_name}: {row['pin']} at {row['tr_ns']:g} ns "
+                      f"(holdout) failed: {row['message']}")
+        judged = {row["pin"] for row in compared}
+        missing += [f"{pin}: no Liberty hold-out run of the pin succeeded" for pin in pins.DRIVEN
+                    if pin not in judged]
+        compared += (extra or {}).get(corner_name, [])
+        missed, worst_by_class = unseen_problems(parsed, compared)
+        problems[corner_name] = [f"{corner_name}: {line}" for line in missing + missed]
+        failed = sum(1 for row in stored if row["status"] != "ok")
+        print(f"Liberty unseen points at {corner_name}: {len(compared)} compared with "
+              f"{paths[corner_name]}, {failed} failed hold-out runs not compared")
+        print_worst("Liberty", worst_by_class, "Liberty")
+    return problems
+
+
+def holdout_gates(models, rows, paths, process, extra=None, listed=None):
+    """The surrogate and Liberty unseen-point checks from the stored hold-out rows; extra holds
+    fresh runs by corner. A corner whose Liberty misses is left out of the release and must
+    stand on the pending list, and a corner on the list must miss. Returns the corners left
+    out."""
+    problems, worst_by_class, compared = surrogate_problems(models, rows, process)
+    print(f"surrogate unseen points of process {process}: {compared} compared")
+    print_worst("surrogate", worst_by_class, "surrogate")
+    parsed = {}
+    for corner_name, path in paths.items():
+        try:
+            parsed[corner_name] = read_library(path)
+        except LibertyError as error:
+            raise CheckFailed(f"unseen-point check missed: Liberty {path} not read: {error}") \
+                from None
+        measured_figures(parsed[corner_name], path)
+    by_corner = liberty_unseen(parsed, paths, rows, extra)
+    listed = build.listed_corners() if listed is None else listed
+    left_out = set()
+    for corner_name, missed in by_corner.items():
+        if missed and corner_name in listed:
+            left_out.add(corner_name)
+            print(f"{corner_name} is left out of the written library, as the pending list says, "
+                  f"because its Liberty misses:\n  " + "\n  ".join(missed))
+        elif missed:
+            problems += missed
+        elif corner_name in listed:
+            problems.append(f"{corner_name} stands on the pending list, but its Liberty misses no "
+                            f"hold-out point")
     if problems:
         raise CheckFailed("unseen-point check missed:\n  " + "\n  ".join(problems))
-    print("unseen-point check passed")
+    print("unseen-point check passed" + (f" for {', '.join(sorted(set(paths) - left_out))}"
+                                         if left_out else ""))
+    return left_out
+
+
+def fresh_holdout_points(context):
+    """(corner, point) of the fixed subset of Liberty hold-out points that is rerun afresh."""
+    listed = {(row["corner"], row["pin"], row["interval"]): row for row in listed_holdout("liberty")}
+    chosen = []
+    for key in FRESH_HOLDOUT:
+        if key not in listed:
+            raise CheckFailed(f"the fresh hold-out point {key} is not in the hold-out file")
+        row = listed[key]
+        condition = sweep.corner_condition(row["corner"], row["tr_ns"])
+        chosen.append((row["corner"], context.sweep_point(row["pin"], condition, row["corner"])))
+    return chosen
+
+
+def fresh_rows(chosen, outcomes):
+    """Fresh runs as rows to compare, by corner."""
+    extra = {}
+    for (corner_name, point), outcome in zip(chosen, outcomes):
+        entry = {"pin": point.pin, "tr_ns": point.tr_ns, "role": "fresh",
+                 "status": "ok" if outcome.ok else "failed", "message": outcome.message}
+        entry.update(outcome.figures)
+        extra.setdefault(corner_name, []).append(entry)
+    return extra
+
+
+def check_unseen(context, fresh=False):
+    header, rows = sweep_table(context.corner.process)
+    models = fitted_models(context, rows)
+    paths, _ = written_libraries(context, header, models, leave_out=())
+    extra = None
+    if fresh:
+        chosen = fresh_holdout_points(context)
+        outcomes, _ = context.run([point for _, point in chosen], use_cache=False, stage="unseen")
+        extra = fresh_rows(chosen, outcomes)
+    build.remove_left_out(paths, holdout_gates(models, rows, paths, context.corner.process, extra))
 
 
 # RISE AND FALL ORDER
 
+def corner_runs(rows, corner):
+    """Direct runs of the Liberty's view at a corner's VCCD and temperature, in each pin's
+    written state, ok or failed."""
+    return [row for row in rows if row["vccd"] == corner.vccd and row["temp"] == corner.temp
+            and row.get("view", netlist.LIBERTY_VIEW) == netlist.LIBERTY_VIEW
+            and row["state"] == pins.state_for(row["pin"])]
+
+
 def order_problems(parsed, rows):
     problems, compared = [], 0
-    for row in table.view_rows(rows):
-        if row["role"] not in ("index", "holdout") or row["status"] != "ok":
-            continue
-        if row["state"] != pins.state_for(row["pin"]):
-            continue
+    for row in rows:
         rise, fall = row["c_rise"], row["c_fall"]
         if abs(rise - fall) <= ORDER_THRESHOLD * 0.5 * (rise + fall):
             continue
@@ -204,14 +363,39 @@ def order_problems(parsed, rows):
     return problems, compared
 
 
+def direct_runs(corner):
+    """Every direct run at a corner: the sweep table's, and the views table's where the corner
+    has one."""
+    _, rows = sweep_table(corner.process)
+    found = corner_runs(rows, corner)
+    views = build.table_path(corner.name)
+    if os.path.exists(views):
+        try:
+            found += corner_runs(table.view_rows(table.read_table(views)[1]), corner)
+        except table.TableError as error:
+            raise CheckFailed(f"views table not read: {error}") from None
+    return found
+
+
 def check_order(context):
-    header, rows = committed_table(context)
-    path, parsed = written_library(context, header, rows)
-    problems, compared = order_problems(parsed, rows)
-    print(f"rise and fall order: {compared} runs differ by more than "
-          f"{100 * ORDER_THRESHOLD:g} percent, compared with {path}")
-    if compared == 0:
-        raise CheckFailed("rise and fall order missed: no run differs enough to judge the order")
+    header, rows = sweep_table(context.corner.process)
+    paths, parsed = written_libraries(context, header, fitted_models(context, rows))
+    problems, total = [], 0
+    for corner_name, library in parsed.items():
+        runs = direct_runs(corners.corner(corner_name))
+        # a failed run holds no figures to judge; it is named and the others are judged
+        for row in runs:
+            if row["status"] != "ok":
+                print(f"not judged at {corner_name}: {row['pin']} at {row['tr_ns']:g} ns "
+                      f"({row['role']}) failed: {row['message']}")
+        ok = [row for row in runs if row["status"] == "ok"]
+        corner_problems, compared = order_problems(library, ok)
+        print(f"rise and fall order at {corner_name}: {compared} runs differ by more than "
+              f"{100 * ORDER_THRESHOLD:g} percent, compared with {paths[corner_name]}")
+        if compared == 0:
+            problems.append(f"{corner_name}: no run differs enough to judge the order")
+        problems += [f"{corner_name}: {line}" for line in corner_problems]
+        total += compared
     if problems:
         raise CheckFailed("rise and fall order missed:\n  " + "\n  ".join(problems))
     print("rise and fall order check passed")
@@ -228,60 +412,65 @@ def printed_from(expected, written, digits=liberty.PRINT_DIGITS):
     return abs(written - expected) <= half_unit * (1 + FLOAT_SLACK)
 
 
-def value_problems(parsed, header, rows):
-    """The attributes and receiver table entries that copy a table row, against the runs at the
-    writer's print precision."""
-    index = table.index_of(header)
-    by_pin = build.operating_rows(rows)
+def value_problems(parsed, index, model, corner, pin):
+    """The attributes and receiver table entries of one pin against its surrogate at the corner,
+    at the writer's print precision."""
     problems, compared = [], 0
-    for pin in pins.DRIVEN:
-        try:
-            figures = pin_figures(parsed, pin)
-        except LibertyError as error:
-            problems.append(str(error))
+    try:
+        figures = pin_figures(parsed, pin)
+    except LibertyError as error:
+        return [str(error)], 0
+    conditions = [sweep.Condition(tr, corner.vccd, corner.temp) for tr in index]
+    curves = {curve: [float(value) for value in model.predict(conditions, curve)[0]]
+              for curve in liberty.CURVES}
+    typical = index.index(liberty.TYPICAL_TRANSITION)
+    rise, fall = curves["c_rise"][typical], curves["c_fall"][typical]
+    # fF from the surrogate, pF in the Liberty
+    expected = {
+        "rise_capacitance": (rise, figures["rise_capacitance"]),
+        "fall_capacitance": (fall, figures["fall_capacitance"]),
+        "capacitance": (0.5 * (rise + fall), figures["capacitance"]),
+    }
+    for edge in ("rise", "fall"):
+        values = list(zip(curves[f"c_{edge}"], index))
+        (low, low_tr), (high, high_tr) = min(values), max(values)
+        written = figures[f"{edge}_capacitance_range"]
+        expected[f"{edge}_capacitance_range low ({low_tr:g} ns)"] = (low, written[0])
+        expected[f"{edge}_capacitance_range high ({high_tr:g} ns)"] = (high, written[1])
+    for table_name, curve in RECEIVER_TABLES.items():
+        written = figures[table_name]
+        if len(written["index"]) != len(index) or not all(
+                printed_from(tr, value) for tr, value in zip(index, written["index"])):
+            problems.append(f"{pin} {table_name}: index {written['index']} is not the "
+                            f"table's index {index}")
             continue
-        entries = by_pin.get(pin, {})
-        needed = sorted(set(index) | {liberty.TYPICAL_TRANSITION})
-        lacking = [tr for tr in needed if tr not in entries or entries[tr]["status"] != "ok"]
-        if lacking:
-            problems.append(f"{pin}: no ok run at {', '.join(f'{tr:g}' for tr in lacking)} ns")
-            continue
-        typical = entries[liberty.TYPICAL_TRANSITION]
-        # fF from the runs, pF in the Liberty
-        expected = {
-            "rise_capacitance": (typical["c_rise"], figures["rise_capacitance"]),
-            "fall_capacitance": (typical["c_fall"], figures["fall_capacitance"]),
-            "capacitance": (0.5 * (typical["c_rise"] + typical["c_fall"]), figures["capacitance"]),
-        }
-        for edge in ("rise", "fall"):
-            values = [(entries[tr][f"c_{edge}"], tr) for tr in index]
-            (low, low_tr), (high, high_tr) = min(values), max(values)
-            written = figures[f"{edge}_capacitance_range"]
-            expected[f"{edge}_capacitance_range low ({low_tr:g} ns)"] = (low, written[0])
-            expected[f"{edge}_capacitance_range high ({high_tr:g} ns)"] = (high, written[1])
-        for table_name, curve in RECEIVER_TABLES.items():
-            written = figures[table_name]
-            if len(written["index"]) != len(index) or not all(
-                    printed_from(tr, value) for tr, value in zip(index, written["index"])):
-                problems.append(f"{pin} {table_name}: index {written['index']} is not the "
-                                f"table's index {index}")
-                continue
-            for tr, value in zip(index, written["values"]):
-                expected[f"{table_name} at {tr:g} ns"] = (entries[tr][curve], value)
-        for name, (measured, value) in expected.items():
-            compared += 1
-            if not printed_from(measured / 1000.0, value):
-                problems.append(f"{pin} {name}: runs give {measured:.7g} fF, Liberty "
-                                f"{1000.0 * value:.7g} fF, not the run printed to "
-                                f"{liberty.PRINT_DIGITS} digits")
+        for tr, value in zip(index, written["values"]):
+            expected[f"{table_name} at {tr:g} ns"] = (curves[curve][index.index(tr)], value)
+    for name, (predicted, value) in expected.items():
+        compared += 1
+        if not printed_from(predicted / 1000.0, value):
+            problems.append(f"{pin} {name}: surrogate gives {predicted:.7g} fF, Liberty "
+                            f"{1000.0 * value:.7g} fF, not the surrogate printed to "
+                            f"{liberty.PRINT_DIGITS} digits")
     return problems, compared
 
 
 def check_values(context):
-    header, rows = committed_table(context)
-    path, parsed = written_library(context, header, rows)
-    problems, compared = value_problems(parsed, header, rows)
-    print(f"capacitance attributes: {compared} values compared with the runs, from {path}")
+    header, rows = sweep_table(context.corner.process)
+    models = fitted_models(context, rows)
+    paths, parsed = written_libraries(context, header, models)
+    index = table.index_of(header)
+    if liberty.TYPICAL_TRANSITION not in index:
+        raise CheckFailed(f"the table's index lacks the typical transition {liberty.TYPICAL_TRANSITION} ns")
+    problems, compared = [], 0
+    for corner_name, library in parsed.items():
+        for pin in pins.DRIVEN:
+            found, count = value_problems(library, index, models[pin], corners.corner(corner_name), pin)
+            problems += [f"{corner_name}: {line}" for line in found]
+            compared += count
+        print(f"capacitance attributes at {corner_name}: compared with the surrogates, from "
+              f"{paths[corner_name]}")
+    print(f"capacitance attributes: {compared} values compared")
     if problems:
         raise CheckFailed("capacitance attribute check missed:\n  " + "\n  ".join(problems))
     print("capacitance attribute check passed")
@@ -289,51 +478,51 @@ def check_values(context):
 
 # REPRODUCTION
 
-def committed_liberty(path):
-    """A Liberty read and checked for the pad cell and every measured pin's figures."""
-    try:
-        parsed = read_library(path)
-    except LibertyError as error:
-        raise CheckFailed(f"Liberty {path} not read: {error}") from None
-    measured_figures(parsed, path)
-    return parsed
+def reproduction_rows(rows):
+    """The table rows of the fixed reproduction sample; a row that is missing or failed fails."""
+    start = sweep.start_conditions()
+    chosen = []
+    for pin, number in REPRODUCTION_SAMPLE:
+        condition = start[number]
+        found = [row for row in rows if row["role"] == "start" and row["pin"] == pin
+                 and sweep.condition_of(row) == condition]
+        if not found:
+            raise CheckFailed(f"reproduction missed: {pin} at {condition.label()} is not in the table")
+        if found[0]["status"] != "ok":
+            raise CheckFailed(f"reproduction missed: {pin} at {condition.label()} failed in the "
+                              f"table: {found[0]['message']}")
+        chosen.append(found[0])
+    return chosen
 
 
-def reproduction_problems(parsed, points, outcomes):
-    """Reruns against the Liberty interpolated at their transitions: the problems past
-    REPRODUCTION_LIMIT, and one line per figure."""
+def reproduction_problems(rows, outcomes):
+    """Reruns against the stored rows: the problems past REPRODUCTION_LIMIT, and one line per
+    figure."""
     problems, lines = [], []
-    for point, outcome in zip(points, outcomes):
+    for row, outcome in zip(rows, outcomes):
+        label = f"{row['pin']} at {sweep.condition_of(row).label()}"
         if not outcome.ok:
-            problems.append(f"{point.pin}: run failed: {outcome.message}")
+            problems.append(f"{label}: run failed: {outcome.message}")
             continue
         for figure in build.LIBERTY_CURVES:
-            index, values = liberty_curve(parsed, point.pin, figure)
-            stored = bound.interpolate(index, values, point.tr_ns)
-            rerun = outcome.figures[figure]
+            stored, rerun = row[figure], outcome.figures[figure]
             if stored <= 0:
-                problems.append(f"{point.pin} {figure}: committed {stored:.4f} fF is not positive")
+                problems.append(f"{label} {figure}: stored {stored:.4f} fF is not positive")
                 continue
             error = abs(rerun - stored) / stored
-            lines.append(f"  {point.pin} {figure} at {point.tr_ns:g} ns: rerun {rerun:.4f} fF, "
-                         f"committed {stored:.4f} fF ({100 * error:.3f} percent)")
+            lines.append(f"  {label} {figure}: rerun {rerun:.4f} fF, stored {stored:.4f} fF "
+                         f"({100 * error:.3f} percent)")
             if error > REPRODUCTION_LIMIT:
-                problems.append(f"{point.pin} {figure}: rerun {rerun:.4f} fF, "
-                                f"committed {stored:.4f} fF")
+                problems.append(f"{label} {figure}: rerun {rerun:.4f} fF, stored {stored:.4f} fF")
     return problems, lines
 
 
-def check_reproduce(context, liberty_path=None):
-    path = liberty_path or os.path.join(build.ROOT, "liberty", context.corner.name,
-                                        "samplecap_gpiov2.lib")
-    try:
-        parsed = committed_liberty(path)
-    except CheckFailed as error:
-        raise CheckFailed(f"reproduction missed: {error}") from None
+def reproduction_points(context, rows):
+    return [context.sweep_point(row["pin"], sweep.condition_of(row)) for row in rows]
 
-    points = [context.point(pin, REPRODUCTION_TRANSITION) for pin in REPRODUCTION_SAMPLE]
-    outcomes, _ = context.run(points, use_cache=False, stage="reproduce")
-    problems, lines = reproduction_problems(parsed, points, outcomes)
+
+def report_reproduction(rows, outcomes):
+    problems, lines = reproduction_problems(rows, outcomes)
     for line in lines:
         print(line)
     if problems:
@@ -341,10 +530,18 @@ def check_reproduce(context, liberty_path=None):
     print("reproduction check passed")
 
 
+def check_reproduce(context):
+    _, rows = sweep_table(context.corner.process)
+    chosen = reproduction_rows(rows)
+    outcomes, _ = context.run(reproduction_points(context, chosen), use_cache=False,
+                              stage="reproduce")
+    report_reproduction(chosen, outcomes)
+
+
 # PAD DECK
 
 def check_pad_deck(context):
-    point = context.point("PAD", REPRODUCTION_TRANSITION)
+    point = context.point("PAD", PAD_DECK_TRANSITION)
     text = deck.render(point, context.netlist, context.models)
     folder = os.path.join(context.build_dir, "decks")
     os.makedirs(folder, exist_ok=True)
@@ -391,7 +588,7 @@ def alteration_problems(pairs):
 
 
 def check_alter(context):
-    start = context.point("OUT", REPRODUCTION_TRANSITION)
+    start = context.point("OUT", PAD_DECK_TRANSITION)
     corner = context.corner
     targets = [context.point("OUT", 0.3, vccd=corner.vccd - 0.1),
                context.point("DM[0]", 1.0, vccd=corner.vccd + 0.1)]
@@ -423,8 +620,9 @@ def check_alter(context):
 # KIT FINDING
 
 def check_kit(context):
-    header, rows = committed_table(context)
-    path, parsed = written_library(context, header, rows)
+    header, rows = sweep_table(context.corner.process)
+    paths, libraries = written_libraries(context, header, fitted_models(context, rows))
+    path, parsed = paths[context.corner.name], libraries[context.corner.name]
     ours = {pin: figures["capacitance"] for pin, figures in measured_figures(parsed, path).items()}
     kit_path = kit.kit_liberty_path(context.corner.name)
     try:
@@ -433,12 +631,13 @@ def check_kit(context):
         raise CheckFailed(f"kit Liberty not read: {error}") from None
     finding = kit.kit_finding(ours, theirs)
     view = netlist.LIBERTY_VIEW
-    source = os.path.relpath(build.table_path(context.corner.name), build.ROOT)
+    source = os.path.relpath(build.sweep_table_path(context.corner.process), build.ROOT)
     lines = ["Kit finding", "===========", "",
              f"This file is generated by ``samplecap check kit --corner {context.corner.name}`` "
              "from the committed", "measurement table, and is not edited. It is a finding, never a gate.", "",
              "Our ``capacitance`` (mean of rise and fall at 0.1 ns, operating state) is taken from",
-             f"the {view} view of the pad, in the runs recorded in ``{source}``",
+             f"the Liberty of {context.corner.name}, written from the surrogates fitted to the runs "
+             f"of the {view} view", f"of the pad recorded in ``{source}``",
              f"({view} netlist sha256 ``{header.get(table.netlist_hash_name(view), 'not recorded')}``,",
              f"{header.get('measurement_version', 'measurement version not recorded')}, "
              f"{header.get('ngspice', 'ngspice version not recorded')}), and compared with the kit's",

@@ -3,7 +3,7 @@ import os
 import sys
 import time
 
-from . import build, corners, holdout, netlist, steps, table
+from . import build, corners, holdout, steps, table
 from .errors import ProjectError
 from .ngspice import NgspiceError
 
@@ -32,12 +32,26 @@ def command_holdout(arguments):
 
 def command_build(arguments):
     started = time.monotonic()
-    context = build.Context(arguments.corner, arguments.jobs)
-    generator = f"samplecap build --corner {arguments.corner}"
+    if arguments.views:
+        return command_views(arguments, started)
+    # the process's first corner names the models; every corner of the process is written
+    corner_name = corners.process_corners(arguments.process)[0].name
+    context = build.Context(corner_name, arguments.jobs)
+    generator = f"samplecap build --process {arguments.process}"
     if arguments.ci:
-        build.ci_build(context, generator)
+        build.ci_process_build(context, generator)
         return 0
-    table_path, header, rows = build.full_build(context)
+    table_path, libraries = build.process_build(context, generator)
+    print(f"table: {table_path}")
+    for corner_name, path in libraries.items():
+        print(f"liberty: {path}")
+    print(f"build took {time.monotonic() - started:.0f} s")
+    return 0
+
+
+def command_views(arguments, started):
+    context = build.Context(arguments.corner, arguments.jobs)
+    table_path, header, rows = build.views_build(context)
     print(f"table: {table_path}")
     for pin, curve, left, right, measured, predicted in build.interval_misses(header, rows):
         print(f"interval miss: {pin} {curve} {left:g}-{right:g} ns: "
@@ -49,8 +63,6 @@ def command_build(arguments):
                   f"C_rise {row['c_rise']:.4f} fF, C_fall {row['c_fall']:.4f} fF")
         else:
             print(f"side state {row['pin']} {row['state']} {row['tr_ns']:g} ns: failed: {row['message']}")
-    path, _ = build.write_liberty(context, header, rows, generator)
-    print(f"liberty: {path} from the {netlist.LIBERTY_VIEW} view")
     print(f"build took {time.monotonic() - started:.0f} s")
     return 0
 
@@ -62,8 +74,18 @@ def command_cost(arguments):
 
 def command_report(arguments):
     from . import report
-    command = f"samplecap report --corner {arguments.corner}"
-    print(f"wrote {report.write_results(arguments.corner, command)}")
+    if not (arguments.surrogate or arguments.plots):
+        command = f"samplecap report --corner {arguments.corner}"
+        print(f"wrote {report.write_results(arguments.corner, command)}")
+        return 0
+    process = corners.corner(arguments.corner).process
+    build_dir = os.path.join(build.ROOT, "build")
+    if arguments.surrogate:
+        command = f"samplecap report --corner {arguments.corner} --surrogate"
+        print(f"wrote {report.write_surrogate(process, command, build_dir)}")
+    if arguments.plots:
+        paths = report.write_plots(process, build_dir)
+        print(f"wrote {len(paths)} plots under {os.path.dirname(paths[0])}")
     return 0
 
 
@@ -75,11 +97,6 @@ def command_check(arguments):
             print("--fresh goes with the unseen check only", file=sys.stderr)
             return 2
         options["fresh"] = True
-    if arguments.liberty:
-        if arguments.name != "reproduce":
-            print("--liberty goes with the reproduce check only", file=sys.stderr)
-            return 2
-        options["liberty_path"] = arguments.liberty
     context = build.Context(arguments.corner, arguments.jobs)
     return checks.run_check(arguments.name, context, **options)
 
@@ -108,23 +125,34 @@ def dispatch(argv=None):
         sub.set_defaults(function=function)
         return sub
 
-    sub = add("build", command_build, "characterise the pad pins and write Liberty")
+    sub = add("build", command_build, "characterise the pad pins over the sweep box and write "
+              "the Liberty of every corner of the process")
+    sub.add_argument("--process", default="tt", choices=sorted({corner.process for corner
+                                                               in corners.CORNERS.values()}))
     sub.add_argument("--ci", action="store_true",
-                     help="check the committed table, rerun its fixed sample and write Liberty from it")
+                     help="check the committed table, rerun its fixed sample, refit the surrogates "
+                          "and write the Liberty from them")
+    sub.add_argument("--views", action="store_true",
+                     help="the direct runs of every netlist view at --corner, for the report")
     add("steps", command_steps, "measure the time-step table")
-    add("holdout", command_holdout, "draw the Liberty hold-out points (seed 11)")
+    add("holdout", command_holdout, "draw the surrogate and Liberty hold-out points (seed 11)")
     sub = add("cost", command_cost, "time one OUT and one PAD run of each view, then signoff")
     sub.add_argument("--stage", choices=["engine", "signoff", "page"], required=True,
                      help="engine: our runs, stored under build/; signoff: signoff's runs and the "
                           "page; page: the page from both")
-    add("report", command_report, "write doc/results_CORNER.rst from the measurement table")
+    sub = add("report", command_report, "write doc/results_CORNER.rst from the views table, or "
+              "with --surrogate or --plots the surrogate page or plots of the corner's process")
+    sub.add_argument("--surrogate", action="store_true",
+                     help="write doc/surrogate_PROCESS.rst from the sweep table, the fitted models "
+                          "and the Liberty of every corner")
+    sub.add_argument("--plots", action="store_true",
+                     help="write one PNG per pin of the surrogates and the runs under "
+                          "build/plots/PROCESS")
     sub = add("check", command_check, "run one check; exits non-zero when it misses")
     sub.add_argument("name", choices=["unseen", "order", "values", "reproduce", "pad-deck", "kit",
                                       "alter"])
     sub.add_argument("--fresh", action="store_true",
                      help="unseen: also rerun a fixed subset of the hold-out points afresh")
-    sub.add_argument("--liberty", metavar="PATH",
-                     help="reproduce: the Liberty to compare with (default: the committed one)")
     arguments = parser.parse_args(argv)
     return arguments.function(arguments)
 

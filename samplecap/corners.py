@@ -16,7 +16,12 @@ class Corner:
 
 CORNERS = {
     "tt_025C_1v80": Corner("tt_025C_1v80", "tt", 1.80, 3.30, 25.0),
+    "tt_025C_1v40": Corner("tt_025C_1v40", "tt", 1.40, 3.30, 25.0),
 }
+
+
+def process_corners(process):
+    return [corner for corner in CORNERS.values() if corner.process == process]
 
 
 class CornerError(ProjectError, KeyError):

@@ -146,8 +146,8 @@ def ci_sample(engine):
     """The runs that CI makes on the extracted view, and their cost at the measured rate."""
     from . import checks
     per_run = (engine[(netlist.LIBERTY_VIEW, "OUT")][1] + engine[(netlist.LIBERTY_VIEW, "PAD")][1]) / 2
-    sample = [("check unseen --fresh", len(checks.FRESH_HOLDOUT)),
-              ("check reproduce", len(checks.REPRODUCTION_SAMPLE)),
+    sample = [("build --ci, fresh Liberty hold-out points", len(checks.FRESH_HOLDOUT)),
+              ("build --ci, reproduction rows", len(checks.REPRODUCTION_SAMPLE)),
               ("check alter", 5),
               ("check pad-deck (DC point only)", 1),
               ("signoff's out_input_length fault (check reproduce)", len(checks.REPRODUCTION_SAMPLE))]

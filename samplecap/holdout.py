@@ -4,12 +4,15 @@ import tomllib
 
 import numpy as np
 
-from . import pins, table
+from . import corners, pins, sweep
 from .deck import ROOT
 from .errors import ProjectError
 
 SEED = 11
-BASE_INDEX = (0.01, 0.1, 0.6, 1.5)         # transition index before any refinement
+# transition index of every corner of the release before any refinement
+BASE_INDEX = (0.01, 0.03, 0.1, 0.3, 0.6, 1.0, 1.5)
+SURROGATE_PER_PIN = 2
+PROCESSES = ("tt",)
 HOLDOUT_FILE = os.path.join(ROOT, "tests", "cases", "holdout.toml")
 
 
@@ -17,21 +20,28 @@ class HoldoutError(ProjectError):
     pass
 
 
-def committed_index(corner, root=ROOT):
-    """The transition index of the corner's committed table, or the base index before any build."""
-    path = os.path.join(root, "char", f"{corner}.csv")
-    if not os.path.exists(path):
-        return list(BASE_INDEX)
-    return table.index_of(table.read_header(path))
-
-
-def draw(corner_names, seed=SEED, index_of=committed_index):
-    """Off-index transitions in the first and the last interval of each corner's index, per pin."""
-    generator = np.random.default_rng(seed)
+def draw_surrogate(generator, processes=PROCESSES):
+    """Points anywhere in the sweep box, off the candidate grid, per pin and process."""
+    grid = set(sweep.candidate_grid())
     rows = []
+    for process in processes:
+        for pin in pins.DRIVEN:
+            drawn = 0
+            while drawn < SURROGATE_PER_PIN:
+                condition = sweep.from_unit(generator.uniform(size=3))
+                if condition in grid:
+                    continue
+                rows.append({"process": process, "pin": pin, "tr_ns": condition.tr_ns,
+                             "vccd": condition.vccd, "temp": condition.temp})
+                drawn += 1
+    return rows
+
+
+def draw_liberty(generator, corner_names, index=BASE_INDEX):
+    """Off-index transitions in the first and the last interval of the index, per pin and corner."""
+    rows = []
+    intervals = (("first", (index[0], index[1])), ("last", (index[-2], index[-1])))
     for corner in corner_names:
-        index = index_of(corner)
-        intervals = (("first", (index[0], index[1])), ("last", (index[-2], index[-1])))
         for pin in pins.DRIVEN:
             for interval, (low, high) in intervals:
                 middle = math.sqrt(low * high)
@@ -45,17 +55,31 @@ def draw(corner_names, seed=SEED, index_of=committed_index):
     return rows
 
 
-def render(rows, seed=SEED):
-    lines = [f"# Liberty hold-out points, written by samplecap holdout (numpy default_rng, seed {seed}),",
-             "# in the first and the last interval of each corner's committed index.",
-             "# Never used to choose the index or any written value.", ""]
-    for row in rows:
+def draw(corner_names, seed=SEED, processes=PROCESSES):
+    """Both kinds of hold-out point from one generator: surrogate points, then Liberty points."""
+    generator = np.random.default_rng(seed)
+    surrogate = draw_surrogate(generator, processes)
+    return surrogate, draw_liberty(generator, corner_names)
+
+
+def render(drawn, seed=SEED):
+    surrogate, liberty = drawn
+    lines = [f"# Hold-out points, written by samplecap holdout (numpy default_rng, seed {seed}),",
+             "# drawn before any fit. Surrogate points lie anywhere in the sweep box, off the",
+             "# candidate grid; Liberty points lie at each written corner, in the first and the",
+             "# last interval of the base transition index. No fit, index refinement or sampling",
+             "# step reads them.", ""]
+    for row in surrogate:
+        lines += ["[[surrogate]]", f'process = "{row["process"]}"', f'pin = "{row["pin"]}"',
+                  f'tr_ns = {row["tr_ns"]}', f'vccd = {row["vccd"]}', f'temp = {row["temp"]}', ""]
+    for row in liberty:
         lines += ["[[liberty]]", f'corner = "{row["corner"]}"', f'pin = "{row["pin"]}"',
                   f'tr_ns = {row["tr_ns"]}', f'interval = "{row["interval"]}"', ""]
     return "\n".join(lines)
 
 
-def load_holdout(path=HOLDOUT_FILE):
+def load_holdout(path=HOLDOUT_FILE, kind="liberty"):
+    """The rows of one kind, surrogate or liberty, checked field by field."""
     try:
         with open(path, "rb") as handle:
             data = tomllib.load(handle)
@@ -63,16 +87,35 @@ def load_holdout(path=HOLDOUT_FILE):
         raise HoldoutError(f"hold-out file {path} is missing") from None
     except tomllib.TOMLDecodeError as error:
         raise HoldoutError(f"{path}: {error}") from None
-    rows = data.get("liberty")
+    unknown = set(data) - {"surrogate", "liberty"}
+    if unknown:
+        raise HoldoutError(f"{path}: unknown tables {sorted(unknown)}")
+    rows = data.get(kind)
     if not rows:
-        raise HoldoutError(f"{path}: no [[liberty]] rows")
+        raise HoldoutError(f"{path}: no [[{kind}]] rows")
+    fields = {"surrogate": {"process", "pin", "tr_ns", "vccd", "temp"},
+              "liberty": {"corner", "pin", "tr_ns", "interval"}}[kind]
     for row in rows:
-        if set(row) != {"corner", "pin", "tr_ns", "interval"}:
+        if set(row) != fields:
             raise HoldoutError(f"{path}: bad row {row}")
         if row["pin"] not in pins.PIN_BY_NAME:
             raise HoldoutError(f"{path}: unknown pin {row['pin']}")
         if not isinstance(row["tr_ns"], float) or not row["tr_ns"] > 0:
             raise HoldoutError(f"{path}: bad transition in {row}")
-        if row["interval"] not in ("first", "last"):
-            raise HoldoutError(f"{path}: bad interval in {row}")
+        if kind == "liberty":
+            if row["corner"] not in corners.CORNERS:
+                raise HoldoutError(f"{path}: unknown corner in {row}")
+            ends = {"first": BASE_INDEX[:2], "last": BASE_INDEX[-2:]}.get(row["interval"])
+            if ends is None:
+                raise HoldoutError(f"{path}: bad interval in {row}")
+            if not ends[0] < row["tr_ns"] < ends[1]:
+                raise HoldoutError(f"{path}: {row['tr_ns']} ns is not inside the {row['interval']} "
+                                   f"interval {ends[0]} to {ends[1]} ns")
+        if kind == "surrogate":
+            if row["process"] not in PROCESSES:
+                raise HoldoutError(f"{path}: unknown process in {row}")
+            if not all(isinstance(row[name], float) for name in ("vccd", "temp")):
+                raise HoldoutError(f"{path}: bad VCCD or temperature in {row}")
+            if not sweep.in_box(sweep.Condition(row["tr_ns"], row["vccd"], row["temp"])):
+                raise HoldoutError(f"{path}: {row} lies outside the sweep box")
     return rows

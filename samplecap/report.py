@@ -1,6 +1,13 @@
+import math
 import os
+import textwrap
+from dataclasses import dataclass
 
-from . import build, netlist, pins, table
+import numpy as np
+
+from . import bound, build, checks, corners, netlist, pins, sweep, table
+from .errors import ProjectError
+from .liberty_reader import LibertyError, read_library
 
 
 SPLIT_TRANSITIONS = (0.1, 1.5)
@@ -212,3 +219,461 @@ def write_results(corner_name, command):
     with open(path, "w") as handle:
         handle.write(text)
     return path
+
+
+# SURROGATES OF A PROCESS
+
+STOP_FIELDS = {"deviation": 4, "attempts": 3, "grid": 3}    # fields of a sampling_ header entry
+PAGE_WIDTH = 100                   # characters of a paragraph line
+FIT_FIRST = ("Run samplecap build --ci first, which fits the surrogates from the committed table "
+             "and writes the Liberty of every corner.")
+
+
+class ReportError(ProjectError):
+    pass
+
+
+@dataclass(frozen=True)
+class PointError:
+    """The worst figure at one hold-out point against a surrogate or a Liberty."""
+    share: float                   # of the bound
+    label: str
+    figure: str
+    measured: float                # fF
+    predicted: float               # fF
+
+    @property
+    def percent(self):
+        if self.measured == 0:
+            return math.inf
+        return 100 * abs(self.predicted - self.measured) / abs(self.measured)
+
+
+class Errors:
+    """The hold-out points of a pin or a class against one surrogate or Liberty: the worst error,
+    the errors past the bound and the failed runs."""
+
+    def __init__(self):
+        self.worst = None
+        self.failed = 0
+        self.past = []
+
+    def add(self, error):
+        if not math.isfinite(error.share):
+            raise ReportError(f"{error.label}: {error.figure} measured {error.measured:.4f} fF, "
+                              f"predicted {error.predicted} fF")
+        if self.worst is None or error.share > self.worst.share:
+            self.worst = error
+        if error.share > 1.0:
+            self.past.append(error)
+
+    def merge(self, other):
+        self.failed += other.failed
+        self.past += other.past
+        if other.worst is not None and (self.worst is None or other.worst.share > self.worst.share):
+            self.worst = other.worst
+
+    def cell(self):
+        if self.worst is not None:
+            text = f"{self.worst.percent:.2f} ({self.worst.share:.2f})"
+        else:
+            text = "no ok run" if self.failed else "no hold-out point"
+        return text + (f", {self.failed} failed" if self.failed else "")
+
+
+def header_entry(header, name):
+    if name not in header:
+        raise ReportError(f"the sweep table's header has no {name}")
+    return header[name]
+
+
+def header_number(header, name):
+    value = header_entry(header, name)
+    try:
+        return float(value)
+    except ValueError:
+        raise ReportError(f"the sweep table's header gives {name} = {value!r}, not a number") from None
+
+
+def table_index(header):
+    try:
+        return table.index_of(header)
+    except (KeyError, ValueError):
+        raise ReportError(f"the sweep table's header gives index = {header.get('index')!r}, "
+                          f"not a list of transitions") from None
+
+
+def unchecked_intervals(header):
+    value = header_entry(header, "unchecked_intervals")
+    if value == "none":
+        return []
+    intervals = []
+    for text in value.split():
+        try:
+            left, right = (float(end) for end in text.split("-"))
+        except ValueError:
+            raise ReportError(f"the sweep table's header gives unchecked_intervals = {value!r}, "
+                              f"not intervals such as 0.01-0.03") from None
+        intervals.append((left, right))
+    return intervals
+
+
+def stop_text(header, rows, pin):
+    """Why the pin's sampling stopped, from its sampling_ header entry, whose attempts and failures
+    must be those of the table."""
+    name = f"sampling_{pin}"
+    value = header_entry(header, name)
+    fields = value.split()
+    garbled = ReportError(f"the sweep table's header gives {name} = {value!r}, not a reason, the "
+                          f"attempts, the failures and after deviation the deviation")
+    if not fields or STOP_FIELDS.get(fields[0]) != len(fields):
+        raise garbled
+    try:
+        attempts, failed = int(fields[1]), int(fields[2])
+        deviation = float(fields[3]) if fields[0] == "deviation" else None
+    except ValueError:
+        raise garbled from None
+    tried = sweep.sampling_rows(rows, pin)
+    lost = sum(1 for row in tried if row["status"] != "ok")
+    if (attempts, failed) != (len(tried), lost):
+        raise ReportError(f"the sweep table's header gives {name} = {value!r}, but the table holds "
+                          f"{len(tried)} attempts of {pin}, {lost} failed")
+    if fields[0] == "deviation":
+        limit = header_number(header, "deviation_limit")
+        if not deviation < limit:
+            raise ReportError(f"the sweep table's header gives {name} = {value!r}, whose deviation "
+                              f"is not below the limit {limit:g}")
+        return f"deviation {deviation:g} below {limit:g}"
+    if fields[0] == "attempts":
+        return f"{attempts} attempts, the limit"
+    return "no candidate left"
+
+
+def surrogate_errors(models, rows, process, pin_names):
+    """Each pin's surrogate hold-out points of the process, each against every fitted figure."""
+    from . import surrogate
+    errors = {pin: Errors() for pin in pin_names}
+    for listed in checks.listed_holdout("surrogate"):
+        if listed["process"] != process:
+            continue
+        pin = listed["pin"]
+        condition = sweep.Condition(listed["tr_ns"], listed["vccd"], listed["temp"])
+        label = f"{pin} at {condition.label()}"
+        if pin not in errors:
+            raise ReportError(f"{label}: a surrogate hold-out point of a pin that is not measured")
+        row = checks.holdout_row(rows, pin, condition)
+        if row is None:
+            raise ReportError(f"{label}: surrogate hold-out point missing from the table")
+        if row["status"] != "ok":
+            errors[pin].failed += 1
+            continue
+        worst = None
+        for figure in surrogate.FIGURES:
+            predicted = float(models[pin].predict([condition], figure)[0][0])
+            error = PointError(bound.bound_error(row[figure], predicted), label, figure,
+                               row[figure], predicted)
+            # a share that is not a number would never be the worst
+            if not math.isfinite(error.share):
+                raise ReportError(f"{label}: the surrogate predicts {predicted} fF for {figure}")
+            if worst is None or error.share > worst.share:
+                worst = error
+        errors[pin].add(worst)
+    return errors
+
+
+def liberty_errors(parsed, rows, corner_name, pin_names):
+    """Each pin's Liberty hold-out points of a corner against the Liberty as read back."""
+    found, missing = checks.liberty_rows(rows, corner_name)
+    if missing:
+        raise ReportError(", ".join(missing))
+    errors = {pin: Errors() for pin in pin_names}
+    for row in found:
+        label = f"{row['pin']} at {sweep.condition_of(row).label()}"
+        if row["pin"] not in errors:
+            raise ReportError(f"{label}: a Liberty hold-out point of a pin that is not measured")
+        if row["status"] != "ok":
+            errors[row["pin"]].failed += 1
+            continue
+        try:
+            share, (figure, measured, predicted) = checks.compare_row(parsed, row,
+                                                                       build.LIBERTY_CURVES)
+        except (LibertyError, ValueError) as error:
+            raise ReportError(f"{corner_name}: {label}: not compared with the Liberty: {error}") \
+                from None
+        errors[row["pin"]].add(PointError(share, label, figure, measured, predicted))
+    return errors
+
+
+def class_errors(by_pin):
+    by_class = {}
+    for pin in pins.PINS:
+        if pin.name in by_pin:
+            by_class.setdefault(pin.pin_class, Errors()).merge(by_pin[pin.name])
+    return by_class
+
+
+def paragraph(text):
+    return textwrap.wrap(text, PAGE_WIDTH, break_long_words=False, break_on_hyphens=False) + [""]
+
+
+def spoken(values, unit):
+    texts = [f"{value:g}" for value in values]
+    return f"{', '.join(texts[:-1])} and {texts[-1]} {unit}" if len(texts) > 1 else f"{texts[0]} {unit}"
+
+
+def surrogate_text(process, header, rows, models, libraries, command):
+    """The surrogate page of a process from its sweep table, fitted models and the Liberty of each
+    corner as read back."""
+    pin_names = pins.DRIVEN
+    if header.get("process") != process:
+        raise ReportError(f"the sweep table is of process {header.get('process')}, not {process}")
+    strangers = sorted({row["pin"] for row in rows} - set(pin_names))
+    if strangers:
+        raise ReportError(f"the sweep table holds runs of {', '.join(strangers)}, which are not "
+                          f"measured pins")
+    absent = [pin for pin in pin_names if pin not in models]
+    if absent:
+        raise ReportError(f"no surrogate of {', '.join(absent)}")
+    corner_names = header_entry(header, "corners").split()
+    absent = [name for name in corner_names if name not in libraries]
+    if not corner_names or absent:
+        raise ReportError(f"no Liberty of {', '.join(absent) or 'any corner'}")
+    index = table_index(header)
+    intervals = unchecked_intervals(header)
+    view = netlist.LIBERTY_VIEW
+    version, ngspice = header_entry(header, "measurement_version"), header_entry(header, "ngspice")
+    netlist_hash = header_entry(header, table.netlist_hash_name(view))
+
+    stops = {pin: stop_text(header, rows, pin) for pin in pin_names}
+    by_surrogate = surrogate_errors(models, rows, process, pin_names)
+    by_corner = {name: liberty_errors(libraries[name], rows, name, pin_names)
+                 for name in corner_names}
+
+    title = f"Surrogates of process {process}"
+    lines = [title, "=" * len(title), ""]
+    lines += paragraph(
+        f"The Liberty of every corner of process {process} is written from surrogates, one "
+        "Gaussian process for each pin and figure over the log transition, VCCD and temperature. "
+        f"They are fitted to the start and sampled runs of the sweep table ``char/{process}.csv``, "
+        f"whose runs were made with measurement version {version}, {ngspice} and the {view} "
+        f"netlist of sha256 ``{netlist_hash}``. This page is generated by ``{command}`` from that "
+        "table, the fitted models and the Liberty of each corner as read back, and is not edited.")
+
+    # pins
+    body = []
+    for pin in pin_names:
+        tried = sweep.sampling_rows(rows, pin)
+        failed = sum(1 for row in tried if row["status"] != "ok")
+        body.append([pin, pins.PIN_BY_NAME[pin].pin_class, str(len(tried)), str(failed), stops[pin],
+                     by_surrogate[pin].cell()] + [by_corner[name][pin].cell() for name in corner_names])
+    lines += ["Pins", "----", ""]
+    lines += paragraph(
+        "Runs are the start and sampled runs of a pin, failed ones included. An error is the worst "
+        "over the hold-out points of a pin, in percent of the measured value, with its share of "
+        "the bound in brackets. The surrogate error takes every fitted figure at the surrogate "
+        "hold-out points of the process, which lie anywhere in the sweep box. The Liberty error of "
+        "a corner takes C_rise, C_fall and the C1 and C2 tables at the Liberty hold-out points of "
+        "that corner, interpolated linearly in the Liberty as read back. A cell also counts the "
+        "hold-out runs that failed, which are listed below.")
+    lines += list_table(["pin", "class", "runs", "failed", "why sampling stopped", "surrogate"]
+                        + [f"Liberty {name}" for name in corner_names], body)
+    left_out = sorted(build.listed_corners() & set(corner_names))
+    if left_out:
+        lines += paragraph(
+            f"The Liberty of {', '.join(left_out)} misses the bound at a hold-out point, so that "
+            "corner is left out of the written library and stands on the pending list. Its column "
+            "comes from a Liberty that the same writer wrote for this page only.")
+
+    # pin classes
+    limit = f"{100 * bound.BOUND_FRACTION:g} percent or {bound.BOUND_FF:g} fF"
+    surrogate_classes = class_errors(by_surrogate)
+    corner_classes = {name: class_errors(by_corner[name]) for name in corner_names}
+    body = []
+    for pin_class, errors in surrogate_classes.items():
+        count = sum(1 for pin in pin_names if pins.PIN_BY_NAME[pin].pin_class == pin_class)
+        body.append([pin_class, str(count), limit, errors.cell()]
+                    + [corner_classes[name][pin_class].cell() for name in corner_names])
+    lines += ["Pin classes", "-----------", ""]
+    lines += paragraph(f"The worst error of each pin class. The bound is "
+                       f"{100 * bound.BOUND_FRACTION:g} percent of the measured value or "
+                       f"{bound.BOUND_FF:g} fF, whichever is larger.")
+    lines += list_table(["class", "pins", "bound", "surrogate"]
+                        + [f"Liberty {name}" for name in corner_names], body)
+    past = [("surrogate", error) for pin in pin_names for error in by_surrogate[pin].past]
+    past += [(f"Liberty {name}", error) for name in corner_names for pin in pin_names
+             for error in by_corner[name][pin].past]
+    if past:
+        lines += paragraph("This hold-out point lies past the bound." if len(past) == 1
+                           else f"These {len(past)} hold-out points lie past the bound.")
+        lines += list_table(["source", "point", "figure", "measured (fF)", "predicted (fF)",
+                             "error (percent)", "share of the bound"],
+                            [[source, error.label, error.figure, f"{error.measured:.4f}",
+                              f"{error.predicted:.4f}", f"{error.percent:.2f}",
+                              f"{error.share:.2f}"] for source, error in past])
+    else:
+        lines += paragraph("Every compared hold-out point lies within the bound.")
+
+    # runs against a full grid
+    per_pin = sweep.full_grid_size(index)
+    grid = len(pin_names) * per_pin
+    attempts = sum(len(sweep.sampling_rows(rows, pin)) for pin in pin_names)
+    lines += ["Runs against a full grid", "------------------------", ""]
+    lines += paragraph(
+        f"A full grid runs each of the {len(index)} index transitions at VCCD "
+        f"{spoken(sweep.FULL_GRID_VCCD, 'V')} and at {spoken(sweep.FULL_GRID_TEMP, 'C')}, which "
+        f"makes {per_pin} runs for each pin and {grid} runs for the {len(pin_names)} pins.")
+    lines += list_table(["runs of the sweep", "runs", "share of the full grid"],
+                        [["start and sampled", str(attempts), f"{attempts / grid:.3f}"],
+                         ["start, sampled and hold-out", str(len(rows)), f"{len(rows) / grid:.3f}"]])
+
+    # failed runs
+    failures = [row for row in rows if row["status"] != "ok"]
+    lines += ["Failed runs", "-----------", ""]
+    if failures:
+        lines += paragraph(f"{len(failures)} runs failed. None of them enters a fit or a "
+                           "comparison.")
+        lines += list_table(["pin", "conditions", "role", "message"],
+                            [[row["pin"], sweep.condition_of(row).label(), row["role"],
+                              row["message"] or "no message"] for row in failures])
+    else:
+        lines += paragraph("No run failed.")
+
+    # index of the release
+    lines += ["Transition index", "----------------", ""]
+    if intervals:
+        ending = (f"After the last round it still misses in "
+                  f"{', '.join(f'{left:g} to {right:g} ns' for left, right in intervals)}.")
+    else:
+        ending = "After the last round no interval misses."
+    lines += paragraph(
+        f"The Liberty of every corner uses the transitions {spoken(index, 'ns')}. The index is the "
+        "base index with the middle of an interval added wherever linear interpolation between "
+        f"its ends misses a surrogate by more than {build.REFINE_SHARE:g} of the bound at a corner, "
+        f"in at most {build.INDEX_REFINE_ROUNDS} rounds. {ending}")
+    return "\n".join(lines)
+
+
+def fitted_models(process, rows, build_dir):
+    from . import surrogate
+    try:
+        return surrogate.load_models(build.models_path(build_dir, process), rows, process,
+                                     pins.DRIVEN)
+    except surrogate.SurrogateError as error:
+        raise ReportError(f"surrogates not loaded: {error}. {FIT_FIRST}") from None
+
+
+def read_libraries(process, header, models, build_dir):
+    """The Liberty of every corner of the table, read back; each must hold the fitted models on
+    the table's index, printed to the writer's digits."""
+    names = header_entry(header, "corners").split()
+    expected = [corner.name for corner in corners.process_corners(process)]
+    if sorted(names) != sorted(expected):
+        raise ReportError(f"the sweep table names the corners {', '.join(names)}, process "
+                          f"{process} has {', '.join(expected)}")
+    index = table_index(header)
+    libraries = {}
+    left_out = build.listed_corners()
+    for name in names:
+        path = build.liberty_path(build_dir, name)
+        if name in left_out:
+            # a corner left out of the release is written here only to show its errors
+            folder = os.path.join(build_dir, "left_out")
+            generator = f"samplecap report --surrogate, {name} left out of the release"
+            path = build.write_corner_libraries(models, process, index, folder, generator,
+                                                leave_out=set(names) - {name})[name]
+        try:
+            parsed = read_library(path)
+        except LibertyError as error:
+            raise ReportError(f"Liberty of {name} not read: {error}. {FIT_FIRST}") from None
+        problems = []
+        for pin in pins.DRIVEN:
+            try:
+                problems += checks.value_problems(parsed, index, models[pin],
+                                                  corners.corner(name), pin)[0]
+            except ValueError as error:
+                problems.append(f"{pin}: {error}")
+        if problems:
+            raise ReportError(f"{path} does not hold the fitted models on the table's index "
+                              f"({len(problems)} differences, the first {problems[0]}). {FIT_FIRST}")
+        libraries[name] = parsed
+    return libraries
+
+
+def write_surrogate(process, command, build_dir, doc_dir=None):
+    header, rows = checks.sweep_table(process)
+    models = fitted_models(process, rows, build_dir)
+    libraries = read_libraries(process, header, models, build_dir)
+    text = surrogate_text(process, header, rows, models, libraries, command)
+    path = os.path.join(doc_dir or os.path.join(build.ROOT, "doc"), f"surrogate_{process}.rst")
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
+# PLOTS OF THE SURROGATES
+
+PLOT_TRANSITIONS = (0.1, 1.5)      # ns, one line each
+PLOT_TEMP = 25.0                   # C, of the VCCD slice
+PLOT_VCCD = (1.8, 1.4)             # V, of the temperature slices
+PLOT_POINTS = 41                   # along each slice
+PLOT_DPI = 80
+PLOT_CURVES = (("c_rise", "tab:red"), ("c_fall", "tab:blue"))
+PLOT_STYLES = ("-", "--")          # by transition
+
+
+def plot_slices():
+    """(axis title, row key, values, condition at a value and transition) of each panel."""
+    vccds = np.linspace(*sweep.VCCD_RANGE, PLOT_POINTS)
+    temps = np.linspace(*sweep.TEMP_RANGE, PLOT_POINTS)
+    slices = [(f"VCCD (V) at {PLOT_TEMP:g} C", "vccd", vccds,
+               lambda value, tr: sweep.Condition(tr, float(value), PLOT_TEMP))]
+    for vccd in PLOT_VCCD:
+        slices.append((f"temperature (C) at {vccd:g} V", "temp", temps,
+                       lambda value, tr, vccd=vccd: sweep.Condition(tr, vccd, float(value))))
+    return slices
+
+
+def plot_pin(pyplot, process, pin, model, rows, path):
+    ok = [row for row in rows if row["pin"] == pin and row["status"] == "ok"]
+    sampled = [row for row in ok if row["role"] in ("start", "sampled")]
+    held = [row for row in ok if row["role"] == "holdout"]
+    slices = plot_slices()
+    figure, axes = pyplot.subplots(1, len(slices), figsize=(5 * len(slices) + 3, 4.5), sharey=True,
+                                   layout="constrained")
+    for axis, (title, key, values, condition) in zip(axes, slices):
+        for curve, colour in PLOT_CURVES:
+            for tr, style in zip(PLOT_TRANSITIONS, PLOT_STYLES):
+                mean, _ = model.predict([condition(value, tr) for value in values], curve)
+                axis.plot(values, mean, style, color=colour, label=f"{curve} surrogate, {tr:g} ns")
+            axis.plot([row[key] for row in sampled], [row[curve] for row in sampled], "o",
+                      color=colour, markerfacecolor="none", markersize=4,
+                      label=f"{curve} start and sampled runs")
+            axis.plot([row[key] for row in held], [row[curve] for row in held], "x",
+                      color=colour, markersize=6, label=f"{curve} hold-out runs")
+        axis.set_xlabel(title)
+        axis.grid(True, alpha=0.3)
+    axes[0].set_ylabel("capacitance (fF)")
+    figure.legend(*axes[0].get_legend_handles_labels(), loc="outside right center",
+                  fontsize="x-small")
+    figure.suptitle(f"{pin}, process {process}: surrogate means on lines, runs at every "
+                    f"transition, VCCD and temperature projected onto each axis", fontsize="medium")
+    figure.savefig(path, dpi=PLOT_DPI)
+    pyplot.close(figure)
+    return path
+
+
+def write_plots(process, build_dir):
+    """One PNG per pin under build_dir/plots/process, of the fitted models and the runs."""
+    header, rows = checks.sweep_table(process)
+    if header.get("process") != process:
+        raise ReportError(f"the sweep table is of process {header.get('process')}, not {process}")
+    models = fitted_models(process, rows, build_dir)
+
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    folder = os.path.join(build_dir, "plots", process)
+    os.makedirs(folder, exist_ok=True)
+    return [plot_pin(pyplot, process, pin, models[pin], rows, os.path.join(folder, f"{pin}.png"))
+            for pin in pins.DRIVEN]

@@ -11,17 +11,28 @@ COLUMNS = ("view", "pin", "state", "role", "tr_ns", "vccd", "vddio", "temp", "st
     + FIGURES + ("driver_off_current", "deck_sha256", "message")
 DIGITS = 7                  # significant digits of a stored figure
 
+# The sweep table of a process keeps the figures that are measured; the split figures follow
+# from them (measure.split) and the whole-edge charges from C_whole and the swing. Its deck key
+# is the first 16 hex digits of the cache key, so that about 900 runs stay under 200 kB.
+SWEEP_FIGURES = ("c_rise", "c_fall", "c1_rise", "c2_rise", "c1_fall", "c2_fall", "c_static_low",
+                 "c_static_high", "c_whole_rise", "c_whole_fall", "i_dc_low", "i_dc_high")
+SWEEP_COLUMNS = ("pin", "state", "role", "tr_ns", "vccd", "vddio", "temp", "status") \
+    + SWEEP_FIGURES + ("driver_off_current", "deck_key", "message")
+SWEEP_ROLES = ("start", "sampled", "holdout")
+DECK_KEY_DIGITS = 16
+MESSAGE_LENGTH = 200
+
 
 class TableError(ProjectError, ValueError):
     pass
 
 
-def write_table(path, header, rows):
+def write_table(path, header, rows, columns=COLUMNS):
     buffer = io.StringIO()
     buffer.write("# measurement table written by samplecap build; one row per run\n")
     for name, value in header.items():
         buffer.write(f"# {name} = {value}\n")
-    writer = csv.DictWriter(buffer, fieldnames=COLUMNS, lineterminator="\n")
+    writer = csv.DictWriter(buffer, fieldnames=columns, lineterminator="\n")
     writer.writeheader()
     for row in rows:
         writer.writerow(row)
@@ -30,64 +41,62 @@ def write_table(path, header, rows):
         handle.write(buffer.getvalue())
 
 
-def read_table(path):
+def header_and_body(path, what="measurement table"):
+    """The header entries and the CSV lines of a table file."""
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
     except FileNotFoundError:
-        raise TableError(f"measurement table {path} is missing (samplecap build writes it)") from None
+        raise TableError(f"{what} {path} is missing (samplecap build writes it)") from None
     except OSError as error:
-        raise TableError(f"measurement table {path} cannot be read: {error}") from None
+        raise TableError(f"{what} {path} cannot be read: {error}") from None
     header, body = {}, []
     for line in lines:
         if line.startswith("# ") and " = " in line:
             name, value = line[2:].split(" = ", 1)
             header[name] = value
-        elif line.startswith("#"):
-            continue
-        else:
+        elif not line.startswith("#"):
             body.append(line)
+    return header, body
+
+
+def body_rows(path, body, columns, parse):
+    """The parsed rows of a table's CSV lines, which must have exactly the given columns."""
     reader = csv.DictReader(body)
-    if tuple(reader.fieldnames or ()) != COLUMNS:
-        raise TableError(f"{path}: columns are not {COLUMNS}")
-    if "index" not in header:
-        raise TableError(f"{path}: the header names no transition index")
+    if tuple(reader.fieldnames or ()) != columns:
+        raise TableError(f"{path}: columns are not {columns}")
     rows = []
     for number, row in enumerate(reader, start=2):
         if None in row or any(value is None for value in row.values()):
             raise TableError(f"{path}: row {number} is short or long")
-        rows.append(parse_row(row, f"{path}: row {number}"))
+        rows.append(parse(row, f"{path}: row {number}"))
+    return rows
+
+
+def read_table(path):
+    header, body = header_and_body(path)
+    rows = body_rows(path, body, COLUMNS, parse_row)
+    if "index" not in header:
+        raise TableError(f"{path}: the header names no transition index")
     return header, rows
 
 
 def read_header(path):
     """The header of a table, whatever its columns."""
-    header = {}
-    try:
-        with open(path) as handle:
-            for line in handle:
-                if not line.startswith("#"):
-                    break
-                if line.startswith("# ") and " = " in line:
-                    name, value = line[2:].rstrip("\n").split(" = ", 1)
-                    header[name] = value
-    except OSError as error:
-        raise TableError(f"measurement table {path} cannot be read: {error}") from None
+    header, _ = header_and_body(path)
     if "index" not in header:
         raise TableError(f"{path}: the header names no transition index")
     return header
 
 
-def parse_row(row, where):
-    """A table row with its conditions and, for an ok run, its figures as numbers."""
+def parse_numbers(row, where, figures):
+    """A row with its conditions and, for an ok run, the named figures as numbers."""
     entry = dict(row)
-    if entry["view"] not in netlist.VIEWS:
-        raise TableError(f"{where}: view {entry['view']!r} is not one of {', '.join(netlist.VIEWS)}")
     try:
         for name in ("tr_ns", "vccd", "vddio", "temp"):
             entry[name] = float(entry[name])
         if entry["status"] == "ok":
-            for name in FIGURES:
+            for name in figures:
                 value = float(entry[name])
                 if not math.isfinite(value):
                     raise TableError(f"{where}: {name} is not finite")
@@ -99,6 +108,13 @@ def parse_row(row, where):
             raise
         raise TableError(f"{where}: {error}") from None
     return entry
+
+
+def parse_row(row, where):
+    """A table row with its conditions and, for an ok run, its figures as numbers."""
+    if row["view"] not in netlist.VIEWS:
+        raise TableError(f"{where}: view {row['view']!r} is not one of {', '.join(netlist.VIEWS)}")
+    return parse_numbers(row, where, FIGURES)
 
 
 def table_row(view, point, role, outcome, key):
@@ -130,3 +146,39 @@ def netlist_hash_name(view):
 
 def index_of(header):
     return sorted({float(value) for value in header["index"].split()})
+
+
+# SWEEP TABLE OF A PROCESS
+
+def sweep_row(point, role, outcome, key):
+    row = {"pin": point.pin, "state": point.state, "role": role, "tr_ns": point.tr_ns,
+           "vccd": point.vccd, "vddio": point.vddio, "temp": point.temp,
+           "status": "ok" if outcome.ok else "failed", "deck_key": key[:DECK_KEY_DIGITS],
+           "driver_off_current": "" if outcome.driver_off_current is None
+           else f"{outcome.driver_off_current:.4g}",
+           "message": outcome.message.replace("\n", " ")[:MESSAGE_LENGTH]}
+    for name in SWEEP_FIGURES:
+        row[name] = f"{outcome.figures[name]:.{DIGITS}g}" if outcome.ok else ""
+    return row
+
+
+def parse_sweep_row(row, where):
+    """A sweep table row with its conditions and, for an ok run, its figures and the split
+    figures as numbers."""
+    if row["role"] not in SWEEP_ROLES:
+        raise TableError(f"{where}: role {row['role']!r} is not one of {', '.join(SWEEP_ROLES)}")
+    entry = parse_numbers(row, where, SWEEP_FIGURES)
+    if entry["status"] == "ok":
+        entry.update(measure.split(entry))
+    return entry
+
+
+def read_sweep_table(path):
+    header, body = header_and_body(path, "sweep table")
+    rows = body_rows(path, body, SWEEP_COLUMNS, parse_sweep_row)
+    for name in ("process", "index"):
+        if name not in header:
+            raise TableError(f"{path}: the header names no {name}")
+    if not rows:
+        raise TableError(f"{path}: no rows")
+    return header, rows

@@ -1,46 +1,119 @@
-import csv
 import hashlib
 import io
+import json
 import math
 import os
 import re
 from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
 from samplecap import bound, build, checks, cli, corners, holdout, liberty, netlist, pins, report
-from samplecap import table
+from samplecap import surrogate, sweep, table
 from samplecap.errors import ProjectError
-from samplecap.liberty_reader import read_library
+from samplecap.liberty_reader import RECEIVER_TABLES, read_library
 from samplecap.runner import Outcome
+from samplecap.sweep import Condition
 
+PROCESS = "tt"
 CORNER = corners.corner("tt_025C_1v80")
-INDEX = (0.01, 0.0316, 0.1, 0.2449, 0.6, 1.5)
-COMMITTED = build.table_path(CORNER.name)
+READ_LISTED = build.listed_corners
+LOW = corners.corner("tt_025C_1v40")
+CORNER_LIST = corners.process_corners(PROCESS)
+CORNER_NAMES = [corner.name for corner in CORNER_LIST]
+INDEX = tuple(holdout.BASE_INDEX)
 VIEWS = ("extracted", "devices", "schematic")
 COMMON_HASHES = ("deck_templates_sha256", "measurement_code_sha256", "ngspice", "measurement_version")
-HASH_NAMES = tuple(f"netlist_sha256_{view}" for view in VIEWS) + COMMON_HASHES
+FAILURE = "ngspice: timestep too small"
+THETA = [0.0] * 5                  # saved with a fake model; only their count is read
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+VIEW_SCALE = {"extracted": 1.0, "devices": 0.75, "schematic": 0.5}
 
-# shapes over INDEX, like the committed table's: a peak inside the index, or a dip near its start
-PEAK = (0.951, 0.987, 1.0, 1.026, 1.043, 1.038)
-DIP = (1.012, 0.983, 1.0, 1.019, 1.034, 1.047)
+# shapes over INDEX: a peak inside the index, or a dip near its start
+PEAK = (0.951, 0.987, 1.0, 1.026, 1.043, 1.038, 1.021)
+DIP = (1.012, 0.983, 1.0, 1.019, 1.034, 1.047, 1.058)
 
 
 def stored(value):
     return float(f"{value:.{table.DIGITS}g}")
 
 
-def index_curves(pin):
-    """C_rise and C_fall of a pin over INDEX in fF: rise and fall a few percent apart, either
-    one the greater."""
+# FIGURES OF THE TESTS
+
+def scale_at(condition):
+    """Figures grow with VCCD and a little with temperature, so that the corners differ; 1 at
+    CORNER."""
+    return (1 + 0.2 * (condition.vccd - CORNER.vccd)) * (1 + 0.001 * (condition.temp - CORNER.temp))
+
+
+def rise_fall(pin, condition):
+    """C_rise and C_fall of a pin in fF: rise and fall a few percent apart, either one the greater,
+    with a peak or a dip over the index and linear between its points."""
     number = pins.DRIVEN.index(pin)
-    scale = 3.0 + 0.7 * number
+    size = (3.0 + 0.7 * number) * scale_at(condition)
     split = (0.02 + 0.001 * number) * (1 if number % 2 else -1)
     rise_shape, fall_shape = (PEAK, DIP) if number % 3 else (DIP, PEAK)
-    rise = [scale * (1 + split) * value for value in rise_shape]
-    fall = [scale * (1 - split) * value for value in fall_shape]
-    return rise, fall
+    return (size * (1 + split) * bound.interpolate(INDEX, rise_shape, condition.tr_ns),
+            size * (1 - split) * bound.interpolate(INDEX, fall_shape, condition.tr_ns))
 
+
+def figures_of(rise, fall):
+    """Every sweep figure from C_rise and C_fall; C1 and C2 lie either side of them, with C_rise
+    and C_fall their mean, as measured."""
+    return {"c_rise": rise, "c_fall": fall, "c1_rise": 1.04 * rise, "c2_rise": 0.96 * rise,
+            "c1_fall": 0.95 * fall, "c2_fall": 1.05 * fall, "c_static_low": 0.9 * rise,
+            "c_static_high": 0.85 * fall, "c_whole_rise": 1.01 * rise, "c_whole_fall": 1.01 * fall,
+            "i_dc_low": 1e-11, "i_dc_high": 2e-11}
+
+
+SWAPPED = {"c_rise": "c_fall", "c_fall": "c_rise", "c1_rise": "c1_fall", "c1_fall": "c1_rise",
+           "c2_rise": "c2_fall", "c2_fall": "c2_rise"}
+
+
+def swapped(figures):
+    return {name: figures[SWAPPED.get(name, name)] for name in figures}
+
+
+class FakeModel:
+    """A surrogate that gives a pin's figures from a formula, with no deviation anywhere."""
+
+    def __init__(self, pin, curves=rise_fall, change=None):
+        self.pin = pin
+        self.curves = curves
+        self.change = change or (lambda figures: figures)
+        self.figures = {figure: SimpleNamespace(theta=list(THETA)) for figure in surrogate.FIGURES}
+
+    def values(self, condition):
+        return self.change(figures_of(*self.curves(self.pin, condition)))
+
+    def predict(self, conditions, figure):
+        means = np.array([self.values(condition)[figure] for condition in conditions])
+        return means, np.zeros(len(means))
+
+    def deviation(self, conditions, extra=()):
+        return np.zeros(len(conditions))
+
+
+def fake_models(**options):
+    return {pin: FakeModel(pin, **options) for pin in pins.DRIVEN}
+
+
+def use_models(monkeypatch, models=None):
+    """Checks and builds take these models instead of loading or fitting them."""
+    models = models or fake_models()
+    monkeypatch.setattr(checks, "fitted_models", lambda context, rows: models)
+    monkeypatch.setattr(surrogate, "fit_all", lambda rows, pin_names=pins.DRIVEN: models)
+    return models
+
+
+def world_outcome(point):
+    """A run that gives the formula's figures at the point's conditions."""
+    condition = Condition(point.tr_ns, point.vccd, point.temp)
+    return Outcome(True, figures_of(*rise_fall(point.pin, condition)))
+
+
+# NETLIST VIEWS AND HASHES
 
 @pytest.fixture(autouse=True)
 def views(monkeypatch):
@@ -48,6 +121,24 @@ def views(monkeypatch):
     monkeypatch.setattr(netlist, "VIEWS", VIEWS, raising=False)
     monkeypatch.setattr(netlist, "LIBERTY_VIEW", "extracted", raising=False)
     monkeypatch.setattr(netlist, "prepare", fake_prepare)
+
+
+@pytest.fixture(autouse=True)
+def listed(monkeypatch):
+    """The corners that the pending list leaves out: none, unless a test names some."""
+    names = set()
+    monkeypatch.setattr(build, "listed_corners", lambda path=None: set(names))
+    return names
+
+
+@pytest.fixture(autouse=True)
+def tables(tmp_path, monkeypatch):
+    """The sweep table and every views table under tmp_path, never the committed ones."""
+    folder = tmp_path / "char"
+    monkeypatch.setattr(build, "sweep_table_path",
+                        lambda process, root=None: str(folder / f"{process}.csv"))
+    monkeypatch.setattr(build, "table_path", lambda corner_name: str(folder / f"{corner_name}.csv"))
+    return folder
 
 
 def netlist_text(view):
@@ -72,34 +163,8 @@ def fake_prepare(view, kit="sky130A", pdk_root=None, out_dir="build/netlist"):
                            changes=[], summary=summary(view))
 
 
-def row(pin, tr, role="index", state=None, status="ok", rise=None, fall=None, view="extracted",
-        **figures):
-    """A table row; off the index, C_rise and C_fall are interpolated linearly, and C1 and C2
-    lie either side of them."""
-    if rise is None or fall is None:
-        curves = index_curves(pin)
-        rise_here, fall_here = (bound.interpolate(list(INDEX), curve, tr) for curve in curves)
-        rise = rise_here if rise is None else rise
-        fall = fall_here if fall is None else fall
-    values = {"c_rise": rise, "c_fall": fall, "c1_rise": 1.04 * rise, "c2_rise": 0.96 * rise,
-              "c1_fall": 0.95 * fall, "c2_fall": 1.05 * fall, "c_static_low": 0.9 * rise,
-              "c_static_high": 0.85 * fall, "c_whole_rise": 1.01 * rise, "c_whole_fall": 1.01 * fall,
-              "miller_total_rise": 0.2, "miller_total_fall": 0.1, "miller_ramp_rise": 0.15,
-              "miller_ramp_fall": 0.05, "after_rise": 0.01, "after_fall": 0.02,
-              "q_whole_rise": 1.8 * rise, "q_whole_fall": -1.8 * fall, "i_dc_low": 1e-11,
-              "i_dc_high": 2e-11}
-    values = {name: stored(value) for name, value in values.items()}
-    values.update(figures)
-    entry = {"view": view, "pin": pin, "state": state or pins.state_for(pin), "role": role, "tr_ns": tr,
-             "vccd": 1.8, "vddio": 3.3, "temp": 25.0, "status": status,
-             "driver_off_current": "", "deck_sha256": "0" * 64,
-             "message": "" if status == "ok" else "ngspice: timestep too small"}
-    entry.update(values if status == "ok" else {name: "" for name in table.FIGURES})
-    return entry
-
-
 def hashes():
-    """The hashes of a table header: every view's netlist and the common sources."""
+    """The hashes of a views table header: every view's netlist and the common sources."""
     found = {f"netlist_sha256_{view}": netlist_hash(view) for view in VIEWS}
     found.update({name: f"{name} of the sources" for name in COMMON_HASHES})
     return found
@@ -109,29 +174,6 @@ def context_hashes(view="extracted"):
     """The hashes that a context of one view takes."""
     return {name: value for name, value in hashes().items()
             if name in COMMON_HASHES or name == f"netlist_sha256_{view}"}
-
-
-def table_of(extra=(), holdout_rows=False):
-    header = dict(hashes(), corner=CORNER.name, index=" ".join(f"{tr:g}" for tr in INDEX))
-    rows = [row(pin, tr) for pin in pins.DRIVEN for tr in INDEX]
-    if holdout_rows:
-        rows += [row(entry["pin"], entry["tr_ns"], role="holdout") for entry in listed_holdout()]
-    return header, rows + list(extra)
-
-
-def listed_holdout():
-    return [entry for entry in holdout.load_holdout() if entry["corner"] == CORNER.name]
-
-
-def write_library(path, header, rows):
-    library, misses = build.library_from_table(CORNER, header, rows, "test")
-    assert not misses
-    liberty.write_library(library, str(path))
-    return path
-
-
-def written(tmp_path, header, rows, name="lib.lib"):
-    return read_library(str(write_library(tmp_path / name, header, rows)))
 
 
 class FakeContext:
@@ -148,25 +190,174 @@ class FakeContext:
         self.netlist = "netlist.spice"
         self.models = "models.spice"
         self.outcomes = outcomes
-        self.stages = []
+        self.stages, self.points, self.use_cache = [], [], []
 
     def point(self, pin, tr_ns, state=None, vccd=None):
         return SimpleNamespace(pin=pin, tr_ns=float(tr_ns), state=pins.state_for(pin, state),
                                vccd=CORNER.vccd if vccd is None else vccd, vddio=CORNER.vddio,
                                temp=CORNER.temp)
 
+    def sweep_point(self, pin, condition, label=None):
+        return SimpleNamespace(pin=pin, state=pins.state_for(pin), label=label or f"{PROCESS} sweep",
+                               tr_ns=condition.tr_ns, vccd=condition.vccd, vddio=sweep.VDDIO,
+                               temp=condition.temp)
+
     def run(self, points, use_cache=True, stage="runs"):
         if self.outcomes is None:
             raise AssertionError(f"run of {len(points)} points at stage {stage}")
         self.stages.append(stage)
+        self.use_cache.append(use_cache)
+        self.points += list(points)
         return [self.outcomes(point) for point in points], ["0" * 64] * len(points)
 
 
-def point_table(monkeypatch, path):
-    monkeypatch.setattr(build, "table_path", lambda corner_name: str(path))
+# VIEWS TABLE
+
+def row(pin, tr, role="index", state=None, status="ok", rise=None, fall=None, view="extracted",
+        **figures):
+    """A views table row at CORNER; C_rise and C_fall from the formula unless given, and C1
+    and C2 either side of them."""
+    here = rise_fall(pin, sweep.corner_condition(CORNER.name, tr))
+    rise = here[0] if rise is None else rise
+    fall = here[1] if fall is None else fall
+    values = dict(figures_of(rise, fall), miller_total_rise=0.2, miller_total_fall=0.1,
+                  miller_ramp_rise=0.15, miller_ramp_fall=0.05, after_rise=0.01, after_fall=0.02,
+                  q_whole_rise=1.8 * rise, q_whole_fall=-1.8 * fall)
+    values = {name: stored(value) for name, value in values.items()}
+    values.update(figures)
+    entry = {"view": view, "pin": pin, "state": state or pins.state_for(pin), "role": role, "tr_ns": tr,
+             "vccd": CORNER.vccd, "vddio": CORNER.vddio, "temp": CORNER.temp, "status": status,
+             "driver_off_current": "", "deck_sha256": "0" * 64,
+             "message": "" if status == "ok" else FAILURE}
+    entry.update(values if status == "ok" else {name: "" for name in table.FIGURES})
+    return entry
 
 
-# TABLE
+def table_of(extra=(), holdout_rows=False):
+    header = dict(hashes(), corner=CORNER.name, index=" ".join(f"{tr:g}" for tr in INDEX))
+    rows = [row(pin, tr) for pin in pins.DRIVEN for tr in INDEX]
+    if holdout_rows:
+        rows += [row(entry["pin"], entry["tr_ns"], role="holdout") for entry in listed_holdout()]
+    return header, rows + list(extra)
+
+
+def listed_holdout():
+    return [entry for entry in holdout.load_holdout(kind="liberty") if entry["corner"] == CORNER.name]
+
+
+def view_figures(view, pin, tr):
+    """The figures of a run on one view: those of row(), scaled per view."""
+    base = row(pin, tr)
+    return {name: base[name] * VIEW_SCALE[view] for name in table.FIGURES}
+
+
+def other_view_rows(view, rows, scale):
+    """Rows of another view at the same points, scaled and with rise and fall exchanged, so that
+    both the values and the order of the edges differ from the given rows."""
+    return [row(entry["pin"], entry["tr_ns"], role=entry["role"], state=entry["state"], view=view,
+                rise=scale * entry["c_fall"], fall=scale * entry["c_rise"]) for entry in rows]
+
+
+def mixed_table():
+    """A views table whose devices rows come before its extracted rows and its schematic rows
+    after."""
+    header, extracted = table_of(holdout_rows=True)
+    rows = other_view_rows("devices", extracted, 0.7) + extracted \
+        + other_view_rows("schematic", extracted, 0.5)
+    return header, extracted, rows
+
+
+# SWEEP TABLE
+
+def surrogate_points(pin=None):
+    return [(row["pin"], Condition(row["tr_ns"], row["vccd"], row["temp"]))
+            for row in holdout.load_holdout(kind="surrogate")
+            if row["process"] == PROCESS and pin in (None, row["pin"])]
+
+
+def liberty_points():
+    return [(row["pin"], sweep.corner_condition(row["corner"], row["tr_ns"]))
+            for row in holdout.load_holdout(kind="liberty") if row["corner"] in CORNER_NAMES]
+
+
+def liberty_point(pin, corner, interval):
+    for row in holdout.load_holdout(kind="liberty"):
+        if (row["pin"], row["corner"], row["interval"]) == (pin, corner.name, interval):
+            return sweep.corner_condition(corner.name, row["tr_ns"])
+    raise AssertionError(f"no Liberty hold-out point of {pin} at {corner.name}")
+
+
+def sample_condition(pin):
+    """The start point that the reproduction sample reruns for a pin."""
+    return sweep.start_conditions()[dict(checks.REPRODUCTION_SAMPLE)[pin]]
+
+
+def sweep_text_row(pin, condition, role, status="ok", curves=rise_fall, **changed):
+    """A sweep table row as written: the formula's figures, or changed ones, for an ok run."""
+    values = dict(figures_of(*curves(pin, condition)), **changed)
+    ok = status == "ok"
+    entry = {"pin": pin, "state": pins.state_for(pin), "role": role, "tr_ns": condition.tr_ns,
+             "vccd": condition.vccd, "vddio": sweep.VDDIO, "temp": condition.temp, "status": status,
+             "driver_off_current": "", "deck_key": "0" * table.DECK_KEY_DIGITS,
+             "message": "" if ok else FAILURE}
+    entry.update({name: f"{values[name]:.{table.DIGITS}g}" if ok else ""
+                  for name in table.SWEEP_FIGURES})
+    return {name: str(value) for name, value in entry.items()}
+
+
+def sweep_rows(changes=None, failed=(), dropped=(), curves=rise_fall, extra=()):
+    """Text rows of the sweep table: every listed hold-out point of the process, then the start
+    points of every pin; changes maps (pin, condition) to changed figures."""
+    specs = [(pin, condition, "holdout") for pin, condition in surrogate_points() + liberty_points()]
+    specs += [(pin, condition, "start") for condition in sweep.start_conditions()
+              for pin in pins.DRIVEN]
+    return [sweep_text_row(pin, condition, role, "failed" if (pin, condition) in failed else "ok",
+                           curves, **(changes or {}).get((pin, condition), {}))
+            for pin, condition, role in specs if (pin, condition) not in dropped] + list(extra)
+
+
+def sweep_header(**changes):
+    """The header that the build writes; a change to None removes the entry."""
+    entries = dict(context_hashes(), process=PROCESS, corners=" ".join(CORNER_NAMES),
+                   index=" ".join(f"{tr:g}" for tr in INDEX), unchecked_intervals="none")
+    entries.update(changes)
+    return {name: value for name, value in entries.items() if value is not None}
+
+
+def write_sweep(header=None, rows=None):
+    path = build.sweep_table_path(PROCESS)
+    table.write_table(path, header or sweep_header(), sweep_rows() if rows is None else rows,
+                      table.SWEEP_COLUMNS)
+    return path
+
+
+def parsed(rows):
+    return [table.parse_sweep_row(row, f"row {number}") for number, row in enumerate(rows)]
+
+
+def direct_rows(corner=CORNER, curves=rise_fall):
+    """Runs of every pin at each index transition at a corner, as read from the table."""
+    return parsed([sweep_text_row(pin, sweep.corner_condition(corner.name, tr), "sampled",
+                                  curves=curves) for pin in pins.DRIVEN for tr in INDEX])
+
+
+def direct_row(pin, tr, corner=CORNER, role="holdout", **changed):
+    return parsed([sweep_text_row(pin, sweep.corner_condition(corner.name, tr), role, **changed)])[0]
+
+
+# LIBERTY FROM FAKE MODELS
+
+def write_liberty(path, models=None, corner=CORNER, index=INDEX):
+    library = build.corner_library(models or fake_models(), corner, list(index), "test")
+    liberty.write_library(library, str(path))
+    return path
+
+
+def written(tmp_path, models=None, name="lib.lib", corner=CORNER):
+    return read_library(str(write_liberty(tmp_path / name, models, corner)))
+
+
+# VIEWS TABLE FILES
 
 def test_table_round_trip_and_garbled_tables(tmp_path):
     header, rows = table_of()
@@ -218,17 +409,7 @@ def test_table_refuses_a_missing_view_column(tmp_path):
         table.read_table(str(tmp_path / "no_view.csv"))
 
 
-def test_a_pin_with_a_failed_index_run_is_left_out():
-    header, rows = table_of()
-    rows = [r for r in rows if not (r["pin"] == "SLOW" and r["tr_ns"] == 0.6)]
-    rows.append(row("SLOW", 0.6, status="failed"))
-    library, misses = build.library_from_table(CORNER, header, rows, "test")
-    assert "SLOW" not in library["pins"]
-    assert [miss[0] for miss in misses] == ["SLOW"]
-    assert misses[0][2] == 0.6 and misses[0][3] == "ngspice: timestep too small"
-
-
-# BOUND
+# BOUND AND INDEX
 
 def test_bound_is_five_percent_or_a_tenth_of_a_femtofarad():
     assert bound.within_bound(10.0, 10.49)
@@ -240,72 +421,164 @@ def test_bound_is_five_percent_or_a_tenth_of_a_femtofarad():
 
 def test_interval_miss_just_past_the_bound():
     header, rows = table_of()
-    middle = round(math.sqrt(0.6 * 1.5), 4)
-    left, right = row("OUT", 0.6), row("OUT", 1.5)
-    predicted = bound.interpolate([0.6, 1.5], [left["c_rise"], right["c_rise"]], middle)
+    middle = round(math.sqrt(1.0 * 1.5), 4)
+    left, right = row("OUT", 1.0), row("OUT", 1.5)
+    predicted = bound.interpolate([1.0, 1.5], [left["c_rise"], right["c_rise"]], middle)
     inside = row("OUT", middle, role="middle", c_rise=predicted / 1.049)
     assert not [m for m in build.interval_misses(header, rows + [inside]) if m[1] == "c_rise"]
     past = row("OUT", middle, role="middle", c_rise=predicted / 1.051)
     misses = build.interval_misses(header, rows + [past])
-    assert [(m[0], m[1], m[2], m[3]) for m in misses] == [("OUT", "c_rise", 0.6, 1.5)]
+    assert [(m[0], m[1], m[2], m[3]) for m in misses] == [("OUT", "c_rise", 1.0, 1.5)]
 
 
-# A FAILED RUN NEVER PASSES
-
-def failed_copy(source, target, pin="SLOW", tr=0.1, message="ngspice: timestep too small",
-                header_values=None):
-    """A copy of a table with one operating index run of the extracted view marked failed, and
-    header entries replaced by header_values; returns its header."""
-    with open(source) as handle:
-        lines = handle.read().splitlines(keepends=True)
-    head = [line for line in lines if line.startswith("#")]
-    for name, value in (header_values or {}).items():
-        head = [f"# {name} = {value}\n" if line.startswith(f"# {name} = ") else line for line in head]
-    reader = csv.DictReader([line for line in lines if not line.startswith("#")])
-    rows = list(reader)
-    marked = 0
-    for entry in rows:
-        if (entry["view"], entry["pin"], entry["role"], entry["state"]) \
-                == ("extracted", pin, "index", pins.state_for(pin)) and float(entry["tr_ns"]) == tr:
-            entry.update({name: "" for name in table.FIGURES if name in entry})
-            entry.update(status="failed", message=message)
-            marked += 1
-    assert marked == 1
-    buffer = io.StringIO()
-    writer = csv.DictWriter(buffer, fieldnames=reader.fieldnames, lineterminator="\n")
-    writer.writeheader()
-    writer.writerows(rows)
-    with open(target, "w") as handle:
-        handle.write("".join(head) + buffer.getvalue())
-    return table.read_header(str(target))
+TENT_BASE = 10.0                   # fF, so that the share of the value sets the bound
 
 
-def test_ci_build_fails_on_a_failed_run_in_the_committed_table(tmp_path, monkeypatch):
-    copy = tmp_path / "table.csv"
-    header = failed_copy(COMMITTED, copy, header_values={
-        f"netlist_sha256_{view}": netlist_hash(view) for view in ("devices", "schematic")})
-    point_table(monkeypatch, copy)
-    context = FakeContext(tmp_path, table_hashes={
-        name: header[name] for name in ("netlist_sha256_extracted",) + COMMON_HASHES})
-    with pytest.raises(build.BuildFailed) as failure:
-        build.ci_build(context, "test", out=io.StringIO())
-    text = str(failure.value)
-    assert "SLOW" in text and "0.1 ns" in text and "ngspice: timestep too small" in text
-    assert all(curve in text for curve in liberty.CURVES)
-    assert not os.path.exists(os.path.join(context.build_dir, "lib"))
+def tent(corner, interval, share, pin="OUT"):
+    """Curves flat in the transition except, for one pin at one corner, a tent over one interval
+    whose top, at the interval's log middle, misses linear interpolation between the interval's
+    ends by share of the refinement limit; each half of the tent is linear in the transition."""
+    left, right = interval
+    middle = math.sqrt(left * right)
+    fraction = share * build.REFINE_SHARE * bound.BOUND_FRACTION
+    height = fraction * TENT_BASE / (1 - fraction)
+
+    def curves(name, condition):
+        value = TENT_BASE
+        if (name, condition.vccd, condition.temp) == (pin, corner.vccd, corner.temp) \
+                and left < condition.tr_ns < right:
+            if condition.tr_ns <= middle:
+                value += height * (condition.tr_ns - left) / (middle - left)
+            else:
+                value += height * (right - condition.tr_ns) / (right - middle)
+        return value, 0.8 * value
+    return curves
 
 
-@pytest.mark.parametrize("check", [checks.check_values, checks.check_order, checks.check_unseen])
-def test_checks_fail_on_a_failed_run_in_the_committed_table(tmp_path, monkeypatch, capsys, check):
-    copy = tmp_path / "table.csv"
-    failed_copy(COMMITTED, copy)
-    point_table(monkeypatch, copy)
+@pytest.mark.parametrize("corner", [CORNER, LOW], ids=lambda corner: corner.name)
+@pytest.mark.parametrize("interval", [INDEX[:2], INDEX[-2:]], ids=["first", "last"])
+def test_refine_index_adds_a_middle_just_past_half_the_bound(corner, interval):
+    inside = fake_models(curves=tent(corner, interval, 0.98))
+    assert build.refine_index(inside, CORNER_LIST) == (list(INDEX), [])
+    past = fake_models(curves=tent(corner, interval, 1.02))
+    middle = round(math.sqrt(interval[0] * interval[1]), 4)
+    assert build.refine_index(past, CORNER_LIST) == (sorted(INDEX + (middle,)), [])
+
+
+def test_refine_index_names_the_intervals_that_still_miss_after_the_last_round():
+    def saw(pin, condition):
+        # teeth narrower than any interval that the rounds make, on PAD at LOW only
+        value = TENT_BASE
+        if pin == "PAD" and condition.vccd == LOW.vccd:
+            value *= 1 + 0.2 * math.sin(2 * math.pi * condition.tr_ns / 2e-4)
+        return value, value
+    index, unchecked = build.refine_index(fake_models(curves=saw), CORNER_LIST)
+    assert set(INDEX) < set(index)
+    assert unchecked and unchecked == list(zip(index, index[1:]))
+
+
+# LIBERTY OF EVERY CORNER FROM THE SURROGATES
+
+def test_each_corner_liberty_holds_the_surrogates_at_its_conditions(tmp_path):
+    models = fake_models()
+    build_dir = str(tmp_path / "build")
+    paths = build.write_corner_libraries(models, PROCESS, list(INDEX), build_dir, "test")
+    assert paths == {name: build.liberty_path(build_dir, name) for name in CORNER_NAMES}
+    receivers = {}
+    for corner in CORNER_LIST:
+        figures = checks.measured_figures(read_library(paths[corner.name]), paths[corner.name])
+        conditions = [Condition(tr, corner.vccd, corner.temp) for tr in INDEX]
+        for pin in pins.DRIVEN:
+            for table_name, curve in RECEIVER_TABLES.items():
+                written_table = figures[pin][table_name]
+                assert written_table["index"] == pytest.approx(INDEX)
+                expected = models[pin].predict(conditions, curve)[0] / 1000.0
+                assert written_table["values"] == pytest.approx(expected, rel=1e-5), (pin, table_name)
+        receivers[corner.name] = figures["OUT"]["receiver_capacitance1_rise"]["values"]
+    assert receivers[LOW.name][2] == pytest.approx(0.92 * receivers[CORNER.name][2], rel=1e-5)
+
+
+def test_no_liberty_is_written_without_the_surrogate_of_every_pin(tmp_path):
+    models = fake_models()
+    del models["SLOW"]
+    build_dir = str(tmp_path / "build")
+    with pytest.raises(liberty.WriteError, match="measured pins without figures: SLOW"):
+        build.write_corner_libraries(models, PROCESS, list(INDEX), build_dir, "test")
+    assert not os.path.exists(build.liberty_path(build_dir, CORNER.name))
+
+
+# A FAILED HOLD-OUT RUN
+
+@pytest.mark.parametrize("point", [liberty_point("SLOW", LOW, "first"), surrogate_points("SLOW")[1][1]],
+                         ids=["Liberty", "surrogate"])
+def test_a_failed_holdout_run_is_named_and_the_pin_judged_by_its_other_run(tmp_path, monkeypatch,
+                                                                           capsys, point):
+    write_sweep(rows=sweep_rows(failed={("SLOW", point)}))
+    use_models(monkeypatch)
+    checks.check_unseen(FakeContext(tmp_path))
+    out = capsys.readouterr().out
+    assert f"SLOW at " in out and f"(holdout) failed: {FAILURE}" in out
+    assert f"{point.tr_ns:g}" in out
+    assert "unseen-point check passed" in out
+
+
+@pytest.mark.parametrize("kind", ["Liberty", "surrogate"])
+def test_a_pin_without_a_holdout_run_that_succeeded_fails(tmp_path, monkeypatch, capsys, kind):
+    if kind == "Liberty":
+        failed = {("SLOW", liberty_point("SLOW", LOW, "first")),
+                  ("SLOW", liberty_point("SLOW", LOW, "last"))}
+        expected = f"{LOW.name}: SLOW: no Liberty hold-out run of the pin succeeded"
+    else:
+        failed = {("SLOW", condition) for _, condition in surrogate_points("SLOW")}
+        expected = "SLOW: no surrogate hold-out run of the pin succeeded"
+    write_sweep(rows=sweep_rows(failed=failed))
+    use_models(monkeypatch)
     with pytest.raises(checks.CheckFailed) as failure:
-        check(FakeContext(tmp_path))
-    text = str(failure.value)
-    assert "SLOW" in text and "ngspice: timestep too small" in text
+        checks.check_unseen(FakeContext(tmp_path))
+    assert expected in str(failure.value)
     assert "passed" not in capsys.readouterr().out
 
+
+def test_order_check_names_a_failed_direct_run_and_judges_the_others(tmp_path, monkeypatch, capsys):
+    point = liberty_point("SLOW", LOW, "first")
+    write_sweep(rows=sweep_rows(failed={("SLOW", point)}))
+    use_models(monkeypatch)
+    checks.check_order(FakeContext(tmp_path))
+    out = capsys.readouterr().out
+    assert f"not judged at {LOW.name}: SLOW at {point.tr_ns:g} ns (holdout) failed: {FAILURE}" in out
+    assert "rise and fall order check passed" in out
+
+
+def test_ci_build_fails_on_a_failed_fresh_run(tmp_path, monkeypatch, capsys):
+    write_sweep()
+    use_models(monkeypatch)
+
+    def fresh_fails(point):
+        if point.label != f"{PROCESS} sweep":
+            return Outcome(False, message=FAILURE)
+        return world_outcome(point)
+
+    context = FakeContext(tmp_path, outcomes=fresh_fails)
+    with pytest.raises(build.BuildFailed) as failure:
+        build.ci_process_build(context, "test", out=io.StringIO())
+    assert f"(fresh): run failed: {FAILURE}" in str(failure.value)
+    assert context.stages == ["CI sample"]
+    assert "unseen-point check passed" not in capsys.readouterr().out
+
+
+def test_ci_build_fails_on_a_failed_reproduction_row_before_any_run(tmp_path, monkeypatch):
+    condition = sample_condition("PAD")
+    write_sweep(rows=sweep_rows(failed={("PAD", condition)}))
+    use_models(monkeypatch)
+    context = FakeContext(tmp_path, outcomes=world_outcome)
+    with pytest.raises(ProjectError) as failure:
+        build.ci_process_build(context, "test", out=io.StringIO())
+    assert str(failure.value) == (f"reproduction missed: PAD at {condition.label()} failed in the "
+                                  f"table: {FAILURE}")
+    assert context.stages == []
+
+
+# A BAD LIBERTY
 
 def direction_only(text, pin):
     """Liberty text in which a pin keeps its direction and nothing else."""
@@ -317,15 +590,10 @@ def direction_only(text, pin):
     return "\n".join(lines[:start + 1] + kept + lines[end:]) + "\n"
 
 
-def committed_like_liberty(tmp_path):
-    header, rows = table_of()
-    return write_library(tmp_path / "good.lib", header, rows).read_text()
-
-
 @pytest.mark.parametrize("case", ["OUT direction only", "no pad cell", "garbled", "empty index",
                                   "not UTF-8", "missing"])
-def test_reproduce_rejects_a_bad_liberty_before_any_run(tmp_path, case):
-    text = committed_like_liberty(tmp_path)
+def test_holdout_gates_reject_a_bad_liberty(tmp_path, case, capsys):
+    text = write_liberty(tmp_path / "good.lib").read_text()
     path = tmp_path / "bad.lib"
     if case == "OUT direction only":
         bad = direction_only(text, "OUT")
@@ -339,249 +607,66 @@ def test_reproduce_rejects_a_bad_liberty_before_any_run(tmp_path, case):
         path.write_text(text.replace('index_1 ("', 'index_1 (); unread ("', 1))
     elif case == "not UTF-8":
         path.write_bytes(b"\xff\xfe" + text.encode())
-    context = FakeContext(tmp_path)
     with pytest.raises(checks.CheckFailed) as failure:
-        checks.check_reproduce(context, liberty_path=str(path))
+        checks.holdout_gates(fake_models(), parsed(sweep_rows()), {CORNER.name: str(path)}, PROCESS)
     assert str(path) in str(failure.value)
     if case == "OUT direction only":
         assert "pin OUT" in str(failure.value)
     if case == "no pad cell":
         assert pins.CELL in str(failure.value)
+    assert "passed" not in capsys.readouterr().out
 
 
-def test_reproduce_reads_the_named_liberty_and_runs_at_its_stage(tmp_path, capsys):
-    header, rows = table_of()
-    path = write_library(tmp_path / "good.lib", header, rows)
-    parsed = read_library(str(path))
+# REPRODUCTION
 
-    context = FakeContext(tmp_path, outcomes=lambda point: Outcome(True, liberty_figures(parsed, point)))
-    checks.check_reproduce(context, liberty_path=str(path))
-    assert context.stages == ["reproduce"]
-    assert "reproduction check passed" in capsys.readouterr().out
-
-
-# CHECKS ON A WRITTEN LIBRARY
-
-def test_unseen_comparison_just_inside_and_past(tmp_path):
-    header, rows = table_of()
-    parsed = written(tmp_path, header, rows)
-    tr = 0.8
-    index, values = checks.liberty_curve(parsed, "OUT", "c1_rise")
-    predicted = bound.interpolate(index, values, tr)
-    inside = row("OUT", tr, role="holdout", c1_rise=predicted / 1.049)
-    share, _ = checks.compare_row(parsed, inside, ["c1_rise"])
-    assert share < 1.0
-    past = row("OUT", tr, role="holdout", c1_rise=predicted / 1.051)
-    share, (figure, _, _) = checks.compare_row(parsed, past, ["c1_rise"])
-    assert share > 1.0 and figure == "c1_rise"
+def test_reproduce_reruns_the_sample_rows_afresh_at_their_conditions(tmp_path, capsys):
+    write_sweep()
+    context = FakeContext(tmp_path, outcomes=world_outcome)
+    checks.check_reproduce(context)
+    assert context.stages == ["reproduce"] and context.use_cache == [False]
+    assert [(point.pin, Condition(point.tr_ns, point.vccd, point.temp)) for point in context.points] \
+        == [(pin, sample_condition(pin)) for pin, _ in checks.REPRODUCTION_SAMPLE]
+    out = capsys.readouterr().out
+    assert len([line for line in out.splitlines() if " rerun " in line]) \
+        == len(checks.REPRODUCTION_SAMPLE) * len(liberty.CURVES)
+    assert "reproduction check passed" in out
 
 
-def test_unseen_reports_the_worst_row_of_a_class_in_either_order(tmp_path):
-    header, rows = table_of()
-    parsed = written(tmp_path, header, rows)
-    near = row("OUT", 0.8, role="holdout", c1_rise=row("OUT", 0.8)["c1_rise"] * 1.01)
-    far = row("OE_N", 0.8, role="holdout", c1_rise=row("OE_N", 0.8)["c1_rise"] * 1.03)
-    for compared in ([near, far], [far, near]):
-        problems, worst = checks.unseen_problems(parsed, compared)
-        assert not problems
-        assert worst["core"][1].startswith("OE_N at 0.8 ns")
-
-
-def test_unseen_check_fails_when_a_holdout_point_is_missing(tmp_path, monkeypatch, capsys):
-    header, rows = table_of(holdout_rows=True)
-    path = tmp_path / "table.csv"
-    table.write_table(str(path), header, rows)
-    point_table(monkeypatch, path)
-    checks.check_unseen(FakeContext(tmp_path))
-    assert "unseen-point check passed" in capsys.readouterr().out
-
-    dropped = listed_holdout()[7]
-    kept = [r for r in rows if not (r["role"] == "holdout" and r["pin"] == dropped["pin"]
-                                    and r["tr_ns"] == dropped["tr_ns"])]
-    assert len(kept) == len(rows) - 1
-    table.write_table(str(path), header, kept)
+@pytest.mark.parametrize("case", ["missing", "failed"])
+def test_reproduce_fails_before_any_run_on_a_missing_or_failed_sample_row(tmp_path, case):
+    condition = sample_condition("DM[0]")
+    change = {"dropped" if case == "missing" else "failed": {("DM[0]", condition)}}
+    write_sweep(rows=sweep_rows(**change))
     with pytest.raises(checks.CheckFailed) as failure:
-        checks.check_unseen(FakeContext(tmp_path))
-    assert f"('{dropped['pin']}', {dropped['tr_ns']})" in str(failure.value)
+        checks.check_reproduce(FakeContext(tmp_path))
+    expected = {"missing": "is not in the table", "failed": f"failed in the table: {FAILURE}"}[case]
+    assert str(failure.value) == f"reproduction missed: DM[0] at {condition.label()} {expected}"
 
 
-def test_order_check_catches_a_swap_in_both_orders(tmp_path):
-    header, rows = table_of()
-    parsed = written(tmp_path, header, rows)
-    problems, compared = checks.order_problems(parsed, rows)
-    assert compared > 0 and not problems
-    # the same table with rise and fall exchanged in the runs, against the same library
-    swapped = [dict(r, c_rise=r["c_fall"], c_fall=r["c_rise"]) for r in rows]
-    problems, _ = checks.order_problems(parsed, swapped)
-    assert problems
-    # and a library written from the exchanged runs, against the original runs
-    parsed_swapped = written(tmp_path, header, [dict(r, c1_rise=r["c1_fall"], c1_fall=r["c1_rise"],
-                                                     c2_rise=r["c2_fall"], c2_fall=r["c2_rise"],
-                                                     c_rise=r["c_fall"], c_fall=r["c_rise"])
-                                                for r in rows])
-    problems, _ = checks.order_problems(parsed_swapped, rows)
-    assert problems
+def test_reproduction_limit_just_inside_and_past():
+    rows = checks.reproduction_rows(parsed(sweep_rows()))
+    assert [entry["pin"] for entry in rows] == [pin for pin, _ in checks.REPRODUCTION_SAMPLE]
 
-
-def test_order_check_ignores_differences_inside_its_threshold(tmp_path):
-    header, rows = table_of()
-    close = [dict(r, c_rise=r["c_fall"] * 1.014) for r in rows]
-    parsed = written(tmp_path, header, close)
-    problems, compared = checks.order_problems(parsed, close)
-    assert compared == 0 and not problems
-
-
-def split_rows(share):
-    """Index rows whose rise and fall differ by a share of their mean, rise the greater on
-    half of the pins and fall on the other half."""
-    rows = []
-    for number, pin in enumerate(pins.DRIVEN):
-        sign = 1 if number % 2 else -1
-        for tr, mean in zip(INDEX, index_curves(pin)[0]):
-            rows.append(row(pin, tr, rise=mean * (1 + sign * share / 2),
-                            fall=mean * (1 - sign * share / 2)))
-    return rows
-
-
-def test_order_threshold_just_inside_and_past(tmp_path):
-    header, _ = table_of()
-    inside = split_rows(0.014)
-    problems, compared = checks.order_problems(written(tmp_path, header, inside, "inside.lib"), inside)
-    assert compared == 0 and not problems
-    past = split_rows(0.016)
-    problems, compared = checks.order_problems(written(tmp_path, header, past, "past.lib"), past)
-    assert compared == len(past) and not problems
-
-
-def test_value_check_catches_ranges_from_the_wrong_figure(tmp_path):
-    header, rows = table_of()
-    parsed = written(tmp_path, header, rows)
-    problems, compared = checks.value_problems(parsed, header, rows)
-    assert compared == (7 + 4 * len(INDEX)) * len(pins.DRIVEN) and not problems
-    # a library whose ramp figures were built from C1: its ranges no longer match the runs
-    wrong = [dict(r, c_rise=2 * r["c1_rise"], c_fall=2 * r["c1_fall"]) for r in rows]
-    parsed_wrong = written(tmp_path, header, wrong, "wrong.lib")
-    problems, _ = checks.value_problems(parsed_wrong, header, rows)
-    assert any("range" in problem for problem in problems)
-
-
-def test_value_check_catches_c_rise_written_as_capacitance(tmp_path):
-    header, rows = table_of()
-    text = write_library(tmp_path / "good.lib", header, rows).read_text()
-    pattern = re.compile(r"(\tcapacitance : )[^;]+(;\n\t+rise_capacitance : )([^;]+);")
-    bad, count = pattern.subn(r"\g<1>\g<3>\g<2>\g<3>;", text)
-    assert count == len(pins.DRIVEN)
-    (tmp_path / "bad.lib").write_text(bad)
-    problems, _ = checks.value_problems(read_library(str(tmp_path / "bad.lib")), header, rows)
-    assert sorted(problem.split()[0] for problem in problems) == sorted(pins.DRIVEN)
-    assert all(" capacitance:" in problem for problem in problems)
-
-
-def test_value_check_catches_receiver_halves_exchanged(tmp_path):
-    header, rows = table_of()
-    swapped = [dict(r, c1_rise=r["c2_rise"], c2_rise=r["c1_rise"]) for r in rows]
-    parsed = written(tmp_path, header, swapped, "swapped.lib")
-    problems, _ = checks.value_problems(parsed, header, rows)
-    assert {problem.split()[0] for problem in problems} == set(pins.DRIVEN)
-    assert all("receiver_capacitance" in problem for problem in problems)
-
-
-def test_value_check_catches_a_receiver_index_that_is_not_the_tables(tmp_path):
-    header, rows = table_of()
-    text = write_library(tmp_path / "good.lib", header, rows).read_text()
-    start = text.index("receiver_capacitance1_rise")
-    bad = text[:start] + text[start:].replace('index_1 ("0.01, 0.0316,', 'index_1 ("0.01, 0.03,', 1)
-    assert bad != text
-    (tmp_path / "bad.lib").write_text(bad)
-    problems, _ = checks.value_problems(read_library(str(tmp_path / "bad.lib")), header, rows)
-    assert len(problems) == 1 and "index" in problems[0]
-
-
-def test_value_check_catches_ranges_from_the_0_0316_ns_rows(tmp_path, monkeypatch):
-    header, rows = table_of()
-    second = INDEX.index(0.0316)
-    monkeypatch.setattr(liberty, "min", lambda values: values[second], raising=False)
-    monkeypatch.setattr(liberty, "max", lambda values: values[second], raising=False)
-    parsed = written(tmp_path, header, rows)
-    problems, _ = checks.value_problems(parsed, header, rows)
-    assert {problem.split()[0] for problem in problems} == set(pins.DRIVEN)
-    assert all("range" in problem for problem in problems)
-
-
-def extremes_inside(rows):
-    """OUT's C_rise has its greatest before its least, OE_N's C_fall its least before its
-    greatest, both inside the index."""
-    rise_out = (10.2, 10.51, 10.3, 9.92, 10.05, 10.21)
-    fall_oe_n = (7.71, 7.52, 7.65, 7.83, 7.98, 7.80)
-    changed = []
-    for entry in rows:
-        position = INDEX.index(entry["tr_ns"])
-        if entry["pin"] == "OUT":
-            entry = row("OUT", entry["tr_ns"], rise=rise_out[position], fall=entry["c_fall"])
-        elif entry["pin"] == "OE_N":
-            entry = row("OE_N", entry["tr_ns"], rise=entry["c_rise"], fall=fall_oe_n[position])
-        changed.append(entry)
-    return changed
-
-
-def test_value_check_takes_the_least_and_greatest_value_in_either_order(tmp_path, monkeypatch):
-    header, rows = table_of()
-    rows = extremes_inside(rows)
-    parsed = written(tmp_path, header, rows)
-    problems, _ = checks.value_problems(parsed, header, rows)
-    assert not problems
-    figures = checks.measured_figures(parsed, "lib.lib")
-    assert figures["OUT"]["rise_capacitance_range"] == (0.00992, 0.01051)
-    assert figures["OE_N"]["fall_capacitance_range"] == (0.00752, 0.00798)
-
-    # a writer that takes the first and the last value
-    monkeypatch.setattr(liberty, "min", lambda values: values[0], raising=False)
-    monkeypatch.setattr(liberty, "max", lambda values: values[-1], raising=False)
-    parsed = written(tmp_path, header, rows, "first_last.lib")
-    problems, _ = checks.value_problems(parsed, header, rows)
-    named = {tuple(problem.split()[:3]) for problem in problems}
-    assert ("OUT", "rise_capacitance_range", "low") in named
-    assert ("OUT", "rise_capacitance_range", "high") in named
-    assert ("OE_N", "fall_capacitance_range", "low") in named
-    assert ("OE_N", "fall_capacitance_range", "high") in named
-
-
-def test_printed_value_just_inside_and_past_half_a_unit():
-    expected = 0.0104693
-    unit = 1e-7
-    assert checks.printed_from(expected, 0.0104693)
-    assert checks.printed_from(expected, expected + 0.49 * unit)
-    assert not checks.printed_from(expected, expected + 0.51 * unit)
-    assert not checks.printed_from(expected, expected - 0.51 * unit)
-    assert checks.printed_from(0.01046935, float(liberty.number(0.01046935)))
-
-
-# REPRODUCTION AND ALTERATION LIMITS
-
-def liberty_figures(parsed, point):
-    return {figure: bound.interpolate(*checks.liberty_curve(parsed, point.pin, figure), point.tr_ns)
-            for figure in liberty.CURVES}
-
-
-def test_reproduction_limit_just_inside_and_past(tmp_path):
-    header, rows = table_of()
-    parsed = written(tmp_path, header, rows)
-    context = FakeContext(tmp_path)
-    points = [context.point(pin, 0.1) for pin in checks.REPRODUCTION_SAMPLE]
+    def reruns(factor=1.0):
+        return [Outcome(True, {name: entry[name] * factor for name in liberty.CURVES})
+                for entry in rows]
     for factor in (1.0049, 0.9951):
-        outcomes = [Outcome(True, {name: value * factor for name, value in
-                                   liberty_figures(parsed, point).items()}) for point in points]
-        problems, lines = checks.reproduction_problems(parsed, points, outcomes)
-        assert not problems and len(lines) == len(points) * len(liberty.CURVES)
+        problems, lines = checks.reproduction_problems(rows, reruns(factor))
+        assert not problems and len(lines) == len(rows) * len(liberty.CURVES)
+    label = f"{rows[2]['pin']} at {sample_condition(rows[2]['pin']).label()}"
     for factor in (1.0051, 0.9949):
-        outcomes = [Outcome(True, liberty_figures(parsed, point)) for point in points]
+        outcomes = reruns()
         outcomes[2].figures["c2_fall"] *= factor
-        problems, _ = checks.reproduction_problems(parsed, points, outcomes)
-        assert len(problems) == 1 and problems[0].startswith(f"{points[2].pin} c2_fall")
-    outcomes = [Outcome(True, liberty_figures(parsed, point)) for point in points]
-    outcomes[1] = Outcome(False, message="ngspice: timestep too small")
-    problems, _ = checks.reproduction_problems(parsed, points, outcomes)
-    assert problems == [f"{points[1].pin}: run failed: ngspice: timestep too small"]
+        problems, _ = checks.reproduction_problems(rows, outcomes)
+        assert len(problems) == 1 and problems[0].startswith(f"{label} c2_fall: rerun")
+    outcomes = reruns()
+    outcomes[1] = Outcome(False, message=FAILURE)
+    problems, _ = checks.reproduction_problems(rows, outcomes)
+    assert problems == [f"{rows[1]['pin']} at {sample_condition(rows[1]['pin']).label()}: "
+                        f"run failed: {FAILURE}"]
+    zero = [dict(rows[0], c1_rise=0.0)] + rows[1:]
+    problems, _ = checks.reproduction_problems(zero, reruns())
+    assert len(problems) == 1 and "c1_rise: stored 0.0000 fF is not positive" in problems[0]
 
 
 def test_alteration_limit_just_inside_and_past():
@@ -600,38 +685,621 @@ def test_alteration_limit_just_inside_and_past():
     assert problems == ["OUT: altered measurement: x, fresh ok"]
 
 
-# MISSING OR GARBLED INPUTS
+# UNSEEN POINTS
+
+UNSEEN_TR = 1.2                    # ns, inside the last interval of the index
+
+
+def test_unseen_comparison_just_inside_and_past(tmp_path):
+    parsed_library = written(tmp_path)
+    index, values = checks.liberty_curve(parsed_library, "OUT", "c1_rise")
+    predicted = bound.interpolate(index, values, UNSEEN_TR)
+    inside = direct_row("OUT", UNSEEN_TR, c1_rise=predicted / 1.049)
+    share, _ = checks.compare_row(parsed_library, inside, ["c1_rise"])
+    assert share < 1.0
+    past = direct_row("OUT", UNSEEN_TR, c1_rise=predicted / 1.051)
+    share, (figure, _, _) = checks.compare_row(parsed_library, past, ["c1_rise"])
+    assert share > 1.0 and figure == "c1_rise"
+
+
+def test_compare_row_reports_the_worst_figure_in_either_order(tmp_path):
+    parsed_library = written(tmp_path)
+    predicted = {figure: bound.interpolate(*checks.liberty_curve(parsed_library, "OUT", figure),
+                                           UNSEEN_TR) for figure in ("c1_rise", "c2_fall")}
+    small, large = 1.02, 1.04
+    first = direct_row("OUT", UNSEEN_TR, c1_rise=predicted["c1_rise"] * large,
+                       c2_fall=predicted["c2_fall"] * small)
+    last = direct_row("OUT", UNSEEN_TR, c1_rise=predicted["c1_rise"] * small,
+                      c2_fall=predicted["c2_fall"] * large)
+    assert checks.compare_row(parsed_library, first, ["c1_rise", "c2_fall"])[1][0] == "c1_rise"
+    assert checks.compare_row(parsed_library, last, ["c1_rise", "c2_fall"])[1][0] == "c2_fall"
+
+
+def test_unseen_reports_the_worst_row_of_a_class_in_either_order(tmp_path):
+    parsed_library = written(tmp_path)
+    plain = {pin: direct_row(pin, UNSEEN_TR) for pin in ("OUT", "OE_N")}
+    near = direct_row("OUT", UNSEEN_TR, c1_rise=plain["OUT"]["c1_rise"] * 1.01)
+    far = direct_row("OE_N", UNSEEN_TR, c1_rise=plain["OE_N"]["c1_rise"] * 1.03)
+    for compared in ([near, far], [far, near]):
+        problems, worst = checks.unseen_problems(parsed_library, compared)
+        assert not problems
+        assert worst["core"][1].startswith(f"OE_N at {UNSEEN_TR:g} ns")
+
+
+def test_surrogate_unseen_just_inside_and_past():
+    models = fake_models()
+    _, condition = surrogate_points("OUT")[0]
+    predicted = models["OUT"].values(condition)["c_static_low"]
+    for factor, missed in ((1.049, False), (1.051, True)):
+        rows = parsed(sweep_rows(changes={("OUT", condition): {"c_static_low": predicted / factor}}))
+        problems, _, compared = checks.surrogate_problems(models, rows, PROCESS)
+        assert compared == len(surrogate_points())
+        assert [problem.startswith(f"OUT at {condition.label()}: c_static_low measured ")
+                for problem in problems] == ([True] if missed else [])
+
+
+@pytest.mark.parametrize("worse", ["OUT", "OE_N"])
+def test_surrogate_unseen_reports_the_worst_point_of_a_class_in_either_order(worse):
+    models = fake_models()
+    points = {pin: surrogate_points(pin)[0][1] for pin in ("OUT", "OE_N")}
+    changes = {(pin, condition): {"c_whole_fall": models[pin].values(condition)["c_whole_fall"]
+                                  * (1.03 if pin == worse else 1.01)}
+               for pin, condition in points.items()}
+    problems, worst, _ = checks.surrogate_problems(models, parsed(sweep_rows(changes)), PROCESS)
+    assert not problems
+    assert worst["core"][1:3] == (f"{worse} at {points[worse].label()}", "c_whole_fall")
+
+
+@pytest.mark.parametrize("kind", ["liberty", "surrogate"])
+def test_unseen_check_fails_when_a_holdout_point_is_missing(tmp_path, monkeypatch, capsys, kind):
+    use_models(monkeypatch)
+    write_sweep()
+    checks.check_unseen(FakeContext(tmp_path))
+    out = capsys.readouterr().out
+    assert "unseen-point check passed" in out
+    assert f"surrogate unseen points of process {PROCESS}: {len(surrogate_points())} compared" in out
+    for name in CORNER_NAMES:
+        assert f"Liberty unseen points at {name}: {len(liberty_points()) // 2} compared" in out
+
+    if kind == "liberty":
+        dropped = liberty_point("DM[0]", LOW, "last")
+        expected = (f"{LOW.name}: DM[0] at {dropped.tr_ns:g} ns: Liberty hold-out point of "
+                    f"{LOW.name} missing from the table")
+    else:
+        dropped = surrogate_points("DM[0]")[1][1]
+        expected = f"DM[0] at {dropped.label()}: hold-out point missing from the table"
+    write_sweep(rows=sweep_rows(dropped={("DM[0]", dropped)}))
+    with pytest.raises(checks.CheckFailed) as failure:
+        checks.check_unseen(FakeContext(tmp_path))
+    assert str(failure.value).splitlines()[1:] == [f"  {expected}"]
+
+
+def fresh_points():
+    """(corner name, pin, condition) of the fixed fresh hold-out points."""
+    found = []
+    for corner_name, pin, interval in checks.FRESH_HOLDOUT:
+        found.append((corner_name, pin, liberty_point(pin, corners.corner(corner_name), interval)))
+    return found
+
+
+def test_unseen_fresh_reruns_the_fixed_subset_afresh(tmp_path, monkeypatch, capsys):
+    use_models(monkeypatch)
+    write_sweep()
+    context = FakeContext(tmp_path, outcomes=world_outcome)
+    checks.check_unseen(context, fresh=True)
+    assert context.stages == ["unseen"] and context.use_cache == [False]
+    assert [(point.label, point.pin, Condition(point.tr_ns, point.vccd, point.temp))
+            for point in context.points] == fresh_points()
+    assert "unseen-point check passed" in capsys.readouterr().out
+
+    corner_name, pin, condition = fresh_points()[1]
+
+    def off(point):
+        outcome = world_outcome(point)
+        if (point.label, point.pin) == (corner_name, pin):
+            outcome.figures["c_rise"] *= 1.06
+        return outcome
+    with pytest.raises(checks.CheckFailed) as failure:
+        checks.check_unseen(FakeContext(tmp_path, outcomes=off), fresh=True)
+    assert str(failure.value).splitlines()[1].startswith(
+        f"  {corner_name}: {pin} at {condition.tr_ns:g} ns (fresh): c_rise measured")
+
+
+# RISE AND FALL ORDER
+
+def test_order_check_catches_a_swap_in_both_orders(tmp_path):
+    parsed_library = written(tmp_path)
+    rows = direct_rows()
+    problems, compared = checks.order_problems(parsed_library, rows)
+    assert compared > 0 and not problems
+    # the runs with rise and fall exchanged, against the same library
+    exchanged = [dict(entry, c_rise=entry["c_fall"], c_fall=entry["c_rise"]) for entry in rows]
+    problems, _ = checks.order_problems(parsed_library, exchanged)
+    assert problems
+    # a library written from surrogates with the edges exchanged, against the runs
+    parsed_swapped = written(tmp_path, fake_models(change=swapped), "swapped.lib")
+    problems, _ = checks.order_problems(parsed_swapped, rows)
+    assert problems
+
+
+def split_curves(share):
+    """Curves whose rise and fall differ by a share of their mean, rise the greater on half of
+    the pins and fall on the other half."""
+    def curves(pin, condition):
+        mean = rise_fall(pin, condition)[0]
+        sign = 1 if pins.DRIVEN.index(pin) % 2 else -1
+        return mean * (1 + sign * share / 2), mean * (1 - sign * share / 2)
+    return curves
+
+
+def test_order_threshold_just_inside_and_past(tmp_path):
+    for share, name in ((0.014, "inside.lib"), (0.016, "past.lib")):
+        curves = split_curves(share)
+        rows = direct_rows(curves=curves)
+        parsed_library = written(tmp_path, fake_models(curves=curves), name)
+        problems, compared = checks.order_problems(parsed_library, rows)
+        assert not problems
+        assert compared == (0 if share < checks.ORDER_THRESHOLD else len(rows))
+
+
+def test_order_check_compares_every_corner_with_its_liberty(tmp_path, monkeypatch, capsys):
+    use_models(monkeypatch)
+    write_sweep()
+    checks.check_order(FakeContext(tmp_path))
+    out = capsys.readouterr().out
+    for name in CORNER_NAMES:
+        assert f"rise and fall order at {name}: " in out
+        assert build.liberty_path(str(tmp_path / "build"), name) in out
+    assert "rise and fall order check passed" in out
+
+
+def test_order_check_fails_at_a_corner_where_no_run_differs_enough(tmp_path, monkeypatch, capsys):
+    def equal_at_low(pin, condition):
+        rise, fall = rise_fall(pin, condition)
+        return (rise, rise) if condition.vccd == LOW.vccd else (rise, fall)
+    use_models(monkeypatch, fake_models(curves=equal_at_low))
+    write_sweep(rows=sweep_rows(curves=equal_at_low))
+    with pytest.raises(checks.CheckFailed) as failure:
+        checks.check_order(FakeContext(tmp_path))
+    assert str(failure.value).splitlines()[1:] \
+        == [f"  {LOW.name}: no run differs enough to judge the order"]
+    assert f"rise and fall order at {LOW.name}: 0 runs differ" in capsys.readouterr().out
+
+
+def test_order_check_takes_the_extracted_rows_of_a_views_table(tmp_path, monkeypatch, capsys):
+    header, extracted, rows = mixed_table()
+    table.write_table(build.table_path(CORNER.name), header, rows)
+    write_sweep()
+    found = checks.direct_runs(CORNER)
+    sweep_at_corner = [entry for entry in parsed(sweep_rows())
+                       if (entry["vccd"], entry["temp"]) == (CORNER.vccd, CORNER.temp)]
+    assert len(found) == len(sweep_at_corner) + len(extracted)
+    assert {entry.get("view", "extracted") for entry in found} == {"extracted"}
+    assert len(checks.direct_runs(LOW)) == len(liberty_points()) // 2
+
+    use_models(monkeypatch)
+    checks.check_order(FakeContext(tmp_path))
+    assert "rise and fall order check passed" in capsys.readouterr().out
+
+    # the other views' middles leave the views build's refinement alone
+    middle = round(math.sqrt(1.0 * 1.5), 4)
+    far = [row("OUT", middle, role="middle", view=view, rise=100.0) for view in ("devices", "schematic")]
+    assert build.interval_misses(header, far + rows) == []
+    assert build.interval_misses(header, far + rows + [row("OUT", middle, role="middle", rise=100.0)])
+
+
+# CAPACITANCE ATTRIBUTES AGAINST THE SURROGATES
+
+def value_check(parsed_library, models=None, corner=CORNER):
+    models = models or fake_models()
+    problems, compared = [], 0
+    for pin in pins.DRIVEN:
+        found, count = checks.value_problems(parsed_library, list(INDEX), models[pin], corner, pin)
+        problems += found
+        compared += count
+    return problems, compared
+
+
+def test_value_check_catches_ranges_from_the_wrong_figure(tmp_path):
+    problems, compared = value_check(written(tmp_path))
+    assert compared == (7 + 4 * len(INDEX)) * len(pins.DRIVEN) and not problems
+    # a library whose ramp figures were built from C1: its ranges no longer match the surrogates
+    wrong = fake_models(change=lambda figures: dict(figures, c_rise=2 * figures["c1_rise"],
+                                                    c_fall=2 * figures["c1_fall"]))
+    problems, _ = value_check(written(tmp_path, wrong, "wrong.lib"))
+    assert any("range" in problem for problem in problems)
+
+
+def test_value_check_catches_c_rise_written_as_capacitance(tmp_path):
+    text = write_liberty(tmp_path / "good.lib").read_text()
+    pattern = re.compile(r"(\tcapacitance : )[^;]+(;\n\t+rise_capacitance : )([^;]+);")
+    bad, count = pattern.subn(r"\g<1>\g<3>\g<2>\g<3>;", text)
+    assert count == len(pins.DRIVEN)
+    (tmp_path / "bad.lib").write_text(bad)
+    problems, _ = value_check(read_library(str(tmp_path / "bad.lib")))
+    assert sorted(problem.split()[0] for problem in problems) == sorted(pins.DRIVEN)
+    assert all(" capacitance:" in problem for problem in problems)
+
+
+def test_value_check_catches_receiver_halves_exchanged(tmp_path):
+    exchanged = fake_models(change=lambda figures: dict(figures, c1_rise=figures["c2_rise"],
+                                                        c2_rise=figures["c1_rise"]))
+    problems, _ = value_check(written(tmp_path, exchanged, "swapped.lib"))
+    assert {problem.split()[0] for problem in problems} == set(pins.DRIVEN)
+    assert all("receiver_capacitance" in problem for problem in problems)
+
+
+def test_value_check_catches_a_receiver_index_that_is_not_the_tables(tmp_path):
+    text = write_liberty(tmp_path / "good.lib").read_text()
+    start = text.index("receiver_capacitance1_rise")
+    bad = text[:start] + text[start:].replace('index_1 ("0.01, 0.03,', 'index_1 ("0.01, 0.031,', 1)
+    assert bad != text
+    (tmp_path / "bad.lib").write_text(bad)
+    problems, _ = value_check(read_library(str(tmp_path / "bad.lib")))
+    assert len(problems) == 1 and "index" in problems[0]
+
+
+def test_value_check_catches_ranges_from_the_second_index_point(tmp_path, monkeypatch):
+    monkeypatch.setattr(liberty, "min", lambda values: values[1], raising=False)
+    monkeypatch.setattr(liberty, "max", lambda values: values[1], raising=False)
+    problems, _ = value_check(written(tmp_path))
+    assert {problem.split()[0] for problem in problems} == set(pins.DRIVEN)
+    assert all("range" in problem for problem in problems)
+
+
+def extremes_inside(pin, condition):
+    """OUT's C_rise has its greatest before its least, OE_N's C_fall its least before its
+    greatest, both inside the index."""
+    rise, fall = rise_fall(pin, condition)
+    scale = scale_at(condition)
+    if pin == "OUT":
+        rise = scale * bound.interpolate(INDEX, (10.2, 10.51, 10.3, 9.92, 10.05, 10.21, 10.1),
+                                         condition.tr_ns)
+    elif pin == "OE_N":
+        fall = scale * bound.interpolate(INDEX, (7.71, 7.52, 7.65, 7.83, 7.98, 7.80, 7.9),
+                                         condition.tr_ns)
+    return rise, fall
+
+
+def test_value_check_takes_the_least_and_greatest_value_in_either_order(tmp_path, monkeypatch):
+    models = fake_models(curves=extremes_inside)
+    parsed_library = written(tmp_path, models)
+    problems, _ = value_check(parsed_library, models)
+    assert not problems
+    figures = checks.measured_figures(parsed_library, "lib.lib")
+    assert figures["OUT"]["rise_capacitance_range"] == (0.00992, 0.01051)
+    assert figures["OE_N"]["fall_capacitance_range"] == (0.00752, 0.00798)
+
+    # a writer that takes the first and the last value
+    monkeypatch.setattr(liberty, "min", lambda values: values[0], raising=False)
+    monkeypatch.setattr(liberty, "max", lambda values: values[-1], raising=False)
+    problems, _ = value_check(written(tmp_path, models, "first_last.lib"), models)
+    named = {tuple(problem.split()[:3]) for problem in problems}
+    assert ("OUT", "rise_capacitance_range", "low") in named
+    assert ("OUT", "rise_capacitance_range", "high") in named
+    assert ("OE_N", "fall_capacitance_range", "low") in named
+    assert ("OE_N", "fall_capacitance_range", "high") in named
+
+
+def test_printed_value_just_inside_and_past_half_a_unit():
+    expected = 0.0104693
+    unit = 1e-7
+    assert checks.printed_from(expected, 0.0104693)
+    assert checks.printed_from(expected, expected + 0.49 * unit)
+    assert not checks.printed_from(expected, expected + 0.51 * unit)
+    assert not checks.printed_from(expected, expected - 0.51 * unit)
+    assert checks.printed_from(0.01046935, float(liberty.number(0.01046935)))
+
+
+def test_value_check_compares_every_corner_with_the_surrogates(tmp_path, monkeypatch, capsys):
+    use_models(monkeypatch)
+    write_sweep()
+    checks.check_values(FakeContext(tmp_path))
+    out = capsys.readouterr().out
+    per_corner = (7 + 4 * len(INDEX)) * len(pins.DRIVEN)
+    assert f"capacitance attributes: {len(CORNER_NAMES) * per_corner} values compared" in out
+    assert "capacitance attribute check passed" in out
+
+    # the writer's ranges from the second index point, at every corner
+    monkeypatch.setattr(liberty, "min", lambda values: values[1], raising=False)
+    with pytest.raises(checks.CheckFailed) as failure:
+        checks.check_values(FakeContext(tmp_path))
+    named = {line.split()[0] for line in str(failure.value).splitlines()[1:]}
+    assert named == {f"{name}:" for name in CORNER_NAMES}
+
+
+def test_value_check_fails_without_the_typical_transition(tmp_path, monkeypatch):
+    use_models(monkeypatch)
+    write_sweep(header=sweep_header(index=" ".join(f"{tr:g}" for tr in INDEX if tr != 0.1)))
+    with pytest.raises(checks.CheckFailed, match="typical transition 0.1 ns"):
+        checks.check_values(FakeContext(tmp_path))
+
+
+# PROCESS BUILD
+
+def test_process_build_writes_the_table_models_and_every_corner_liberty(tmp_path, monkeypatch,
+                                                                         capsys):
+    models = use_models(monkeypatch)
+    monkeypatch.setattr(surrogate, "fit_pin", lambda rows, pin, thetas=None: models[pin])
+    out = io.StringIO()
+    printed_at_first_run = []
+
+    def outcome(point):
+        if not printed_at_first_run:
+            printed_at_first_run.append(out.getvalue())
+        return world_outcome(point)
+    context = FakeContext(tmp_path, outcomes=outcome)
+    path, libraries = build.process_build(context, "test", out=out)
+
+    plan = printed_at_first_run[0]
+    assert f"samplecap: plan for process {PROCESS} on 2 workers, corners {', '.join(CORNER_NAMES)}" \
+        in plan
+    assert f"samplecap: plan: hold-out {len(surrogate_points()) + len(liberty_points())} runs, " \
+           f"start {20 * len(pins.DRIVEN)} runs" in plan
+    assert context.stages == ["start", "hold-out"]
+
+    assert path == build.sweep_table_path(PROCESS)
+    header, rows = table.read_sweep_table(path)
+    assert header["process"] == PROCESS and header["corners"] == " ".join(CORNER_NAMES)
+    assert header["index"] == " ".join(f"{tr:g}" for tr in INDEX)
+    assert header["unchecked_intervals"] == "none"
+    assert all(header[name] == value for name, value in context_hashes().items())
+    for pin in pins.DRIVEN:
+        reason, attempts, failed, deviation = header[f"sampling_{pin}"].split()
+        assert (reason, attempts, failed, float(deviation)) == ("deviation", "20", "0", 0.0)
+    roles = [entry["role"] for entry in rows]
+    assert roles.count("holdout") == len(surrogate_points()) + len(liberty_points())
+    assert roles.count("start") == 20 * len(pins.DRIVEN) and len(roles) == len(rows)
+
+    with open(build.models_path(context.build_dir, PROCESS)) as handle:
+        saved = json.load(handle)
+    assert saved["process"] == PROCESS and saved["training_sha256"] == surrogate.rows_hash(rows)
+    assert libraries == {name: build.liberty_path(context.build_dir, name) for name in CORNER_NAMES}
+    assert all(os.path.exists(library) for library in libraries.values())
+    assert "unseen-point check passed" in capsys.readouterr().out
+
+
+def test_process_build_fails_when_a_liberty_misses_a_holdout_run(tmp_path, monkeypatch):
+    outcome = missing_pad_at_low(monkeypatch)
+    point = liberty_point("PAD", LOW, "last")
+    with pytest.raises(checks.CheckFailed) as failure:
+        build.process_build(FakeContext(tmp_path, outcomes=outcome), "test", out=io.StringIO())
+    lines = str(failure.value).splitlines()
+    assert len(lines) == 2 and lines[1].startswith(
+        f"  {LOW.name}: PAD at {point.tr_ns:g} ns (holdout): c_rise measured")
+
+
+def missing_pad_at_low(monkeypatch):
+    models = use_models(monkeypatch)
+    monkeypatch.setattr(surrogate, "fit_pin", lambda rows, pin, thetas=None: models[pin])
+    point = liberty_point("PAD", LOW, "last")
+
+    def outcome(found):
+        result = world_outcome(found)
+        if (found.label, found.pin, found.tr_ns) == (LOW.name, "PAD", point.tr_ns):
+            result.figures["c_rise"] *= 1.06
+        return result
+    return outcome
+
+
+def test_a_listed_corner_that_misses_is_left_out(tmp_path, monkeypatch, listed, capsys):
+    listed.add(LOW.name)
+    outcome = missing_pad_at_low(monkeypatch)
+    context = FakeContext(tmp_path, outcomes=outcome)
+    _, libraries = build.process_build(context, "test", out=io.StringIO())
+    assert list(libraries) == [CORNER.name]
+    assert os.path.exists(build.liberty_path(context.build_dir, CORNER.name))
+    assert not os.path.exists(build.liberty_path(context.build_dir, LOW.name))
+    out = capsys.readouterr().out
+    assert f"{LOW.name} is left out of the written library" in out
+    assert f"unseen-point check passed for {CORNER.name}" in out
+
+
+def test_a_listed_corner_that_no_longer_misses_fails(tmp_path, monkeypatch, listed):
+    listed.add(LOW.name)
+    models = use_models(monkeypatch)
+    monkeypatch.setattr(surrogate, "fit_pin", lambda rows, pin, thetas=None: models[pin])
+    with pytest.raises(checks.CheckFailed, match=f"{LOW.name} stands on the pending list, but its "
+                                                 f"Liberty misses no hold-out point"):
+        build.process_build(FakeContext(tmp_path, outcomes=world_outcome), "test",
+                            out=io.StringIO())
+
+
+def test_listed_corners_are_read_from_the_pending_list(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# rows\n\nsamplecap:corner:nokit_025C_1v40    misses\n"
+                    "samplecap:sram    not built yet\n")
+    assert READ_LISTED(str(path)) == {"nokit_025C_1v40"}
+    with pytest.raises(build.BuildFailed, match="pending list .* not read"):
+        READ_LISTED(str(tmp_path / "missing"))
+
+
+# CI BUILD
+
+def test_ci_build_refits_writes_every_corner_and_runs_the_ci_sample(tmp_path, monkeypatch, capsys):
+    use_models(monkeypatch)
+    path = write_sweep()
+    context = FakeContext(tmp_path, outcomes=world_outcome)
+    out = io.StringIO()
+    paths = build.ci_process_build(context, "test", out=out)
+
+    assert paths == {name: build.liberty_path(context.build_dir, name) for name in CORNER_NAMES}
+    assert all(os.path.exists(library) for library in paths.values())
+    with open(build.models_path(context.build_dir, PROCESS)) as handle:
+        saved = json.load(handle)
+    assert saved["training_sha256"] == surrogate.rows_hash(table.read_sweep_table(path)[1])
+
+    # one pool of the reproduction rows and the fresh points, never from the cache
+    assert context.stages == ["CI sample"] and context.use_cache == [False]
+    sample = len(checks.REPRODUCTION_SAMPLE)
+    assert [(point.pin, Condition(point.tr_ns, point.vccd, point.temp))
+            for point in context.points[:sample]] \
+        == [(pin, sample_condition(pin)) for pin, _ in checks.REPRODUCTION_SAMPLE]
+    assert [(point.label, point.pin, Condition(point.tr_ns, point.vccd, point.temp))
+            for point in context.points[sample:]] == fresh_points()
+    assert f"CI sample of {sample + len(checks.FRESH_HOLDOUT)} runs: {sample} reproduction rows " \
+           f"and {len(checks.FRESH_HOLDOUT)} fresh Liberty hold-out points" in out.getvalue()
+    printed = capsys.readouterr().out
+    assert "reproduction check passed" in printed and "unseen-point check passed" in printed
+
+
+def test_ci_build_names_a_reproduction_miss_and_a_fresh_miss(tmp_path, monkeypatch):
+    use_models(monkeypatch)
+    write_sweep()
+    corner_name, pin, condition = fresh_points()[1]
+
+    def outcome(point):
+        result = world_outcome(point)
+        if (point.label, point.pin) == (f"{PROCESS} sweep", "ENABLE_H"):
+            result.figures["c1_fall"] *= 1.006
+        if (point.label, point.pin) == (corner_name, pin):
+            result.figures["c2_rise"] *= 1.06
+        return result
+    context = FakeContext(tmp_path, outcomes=outcome)
+    with pytest.raises(build.BuildFailed) as failure:
+        build.ci_process_build(context, "test", out=io.StringIO())
+    text = str(failure.value)
+    assert f"reproduction missed:\n  ENABLE_H at {sample_condition('ENABLE_H').label()} c1_fall: " \
+           f"rerun" in text
+    assert f"unseen-point check missed:\n  {corner_name}: {pin} at {condition.tr_ns:g} ns (fresh): " \
+           f"c2_rise measured" in text
+
 
 def test_ci_build_fails_on_a_measurement_code_hash_mismatch(tmp_path, monkeypatch):
-    header, rows = table_of()
-    header["measurement_code_sha256"] = "0" * 64
-    path = tmp_path / "table.csv"
-    table.write_table(str(path), header, rows)
-    point_table(monkeypatch, path)
+    use_models(monkeypatch)
+    write_sweep(header=sweep_header(measurement_code_sha256="0" * 64))
+    context = FakeContext(tmp_path, outcomes=world_outcome)
     with pytest.raises(build.BuildFailed) as failure:
-        build.ci_build(FakeContext(tmp_path), "test", out=io.StringIO())
-    assert "measurement_code_sha256" in str(failure.value) and "0" * 64 in str(failure.value)
+        build.ci_process_build(context, "test", out=io.StringIO())
+    assert "measurement_code_sha256 (table " + "0" * 64 + ", now measurement_code_sha256 of the " \
+           "sources)" in str(failure.value)
+    assert context.stages == []
+    assert not os.path.exists(build.models_path(context.build_dir, PROCESS))
+
+
+def test_ci_build_checks_the_netlist_hash_of_the_sweep_table(tmp_path, monkeypatch):
+    use_models(monkeypatch)
+    name = "netlist_sha256_extracted"
+    for changed in (sweep_header(**{name: "0" * 64}), sweep_header(**{name: None})):
+        write_sweep(header=changed)
+        with pytest.raises(build.BuildFailed) as failure:
+            build.ci_process_build(FakeContext(tmp_path, outcomes=world_outcome), "test",
+                                   out=io.StringIO())
+        text = str(failure.value)
+        assert f"{name} (table {changed.get(name)}, now {netlist_hash('extracted')})" in text
+        assert text.count("netlist_sha256") == 1
+
+
+def test_ci_build_checks_the_netlist_hash_of_every_view_of_a_views_table(tmp_path, monkeypatch):
+    use_models(monkeypatch)
+    write_sweep()
+    header, rows = table_of()
+    views_path = build.table_path(CORNER.name)
+    table.write_table(views_path, header, rows)
+    build.ci_process_build(FakeContext(tmp_path, outcomes=world_outcome), "test", out=io.StringIO())
+
+    for view in VIEWS:
+        name = f"netlist_sha256_{view}"
+        for changed in (dict(header, **{name: "0" * 64}),
+                        {key: value for key, value in header.items() if key != name}):
+            table.write_table(views_path, changed, rows)
+            context = FakeContext(tmp_path, outcomes=world_outcome)
+            with pytest.raises(build.BuildFailed) as failure:
+                build.ci_process_build(context, "test", out=io.StringIO())
+            text = str(failure.value)
+            assert f"{CORNER.name}.csv: {name} (table {changed.get(name)}, now {netlist_hash(view)})" \
+                in text
+            assert text.count("netlist_sha256") == 1
+            assert context.stages == []
+
+
+# MISSING OR GARBLED INPUTS
+
+ALL_TABLE_CHECKS = (checks.check_values, checks.check_order, checks.check_unseen, checks.check_kit,
+                    checks.check_reproduce)
 
 
 def test_a_missing_table_fails_cleanly(tmp_path, monkeypatch):
-    point_table(monkeypatch, tmp_path / "absent.csv")
-    with pytest.raises(table.TableError) as failure:
-        build.ci_build(FakeContext(tmp_path), "test", out=io.StringIO())
-    assert isinstance(failure.value, ProjectError) and "absent.csv" in str(failure.value)
-    for check in (checks.check_values, checks.check_order, checks.check_unseen, checks.check_kit):
+    use_models(monkeypatch)
+    path = build.sweep_table_path(PROCESS)
+    with pytest.raises(ProjectError) as failure:
+        build.ci_process_build(FakeContext(tmp_path, outcomes=world_outcome), "test",
+                               out=io.StringIO())
+    assert path in str(failure.value) and "missing" in str(failure.value)
+    for check in ALL_TABLE_CHECKS:
         with pytest.raises(checks.CheckFailed) as failure:
             check(FakeContext(tmp_path))
-        assert "absent.csv" in str(failure.value)
+        assert str(failure.value) == f"measurement table not read: sweep table {path} is missing " \
+                                     "(samplecap build writes it)"
 
 
-def test_a_garbled_table_fails_the_checks_cleanly(tmp_path, monkeypatch):
+@pytest.mark.parametrize("garble", ["nan", "status", "role", "no process"])
+def test_a_garbled_table_fails_the_checks_cleanly(tmp_path, monkeypatch, garble):
+    use_models(monkeypatch)
+    path = write_sweep(header=sweep_header(process=None) if garble == "no process" else None)
+    with open(path) as handle:
+        text = handle.read()
+    first = sweep_rows()[0]
+    garbled = {"nan": text.replace(f",ok,{first['c_rise']},", ",ok,nan,", 1),
+               "status": text.replace(",ok,", ",maybe,", 1),
+               "role": text.replace(",holdout,", ",held,", 1), "no process": text}[garble]
+    assert (garbled != text) == (garble != "no process")
+    with open(path, "w") as handle:
+        handle.write(garbled)
+    for check in ALL_TABLE_CHECKS:
+        with pytest.raises(checks.CheckFailed, match="measurement table not read: .*tt.csv"):
+            check(FakeContext(tmp_path))
+
+
+def test_unreadable_holdout_points_fail_the_checks_and_the_build(tmp_path, monkeypatch):
+    def unreadable(path=None, kind="liberty"):
+        raise holdout.HoldoutError("holdout.toml: no [[liberty]] rows")
+    use_models(monkeypatch)
+    write_sweep()
+    monkeypatch.setattr(holdout, "load_holdout", unreadable)
+    with pytest.raises(checks.CheckFailed, match="hold-out points not read: holdout.toml: no"):
+        checks.check_unseen(FakeContext(tmp_path))
+    context = FakeContext(tmp_path, outcomes=world_outcome)
+    with pytest.raises(build.BuildFailed, match="hold-out points not read: holdout.toml: no"):
+        build.process_build(context, "test", out=io.StringIO())
+    assert context.stages == []
+
+
+@pytest.mark.parametrize("case", ["missing", "not JSON", "other rows"])
+def test_checks_fail_clearly_without_the_fitted_models(tmp_path, case):
+    write_sweep()
+    context = FakeContext(tmp_path)
+    path = build.models_path(context.build_dir, PROCESS)
+    os.makedirs(os.path.dirname(path))
+    if case == "not JSON":
+        with open(path, "w") as handle:
+            handle.write('{"process": "tt", ')
+    elif case == "other rows":
+        condition = sweep.start_conditions()[0]
+        other = parsed(sweep_rows(changes={("OUT", condition): {"c_rise": 1.0}}))
+        surrogate.save_models(fake_models(), other, path, PROCESS)
+    expected = {"missing": "are missing", "not JSON": "cannot be read",
+                "other rows": "fitted to other rows than the table's"}[case]
+    for check in (checks.check_unseen, checks.check_order, checks.check_values, checks.check_kit):
+        with pytest.raises(checks.CheckFailed) as failure:
+            check(context)
+        text = str(failure.value)
+        assert text.startswith("surrogates not loaded: ") and path in text and expected in text
+    assert not os.path.exists(os.path.join(context.build_dir, "lib"))
+
+
+def test_a_garbled_views_table_fails_the_order_check(tmp_path, monkeypatch):
+    use_models(monkeypatch)
+    write_sweep()
     header, rows = table_of()
-    path = tmp_path / "table.csv"
-    table.write_table(str(path), header, rows)
-    path.write_text(path.read_text().replace(",ok,", ",ok,nan,", 1))
-    point_table(monkeypatch, path)
-    with pytest.raises(checks.CheckFailed):
-        checks.check_values(FakeContext(tmp_path))
+    path = build.table_path(CORNER.name)
+    table.write_table(path, header, rows)
+    with open(path) as handle:
+        text = handle.read()
+    with open(path, "w") as handle:
+        handle.write(text.replace(",ok,", ",maybe,", 1))
+    with pytest.raises(checks.CheckFailed, match=f"views table not read: {re.escape(path)}"):
+        checks.check_order(FakeContext(tmp_path))
 
 
 # PROGRESS
@@ -677,64 +1345,7 @@ def test_pad_deck_prints_progress_before_and_after_its_run(tmp_path, monkeypatch
     assert "driver off: PAD draws 2e-12 A" in captured.out
 
 
-def test_holdout_file_is_well_formed():
-    rows = holdout.load_holdout()
-    index = holdout.committed_index(CORNER.name)
-    assert {row["pin"] for row in rows} == set(pins.DRIVEN)
-    for entry in rows:
-        low, high = (index[0], index[1]) if entry["interval"] == "first" else (index[-2], index[-1])
-        assert low < entry["tr_ns"] < high
-        assert entry["tr_ns"] not in index
-    for pin in pins.DRIVEN:
-        assert sorted(row["interval"] for row in rows if row["pin"] == pin) == ["first", "last"]
-
-
-def test_holdout_file_is_what_its_generator_draws():
-    with open(holdout.HOLDOUT_FILE) as handle:
-        assert handle.read() == holdout.render(holdout.draw(list(corners.CORNERS)))
-
-
-def test_compare_row_reports_the_worst_figure_in_either_order(tmp_path):
-    header, rows = table_of()
-    parsed = written(tmp_path, header, rows)
-    tr = 0.8
-    predicted = {figure: bound.interpolate(*checks.liberty_curve(parsed, "OUT", figure), tr)
-                 for figure in ("c1_rise", "c2_fall")}
-    small, large = 1.02, 1.04
-    first = row("OUT", tr, role="holdout", c1_rise=predicted["c1_rise"] * large,
-                c2_fall=predicted["c2_fall"] * small)
-    last = row("OUT", tr, role="holdout", c1_rise=predicted["c1_rise"] * small,
-               c2_fall=predicted["c2_fall"] * large)
-    assert checks.compare_row(parsed, first, ["c1_rise", "c2_fall"])[1][0] == "c1_rise"
-    assert checks.compare_row(parsed, last, ["c1_rise", "c2_fall"])[1][0] == "c2_fall"
-
-
 # NETLIST VIEWS
-
-CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
-VIEW_SCALE = {"extracted": 1.0, "devices": 0.75, "schematic": 0.5}
-
-
-def view_figures(view, pin, tr):
-    """The figures of a run on one view: those of row(), scaled per view."""
-    base = row(pin, tr)
-    return {name: base[name] * VIEW_SCALE[view] for name in table.FIGURES}
-
-
-def other_view_rows(view, rows, scale):
-    """Rows of another view at the same points, scaled and with rise and fall exchanged, so that
-    both the values and the order of the edges differ from the given rows."""
-    return [row(entry["pin"], entry["tr_ns"], role=entry["role"], state=entry["state"], view=view,
-                rise=scale * entry["c_fall"], fall=scale * entry["c_rise"]) for entry in rows]
-
-
-def mixed_table():
-    """A table whose devices rows come before its extracted rows and its schematic rows after."""
-    header, extracted = table_of(holdout_rows=True)
-    rows = other_view_rows("devices", extracted, 0.7) + extracted \
-        + other_view_rows("schematic", extracted, 0.5)
-    return header, extracted, rows
-
 
 def test_context_prepares_the_liberty_view_unless_told(tmp_path, monkeypatch):
     monkeypatch.setattr(build, "Ngspice", lambda: SimpleNamespace(version="ngspice-test"))
@@ -750,7 +1361,7 @@ def test_context_prepares_the_liberty_view_unless_told(tmp_path, monkeypatch):
         assert context.hashes[netlist_names[0]] == netlist_hash(named)
 
 
-def test_full_build_measures_every_view_and_writes_their_rows(tmp_path, monkeypatch):
+def test_views_build_measures_every_view_and_writes_their_rows(tmp_path, monkeypatch):
     out = io.StringIO()
     printed_at_first_run, made = [], []
 
@@ -768,10 +1379,9 @@ def test_full_build_measures_every_view_and_writes_their_rows(tmp_path, monkeypa
         return context
 
     monkeypatch.setattr(build, "Context", make_context)
-    point_table(monkeypatch, tmp_path / "table.csv")
     context = FakeContext(tmp_path, outcomes=outcomes_of("extracted"), jobs=3)
     contexts = {"extracted": context}
-    path, header, rows = build.full_build(context, out=out)
+    path, header, rows = build.views_build(context, out=out)
 
     # the plan of every view and every preparation summary, before the first run
     plan = printed_at_first_run[0]
@@ -789,8 +1399,10 @@ def test_full_build_measures_every_view_and_writes_their_rows(tmp_path, monkeypa
     assert contexts["devices"].stages == ["devices, index"]
     assert contexts["schematic"].stages == ["schematic, index"]
 
-    # the table holds every view, the other views on the final index
+    # the views table holds every view, the other views on the final index
+    assert path == build.table_path(CORNER.name)
     index = table.index_of(header)
+    assert set(build.VIEWS_BASE_INDEX) <= set(index)
     read_header, read_rows = table.read_table(path)
     assert read_header == header
     for view in VIEWS:
@@ -806,14 +1418,17 @@ def test_full_build_measures_every_view_and_writes_their_rows(tmp_path, monkeypa
         assert chosen[0]["c_rise"] == pytest.approx(
             view_figures(view, chosen[0]["pin"], chosen[0]["tr_ns"])["c_rise"], rel=1e-6)
 
-    # the Liberty from the extracted rows
-    library, misses = build.library_from_table(CORNER, header, read_rows, "test")
-    assert not misses
-    assert library["pins"]["OUT"]["c_rise"][index.index(0.1)] == pytest.approx(
-        view_figures("extracted", "OUT", 0.1)["c_rise"] / 1000.0, rel=1e-6)
+    # the Liberty hold-out points of the corner, and no Liberty
+    held = [entry for entry in read_rows if entry["role"] == "holdout"]
+    assert sorted((entry["pin"], entry["tr_ns"]) for entry in held) \
+        == sorted((entry["pin"], entry["tr_ns"]) for entry in listed_holdout())
+    typical = next(entry for entry in read_rows if (entry["view"], entry["pin"], entry["tr_ns"],
+                                                    entry["role"]) == ("extracted", "OUT", 0.1, "index"))
+    assert typical["c_rise"] == pytest.approx(view_figures("extracted", "OUT", 0.1)["c_rise"], rel=1e-6)
+    assert not os.path.exists(os.path.join(context.build_dir, "lib"))
 
 
-def test_full_build_refuses_code_hashes_that_differ_between_views(tmp_path):
+def test_views_build_refuses_code_hashes_that_differ_between_views(tmp_path):
     contexts = {view: FakeContext(tmp_path, view=view) for view in VIEWS}
     assert build.view_hashes(contexts) == hashes()
     contexts["schematic"].hashes = dict(contexts["schematic"].hashes, measurement_code_sha256="0" * 64)
@@ -821,86 +1436,22 @@ def test_full_build_refuses_code_hashes_that_differ_between_views(tmp_path):
         build.view_hashes(contexts)
 
 
-def test_liberty_and_checks_come_from_the_extracted_rows_only(tmp_path, monkeypatch, capsys):
-    header, extracted, rows = mixed_table()
-    library, misses = build.library_from_table(CORNER, header, rows, "test")
-    assert not misses
-    assert library == build.library_from_table(CORNER, header, extracted, "test")[0]
-    # the devices rows alone would give another library
-    devices = [dict(entry, view="extracted") for entry in rows if entry["view"] == "devices"]
-    assert build.library_from_table(CORNER, header, devices, "test")[0] != library
-
-    parsed = written(tmp_path, header, rows)
-    problems, compared = checks.order_problems(parsed, rows)
-    assert compared > 0 and not problems
-    assert compared == checks.order_problems(parsed, extracted)[1]
-    problems, compared = checks.value_problems(parsed, header, rows)
-    assert compared > 0 and not problems
-    middle = round(math.sqrt(0.6 * 1.5), 4)
-    far = [row("OUT", middle, role="middle", view=view, rise=100.0) for view in ("devices", "schematic")]
-    assert build.interval_misses(header, far + rows) == []
-    assert build.interval_misses(header, far + rows + [row("OUT", middle, role="middle", rise=100.0)])
-
-    path = tmp_path / "table.csv"
-    table.write_table(str(path), header, rows)
-    point_table(monkeypatch, path)
-    for check in (checks.check_values, checks.check_order, checks.check_unseen):
-        check(FakeContext(tmp_path))
-    out = capsys.readouterr().out
-    for text in ("capacitance attribute check passed", "rise and fall order check passed",
-                 "unseen-point check passed"):
-        assert text in out
-
-    build.ci_build(FakeContext(tmp_path), "test", out=io.StringIO())
-    written_path = os.path.join(str(tmp_path / "build"), "lib", CORNER.name, "samplecap_gpiov2.lib")
-    figures = checks.measured_figures(read_library(written_path), written_path)
-    typical = next(entry for entry in extracted if entry["pin"] == "OUT" and entry["tr_ns"] == 0.1)
-    assert checks.printed_from(typical["c_rise"] / 1000.0, figures["OUT"]["rise_capacitance"])
-    assert checks.printed_from(typical["c_fall"] / 1000.0, figures["OUT"]["fall_capacitance"])
-
-
-def test_a_table_without_extracted_rows_fails_clearly(tmp_path, monkeypatch):
+def test_report_refuses_a_views_table_without_extracted_rows():
     header, extracted, rows = mixed_table()
     others = [entry for entry in rows if entry["view"] != "extracted"]
-    message = "no rows of the extracted view"
-    with pytest.raises(table.TableError, match=message):
-        build.library_from_table(CORNER, header, others, "test")
-    with pytest.raises(table.TableError, match=message):
+    with pytest.raises(table.TableError, match="no rows of the extracted view"):
         report.results_text(CORNER.name, header, others, "test")
 
-    path = tmp_path / "table.csv"
-    table.write_table(str(path), header, others)
-    point_table(monkeypatch, path)
-    with pytest.raises(table.TableError, match=message):
-        build.ci_build(FakeContext(tmp_path), "test", out=io.StringIO())
-    assert not os.path.exists(os.path.join(str(tmp_path / "build"), "lib"))
-    for check in (checks.check_values, checks.check_order, checks.check_unseen, checks.check_kit):
-        with pytest.raises(checks.CheckFailed, match=message):
-            check(FakeContext(tmp_path))
 
-
-def test_ci_build_checks_the_netlist_hash_of_every_view(tmp_path, monkeypatch):
-    header, rows = table_of()
-    path = tmp_path / "table.csv"
-    table.write_table(str(path), header, rows)
-    point_table(monkeypatch, path)
-    out = io.StringIO()
-    build.ci_build(FakeContext(tmp_path), "test", out=out)
-    for view in VIEWS:
-        for line in summary(view):
-            assert f"netlist {view}: {line}" in out.getvalue()
-    assert "from the extracted view of the committed table" in out.getvalue()
-
-    for view in VIEWS:
-        name = f"netlist_sha256_{view}"
-        for changed in (dict(header, **{name: "0" * 64}),
-                        {key: value for key, value in header.items() if key != name}):
-            table.write_table(str(path), changed, rows)
-            with pytest.raises(build.BuildFailed) as failure:
-                build.ci_build(FakeContext(tmp_path), "test", out=io.StringIO())
-            text = str(failure.value)
-            assert f"{name} (table {changed.get(name)}, now {netlist_hash(view)})" in text
-            assert text.count("netlist_sha256") == 1
+def test_order_check_refuses_a_views_table_without_extracted_rows(tmp_path, monkeypatch, capsys):
+    header, extracted, rows = mixed_table()
+    others = [entry for entry in rows if entry["view"] != "extracted"]
+    table.write_table(build.table_path(CORNER.name), header, others)
+    write_sweep()
+    use_models(monkeypatch)
+    with pytest.raises(checks.CheckFailed, match="no rows of the extracted view"):
+        checks.check_order(FakeContext(tmp_path))
+    assert "passed" not in capsys.readouterr().out
 
 
 def list_tables(text):
@@ -990,14 +1541,12 @@ def test_report_splits_each_pin_into_devices_and_wiring():
 
     # runs of each view, failures named with their view
     assert f"Runs of each view: extracted {len(pins.DRIVEN) * len(INDEX)} (0 failed)" in text
-    assert "- schematic, PAD (index, driver_off) at 1.5 ns: ngspice: timestep too small" in text
+    assert f"- schematic, PAD (index, driver_off) at 1.5 ns: {FAILURE}" in text
 
 
-def test_kit_page_names_the_view_and_the_run(tmp_path, monkeypatch, capsys):
-    header, extracted, rows = mixed_table()
-    path = tmp_path / "char" / "table.csv"
-    table.write_table(str(path), header, rows)
-    point_table(monkeypatch, path)
+def test_kit_page_names_the_liberty_the_view_and_the_runs(tmp_path, monkeypatch, capsys):
+    use_models(monkeypatch)
+    write_sweep()
     monkeypatch.setattr(build, "ROOT", str(tmp_path))
     (tmp_path / "doc").mkdir()
     monkeypatch.setattr(checks.kit, "kit_liberty_path",
@@ -1005,32 +1554,75 @@ def test_kit_page_names_the_view_and_the_run(tmp_path, monkeypatch, capsys):
     checks.check_kit(FakeContext(tmp_path))
     page = (tmp_path / "doc" / "kit_finding.rst").read_text()
     joined = " ".join(page.split())
-    assert "is taken from the extracted view of the pad, in the runs recorded in ``char/table.csv``" in joined
+    assert f"is taken from the Liberty of {CORNER.name}, written from the surrogates fitted to the " \
+           "runs of the extracted view of the pad recorded in ``char/tt.csv``" in joined
     assert f"(extracted netlist sha256 ``{netlist_hash('extracted')}``, " \
            f"measurement_version of the sources, ngspice of the sources)" in joined
-    typical = next(entry for entry in extracted if entry["pin"] == "OUT" and entry["tr_ns"] == 0.1)
+    rise, fall = rise_fall("OUT", sweep.corner_condition(CORNER.name, 0.1))
     out_row = table_headed(page, ["pin", "ours (pF)"])["OUT"]
-    assert out_row[1] == f"{(typical['c_rise'] + typical['c_fall']) / 2000.0:.5f}"
+    assert out_row[1] == f"{(rise + fall) / 2000.0:.5f}"
 
 
 # COMMAND LINE
 
 def test_check_command_prints_a_miss_as_one_line_and_exits_1(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(build, "Context", lambda corner, jobs: FakeContext(tmp_path))
-    path = tmp_path / "garbled.lib"
-    path.write_text("library (x) {\n")
-    assert cli.main(["check", "reproduce", "--liberty", str(path)]) == 1
-    out = capsys.readouterr().out
-    assert out.startswith(f"samplecap: reproduction missed: Liberty {path} not read")
-
-    point_table(monkeypatch, tmp_path / "absent.csv")
     assert cli.main(["check", "values"]) == 1
-    assert capsys.readouterr().out.startswith("samplecap: measurement table not read")
+    out = capsys.readouterr().out
+    assert out == f"samplecap: measurement table not read: sweep table " \
+                  f"{build.sweep_table_path(PROCESS)} is missing (samplecap build writes it)\n"
+
+    write_sweep()
+    assert cli.main(["check", "unseen"]) == 1
+    out = capsys.readouterr().out
+    assert out.startswith("samplecap: surrogates not loaded: fitted models ")
+    assert out.count("\n") == 1
 
 
 def test_check_options_go_with_their_own_check(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(build, "Context", lambda corner, jobs: FakeContext(tmp_path))
-    assert cli.main(["check", "order", "--liberty", "x.lib"]) == 2
-    assert "--liberty goes with the reproduce check only" in capsys.readouterr().err
+    with pytest.raises(SystemExit) as exit_status:
+        cli.main(["check", "reproduce", "--liberty", "x.lib"])
+    assert exit_status.value.code == 2
+    assert "unrecognized arguments: --liberty x.lib" in capsys.readouterr().err
     assert cli.main(["check", "values", "--fresh"]) == 2
     assert "--fresh goes with the unseen check only" in capsys.readouterr().err
+
+    called = []
+    monkeypatch.setitem(checks.CHECKS, "unseen", lambda context, **options: called.append(options))
+    assert cli.main(["check", "unseen", "--fresh"]) == 0
+    assert cli.main(["check", "unseen"]) == 0
+    assert called == [{"fresh": True}, {}]
+
+
+def test_build_command_chooses_the_flow(tmp_path, monkeypatch, capsys):
+    made, called = [], []
+
+    def make_context(corner, jobs):
+        made.append(corner)
+        context = FakeContext(tmp_path)
+        context.corner = corners.corner(corner)
+        return context
+
+    def process_build(context, generator):
+        called.append(("process", generator))
+        return "tt.csv", {name: f"{name}.lib" for name in CORNER_NAMES}
+
+    def views_build(context):
+        called.append(("views", context.corner.name))
+        header, rows = table_of()
+        return "views.csv", header, rows
+    monkeypatch.setattr(build, "Context", make_context)
+    monkeypatch.setattr(build, "process_build", process_build)
+    monkeypatch.setattr(build, "ci_process_build", lambda context, generator: called.append(("ci", generator)))
+    monkeypatch.setattr(build, "views_build", views_build)
+
+    assert cli.main(["build"]) == 0
+    assert cli.main(["build", "--ci", "--process", "tt"]) == 0
+    assert cli.main(["build", "--views", "--corner", LOW.name]) == 0
+    assert made == [CORNER.name, CORNER.name, LOW.name]
+    assert called == [("process", "samplecap build --process tt"),
+                      ("ci", "samplecap build --process tt"), ("views", LOW.name)]
+    out = capsys.readouterr().out
+    assert all(f"liberty: {name}.lib" in out for name in CORNER_NAMES)
+    assert "table: views.csv" in out

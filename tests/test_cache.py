@@ -3,6 +3,7 @@ import sqlite3
 
 import pytest
 
+from samplecap import runner
 from samplecap.cache import Cache, cache_key
 
 KEY = "ab12" * 16
@@ -122,3 +123,51 @@ def test_key_follows_included_file(tmp_path):
 
     included.write_bytes(b"* netlist\nR1 a b 2k\n")
     assert cache_key("deck", [str(included)], "ngspice-45", "measure-1") != first
+
+
+# A STOPPED BUILD KEEPS EVERY FINISHED RUN
+
+class StoppingWorker:
+    """Stands in for runner.Worker: the third point stops the process as a kill would."""
+
+    def __init__(self, netlist, models):
+        self.runs = 0
+
+    def run(self, point):
+        self.runs += 1
+        if self.runs == 3:
+            raise KeyboardInterrupt
+        if point["pin"] == "DM[0]":
+            return runner.Outcome(False, message="measurement: current not settled")
+        return runner.Outcome(True, {"c_rise": 10.0 + self.runs})
+
+
+class Connection:
+    def __init__(self):
+        self.sent = []
+
+    def send(self, item):
+        self.sent.append(item)
+
+    def close(self):
+        pass
+
+
+def test_each_run_is_in_the_cache_as_soon_as_it_finishes(tmp_path, monkeypatch):
+    from samplecap import build
+    monkeypatch.setattr(build.runner, "Worker", StoppingWorker)
+    # the worker loop changes into its run folder; the test's own folder comes back at teardown
+    monkeypatch.chdir(tmp_path)
+    path = str(tmp_path / "results.sqlite")
+    points = [(0, {"pin": "OUT"}), (1, {"pin": "DM[0]"}), (2, {"pin": "PAD"})]
+    keys = {0: "a0", 1: "b1", 2: "c2"}
+    connection = Connection()
+    with pytest.raises(KeyboardInterrupt):
+        build.cached_worker_main(path, keys, str(tmp_path / "w00"), "netlist", "models", points,
+                                 connection)
+    with Cache(path) as cache:
+        assert cache.get("a0").figures == {"c_rise": 11.0}
+        assert cache.get("b1").status == "failed"
+        assert cache.get("b1").message == "measurement: current not settled"
+        assert cache.get("c2") is None
+    assert [number for number, _ in connection.sent] == [0, 1]

@@ -5,14 +5,16 @@ import subprocess
 
 import pytest
 
-from samplecap import build, cli, kit, netlist, ngspice, runner, table
+from samplecap import build, cli, kit, netlist, ngspice, runner, surrogate, table
 from samplecap.errors import ProjectError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PYTHON = os.path.join(ROOT, "build", "venv", "bin", "python")
 CHECK_PENDING = os.path.join(ROOT, "scripts", "check-pending")
 CORNER = "tt_025C_1v80"
+PROCESS = "tt"
 TABLE = os.path.join("char", f"{CORNER}.csv")
+SWEEP_TABLE = os.path.join("char", f"{PROCESS}.csv")
 MISSING_ROOT = "/nonexistent"
 RUN_LIMIT = 300                    # seconds; these commands start no pad run
 KEEP = "keep"                      # PDK_ROOT as the tests have it
@@ -64,6 +66,15 @@ def project(tmp_path, extraction):
     return copy
 
 
+@pytest.fixture
+def fitted_project(project, models_file):
+    """The project copy holding the fitted models that the checks load."""
+    target = build.models_path(str(project / "build"), PROCESS)
+    os.makedirs(os.path.dirname(target))
+    shutil.copyfile(models_file, target)
+    return project
+
+
 # PDK_ROOT UNSET
 
 @pytest.mark.parametrize("pdk_root", [None, MISSING_ROOT])
@@ -83,20 +94,24 @@ def test_report_reads_only_the_table(project, pdk_root):
     assert "Devices and wiring" in page
 
 
-def test_check_order_without_pdk_root(project):
-    output = passed(samplecap("check", "order", "--corner", CORNER, cwd=project, pdk_root=None))
+def test_check_order_without_pdk_root(fitted_project):
+    output = passed(samplecap("check", "order", "--corner", CORNER, cwd=fitted_project,
+                              pdk_root=None))
     assert "rise and fall order check passed" in output
 
 
 # PDK_ROOT NAMING NO FOLDER
 
-@pytest.mark.parametrize("command", [["build"], ["check", "pad-deck"]])
+BUILD_COMMANDS = [["build"], ["build", "--ci"], ["build", "--views"], ["check", "pad-deck"]]
+
+
+@pytest.mark.parametrize("command", BUILD_COMMANDS)
 def test_missing_pdk_root_refused(command):
     result = samplecap(*command, "--corner", CORNER, pdk_root=MISSING_ROOT)
     refused(result, MISSING_ROOT, "sky130A")
 
 
-@pytest.mark.parametrize("command", [["build"], ["check", "pad-deck"]])
+@pytest.mark.parametrize("command", BUILD_COMMANDS)
 def test_missing_pdk_root_starts_no_simulation(command, monkeypatch, capsys):
     def refuse(*arguments, **options):
         raise AssertionError("ngspice was started")
@@ -159,9 +174,10 @@ def test_kit_liberty_fault(tmp_path, kept):
 
 
 @pytest.mark.parametrize("kept", ["whole", "first half", "not text"])
-def test_check_kit_with_kit_liberty(project, tmp_path, kept):
+def test_check_kit_with_kit_liberty(fitted_project, tmp_path, kept):
     """The kit's own Liberty passes through check kit; a cut or garbled copy fails with a message
     and leaves the finding page as it was."""
+    project = fitted_project
     path = fake_pdk(tmp_path / "pdk", kit_liberty(kept))
     finding = project / "doc" / "kit_finding.rst"
     before = finding.read_bytes() if finding.exists() else None
@@ -170,7 +186,8 @@ def test_check_kit_with_kit_liberty(project, tmp_path, kept):
     if kept == "whole":
         assert "Median absolute error" in passed(result)
         page = " ".join(finding.read_text().split())
-        assert f"from the {netlist.LIBERTY_VIEW} view of the pad, in the runs recorded in ``{TABLE}``" in page
+        assert f"the Liberty of {CORNER}, written from the surrogates fitted to the runs of the " \
+               f"{netlist.LIBERTY_VIEW} view of the pad recorded in ``{SWEEP_TABLE}``" in page
     else:
         refused(result, "kit Liberty", str(path), FAULTS[kept])
         assert (finding.read_bytes() if finding.exists() else None) == before
@@ -192,23 +209,38 @@ def test_unknown_corner_option(capsys):
     assert "nokit" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("command", [["report"], ["check", "order"]])
-def test_missing_table(project, command):
-    os.unlink(project / TABLE)
+# the report reads the views table of the corner, the checks the sweep table of its process
+TABLE_OF_COMMAND = [(["report"], TABLE), (["check", "order"], SWEEP_TABLE)]
+
+
+@pytest.mark.parametrize("command, read", TABLE_OF_COMMAND)
+def test_missing_table(project, command, read):
+    (project / read).unlink(missing_ok=True)
     result = samplecap(*command, "--corner", CORNER, cwd=project)
-    refused(result, str(project / TABLE), "missing")
+    refused(result, str(project / read), "missing")
 
 
-@pytest.mark.parametrize("command", [["report"], ["check", "order"]])
-def test_short_table_row(project, command):
-    """A table whose last row lost its end (an interrupted write) is refused."""
+def short_views_table(project):
     header = "".join(f"# {name} = {value}\n" for name, value in
                      table.read_header(project / TABLE).items())
     row = ["extracted", "OUT", "operating", "index", "0.1", "1.8", "3.3", "25.0", "ok", "10.4"]
-    (project / TABLE).write_text(header + ",".join(table.COLUMNS) + "\n" + ",".join(row) + "\n")
+    return header + ",".join(table.COLUMNS) + "\n" + ",".join(row) + "\n"
+
+
+def short_sweep_table():
+    header = f"# process = {PROCESS}\n# index = 0.01 0.1 1.5\n"
+    row = ["OUT", "operating", "start", "0.1", "1.8", "3.3", "25.0", "ok", "10.4"]
+    return header + ",".join(table.SWEEP_COLUMNS) + "\n" + ",".join(row) + "\n"
+
+
+@pytest.mark.parametrize("command, read", TABLE_OF_COMMAND)
+def test_short_table_row(project, command, read):
+    """A table whose last row lost its end (an interrupted write) is refused."""
+    text = short_views_table(project) if read == TABLE else short_sweep_table()
+    (project / read).write_text(text)
 
     result = samplecap(*command, "--corner", CORNER, cwd=project)
-    refused(result, str(project / TABLE), "row 2 is short or long")
+    refused(result, str(project / read), "row 2 is short or long")
 
 
 # PENDING LIST

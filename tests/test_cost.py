@@ -43,7 +43,7 @@ def test_ci_sample_at_the_mean_extracted_rate():
     # mean of 112 and 99 CPU seconds
     assert "(106 CPU seconds, each with its own load)" in text
     total = cells(text, "total", 3)
-    assert total[0] == str(sum(count for _, count in [(0, 6), (0, 5), (0, 5), (0, 1), (0, 5)]))
+    assert total[0] == str(sum(count for _, count in [(0, 4), (0, 4), (0, 5), (0, 1), (0, 4)]))
 
 
 @pytest.mark.parametrize("content", [None, "{", json.dumps({"checks": {"logic": {"status": "open"}}}),

@@ -9,13 +9,18 @@ import tomllib
 
 import pytest
 
-from samplecap import build, checks, liberty_reader, netlist, pins, table
+from samplecap import build, checks, corners, holdout, liberty_reader, netlist, pins, surrogate
+from samplecap import sweep, table
 
 ROOT = build.ROOT
 FAULT_FOLDER = os.path.join(ROOT, "tests", "faults")
 CONFIGURATION = os.path.join(ROOT, "signoff", "gpiov2.toml")
 CORNER = "tt_025C_1v80"
+PROCESS = "tt"
+SWEEP_TABLE = build.sweep_table_path(PROCESS)
 NAMES = ("pf_as_ff", "swapped_rise_fall", "pad_driver_on", "out_input_length")
+COMMANDS = {"pf_as_ff": "check unseen", "swapped_rise_fall": "check order",
+            "pad_driver_on": "check pad-deck", "out_input_length": "check reproduce --jobs 2"}
 PROBE = """
 import json
 from samplecap import liberty, liberty_reader, pins
@@ -48,13 +53,18 @@ def shared_extraction(extraction):
     EXTRACTION[:] = [extraction]
 
 
-def project_copy(target):
+def project_copy(target, models=None):
     """The project's sources, tables and committed views, without its build or history, holding
-    the session's extraction, which the copy reuses where its stamp matches."""
+    the session's extraction, which the copy reuses where its stamp matches, and the fitted
+    models where given."""
     shutil.copytree(ROOT, target, ignore=shutil.ignore_patterns(
         ".git", "build", ".pytest_cache", "__pycache__", "*.egg-info"))
     for extraction in EXTRACTION:
         shutil.copytree(extraction, os.path.join(target, "build", "extract"))
+    if models is not None:
+        path = build.models_path(os.path.join(target, "build"), PROCESS)
+        os.makedirs(os.path.dirname(path))
+        shutil.copyfile(models, path)
     return target
 
 
@@ -84,9 +94,18 @@ def python_in(copy, code):
 
 
 def missed_pins(stdout, says):
-    """The pins named on the problem lines that follow the check's failure message."""
-    problems = stdout.split(says, 1)[1].splitlines()[1:]
-    return {line.strip().split(":")[0].split(" ")[0] for line in problems if line.startswith("  ")}
+    """(corner, pin) named on each problem line that follows the check's failure message; the
+    corner is None on a line that names none."""
+    found = set()
+    for line in stdout.split(says, 1)[1].splitlines()[1:]:
+        if not line.startswith("  "):
+            continue
+        words = line.split()
+        corner = words[0].rstrip(":") if words[0].rstrip(":") in corners.CORNERS else None
+        if corner is not None:
+            words = words[1:]
+        found.add((corner, words[0].split(":")[0]))
+    return found
 
 
 # CONFIGURATION
@@ -96,7 +115,7 @@ def test_every_fault_has_a_patch_and_a_command():
     assert sorted(entries) == sorted(NAMES)
     for name, entry in entries.items():
         assert entry["patch"] == f"tests/faults/{name}.patch"
-        assert entry["command"].startswith("python3 -m samplecap check ")
+        assert entry["command"] == f"python3 -m samplecap {COMMANDS[name]}"
         assert "build" not in entry
         with open(os.path.join(ROOT, entry["patch"])) as handle:
             text = handle.read()
@@ -116,25 +135,34 @@ def test_patch_applies_cleanly(tmp_path, name):
 
 # LIBERTY WRITER FAULTS, FROM THE COMMITTED TABLE
 
+def process_corners():
+    """The corners of the process whose Liberty is written: all but those the pending list
+    leaves out."""
+    return [corner.name for corner in corners.process_corners(PROCESS)
+            if corner.name not in build.listed_corners()]
+
+
 @pytest.mark.parametrize("name", ("pf_as_ff", "swapped_rise_fall"))
-def test_writer_fault_is_caught(tmp_path, name):
+def test_writer_fault_is_caught(tmp_path, models_file, name):
     entry = faults()[name]
 
-    clean = project_copy(tmp_path / "clean")
+    clean = project_copy(tmp_path / "clean", models_file)
     result = run_command(clean, entry["command"])
     assert result.returncode == 0, result.stdout + result.stderr
     assert entry["says"] not in result.stdout
 
-    planted = project_copy(tmp_path / "planted")
+    planted = project_copy(tmp_path / "planted", models_file)
     apply_patch(planted, name)
     result = run_command(planted, entry["command"])
     assert result.returncode != 0, result.stdout + result.stderr
     assert entry["says"] in result.stdout, result.stdout + result.stderr
 
-    # pf_as_ff misses every hold-out pin, swapped_rise_fall the swapped pin alone
-    _, rows = table.read_table(build.table_path(CORNER))
-    expected = {"pf_as_ff": {row["pin"] for row in rows if row["role"] == "holdout"},
-                "swapped_rise_fall": {"DM[1]"}}[name]
+    # pf_as_ff misses every pin of every written corner's Liberty hold-out points,
+    # swapped_rise_fall the swapped pin alone, at every written corner
+    listed = holdout.load_holdout(kind="liberty")
+    expected = {"pf_as_ff": {(row["corner"], row["pin"]) for row in listed
+                             if row["corner"] in process_corners()},
+                "swapped_rise_fall": {(corner, "DM[1]") for corner in process_corners()}}[name]
     assert missed_pins(result.stdout, entry["says"]) == expected, result.stdout
 
 
@@ -200,26 +228,40 @@ def test_swapped_rise_fall_exchanges_one_pin(tmp_path):
 
 
 def test_swapped_pin_differs_most_and_enough():
+    """Over the direct runs that check order reads, the swapped pin's rise and fall differ most,
+    and at every corner by more than the order threshold."""
     with open(os.path.join(FAULT_FOLDER, "swapped_rise_fall.patch")) as handle:
         swapped = re.search(r'^\+SWAPPED_PIN = "([^"]+)"', handle.read(), re.MULTILINE).group(1)
-    _, rows = table.read_table(build.table_path(CORNER))
-    difference = {}
-    for row in table.view_rows(rows):
-        if row["role"] == "index" and row["status"] == "ok" and row["state"] == pins.state_for(row["pin"]):
+    overall = {}
+    for corner in map(corners.corner, process_corners()):
+        difference = {}
+        for row in checks.direct_runs(corner):
+            if row["status"] != "ok":
+                continue
             share = abs(row["c_rise"] - row["c_fall"]) / (0.5 * (row["c_rise"] + row["c_fall"]))
             difference[row["pin"]] = max(difference.get(row["pin"], 0.0), share)
-    assert max(difference, key=difference.get) == swapped, difference
-    assert difference[swapped] > checks.ORDER_THRESHOLD
+            overall[row["pin"]] = max(overall.get(row["pin"], 0.0), share)
+        assert difference.get(swapped, 0.0) > checks.ORDER_THRESHOLD, (corner.name, difference)
+    assert max(overall, key=overall.get) == swapped, overall
 
 
 # FAULTS CAUGHT BY A RUN IN NGSPICE
 
 def test_missed_pins_reads_the_problem_lines():
-    stdout = ("  OE_N c_rise at 0.1 ns: rerun 8.1447 fF, committed 8.1447 fF (0.000 percent)\n"
+    stdout = ("  OE_N at 0.1 ns, 1.8 V, 25 C c_rise: rerun 8.1447 fF, stored 8.1447 fF "
+              "(0.000 percent)\n"
               "samplecap: reproduction missed:\n"
-              "  OUT: run failed: measurement: low-rail step: current not settled\n"
-              "  DM[0] c_fall: rerun 3.2000 fF, committed 3.1280 fF\n")
-    assert missed_pins(stdout, "reproduction missed") == {"OUT", "DM[0]"}
+              "  OUT at 0.0123 ns, 1.4 V, 60 C: run failed: measurement: low-rail step: current "
+              "not settled\n"
+              "  DM[0] at 0.3 ns, 1.95 V, -40 C c_fall: rerun 3.2000 fF, stored 3.1280 fF\n")
+    assert missed_pins(stdout, "reproduction missed") == {(None, "OUT"), (None, "DM[0]")}
+    stdout = ("samplecap: unseen-point check missed:\n"
+              "  tt_025C_1v40: PAD at 1.357 ns (holdout): c_rise measured 14.4416 fF, Liberty "
+              "14441.6 fF\n"
+              "  tt_025C_1v80: DM[1]: rise_capacitance and fall_capacitance in the wrong order\n"
+              "  HLD_H_N at 0.2 ns, 1.5 V, 60 C: hold-out point missing from the table\n")
+    assert missed_pins(stdout, "unseen-point check missed") \
+        == {("tt_025C_1v40", "PAD"), ("tt_025C_1v80", "DM[1]"), (None, "HLD_H_N")}
 
 
 # PAD DECK FAULT
@@ -260,7 +302,7 @@ print(json.dumps(deck.source_values(point)))
 OUT_PROBE = """
 import math
 from samplecap import deck, kit, pins, runner
-point = deck.Point("OUT", pins.state_for("OUT"), "tt_025C_1v80", "tt", 1.8, 3.3, 25.0, 0.1)
+point = deck.Point("OUT", pins.state_for("OUT"), "tt sweep", "tt", {vccd!r}, 3.3, {temp!r}, {tr_ns!r})
 worker = runner.Worker({path!r}, kit.models_path())
 worker.prepare(point)
 worker.spice.run_commands([f"alter V_WAVE dc = {{deck.STEP_DV / 2:.9g}}", "alter V_WAVE acmag = 1",
@@ -315,10 +357,19 @@ def test_out_input_length_doubles_only_outs_input_stage(length_fault):
                 assert new == old, clean[number]
 
 
+def reproduction_condition(pin):
+    """The start point at which check reproduce reruns a pin."""
+    return sweep.start_conditions()[dict(checks.REPRODUCTION_SAMPLE)[pin]]
+
+
 def test_out_input_length_is_caught(length_fault):
-    """The doubled lengths move OUT's AC capacitance at the low rail past the reproduction limit."""
+    """The doubled lengths move OUT's AC capacitance at the low rail, at the conditions at which
+    check reproduce reruns OUT, past the reproduction limit."""
     copy, clean_path, planted_path = length_fault
-    clean = float(python_in(copy, OUT_PROBE.format(path=clean_path)).split()[-1])
-    planted = float(python_in(copy, OUT_PROBE.format(path=planted_path)).split()[-1])
-    print(f"OUT AC capacitance at the low rail: clean {clean:.4f} fF, planted {planted:.4f} fF")
+    condition = reproduction_condition("OUT")
+    values = {"vccd": condition.vccd, "temp": condition.temp, "tr_ns": condition.tr_ns}
+    clean = float(python_in(copy, OUT_PROBE.format(path=clean_path, **values)).split()[-1])
+    planted = float(python_in(copy, OUT_PROBE.format(path=planted_path, **values)).split()[-1])
+    print(f"OUT AC capacitance at the low rail at {condition.label()}: clean {clean:.4f} fF, "
+          f"planted {planted:.4f} fF")
     assert abs(planted - clean) / clean > checks.REPRODUCTION_LIMIT

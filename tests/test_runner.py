@@ -70,3 +70,34 @@ def test_dead_worker_is_retried_once_then_stored_as_a_failure(tmp_path):
             assert results[number].ok, point
             assert results[number].figures["number"] == number
             assert len(runs_of(root, number)) == 1, point
+
+
+# TEMPERATURE BY FRESH LOAD
+
+def load_counting_worker(folder, netlist, models, points, connection):
+    """Counts the loads a Worker would make: one each time the process key changes."""
+    loaded, loads = None, 0
+    for number, point in points:
+        if point.process_key != loaded:
+            loads += 1
+            loaded = point.process_key
+        figures = {"loads": float(loads), "pid": float(os.getpid())}
+        connection.send((number, dataclasses.asdict(runner.Outcome(True, figures))))
+    connection.close()
+
+
+def test_points_at_other_temperatures_are_grouped_so_each_worker_loads_each_once(tmp_path):
+    from samplecap import deck, pins
+    temps = (100.0, -40.0, 25.0, 62.5)
+    points = [deck.Point(pin, "operating", "tt sweep", "tt", 1.6, 3.3, temp, tr)
+              for tr in (0.01, 1.5) for pin in pins.DRIVEN[:5] for temp in temps]
+    results = runner.run_points(points, "netlist", "models", 3, str(tmp_path), progress=False,
+                                target=load_counting_worker)
+    by_worker = {}
+    for number, outcome in results.items():
+        by_worker.setdefault(outcome.figures["pid"], set()).add(points[number].temp)
+    loads = {pid: max(outcome.figures["loads"] for outcome in results.values()
+                      if outcome.figures["pid"] == pid) for pid in by_worker}
+    # 40 points at 4 temperatures on 3 workers: each worker loads only the temperatures it runs
+    assert all(loads[pid] == len(temps_run) for pid, temps_run in by_worker.items())
+    assert sum(loads.values()) <= len(temps) + 2

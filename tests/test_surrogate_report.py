@@ -1,0 +1,426 @@
+import copy
+import math
+import os
+import shutil
+from types import SimpleNamespace
+
+import pytest
+
+from samplecap import build, cli, corners, holdout, liberty, netlist, pins, report, surrogate
+from samplecap import sweep, table
+from samplecap.liberty_reader import read_library
+
+PROCESS = "tt"
+CORNER_NAMES = ("tt_025C_1v80", "tt_025C_1v40")
+CORNER = "tt_025C_1v40"            # the corner that planted Liberty errors go to
+INDEX = list(holdout.BASE_INDEX)
+COMMAND = "samplecap report --corner tt_025C_1v80 --surrogate"
+# fixed hyperparameters (log variance, three log length scales, log noise), so that no fit
+# optimises and the module's models take well under a second
+THETA = [0.0, 0.0, 0.0, 0.0, math.log(1e-8)]
+# core pins whose figures are equal at every condition, so that their surrogates and Liberty
+# give exactly FLAT_VALUE and a planted error has a size known by hand
+FLAT = ("DM[0]", "DM[1]")
+FLAT_VALUE = 10.0                  # fF
+SAMPLED_PIN = "OUT"
+SAMPLED = (sweep.Condition(0.1, 1.6, 60.0), sweep.Condition(0.3, 1.7, -5.0))
+FAILED_SAMPLED = "run stopped at 3.1e-08 s, short of 4e-08 s"
+FAILED_HOLDOUT = "whole-edge charges differ by 0.8 percent"
+GRID_PIN = "HLD_H_N"
+# fF added to a pin's figures; C_rise and C_fall stay the mean of their C1 and C2, as measured
+OFFSETS = {"c_fall": 0.2, "c1_rise": -0.1, "c2_rise": 0.1, "c1_fall": 0.1, "c2_fall": 0.3,
+           "c_static_low": -0.5, "c_static_high": -0.4, "c_whole_rise": 0.6, "c_whole_fall": 0.7}
+
+
+# SYNTHETIC SWEEP TABLE
+
+def value(pin, figure, condition):
+    """A smooth figure in fF: a few percent over the box, linear in the unit cube."""
+    if pin in FLAT:
+        return FLAT_VALUE
+    u = sweep.to_unit(condition)
+    base = 5.0 + pins.DRIVEN.index(pin) + OFFSETS.get(figure, 0.0)
+    return base * (1 + 0.02 * u[0] + 0.03 * u[1] - 0.01 * u[2])
+
+
+def surrogate_points(pin=None):
+    return [sweep.Condition(row["tr_ns"], row["vccd"], row["temp"])
+            for row in holdout.load_holdout(kind="surrogate")
+            if row["process"] == PROCESS and (pin is None or row["pin"] == pin)]
+
+
+def liberty_point(pin, corner_name, interval):
+    for row in holdout.load_holdout(kind="liberty"):
+        if (row["pin"], row["corner"], row["interval"]) == (pin, corner_name, interval):
+            return sweep.corner_condition(corner_name, row["tr_ns"])
+    raise AssertionError(f"no Liberty hold-out point of {pin} at {corner_name}")
+
+
+def text_row(pin, condition, role, planted=None, failed=None):
+    entry = {"pin": pin, "state": pins.state_for(pin), "role": role, "tr_ns": condition.tr_ns,
+             "vccd": condition.vccd, "vddio": sweep.VDDIO, "temp": condition.temp,
+             "status": "failed" if failed else "ok", "driver_off_current": "",
+             "deck_key": "0" * table.DECK_KEY_DIGITS, "message": failed or ""}
+    for figure in table.SWEEP_FIGURES:
+        number = (planted or {}).get(figure, value(pin, figure, condition))
+        entry[figure] = "" if failed else f"{number:.{table.DIGITS}g}"
+    return {name: str(text) for name, text in entry.items()}
+
+
+def text_rows(planted=(), failed=(), skipped=()):
+    """Every listed hold-out point, the start points of every pin and two sampled points of
+    SAMPLED_PIN, the second failed; planted maps (pin, condition) to figure values."""
+    planted = dict(planted)
+    failed = {(SAMPLED_PIN, SAMPLED[1]): FAILED_SAMPLED,
+              ("PAD", liberty_point("PAD", CORNER, "first")): FAILED_HOLDOUT, **dict(failed)}
+    specs = [(row["pin"], sweep.Condition(row["tr_ns"], row["vccd"], row["temp"]), "holdout")
+             for row in holdout.load_holdout(kind="surrogate") if row["process"] == PROCESS]
+    specs += [(row["pin"], sweep.corner_condition(row["corner"], row["tr_ns"]), "holdout")
+              for row in holdout.load_holdout(kind="liberty")]
+    specs += [(pin, condition, "start") for condition in sweep.start_conditions()
+              for pin in pins.DRIVEN]
+    specs += [(SAMPLED_PIN, condition, "sampled") for condition in SAMPLED]
+    return [text_row(pin, condition, role, planted.get((pin, condition)),
+                     failed.get((pin, condition)))
+            for pin, condition, role in specs if (pin, condition) not in skipped]
+
+
+def parsed(rows):
+    return [table.parse_sweep_row(row, f"row {number}") for number, row in enumerate(rows)]
+
+
+def header(**changes):
+    """The header that the build writes; a change to None removes the entry."""
+    entries = {table.netlist_hash_name(netlist.LIBERTY_VIEW): "a" * 64,
+               "deck_templates_sha256": "b" * 64, "measurement_code_sha256": "c" * 64,
+               "ngspice": "ngspice-45", "measurement_version": "measure-4", "process": PROCESS,
+               "corners": " ".join(CORNER_NAMES), "index": " ".join(f"{tr:g}" for tr in INDEX),
+               "unchecked_intervals": "0.01-0.03", "start_seed": "7", "holdout_seed": "11",
+               "attempt_limit": "22", "deviation_limit": "0.2", "batch": "3"}
+    for pin in pins.DRIVEN:
+        entries[f"sampling_{pin}"] = "deviation 20 0 0.1834"
+    entries[f"sampling_{SAMPLED_PIN}"] = "attempts 22 1"
+    entries[f"sampling_{GRID_PIN}"] = "grid 20 0"
+    entries.update(changes)
+    return {name: text for name, text in entries.items() if text is not None}
+
+
+@pytest.fixture(autouse=True)
+def listed(monkeypatch):
+    """The corners that the pending list leaves out: none, unless a test names some."""
+    names = set()
+    monkeypatch.setattr(build, "listed_corners", lambda path=None: set(names))
+    return names
+
+
+@pytest.fixture(scope="module")
+def fitted(tmp_path_factory):
+    """Models of every pin fitted to the start and sampled rows, saved, and the Liberty of each
+    corner written from them and read back."""
+    build_dir = str(tmp_path_factory.mktemp("surrogate") / "build")
+    rows = parsed(text_rows())
+    models = {pin: surrogate.fit_pin(rows, pin, {figure: THETA for figure in surrogate.FIGURES})
+              for pin in pins.DRIVEN}
+    model_file = build.models_path(build_dir, PROCESS)
+    os.makedirs(os.path.dirname(model_file))
+    surrogate.save_models(models, rows, model_file, PROCESS)
+    paths = build.write_corner_libraries(models, PROCESS, INDEX, build_dir, "test_surrogate_report")
+    return SimpleNamespace(build_dir=build_dir, models=models, paths=paths,
+                           libraries={name: read_library(path) for name, path in paths.items()})
+
+
+@pytest.fixture
+def table_file(tmp_path, monkeypatch):
+    path = str(tmp_path / "char" / f"{PROCESS}.csv")
+    table.write_table(path, header(), text_rows(), table.SWEEP_COLUMNS)
+    monkeypatch.setattr(build, "sweep_table_path", lambda process: path)
+    return path
+
+
+# READING THE PAGE
+
+def page(fitted, rows=None, **changes):
+    return report.surrogate_text(PROCESS, header(**changes), parsed(rows or text_rows()),
+                                 fitted.models, fitted.libraries, COMMAND)
+
+
+def records(text, second_heading):
+    """The rows of the page's list table whose second heading is given, as dicts by heading."""
+    for block in text.split(".. list-table::")[1:]:
+        cells = []
+        for line in block.splitlines():
+            if line.startswith("   * - "):
+                cells.append([line[len("   * - "):]])
+            elif line.startswith("     - "):
+                cells[-1].append(line[len("     - "):])
+            elif cells and not line.strip():
+                break
+        if cells[0][1] == second_heading:
+            return [dict(zip(cells[0], row)) for row in cells[1:]]
+    raise AssertionError(f"no table with the heading {second_heading}")
+
+
+def by_first(text, second_heading):
+    found = records(text, second_heading)
+    first = next(iter(found[0]))
+    return {entry[first]: entry for entry in found}
+
+
+# THE PAGE
+
+def test_page_counts_the_runs_of_each_pin_and_why_its_sampling_stopped(fitted):
+    found = by_first(page(fitted), "class")
+    assert (found[SAMPLED_PIN]["runs"], found[SAMPLED_PIN]["failed"]) == ("22", "1")
+    assert found[SAMPLED_PIN]["why sampling stopped"] == "22 attempts, the limit"
+    assert (found["DM[0]"]["runs"], found["DM[0]"]["failed"]) == ("20", "0")
+    assert found["DM[0]"]["why sampling stopped"] == "deviation 0.1834 below 0.2"
+    assert found[GRID_PIN]["why sampling stopped"] == "no candidate left"
+    assert list(found) == list(pins.DRIVEN)
+
+
+def test_page_gives_planted_errors_in_percent_and_share_of_the_bound(fitted):
+    # surrogate 10 fF against 10.3 fF measured is 0.3 / 10.3 = 2.91 percent, and
+    # 0.3 / (0.05 * 10.3) = 0.58 of the bound; Liberty 10 fF against 9.8 fF measured is
+    # 0.2 / 9.8 = 2.04 percent and 0.2 / 0.49 = 0.41 of the bound
+    first = surrogate_points("DM[0]")[0]
+    point = liberty_point("DM[0]", CORNER, "last")
+    text = page(fitted, text_rows({("DM[0]", first): {"c_fall": 10.3},
+                                   ("DM[0]", point): {"c_rise": 9.8}}))
+    pin = by_first(text, "class")["DM[0]"]
+    assert pin["surrogate"] == "2.91 (0.58)"
+    assert pin[f"Liberty {CORNER}"] == "2.04 (0.41)"
+    assert pin["Liberty tt_025C_1v80"] == "0.00 (0.00)"
+    core = by_first(text, "pins")["core"]
+    assert core["surrogate"] == "2.91 (0.58)"
+    assert core[f"Liberty {CORNER}"] == "2.04 (0.41)"
+    assert core["bound"] == "5 percent or 0.1 fF"
+
+
+@pytest.mark.parametrize("first, second", [(10.3, 10.1), (10.1, 10.3)])
+def test_pin_error_is_the_worst_point_in_either_order(fitted, first, second):
+    points = surrogate_points("DM[0]")
+    text = page(fitted, text_rows({("DM[0]", points[0]): {"c_fall": first},
+                                   ("DM[0]", points[1]): {"c_rise": second}}))
+    assert by_first(text, "class")["DM[0]"]["surrogate"] == "2.91 (0.58)"
+
+
+@pytest.mark.parametrize("first, second, first_liberty, second_liberty",
+                         [(10.3, 10.2, 9.7, 9.8), (10.2, 10.3, 9.8, 9.7)])
+def test_class_error_is_the_worst_pin_in_either_order(fitted, first, second, first_liberty,
+                                                      second_liberty):
+    # Liberty 10 fF against 9.7 fF measured is 0.3 / 9.7 = 3.09 percent, 0.3 / 0.485 = 0.62 of
+    # the bound
+    planted = {("DM[0]", surrogate_points("DM[0]")[0]): {"c_fall": first},
+               ("DM[1]", surrogate_points("DM[1]")[0]): {"c_fall": second},
+               ("DM[0]", liberty_point("DM[0]", CORNER, "last")): {"c1_rise": first_liberty},
+               ("DM[1]", liberty_point("DM[1]", CORNER, "last")): {"c1_rise": second_liberty}}
+    core = by_first(page(fitted, text_rows(planted)), "pins")["core"]
+    assert core["surrogate"] == "2.91 (0.58)"
+    assert core[f"Liberty {CORNER}"] == "3.09 (0.62)"
+
+
+@pytest.mark.parametrize("source, measured, past", [
+    ("surrogate", 10.53, True),    # 0.53 / 0.5265 = 1.007 of the bound
+    ("surrogate", 10.52, False),   # 0.52 / 0.526 = 0.989
+    (f"Liberty {CORNER}", 9.52, True),     # 0.48 / 0.476 = 1.008
+    (f"Liberty {CORNER}", 9.53, False),    # 0.47 / 0.4765 = 0.986
+])
+def test_a_point_just_past_the_bound_is_listed(fitted, source, measured, past):
+    if source == "surrogate":
+        point = surrogate_points("DM[0]")[0]
+    else:
+        point = liberty_point("DM[0]", CORNER, "first")
+    text = page(fitted, text_rows({("DM[0]", point): {"c_fall": measured}}))
+    if past:
+        (listed,) = records(text, "point")
+        assert (listed["source"], listed["figure"]) == (source, "c_fall")
+        assert listed["point"] == f"DM[0] at {point.label()}"
+        assert float(listed["share of the bound"]) > 1.0
+        assert "Every compared hold-out point lies within the bound." not in text
+    else:
+        assert "Every compared hold-out point lies within the bound." in text
+
+
+def test_failed_runs_are_listed_and_counted(fitted):
+    text = page(fitted)
+    failed = records(text, "conditions")
+    assert [(row["pin"], row["role"], row["message"]) for row in failed] == [
+        ("PAD", "holdout", FAILED_HOLDOUT), (SAMPLED_PIN, "sampled", FAILED_SAMPLED)]
+    assert failed[1]["conditions"] == SAMPLED[1].label()
+    pad = by_first(text, "class")["PAD"]
+    assert pad[f"Liberty {CORNER}"].endswith(", 1 failed")
+    assert not pad["Liberty tt_025C_1v80"].endswith("failed")
+
+
+def test_runs_are_set_against_the_full_grid(fitted):
+    # 7 index transitions at 5 VCCD and 5 temperatures make 175 runs per pin, 3500 for 20 pins
+    held = len(surrogate_points()) + len(holdout.load_holdout(kind="liberty"))
+    runs = by_first(page(fitted), "runs")
+    assert runs["start and sampled"]["runs"] == str(20 * 20 + 2)
+    assert runs["start and sampled"]["share of the full grid"] == f"{402 / 3500:.3f}"
+    assert runs["start, sampled and hold-out"]["runs"] == str(402 + held)
+    assert runs["start, sampled and hold-out"]["share of the full grid"] == \
+        f"{(402 + held) / 3500:.3f}"
+
+
+def test_page_names_the_table_hashes_index_and_unchecked_intervals(fitted):
+    text = " ".join(page(fitted).split())
+    assert f"``char/{PROCESS}.csv``" in text
+    assert f"``{'a' * 64}``" in text and "measure-4" in text and "ngspice-45" in text
+    assert f"generated by ``{COMMAND}``" in text and "is not edited" in text
+    assert "the transitions 0.01, 0.03, 0.1, 0.3, 0.6, 1 and 1.5 ns." in text
+    assert "still misses in 0.01 to 0.03 ns." in text
+    assert "no interval misses" in " ".join(page(fitted, unchecked_intervals="none").split())
+
+
+# MISSING AND GARBLED INPUTS
+
+@pytest.mark.parametrize("changes", [
+    {"sampling_DM[0]": None},
+    {"sampling_DM[0]": "deviation 20 0"},
+    {"sampling_DM[0]": "deviation 21 0 0.1834"},
+    {f"sampling_{SAMPLED_PIN}": "attempts 22 0"},
+    {"sampling_DM[0]": "converged 20 0"},
+    {"sampling_DM[0]": "deviation 20 0 0.2"},
+    {"sampling_DM[0]": "deviation twenty 0 0.1"},
+    {"measurement_version": None},
+    {table.netlist_hash_name(netlist.LIBERTY_VIEW): None},
+    {"unchecked_intervals": "0.01to0.03"},
+    {"index": "0.01 fast"},
+    {"process": "nokit"},
+    {"corners": "tt_025C_1v80 tt_025C_1v40 tt_100C_1v80"},
+])
+def test_a_missing_or_garbled_header_entry_fails(fitted, changes):
+    with pytest.raises(report.ReportError):
+        page(fitted, **changes)
+
+
+@pytest.mark.parametrize("skipped", [
+    lambda: ("DM[0]", surrogate_points("DM[0]")[1]),
+    lambda: ("OUT", liberty_point("OUT", CORNER, "last")),
+])
+def test_a_hold_out_point_missing_from_the_table_fails(fitted, skipped):
+    with pytest.raises(report.ReportError, match="missing from the table"):
+        page(fitted, text_rows(skipped={skipped()}))
+
+
+def test_a_surrogate_prediction_that_is_not_a_number_fails(fitted):
+    models = dict(fitted.models)
+    models["DM[0]"] = SimpleNamespace(predict=lambda conditions, figure: ([math.nan], [0.0]))
+    with pytest.raises(report.ReportError, match="predicts nan"):
+        report.surrogate_text(PROCESS, header(), parsed(text_rows()), models, fitted.libraries,
+                              COMMAND)
+
+
+def test_a_liberty_value_that_is_not_a_number_fails(fitted):
+    libraries = copy.deepcopy(fitted.libraries)
+    curve = libraries[CORNER]["cells"][pins.CELL]["pins"]["DM[0]"]["receiver"][
+        "receiver_capacitance1_rise"]
+    curve["values"] = [math.nan] * len(curve["values"])
+    with pytest.raises(report.ReportError, match="DM\\[0\\]"):
+        report.surrogate_text(PROCESS, header(), parsed(text_rows()), fitted.models, libraries,
+                              COMMAND)
+
+
+def test_write_surrogate_writes_the_page_from_the_files(fitted, table_file, tmp_path):
+    path = report.write_surrogate(PROCESS, COMMAND, fitted.build_dir, doc_dir=str(tmp_path))
+    assert path == str(tmp_path / f"surrogate_{PROCESS}.rst")
+    with open(path) as handle:
+        text = handle.read()
+    assert text == page(fitted)
+
+
+def test_missing_models_fail_and_name_the_command_to_run(table_file, tmp_path):
+    with pytest.raises(report.ReportError, match="missing") as caught:
+        report.write_surrogate(PROCESS, COMMAND, str(tmp_path / "build"), doc_dir=str(tmp_path))
+    assert "samplecap build --ci" in str(caught.value)
+    assert not os.path.exists(tmp_path / f"surrogate_{PROCESS}.rst")
+
+
+def test_missing_liberty_fails(fitted, table_file, tmp_path):
+    build_dir = tmp_path / "build"
+    shutil.copytree(fitted.build_dir, build_dir)
+    os.remove(build.liberty_path(str(build_dir), CORNER))
+    with pytest.raises(report.ReportError, match="samplecap build --ci"):
+        report.write_surrogate(PROCESS, COMMAND, str(build_dir), doc_dir=str(tmp_path))
+
+
+def test_a_liberty_not_written_from_the_models_fails(fitted, table_file, tmp_path):
+    build_dir = tmp_path / "build"
+    shutil.copytree(fitted.build_dir, build_dir)
+    corner_name = CORNER
+    library = build.corner_library(fitted.models, corners.corner(corner_name), INDEX,
+                                   "test_surrogate_report")
+    library["pins"]["DM[0]"]["c1_rise"][2] *= 1.01
+    liberty.write_library(library, build.liberty_path(str(build_dir), corner_name))
+    with pytest.raises(report.ReportError, match="does not hold the fitted models"):
+        report.write_surrogate(PROCESS, COMMAND, str(build_dir), doc_dir=str(tmp_path))
+
+
+# PLOTS AND THE COMMAND LINE
+
+def test_plots_are_one_png_per_pin_under_the_build_folder(fitted, table_file, tmp_path,
+                                                          monkeypatch):
+    # three pins of the table, one of each class, so that the test draws three figures
+    drawn = ("OUT", "ENABLE_H", "PAD")
+    build_dir = str(tmp_path / "build")
+    model_file = build.models_path(build_dir, PROCESS)
+    os.makedirs(os.path.dirname(model_file))
+    surrogate.save_models({pin: fitted.models[pin] for pin in drawn}, parsed(text_rows()),
+                          model_file, PROCESS)
+    monkeypatch.setattr(pins, "DRIVEN", drawn)
+    paths = report.write_plots(PROCESS, build_dir)
+    folder = os.path.join(build_dir, "plots", PROCESS)
+    assert paths == [os.path.join(folder, f"{pin}.png") for pin in drawn]
+    assert sorted(os.listdir(folder)) == sorted(f"{pin}.png" for pin in drawn)
+    for path in paths:
+        with open(path, "rb") as handle:
+            assert handle.read(8) == b"\x89PNG\r\n\x1a\n"
+
+
+def test_plots_without_models_fail(table_file, tmp_path):
+    with pytest.raises(report.ReportError, match="samplecap build --ci"):
+        report.write_plots(PROCESS, str(tmp_path / "build"))
+    assert not os.path.exists(tmp_path / "build" / "plots")
+
+
+def test_report_command_chooses_the_pages(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(build, "ROOT", str(tmp_path))
+    monkeypatch.setattr(report, "write_results", lambda *arguments: calls.append(
+        ("results", *arguments)) or "results.rst")
+    monkeypatch.setattr(report, "write_surrogate", lambda *arguments: calls.append(
+        ("surrogate", *arguments)) or "surrogate.rst")
+    monkeypatch.setattr(report, "write_plots", lambda *arguments: calls.append(
+        ("plots", *arguments)) or [os.path.join("plots", "OUT.png")])
+    build_dir = str(tmp_path / "build")
+    assert cli.main(["report", "--corner", CORNER]) == 0
+    assert cli.main(["report", "--corner", CORNER, "--surrogate", "--plots"]) == 0
+    assert cli.main(["report", "--corner", CORNER, "--plots"]) == 0
+    assert calls == [
+        ("results", CORNER, f"samplecap report --corner {CORNER}"),
+        ("surrogate", PROCESS, f"samplecap report --corner {CORNER} --surrogate", build_dir),
+        ("plots", PROCESS, build_dir),
+        ("plots", PROCESS, build_dir)]
+
+
+def test_report_command_without_models_prints_one_line(table_file, monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(build, "ROOT", str(tmp_path))
+    assert cli.main(["report", "--corner", CORNER, "--surrogate"]) == 1
+    output = capsys.readouterr()
+    assert output.err.startswith("samplecap: surrogates not loaded")
+    assert "samplecap build --ci" in output.err
+    assert len(output.err.splitlines()) == 1
+
+
+def test_a_corner_left_out_shows_its_errors_from_a_liberty_of_its_own(fitted, table_file, tmp_path,
+                                                                      listed):
+    listed.add(CORNER)
+    build_dir = tmp_path / "build"
+    shutil.copytree(fitted.build_dir, build_dir)
+    os.remove(build.liberty_path(str(build_dir), CORNER))
+    path = report.write_surrogate(PROCESS, COMMAND, str(build_dir), doc_dir=str(tmp_path))
+    text = open(path).read()
+    assert f"The Liberty of {CORNER} misses the bound at a hold-out point" in text
+    assert os.path.exists(build.liberty_path(str(build_dir / "left_out"), CORNER))
+    assert not os.path.exists(build.liberty_path(str(build_dir), CORNER))
