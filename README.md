@@ -80,7 +80,7 @@ Each check is `samplecap check NAME`, runs on the extracted view, and exits non-
 The sweep table `char/tt.csv` (124 kB, measurement version measure-4) and the Liberty `liberty/tt_025C_1v80/samplecap_gpiov2.lib` come from `samplecap build --process tt` on the 8-core machine. It was run in parts, and every part took its runs from the same cache:
 
 - The 400 start points ran first, in a pool of 6 workers that called the build's own code before the sampler was written (about 83 minutes). 54 hold-out points ran beside them in a pool of 2 workers.
-- `samplecap build --process tt --jobs 8` then sampled in 10 rounds (2870 s) and ran the other hold-out points. One surrogate hold-out run of PAD (0.01483 ns, 1.717 V, -7.6 C) had not returned after more than 20 minutes in two workers. The same deck in batch ngspice stops with "Too many iterations without convergence" in the transient's operating point. The build was stopped and the 8 points that waited behind it ran in a pool of their own. The build was then started again, the PAD run was stopped twice by hand, and the runner stored it as a failed run ("worker died twice").
+- `samplecap build --process tt --jobs 8` then sampled in 10 rounds (2870 s) and ran the other hold-out points. One surrogate hold-out run of PAD (0.01483 ns, 1.717 V, -7.6 C) had not returned after more than 20 minutes in two workers. The same deck in batch ngspice stops with "Too many iterations without convergence" in the transient's operating point. The build was stopped and the 8 points that waited behind it ran in a pool of their own. The build was then started again, the worker of the PAD run was killed twice with SIGKILL from outside the build, and the runner stored the run as a failed run ("worker died twice").
 - The last run of the command took every run from the cache and ended in 157 s with exit 0.
 
 It made 688 runs, 39 of them failed: 568 start and sampled runs, which is 0.142 of a full grid of the same box (every index transition at 5 VCCD values and 5 temperatures), and 120 hold-out runs. Eleven pins stopped at their 20 start points with a relative deviation below 0.2, OE_N after 31 attempts, OUT after 38 and IB_MODE_SEL after 39, and INP_DIS, DM[2], DM[1], DM[0], VTRIP_SEL and HLD_OVR at the limit of 40. OUT's runs at -40 C and at long ramps often failed the whole-edge self-check, so 18 of its 38 attempts failed. The index of the release is 0.01, 0.03, 0.1, 0.1732, 0.3, 0.6, 1.0 and 1.5 ns.
@@ -95,7 +95,7 @@ The Liberty of tt_025C_1v40 misses at INP_DIS, so that corner is left out of the
 
 The views table `char/tt_025C_1v80.csv` was written again by `samplecap build --views --corner tt_025C_1v80 --jobs 8`, which took every run from the cache in 5 s. Its index, middles, side states, devices and schematic runs are those of the earlier views build (4667 s on 6 workers), and its 40 hold-out rows are the sweep build's Liberty hold-out runs at tt_025C_1v80, which have the same decks. ENABLE_VDDIO at 1.5 ns failed on the devices and schematic views, because its whole-edge rise and fall charges disagreed by 0.52 and 0.56 percent (limit 0.5 percent), so those two views lack that point.
 
-Per-pin figures of the views are in `doc/results_tt_025C_1v80.rst` (from `samplecap report`). It splits each pin's load into its static values, the Miller part over the whole edge and within the ramp, and the charge after the ramp, as `doc/method.rst` defines them, and gives each pin's extracted, devices and schematic figures with the wiring share. Wiring is 30 to 91 percent of a pin's C_rise at 0.1 ns, and PAD's junctions make its devices view 70 percent larger than its schematic. The kit finding (`doc/kit_finding.rst`), from the Liberty written from the surrogates, is a median error of 13.3 percent against the kit's pad Liberty. The run cost of the three views is in `doc/cost_table.rst`, and the time-step table in `doc/step_table.rst` (the shipped 20 ps step stays within 0.055 percent of the 2.5 ps result on every entry). CI's stage times are in `doc/ci_times.rst`.
+Per-pin figures of the views are in `doc/results_tt_025C_1v80.rst` (from `samplecap report`). It splits each pin's load into its static values, the Miller part over the whole edge and within the ramp, and the charge after the ramp, as `doc/method.rst` defines them, and gives each pin's extracted, devices and schematic figures with the wiring share. Wiring is 30 to 91 percent of a pin's C_rise at 0.1 ns, and PAD's junctions make its devices view 70 percent larger than its schematic. The kit finding (`doc/kit_finding.rst`), from the Liberty written from the surrogates, is a median error of 13.3 percent against the kit's pad Liberty. The run cost of the three views is in `doc/cost_table.rst`, and the time-step table in `doc/step_table.rst` (the shipped 20 ps step stays within 0.055 percent of the 2.5 ps result on every entry). CI's stage times are in `doc/ci_times.rst`: 1970 s under `taskset -c 2-7` and 2320 s under `taskset -c 0,1`, both of commit 2461502, in clean clones with an empty HOME, run side by side. Both exited with 0 and ended with SIGNOFF OPEN (logic open on PAD under its 'tool:' row).
 
 ## Layout
 
