@@ -554,4 +554,4 @@ each with the case that showed it.
      - The corner is left out of the written library and stands on the pending list with its
        error. The build and the CI build leave out a missing corner only where the list names
        it, and fail on a listed corner that no longer misses.
-     - ``samplecap build --ci`` in CI, ``signoff/pending`` row ``samplecap:corner:tt_025C_1v40``
+     - ``samplecap build --ci`` in CI, ``signoff/pending`` row ``gpiov2:liberty:tt_025C_1v40/present``

@@ -3,6 +3,7 @@ import functools
 import hashlib
 import math
 import os
+import re
 import sys
 import time
 
@@ -442,7 +443,8 @@ def corner_library(models, corner, index, generator):
 
 
 PENDING_FILE = os.path.join(ROOT, "signoff", "pending")
-CORNER_ROW = "samplecap:corner:"
+# signoff's own row for a corner of the lock that has no lib
+CORNER_ROW = re.compile(r"gpiov2:liberty:([A-Za-z0-9_]+)/present")
 
 
 def listed_corners(path=PENDING_FILE):
@@ -452,7 +454,7 @@ def listed_corners(path=PENDING_FILE):
             keys = [line.split()[0] for line in handle if line.strip() and not line.startswith("#")]
     except OSError as error:
         raise BuildFailed(f"pending list {path} not read: {error}") from None
-    return {key[len(CORNER_ROW):] for key in keys if key.startswith(CORNER_ROW)}
+    return {match.group(1) for match in map(CORNER_ROW.fullmatch, keys) if match}
 
 
 def write_corner_libraries(models, process, index, build_dir, generator, leave_out=()):

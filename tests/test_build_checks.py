@@ -1107,7 +1107,9 @@ def test_a_listed_corner_that_no_longer_misses_fails(tmp_path, monkeypatch, list
 
 def test_listed_corners_are_read_from_the_pending_list(tmp_path):
     path = tmp_path / "pending"
-    path.write_text("# rows\n\nsamplecap:corner:nokit_025C_1v40    misses\n"
+    path.write_text("# rows\n\ngpiov2:liberty:nokit_025C_1v40/present    misses\n"
+                    "gpiov2:liberty:nokit_100C_1v40    no item\n"
+                    "gpiov2:logic:nokit_n40C_1v95/present    another check\n"
                     "samplecap:sram    not built yet\n")
     assert READ_LISTED(str(path)) == {"nokit_025C_1v40"}
     with pytest.raises(build.BuildFailed, match="pending list .* not read"):

@@ -28,7 +28,7 @@ The first runs the main job for the tt process. It extracts the pad from the kit
 
 `signoff` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which also lists every part of the design not built yet, and no release is cut while it holds a row.
 
-`signoff/gpiov2.limits.toml` is the locked part of the specification, copied into the project from the lock. `signoff run` compares it with the lock itself.
+`signoff/gpiov2.limits.toml` and `signoff/hd.limits.toml` are the locked part of the specification, copied into the project from the lock. `signoff run` compares them with the lock itself. The first names the pad's four corners (tt_025C_1v80, tt_025C_1v40, ss_100C_1v40 and ff_n40C_1v95) without a lib, and `signoff/gpiov2.toml` gives each written corner its lib and a [[rebuilt]] entry. A corner that is not written stands in `signoff/pending` as `gpiov2:liberty:NAME/present` with its reason. The second holds the corners of the driver cells and is included by no configuration until they are built.
 
 ## Netlist views
 
@@ -59,7 +59,7 @@ The views table `char/tt_025C_1v80.csv` keeps direct runs of the three netlist v
 
 ## CI build
 
-`samplecap build --ci --process tt` does not sample again. It checks that both tables were made by the current netlist views, decks and measurement code, refits every surrogate from the table, and writes each corner's Liberty on the table's index. It then runs the fixed CI sample of 8 runs in one pool: 4 table rows at start points (OUT, DM[0], ENABLE_H and PAD), which must reproduce within 0.5 percent, and 4 Liberty hold-out points afresh (OUT and PAD at tt_025C_1v80, DM[0] and HLD_H_N at tt_025C_1v40). Every refitted surrogate is compared with every surrogate hold-out row, and every written Liberty file, read back, with every Liberty hold-out row and the fresh runs. Both comparisons are gates with the bound of 5 percent or 0.1 fF, and the build fails when one misses. A corner whose Liberty misses is left out of the written library only where the pending list names it (`samplecap:corner:NAME`) with its measured error, and a corner on that list whose Liberty no longer misses fails the build too.
+`samplecap build --ci --process tt` does not sample again. It checks that both tables were made by the current netlist views, decks and measurement code, refits every surrogate from the table, and writes each corner's Liberty on the table's index. It then runs the fixed CI sample of 8 runs in one pool: 4 table rows at start points (OUT, DM[0], ENABLE_H and PAD), which must reproduce within 0.5 percent, and 4 Liberty hold-out points afresh (OUT and PAD at tt_025C_1v80, DM[0] and HLD_H_N at tt_025C_1v40). Every refitted surrogate is compared with every surrogate hold-out row, and every written Liberty file, read back, with every Liberty hold-out row and the fresh runs. Both comparisons are gates with the bound of 5 percent or 0.1 fF, and the build fails when one misses. A corner whose Liberty misses is left out of the written library only where the pending list names it (`gpiov2:liberty:NAME/present`, signoff's own row for a corner without a lib) with its measured error, and a corner on that list whose Liberty no longer misses fails the build too.
 
 ## Checks
 
