@@ -75,11 +75,16 @@ class Context:
         return cache.cache_key(text, self.included, self.ngspice_version,
                                self.measurement_version), text
 
-    def run(self, points, use_cache=True, stage="runs"):
-        """Outcomes of the points, from the cache where present; new results go into the cache."""
+    def run(self, points, use_cache=True, stage="runs", committed=None):
+        """Outcomes of the points: a committed run with the same deck key, else from the cache
+        where present; new results go into the cache."""
         keys = [self.key(point)[0] for point in points]
         outcomes, missing = {}, []
         for number, (point, key) in enumerate(zip(points, keys)):
+            taken = (committed or {}).get(key[:table.DECK_KEY_DIGITS])
+            if taken is not None:
+                outcomes[number] = taken
+                continue
             stored = self.cache.get(key) if use_cache else None
             if stored is None:
                 missing.append(number)
@@ -343,12 +348,18 @@ def sweep_table_path(process, root=ROOT):
     return os.path.join(root, "char", f"{process}.csv")
 
 
-def models_path(build_dir, process):
-    return os.path.join(build_dir, "surrogate", f"{process}.json")
+def models_path(process, root=ROOT):
+    """The committed hyperparameters of a process's surrogates, beside its sweep table."""
+    return os.path.join(root, "char", f"{process}.json")
 
 
 def liberty_path(build_dir, corner_name):
     return os.path.join(build_dir, "lib", corner_name, "samplecap_gpiov2.lib")
+
+
+def staged_path(build_dir, corner_name):
+    """Where a corner's Liberty is written before the hold-out gates judge it."""
+    return os.path.join(build_dir, "staging", "lib", corner_name, "samplecap_gpiov2.lib")
 
 
 class Stages:
@@ -387,10 +398,11 @@ def holdout_specs(process):
     return specs
 
 
-def run_specs(context, specs, role, stage):
-    """Table rows of (pin, condition, label) specs, from the cache where present."""
+def run_specs(context, specs, role, stage, committed=None):
+    """Table rows of (pin, condition, label) specs, from the committed runs or the cache where
+    present."""
     points = [context.sweep_point(pin, condition, label) for pin, condition, label in specs]
-    outcomes, keys = context.run(points, stage=stage)
+    outcomes, keys = context.run(points, stage=stage, committed=committed)
     rows = []
     for number, (point, outcome, key) in enumerate(zip(points, outcomes, keys)):
         text = table.sweep_row(point, role, outcome, key)
@@ -447,33 +459,72 @@ PENDING_FILE = os.path.join(ROOT, "signoff", "pending")
 CORNER_ROW = re.compile(r"gpiov2:liberty:([A-Za-z0-9_]+)/present")
 
 
-def listed_corners(path=PENDING_FILE):
-    """Corners that stand on the pending list, whose Liberty is left out of the release."""
+def pending_corners(path=PENDING_FILE):
+    """The reason of every corner that stands on the pending list, by corner."""
     try:
         with open(path) as handle:
-            keys = [line.split()[0] for line in handle if line.strip() and not line.startswith("#")]
+            lines = [line.split(None, 1) for line in handle
+                     if line.strip() and not line.startswith("#")]
     except OSError as error:
         raise BuildFailed(f"pending list {path} not read: {error}") from None
-    return {match.group(1) for match in map(CORNER_ROW.fullmatch, keys) if match}
+    found = {}
+    for parts in lines:
+        match = CORNER_ROW.fullmatch(parts[0])
+        if match:
+            found[match.group(1)] = parts[1].strip() if len(parts) > 1 else ""
+    return found
+
+
+def listed_corners(path=PENDING_FILE):
+    """Corners that stand on the pending list, whose Liberty is left out of the release."""
+    return set(pending_corners(path))
 
 
 def write_corner_libraries(models, process, index, build_dir, generator, leave_out=()):
+    """Every corner's Liberty but those left out, written to the staging folder, where no user
+    or signoff reads it until its gates have passed."""
     paths = {}
     for corner in corners.process_corners(process):
         if corner.name in leave_out:
             continue
-        path = liberty_path(build_dir, corner.name)
+        path = staged_path(build_dir, corner.name)
         os.makedirs(os.path.dirname(path), exist_ok=True)
         liberty.write_library(corner_library(models, corner, index, generator), path)
         paths[corner.name] = path
     return paths
 
 
-def remove_left_out(paths, left_out):
-    """A corner whose Liberty misses a hold-out point is left out of the written library."""
-    for corner_name in left_out:
-        os.remove(paths[corner_name])
-    return {name: path for name, path in paths.items() if name not in left_out}
+def withdraw(build_dir, process):
+    """No corner of the process keeps a Liberty in build/lib."""
+    for corner in corners.process_corners(process):
+        path = liberty_path(build_dir, corner.name)
+        if os.path.exists(path):
+            os.remove(path)
+
+
+def release(staged, left_out, build_dir, process):
+    """The staged Liberty of every corner that passed its gates, moved into build/lib; a corner
+    left out keeps none there, nor does any corner of a process whose gates failed."""
+    withdraw(build_dir, process)
+    released = {}
+    for name, path in staged.items():
+        if name in left_out:
+            continue
+        target = liberty_path(build_dir, name)
+        os.makedirs(os.path.dirname(target), exist_ok=True)
+        os.replace(path, target)
+        released[name] = target
+    return released
+
+
+def judged(build_dir, process, gates):
+    """Runs the gates on the staged Liberty; on a miss no corner of the process is left in
+    build/lib."""
+    try:
+        return gates()
+    except ProjectError:
+        withdraw(build_dir, process)
+        raise
 
 
 def sweep_hashes(context):
@@ -492,10 +543,80 @@ def stop_header(stops, rows):
     return header
 
 
-def process_build(context, generator, out=sys.stdout):
+TABLE_RULES = (("attempt_limit", sweep.ATTEMPT_LIMIT), ("deviation_limit", sweep.DEVIATION_LIMIT),
+               ("batch", sweep.BATCH), ("start_seed", sweep.START_SEED),
+               ("holdout_seed", holdout.SEED))
+
+
+def rule_problems(header):
+    """The sampler's limits, batch and seeds that the table header records, against the code's."""
+    problems = []
+    for name, value in TABLE_RULES:
+        written = header.get(name)
+        try:
+            same = written is not None and type(value)(written) == value
+        except ValueError:
+            same = False
+        if not same:
+            problems.append(f"{name} (table {written}, sampler {value})")
+    return problems
+
+
+def index_text(index):
+    return " ".join(f"{tr:g}" for tr in index)
+
+
+def unchecked_text(unchecked):
+    return " ".join(f"{left:g}-{right:g}" for left, right in unchecked) or "none"
+
+
+def index_problems(header, models, process):
+    """The table's index and unchecked intervals against the refinement of the given models."""
+    index, unchecked = refine_index(models, corners.process_corners(process))
+    problems = []
+    if header.get("index") != index_text(index):
+        problems.append(f"index (table {header.get('index')}, refinement {index_text(index)})")
+    if header.get("unchecked_intervals") != unchecked_text(unchecked):
+        problems.append(f"unchecked_intervals (table {header.get('unchecked_intervals')}, "
+                        f"refinement {unchecked_text(unchecked)})")
+    return problems
+
+
+def row_outcome(row):
+    """A committed table row as the outcome of its run."""
+    if row["status"] == "ok":
+        figures = {name: float(row[name]) for name in table.SWEEP_FIGURES}
+        current = float(row["driver_off_current"]) if row["driver_off_current"] else None
+        return runner.Outcome(True, figures, driver_off_current=current)
+    return runner.Outcome(False, message=row["message"])
+
+
+def committed_runs(context, process, out):
+    """The runs of the committed sweep table by deck key, where the table was made by the current
+    netlist, decks and measurement code; none where it was not, or where there is no table."""
+    path = sweep_table_path(process)
+    if not os.path.exists(path):
+        print(f"samplecap: no committed table {path}, so every run is measured", file=out)
+        return {}
+    header, body = table.header_and_body(path, "sweep table")
+    differ = hash_problems(header, sweep_hashes(context))
+    if differ:
+        print(f"samplecap: {path} was made by other sources ({', '.join(differ)}), so every run "
+              f"is measured", file=out)
+        return {}
+    rows = table.body_rows(path, body, table.SWEEP_COLUMNS, lambda row, where: (
+        table.parse_sweep_row(row, where), row)[1])
+    print(f"samplecap: {path} was made by the current netlist, decks and measurement code, so "
+          f"its {len(rows)} runs are taken as they stand (--fresh measures every run again)",
+          file=out, flush=True)
+    return {row["deck_key"]: row_outcome(row) for row in rows}
+
+
+def process_build(context, generator, out=sys.stdout, fresh=False):
     """Hold-out points, start points and active sampling of every pin at the context's process,
     then the table, the fitted models and the Liberty of every corner of the process; fails
-    when a surrogate or a Liberty file misses a hold-out point."""
+    when a surrogate or a Liberty file misses a hold-out point. The runs of a committed table
+    made by the current sources are taken as they stand unless fresh is set."""
     from . import checks, surrogate
 
     process = context.corner.process
@@ -506,6 +627,7 @@ def process_build(context, generator, out=sys.stdout):
     held = holdout_specs(process)
     start = [(pin, condition, None) for condition in sweep.start_conditions() for pin in pins.DRIVEN]
     corner_names = [corner.name for corner in corners.process_corners(process)]
+    committed = {} if fresh else committed_runs(context, process, out)
 
     # the plan, before the first run
     print(f"samplecap: plan for process {process} on {context.jobs} workers, corners "
@@ -518,58 +640,56 @@ def process_build(context, generator, out=sys.stdout):
           file=out, flush=True)
 
     stages.start("start points")
-    rows = run_specs(context, start, "start", "start")
+    rows = run_specs(context, start, "start", "start", committed)
 
     stages.start("active sampling")
 
     def measure_batch(batch, round_number):
         specs = [(pin, condition, None) for pin, condition in batch]
-        return run_specs(context, specs, "sampled", f"sampling round {round_number}")
+        return run_specs(context, specs, "sampled", f"sampling round {round_number}", committed)
 
     rows, stops = sweep.sample(rows, measure_batch, surrogate.fit_pin, pins.DRIVEN, out=out)
 
     # no fit, index refinement or sampling step reads these rows
     stages.start("hold-out points")
-    rows += run_specs(context, held, "holdout", "hold-out")
+    rows += run_specs(context, held, "holdout", "hold-out", committed)
 
     stages.start("fit and index")
     models = surrogate.fit_all(rows)
     index, unchecked = refine_index(models, corners.process_corners(process))
-    print(f"samplecap: index {' '.join(f'{tr:g}' for tr in index)} ns", file=out, flush=True)
+    print(f"samplecap: index {index_text(index)} ns", file=out, flush=True)
 
     stages.start("table, models and Liberty")
     header = sweep_hashes(context)
     header.update({
         "process": process, "corners": " ".join(corner_names),
-        "index": " ".join(f"{tr:g}" for tr in index),
-        "unchecked_intervals": " ".join(f"{left:g}-{right:g}" for left, right in unchecked) or "none",
-        "start_seed": sweep.START_SEED, "holdout_seed": holdout.SEED,
-        "attempt_limit": sweep.ATTEMPT_LIMIT, "deviation_limit": sweep.DEVIATION_LIMIT,
-        "batch": sweep.BATCH,
+        "index": index_text(index), "unchecked_intervals": unchecked_text(unchecked),
+        **{name: value for name, value in TABLE_RULES},
     })
     header.update(stop_header(stops, rows))
     header.update(note_header({context.view: context.netlist_summary}))
     path = sweep_table_path(process)
     table.write_table(path, header, [row["text"] for row in rows], table.SWEEP_COLUMNS)
     parsed = table.read_sweep_table(path)[1]
-    model_file = models_path(context.build_dir, process)
-    os.makedirs(os.path.dirname(model_file), exist_ok=True)
-    surrogate.save_models(models, parsed, model_file, process)
-    libraries = write_corner_libraries(models, process, index, context.build_dir, generator)
+    surrogate.save_models(models, parsed, models_path(process), process)
+    staged = write_corner_libraries(models, process, index, context.build_dir, generator)
 
     stages.start("hold-out comparison")
-    left_out = checks.holdout_gates(models, parsed, libraries, process)
-    libraries = remove_left_out(libraries, left_out)
+    left_out = judged(context.build_dir, process,
+                      lambda: checks.holdout_gates(models, parsed, staged, process))
+    libraries = release(staged, left_out, context.build_dir, process)
     stages.end()
     print(f"samplecap: process build took {time.monotonic() - started:.0f} s", file=out, flush=True)
     return path, libraries
 
 
 def ci_process_build(context, generator, out=sys.stdout):
-    """The committed sweep table must come from the current netlist, decks and code. Every
-    surrogate is fitted again from it and every corner's Liberty written on its index; the
-    fixed CI sample (reproduction rows and fresh Liberty hold-out points) runs in one pool; the
-    surrogates and the Liberty are compared with every stored hold-out row and the fresh runs."""
+    """The committed sweep table must come from the current netlist, decks, code and sampler.
+    Every posterior is recomputed from it with the committed hyperparameters, its index must be
+    the refinement of those models, and every corner's Liberty is written on it; the fixed CI
+    sample (reproduction rows and fresh Liberty hold-out points) runs in one pool; the surrogates
+    and the Liberty are compared with every stored hold-out row and the fresh runs, and only the
+    corners that pass reach build/lib."""
     from . import checks, surrogate
 
     process = context.corner.process
@@ -589,17 +709,29 @@ def ci_process_build(context, generator, out=sys.stdout):
     print(f"samplecap: {len(rows)} rows of {sweep_table_path(process)} were made by the current "
           f"netlist, decks and measurement code", file=out, flush=True)
 
-    stages.start("refit")
-    models = surrogate.fit_all(rows)
-    model_file = models_path(context.build_dir, process)
-    os.makedirs(os.path.dirname(model_file), exist_ok=True)
-    surrogate.save_models(models, rows, model_file, process)
+    stages.start("table rules")
+    differ = rule_problems(header)
+    if differ:
+        raise BuildFailed("the table's sampling rules differ from the sampler's: "
+                          + ", ".join(differ))
+
+    stages.start("posteriors")
+    try:
+        models = surrogate.load_models(models_path(process), rows, process)
+    except surrogate.SurrogateError as error:
+        raise BuildFailed(f"surrogates not loaded: {error}") from None
+
+    stages.start("index")
+    differ = index_problems(header, models, process)
+    if differ:
+        raise BuildFailed("the table's index is not the refinement of its models: "
+                          + ", ".join(differ))
 
     stages.start("Liberty")
-    paths = write_corner_libraries(models, process, table.index_of(header), context.build_dir,
-                                   generator)
-    for corner_name, path in paths.items():
-        print(f"liberty: {path}", file=out, flush=True)
+    staged = write_corner_libraries(models, process, table.index_of(header), context.build_dir,
+                                    generator)
+    for corner_name, path in staged.items():
+        print(f"liberty, staged: {path}", file=out, flush=True)
 
     stages.start("CI sample")
     reproduced = checks.reproduction_rows(rows)
@@ -615,14 +747,18 @@ def ci_process_build(context, generator, out=sys.stdout):
         checks.report_reproduction(reproduced, outcomes[:len(reproduced)])
     except checks.CheckFailed as error:
         missed.append(str(error))
+    left_out = set()
     try:
-        left_out = checks.holdout_gates(models, rows, paths, process,
+        left_out = checks.holdout_gates(models, rows, staged, process,
                                         checks.fresh_rows(fresh, outcomes[len(reproduced):]))
-        paths = remove_left_out(paths, left_out)
     except checks.CheckFailed as error:
         missed.append(str(error))
+    if missed:
+        withdraw(context.build_dir, process)
+        raise BuildFailed("\n".join(missed))
+    paths = release(staged, left_out, context.build_dir, process)
+    for corner_name, path in paths.items():
+        print(f"liberty: {path}", file=out, flush=True)
     stages.end()
     print(f"samplecap: CI build took {time.monotonic() - started:.0f} s", file=out, flush=True)
-    if missed:
-        raise BuildFailed("\n".join(missed))
     return paths

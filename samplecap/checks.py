@@ -1,7 +1,9 @@
 import math
 import os
+import re
 import sys
 import time
+from dataclasses import dataclass
 
 from . import bound, build, corners, deck, holdout, kit, liberty, measure, netlist, pins
 from . import sweep, table
@@ -38,20 +40,20 @@ def sweep_table(process):
 
 
 def fitted_models(context, rows):
-    """The surrogates that the CI build fitted, refitted from the table with their stored
+    """The surrogates of the table, each posterior recomputed with the committed
     hyperparameters."""
     from . import surrogate
     process = context.corner.process
     try:
-        return surrogate.load_models(build.models_path(context.build_dir, process), rows, process)
+        return surrogate.load_models(build.models_path(process), rows, process)
     except surrogate.SurrogateError as error:
         raise CheckFailed(f"surrogates not loaded: {error}") from None
 
 
 def written_libraries(context, header, models, leave_out=None):
     """The Liberty of every corner of the process but those the pending list leaves out, written
-    afresh from the surrogates on the table's index by the current writer, then read back with
-    every measured pin's figures."""
+    afresh from the surrogates on the table's index by the current writer to the staging folder,
+    then read back with every measured pin's figures."""
     leave_out = build.listed_corners() if leave_out is None else leave_out
     generator = f"samplecap build --process {context.corner.process}"
     try:
@@ -150,33 +152,35 @@ def holdout_row(rows, pin, condition):
 
 
 def unseen_problems(parsed, compared):
-    """Rows past the bound, and the worst row of each pin class as (share, label, figure,
-    measured, predicted)."""
-    problems, worst_by_class = [], {}
+    """Measured rows past the bound, rows that cannot be judged (a failed run, or a Liberty that
+    cannot be interpolated at the row), and the worst row of each pin class as (share, label,
+    figure, measured, predicted)."""
+    missed, unjudged, worst_by_class = [], [], {}
     for row in compared:
         label = f"{row['pin']} at {row['tr_ns']:g} ns ({row['role']})"
         if row["status"] != "ok":
-            problems.append(f"{label}: run failed: {row['message']}")
+            unjudged.append(f"{label}: run failed, so it cannot be judged: {row['message']}")
             continue
         try:
             share, (figure, measured, predicted) = compare_row(parsed, row, build.LIBERTY_CURVES)
         except (LibertyError, ValueError) as error:
-            problems.append(f"{label}: not compared: {error}")
+            unjudged.append(f"{label}: not compared: {error}")
             continue
         pin_class = pins.PIN_BY_NAME[row["pin"]].pin_class
         if share > worst_by_class.get(pin_class, (-1.0,))[0]:
             worst_by_class[pin_class] = (share, label, figure, measured, predicted)
         if share > 1.0:
-            problems.append(f"{label}: {figure} measured {measured:.4f} fF, "
-                            f"Liberty {predicted:.4f} fF")
-    return problems, worst_by_class
+            missed.append(f"{label}: {figure} measured {measured:.4f} fF, "
+                          f"Liberty {predicted:.4f} fF")
+    return missed, worst_by_class, unjudged
 
 
 def surrogate_problems(models, rows, process):
     """Every surrogate hold-out point of the process against every fitted figure: problems, the
-    worst of each pin class, and the number of points compared."""
+    worst of each pin class, and the number of points compared. A missing or failed hold-out run
+    cannot be judged, and is a problem."""
     from . import surrogate
-    problems, worst_by_class, compared, judged = [], {}, 0, set()
+    problems, worst_by_class, compared = [], {}, 0
     for listed in listed_holdout("surrogate"):
         if listed["process"] != process:
             continue
@@ -187,10 +191,10 @@ def surrogate_problems(models, rows, process):
             problems.append(f"{label}: hold-out point missing from the table")
             continue
         if row["status"] != "ok":
-            print(f"  not compared: {label} (holdout) failed: {row['message']}")
+            problems.append(f"{label}: hold-out run failed, so it cannot be judged: "
+                            f"{row['message']}")
             continue
         compared += 1
-        judged.add(listed["pin"])
         model = models[listed["pin"]]
         for figure in surrogate.FIGURES:
             predicted = float(model.predict([condition], figure)[0][0])
@@ -204,8 +208,6 @@ def surrogate_problems(models, rows, process):
             if share > 1.0:
                 problems.append(f"{label}: {figure} measured {row[figure]:.4f} fF, surrogate "
                                 f"{predicted:.4f} fF")
-    problems += [f"{pin}: no surrogate hold-out run of the pin succeeded"
-                 for pin in models if pin not in judged]
     return problems, worst_by_class, compared
 
 
@@ -226,44 +228,68 @@ def liberty_rows(rows, corner_name):
     return found, problems
 
 
+def error_text(share, measured, predicted):
+    """A miss as the pending list states it: percent of the measured value and share of the
+    bound, each to two decimals."""
+    return f"{100 * abs(predicted - measured) / abs(measured):.2f} percent, {share:.2f} of the bound"
+
+
 def print_worst(title, worst_by_class, source):
     for pin_class, (share, label, figure, measured, predicted) in sorted(worst_by_class.items()):
-        error = 100 * abs(predicted - measured) / abs(measured)
         print(f"  worst {pin_class}: {label} {figure}: measured {measured:.4f} fF, {source} "
-              f"{predicted:.4f} fF ({error:.2f} percent, {share:.2f} of the bound)")
+              f"{predicted:.4f} fF ({error_text(share, measured, predicted)})")
+
+
+@dataclass
+class CornerVerdict:
+    missing: list           # hold-out rows absent from the table: the gate fails, listed or not
+    unjudged: list          # failed runs, which keep the corner out of the release
+    missed: list            # measured points past the bound
+    worst: tuple            # (share, label, figure, measured, predicted) of the worst point
 
 
 def liberty_unseen(parsed_by_corner, paths, rows, extra=None):
-    """Every written corner against its stored Liberty hold-out runs, and any extra rows by
-    corner; returns the problems by corner."""
-    problems = {}
+    """Every written corner against its stored Liberty hold-out runs, and any extra rows (fresh
+    runs) by corner; returns a verdict by corner."""
+    verdicts = {}
     for corner_name, parsed in parsed_by_corner.items():
         stored, missing = liberty_rows(rows, corner_name)
-        # a failed run holds no figures to compare; it is named, and every pin must keep one
-        # run that succeeded at the corner
-        compared = [row for row in stored if row["status"] == "ok"]
-        for row in stored:
-            if row["status"] != "ok":
-                print(f"  not compared at {corner_name}: {row['pin']} at {row['tr_ns']:g} ns "
-                      f"(holdout) failed: {row['message']}")
-        judged = {row["pin"] for row in compared}
-        missing += [f"{pin}: no Liberty hold-out run of the pin succeeded" for pin in pins.DRIVEN
-                    if pin not in judged]
-        compared += (extra or {}).get(corner_name, [])
-        missed, worst_by_class = unseen_problems(parsed, compared)
-        problems[corner_name] = [f"{corner_name}: {line}" for line in missing + missed]
-        failed = sum(1 for row in stored if row["status"] != "ok")
-        print(f"Liberty unseen points at {corner_name}: {len(compared)} compared with "
-              f"{paths[corner_name]}, {failed} failed hold-out runs not compared")
+        compared = stored + (extra or {}).get(corner_name, [])
+        missed, worst_by_class, unjudged = unseen_problems(parsed, compared)
+        worst = max(worst_by_class.values(), key=lambda entry: entry[0], default=None)
+        verdicts[corner_name] = CornerVerdict(
+            [f"{corner_name}: {line}" for line in missing],
+            [f"{corner_name}: {line}" for line in unjudged],
+            [f"{corner_name}: {line}" for line in missed], worst)
+        judged = len(compared) - len(unjudged)
+        print(f"Liberty unseen points at {corner_name}: {judged} of {len(compared)} compared with "
+              f"{paths[corner_name]}, {len(unjudged)} not judged, {len(missing)} missing")
         print_worst("Liberty", worst_by_class, "Liberty")
-    return problems
+    return verdicts
+
+
+STATED_ERROR = re.compile(r"(\d+\.\d\d) percent, (\d+\.\d\d) of the bound")
+
+
+def stated_error_problem(corner_name, reason, worst):
+    """The pending row of a left-out corner must state the worst error that was measured."""
+    stated = STATED_ERROR.findall(reason)
+    measured = error_text(worst[0], worst[3], worst[4])
+    if len(stated) != 1:
+        return (f"{corner_name}: its pending row must state its worst measured error once, as "
+                f"'{measured}', and states {len(stated)}")
+    if f"{stated[0][0]} percent, {stated[0][1]} of the bound" != measured:
+        return (f"{corner_name}: its pending row states {stated[0][0]} percent, {stated[0][1]} of "
+                f"the bound, but the worst measured point is {worst[1]} {worst[2]} at {measured}")
+    return None
 
 
 def holdout_gates(models, rows, paths, process, extra=None, listed=None):
     """The surrogate and Liberty unseen-point checks from the stored hold-out rows; extra holds
-    fresh runs by corner. A corner whose Liberty misses is left out of the release and must
-    stand on the pending list, and a corner on the list must miss. Returns the corners left
-    out."""
+    fresh runs by corner. A missing hold-out row fails at every corner. A corner whose measured
+    Liberty misses, or with a run that cannot be judged, is left out of the release only where
+    the pending list names it (listed maps each corner to its row's reason), and a listing must
+    rest on a measured miss whose worst error the row states. Returns the corners left out."""
     problems, worst_by_class, compared = surrogate_problems(models, rows, process)
     print(f"surrogate unseen points of process {process}: {compared} compared")
     print_worst("surrogate", worst_by_class, "surrogate")
@@ -275,19 +301,26 @@ def holdout_gates(models, rows, paths, process, extra=None, listed=None):
             raise CheckFailed(f"unseen-point check missed: Liberty {path} not read: {error}") \
                 from None
         measured_figures(parsed[corner_name], path)
-    by_corner = liberty_unseen(parsed, paths, rows, extra)
-    listed = build.listed_corners() if listed is None else listed
+    verdicts = liberty_unseen(parsed, paths, rows, extra)
+    listed = build.pending_corners() if listed is None else listed
     left_out = set()
-    for corner_name, missed in by_corner.items():
-        if missed and corner_name in listed:
+    for corner_name, verdict in verdicts.items():
+        problems += verdict.missing
+        if corner_name not in listed:
+            problems += verdict.missed + verdict.unjudged
+        elif not verdict.missed:
+            problems.append(f"{corner_name} stands on the pending list, but none of its measured "
+                            f"hold-out points misses" + (
+                                f" (runs that cannot be judged keep it out of the release, but "
+                                f"do not make a miss: {'; '.join(verdict.unjudged)})"
+                                if verdict.unjudged else ""))
+        else:
+            stated = stated_error_problem(corner_name, listed[corner_name], verdict.worst)
+            if stated:
+                problems.append(stated)
             left_out.add(corner_name)
             print(f"{corner_name} is left out of the written library, as the pending list says, "
-                  f"because its Liberty misses:\n  " + "\n  ".join(missed))
-        elif missed:
-            problems += missed
-        elif corner_name in listed:
-            problems.append(f"{corner_name} stands on the pending list, but its Liberty misses no "
-                            f"hold-out point")
+                  f"because its Liberty misses:\n  " + "\n  ".join(verdict.missed + verdict.unjudged))
     if problems:
         raise CheckFailed("unseen-point check missed:\n  " + "\n  ".join(problems))
     print("unseen-point check passed" + (f" for {', '.join(sorted(set(paths) - left_out))}"
@@ -328,7 +361,7 @@ def check_unseen(context, fresh=False):
         chosen = fresh_holdout_points(context)
         outcomes, _ = context.run([point for _, point in chosen], use_cache=False, stage="unseen")
         extra = fresh_rows(chosen, outcomes)
-    build.remove_left_out(paths, holdout_gates(models, rows, paths, context.corner.process, extra))
+    holdout_gates(models, rows, paths, context.corner.process, extra)
 
 
 # RISE AND FALL ORDER

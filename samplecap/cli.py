@@ -33,7 +33,13 @@ def command_holdout(arguments):
 def command_build(arguments):
     started = time.monotonic()
     if arguments.views:
+        if arguments.fresh:
+            print("--fresh goes with the process build only", file=sys.stderr)
+            return 2
         return command_views(arguments, started)
+    if arguments.ci and arguments.fresh:
+        print("--fresh does not go with --ci, which reruns only its fixed sample", file=sys.stderr)
+        return 2
     # the process's first corner names the models; every corner of the process is written
     corner_name = corners.process_corners(arguments.process)[0].name
     context = build.Context(corner_name, arguments.jobs)
@@ -41,7 +47,7 @@ def command_build(arguments):
     if arguments.ci:
         build.ci_process_build(context, generator)
         return 0
-    table_path, libraries = build.process_build(context, generator)
+    table_path, libraries = build.process_build(context, generator, fresh=arguments.fresh)
     print(f"table: {table_path}")
     for corner_name, path in libraries.items():
         print(f"liberty: {path}")
@@ -134,6 +140,9 @@ def dispatch(argv=None):
                           "and write the Liberty from them")
     sub.add_argument("--views", action="store_true",
                      help="the direct runs of every netlist view at --corner, for the report")
+    sub.add_argument("--fresh", action="store_true",
+                     help="measure every run again, even where the committed table was made by "
+                          "the current netlist, decks and measurement code")
     add("steps", command_steps, "measure the time-step table")
     add("holdout", command_holdout, "draw the surrogate and Liberty hold-out points (seed 11)")
     sub = add("cost", command_cost, "time one OUT and one PAD run of each view, then signoff")

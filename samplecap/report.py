@@ -225,8 +225,8 @@ def write_results(corner_name, command):
 
 STOP_FIELDS = {"deviation": 4, "attempts": 3, "grid": 3}    # fields of a sampling_ header entry
 PAGE_WIDTH = 100                   # characters of a paragraph line
-FIT_FIRST = ("Run samplecap build --ci first, which fits the surrogates from the committed table "
-             "and writes the Liberty of every corner.")
+FIT_FIRST = ("Run samplecap build --ci first, which recomputes the surrogates from the committed "
+             "table and hyperparameters and writes the Liberty of every corner.")
 
 
 class ReportError(ProjectError):
@@ -556,8 +556,7 @@ def surrogate_text(process, header, rows, models, libraries, command):
 def fitted_models(process, rows, build_dir):
     from . import surrogate
     try:
-        return surrogate.load_models(build.models_path(build_dir, process), rows, process,
-                                     pins.DRIVEN)
+        return surrogate.load_models(build.models_path(process), rows, process, pins.DRIVEN)
     except surrogate.SurrogateError as error:
         raise ReportError(f"surrogates not loaded: {error}. {FIT_FIRST}") from None
 
@@ -599,11 +598,78 @@ def read_libraries(process, header, models, build_dir):
     return libraries
 
 
+def holdout_conditions(process, pin_names):
+    """Every hold-out condition of each pin: surrogate points of the process and Liberty points
+    at its corners, with a label."""
+    found = {pin: [] for pin in pin_names}
+    for listed in checks.listed_holdout("surrogate"):
+        if listed["process"] == process and listed["pin"] in found:
+            condition = sweep.Condition(listed["tr_ns"], listed["vccd"], listed["temp"])
+            found[listed["pin"]].append((condition, condition.label()))
+    names = {corner.name for corner in corners.process_corners(process)}
+    for listed in checks.listed_holdout("liberty"):
+        if listed["corner"] in names and listed["pin"] in found:
+            condition = sweep.corner_condition(listed["corner"], listed["tr_ns"])
+            found[listed["pin"]].append((condition, f"{listed['tr_ns']:g} ns at {listed['corner']}"))
+    return found
+
+
+def optima_entries(rows, models, process, pin_names):
+    """Every other optimum of the likelihood of a Liberty curve within OPTIMA_GAP of the committed
+    model's: both log likelihoods and the largest difference between their predictions at the
+    pin's hold-out points, as (pin, curve, committed, other, percent, share, point)."""
+    from . import surrogate
+    points = holdout_conditions(process, pin_names)
+    entries = []
+    for pin in pin_names:
+        units = np.array([sweep.to_unit(condition) for condition, _ in points[pin]])
+        for curve in build.LIBERTY_CURVES:
+            committed = models[pin].figures[curve]
+            likelihood = float(committed.regressor.log_marginal_likelihood_value_)
+            values = committed.predict(units)[0]
+            for other_likelihood, other in surrogate.optima(rows, pin, curve):
+                if (np.allclose(other.regressor.kernel_.theta, committed.regressor.kernel_.theta,
+                                atol=surrogate.OPTIMA_SAME)
+                        or likelihood - other_likelihood > surrogate.OPTIMA_GAP):
+                    continue
+                moved = other.predict(units)[0]
+                shares = np.abs(moved - values) / np.maximum(
+                    bound.BOUND_FRACTION * np.abs(values), bound.BOUND_FF)
+                worst = int(np.argmax(shares))
+                entries.append((pin, curve, likelihood, other_likelihood,
+                                100 * abs(moved[worst] - values[worst]) / abs(values[worst]),
+                                float(shares[worst]), points[pin][worst][1]))
+    return entries
+
+
+def optima_text(entries):
+    from . import surrogate
+    lines = ["Other optima of the likelihood", "-" * 30, ""]
+    lines += paragraph(
+        "The full build optimises each Gaussian process's hyperparameters, and CI recomputes every "
+        "posterior from the committed ones, because the optimiser's result depends on the "
+        "machine's floating point. To show how settled each Liberty curve is, its likelihood is "
+        f"optimised again from the kernel's own start and {surrogate.OPTIMA_STARTS - 1} fixed "
+        f"random starts (seed {surrogate.OPTIMA_SEED}). Every other optimum whose log likelihood "
+        f"lies within {surrogate.OPTIMA_GAP:g} of the committed model's is listed with the "
+        "largest difference between its predictions and the committed model's at the pin's "
+        "hold-out points, in percent of the committed value and as a share of the bound.")
+    if not entries:
+        return lines + paragraph("No curve has such an optimum.")
+    return lines + list_table(
+        ["pin", "curve", "log likelihood, committed", "log likelihood, other",
+         "largest difference (percent)", "share of the bound", "at"],
+        [[pin, curve, f"{first:.2f}", f"{second:.2f}", f"{percent:.2f}", f"{share:.2f}", where]
+         for pin, curve, first, second, percent, share, where in entries]) + [""]
+
+
 def write_surrogate(process, command, build_dir, doc_dir=None):
     header, rows = checks.sweep_table(process)
     models = fitted_models(process, rows, build_dir)
     libraries = read_libraries(process, header, models, build_dir)
     text = surrogate_text(process, header, rows, models, libraries, command)
+    text = text.rstrip("\n") + "\n\n" + "\n".join(optima_text(
+        optima_entries(rows, models, process, pins.DRIVEN))).rstrip("\n") + "\n"
     path = os.path.join(doc_dir or os.path.join(build.ROOT, "doc"), f"surrogate_{process}.rst")
     with open(path, "w") as handle:
         handle.write(text)

@@ -4,6 +4,7 @@ import math
 import warnings
 
 import numpy as np
+import sklearn
 from sklearn.exceptions import ConvergenceWarning
 from sklearn.gaussian_process import GaussianProcessRegressor
 from sklearn.gaussian_process.kernels import RBF, ConstantKernel, WhiteKernel
@@ -17,6 +18,11 @@ FIGURES = ("c_rise", "c_fall", "c1_rise", "c2_rise", "c1_fall", "c2_fall",
 RANDOM_STATE = 0
 RESTARTS = 4                       # optimiser restarts from random hyperparameters
 LEAST_POINTS = 4                   # ok runs a pin needs before it is fitted
+# OTHER OPTIMA, FOR THE SURROGATE PAGE
+OPTIMA_STARTS = 8                  # optimiser runs: the kernel's own start, then fixed random ones
+OPTIMA_SEED = 0
+OPTIMA_SAME = 0.1                  # log hyperparameters this close name one optimum
+OPTIMA_GAP = 3.0                   # log likelihood within which a second optimum is reported
 
 
 class SurrogateError(ProjectError):
@@ -142,6 +148,32 @@ def fit_all(rows, pin_names=pins.DRIVEN):
     return {pin: fit_pin(rows, pin) for pin in pin_names}
 
 
+def optima(rows, pin, figure, starts=OPTIMA_STARTS, seed=OPTIMA_SEED):
+    """Distinct local optima of the log marginal likelihood of one pin and figure, each found by
+    the optimiser from one start, best first, as (log likelihood, model)."""
+    chosen = training_rows(rows, pin)
+    units = np.array([sweep.to_unit(condition_of(row)) for row in chosen])
+    values = [row[figure] for row in chosen]
+    bounds = kernel().bounds
+    generator = np.random.default_rng(seed)
+    found = []
+    for number in range(starts):
+        start = kernel().theta if number == 0 else generator.uniform(bounds[:, 0], bounds[:, 1])
+        targets = (np.asarray(values) - np.mean(values)) / (np.std(values) or 1.0)
+        regressor = GaussianProcessRegressor(kernel().clone_with_theta(start), normalize_y=False,
+                                             n_restarts_optimizer=0, random_state=RANDOM_STATE)
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore", ConvergenceWarning)
+            regressor.fit(units, targets)
+        theta = regressor.kernel_.theta
+        if any(np.allclose(theta, model.regressor.kernel_.theta, atol=OPTIMA_SAME)
+               for _, model in found):
+            continue
+        found.append((float(regressor.log_marginal_likelihood_value_),
+                      FigureModel(units, values, theta)))
+    return sorted(found, key=lambda entry: -entry[0])
+
+
 # FITTED MODELS ON DISK
 
 def rows_hash(rows):
@@ -155,17 +187,24 @@ def rows_hash(rows):
 
 
 def save_models(models, rows, path, process):
-    data = {"process": process, "training_sha256": rows_hash(rows),
+    """The fitted hyperparameters of every pin and figure, with the hash of the rows they fit and
+    the scikit-learn that fitted them."""
+    data = {"comment": f"hyperparameters of the Gaussian processes of process {process}, written "
+                       f"by samplecap build --process {process} from the table beside this file",
+            "process": process, "training_sha256": rows_hash(rows),
+            "scikit_learn": sklearn.__version__,
             "figures": list(FIGURES),
             "pins": {pin: {figure: model.figures[figure].theta for figure in FIGURES}
                      for pin, model in models.items()}}
     with open(path, "w") as handle:
         json.dump(data, handle, indent=1, sort_keys=True)
+        handle.write("\n")
 
 
 def load_models(path, rows, process, pin_names=pins.DRIVEN):
-    """Models refitted from the table with the stored hyperparameters; a missing, garbled or
-    stale file fails."""
+    """Every posterior recomputed from the table with the stored hyperparameters, without the
+    optimiser, whose result depends on the machine's floating point; a missing, garbled or stale
+    file fails, and so does another scikit-learn than the one that fitted them."""
     try:
         with open(path) as handle:
             data = json.load(handle)
@@ -176,6 +215,10 @@ def load_models(path, rows, process, pin_names=pins.DRIVEN):
         raise SurrogateError(f"fitted models {path} cannot be read: {error}") from None
     if not isinstance(data, dict) or data.get("process") != process:
         raise SurrogateError(f"{path}: not the fitted models of process {process}")
+    if data.get("scikit_learn") != sklearn.__version__:
+        raise SurrogateError(f"{path}: fitted with scikit-learn {data.get('scikit_learn')}, but "
+                             f"{sklearn.__version__} is installed (pyproject.toml pins the version "
+                             f"that made the table)")
     if data.get("figures") != list(FIGURES):
         raise SurrogateError(f"{path}: figures {data.get('figures')} are not {list(FIGURES)}")
     if data.get("training_sha256") != rows_hash(rows):

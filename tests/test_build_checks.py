@@ -19,6 +19,7 @@ from samplecap.sweep import Condition
 PROCESS = "tt"
 CORNER = corners.corner("tt_025C_1v80")
 READ_LISTED = build.listed_corners
+READ_PENDING = build.pending_corners
 LOW = corners.corner("tt_025C_1v40")
 CORNER_LIST = corners.process_corners(PROCESS)
 CORNER_NAMES = [corner.name for corner in CORNER_LIST]
@@ -104,6 +105,8 @@ def use_models(monkeypatch, models=None):
     models = models or fake_models()
     monkeypatch.setattr(checks, "fitted_models", lambda context, rows: models)
     monkeypatch.setattr(surrogate, "fit_all", lambda rows, pin_names=pins.DRIVEN: models)
+    monkeypatch.setattr(surrogate, "load_models",
+                        lambda path, rows, process, pin_names=pins.DRIVEN: models)
     return models
 
 
@@ -125,9 +128,10 @@ def views(monkeypatch):
 
 @pytest.fixture(autouse=True)
 def listed(monkeypatch):
-    """The corners that the pending list leaves out: none, unless a test names some."""
-    names = set()
-    monkeypatch.setattr(build, "listed_corners", lambda path=None: set(names))
+    """The corners that the pending list leaves out, each with its row's reason: none, unless a
+    test names some."""
+    names = {}
+    monkeypatch.setattr(build, "pending_corners", lambda path=None: dict(names))
     return names
 
 
@@ -138,6 +142,7 @@ def tables(tmp_path, monkeypatch):
     monkeypatch.setattr(build, "sweep_table_path",
                         lambda process, root=None: str(folder / f"{process}.csv"))
     monkeypatch.setattr(build, "table_path", lambda corner_name: str(folder / f"{corner_name}.csv"))
+    monkeypatch.setattr(build, "models_path", lambda process, root=None: str(folder / f"{process}.json"))
     return folder
 
 
@@ -202,13 +207,24 @@ class FakeContext:
                                tr_ns=condition.tr_ns, vccd=condition.vccd, vddio=sweep.VDDIO,
                                temp=condition.temp)
 
-    def run(self, points, use_cache=True, stage="runs"):
-        if self.outcomes is None:
-            raise AssertionError(f"run of {len(points)} points at stage {stage}")
-        self.stages.append(stage)
-        self.use_cache.append(use_cache)
-        self.points += list(points)
-        return [self.outcomes(point) for point in points], ["0" * 64] * len(points)
+    def run(self, points, use_cache=True, stage="runs", committed=None):
+        keys = [fake_key(point) for point in points]
+        taken = {number: (committed or {}).get(key[:table.DECK_KEY_DIGITS])
+                 for number, key in enumerate(keys)}
+        left = [point for number, point in enumerate(points) if taken[number] is None]
+        if left and self.outcomes is None:
+            raise AssertionError(f"run of {len(left)} points at stage {stage}")
+        if left:
+            self.stages.append(stage)
+            self.use_cache.append(use_cache)
+            self.points += left
+        return [taken[number] or self.outcomes(point) for number, point in enumerate(points)], keys
+
+
+def fake_key(point):
+    """A cache key of a fake point: its conditions, so that a committed row finds its run."""
+    text = f"{point.pin} {getattr(point, 'label', '')} {point.tr_ns} {point.vccd} {point.temp}"
+    return hashlib.sha256(text.encode()).hexdigest()
 
 
 # VIEWS TABLE
@@ -319,7 +335,8 @@ def sweep_rows(changes=None, failed=(), dropped=(), curves=rise_fall, extra=()):
 def sweep_header(**changes):
     """The header that the build writes; a change to None removes the entry."""
     entries = dict(context_hashes(), process=PROCESS, corners=" ".join(CORNER_NAMES),
-                   index=" ".join(f"{tr:g}" for tr in INDEX), unchecked_intervals="none")
+                   index=" ".join(f"{tr:g}" for tr in INDEX), unchecked_intervals="none",
+                   **{name: str(value) for name, value in build.TABLE_RULES})
     entries.update(changes)
     return {name: value for name, value in entries.items() if value is not None}
 
@@ -483,7 +500,8 @@ def test_each_corner_liberty_holds_the_surrogates_at_its_conditions(tmp_path):
     models = fake_models()
     build_dir = str(tmp_path / "build")
     paths = build.write_corner_libraries(models, PROCESS, list(INDEX), build_dir, "test")
-    assert paths == {name: build.liberty_path(build_dir, name) for name in CORNER_NAMES}
+    assert paths == {name: build.staged_path(build_dir, name) for name in CORNER_NAMES}
+    assert not os.path.exists(os.path.join(build_dir, "lib"))
     receivers = {}
     for corner in CORNER_LIST:
         figures = checks.measured_figures(read_library(paths[corner.name]), paths[corner.name])
@@ -504,39 +522,56 @@ def test_no_liberty_is_written_without_the_surrogate_of_every_pin(tmp_path):
     build_dir = str(tmp_path / "build")
     with pytest.raises(liberty.WriteError, match="measured pins without figures: SLOW"):
         build.write_corner_libraries(models, PROCESS, list(INDEX), build_dir, "test")
+    assert not os.path.exists(build.staged_path(build_dir, CORNER.name))
     assert not os.path.exists(build.liberty_path(build_dir, CORNER.name))
 
 
 # A FAILED HOLD-OUT RUN
 
-@pytest.mark.parametrize("point", [liberty_point("SLOW", LOW, "first"), surrogate_points("SLOW")[1][1]],
-                         ids=["Liberty", "surrogate"])
-def test_a_failed_holdout_run_is_named_and_the_pin_judged_by_its_other_run(tmp_path, monkeypatch,
-                                                                           capsys, point):
-    write_sweep(rows=sweep_rows(failed={("SLOW", point)}))
-    use_models(monkeypatch)
-    checks.check_unseen(FakeContext(tmp_path))
-    out = capsys.readouterr().out
-    assert f"SLOW at " in out and f"(holdout) failed: {FAILURE}" in out
-    assert f"{point.tr_ns:g}" in out
-    assert "unseen-point check passed" in out
+WORKER_DEATH = "worker died twice (exit code -9)"
+SELF_CHECK = "measurement: whole-edge charges disagree: rise 9.6401 fC, fall -9.58815 fC (0.54 percent)"
 
 
+def failed_rows(failures):
+    """Text rows of the sweep table in which the given (pin, condition) runs failed with the given
+    messages."""
+    rows = sweep_rows(failed=set(failures))
+    for entry in rows:
+        condition = Condition(float(entry["tr_ns"]), float(entry["vccd"]), float(entry["temp"]))
+        if (entry["pin"], condition) in failures:
+            entry["message"] = failures[(entry["pin"], condition)]
+    return rows
+
+
+@pytest.mark.parametrize("message", [WORKER_DEATH, SELF_CHECK], ids=["worker death", "self-check"])
 @pytest.mark.parametrize("kind", ["Liberty", "surrogate"])
-def test_a_pin_without_a_holdout_run_that_succeeded_fails(tmp_path, monkeypatch, capsys, kind):
-    if kind == "Liberty":
-        failed = {("SLOW", liberty_point("SLOW", LOW, "first")),
-                  ("SLOW", liberty_point("SLOW", LOW, "last"))}
-        expected = f"{LOW.name}: SLOW: no Liberty hold-out run of the pin succeeded"
-    else:
-        failed = {("SLOW", condition) for _, condition in surrogate_points("SLOW")}
-        expected = "SLOW: no surrogate hold-out run of the pin succeeded"
-    write_sweep(rows=sweep_rows(failed=failed))
+def test_a_failed_holdout_run_fails_the_gate(tmp_path, monkeypatch, capsys, kind, message):
+    point = liberty_point("SLOW", LOW, "first") if kind == "Liberty" \
+        else surrogate_points("SLOW")[1][1]
+    write_sweep(rows=failed_rows({("SLOW", point): message}))
     use_models(monkeypatch)
     with pytest.raises(checks.CheckFailed) as failure:
         checks.check_unseen(FakeContext(tmp_path))
-    assert expected in str(failure.value)
+    text = str(failure.value)
+    if kind == "Liberty":
+        assert f"{LOW.name}: SLOW at {point.tr_ns:g} ns (holdout): run failed, so it cannot be " \
+               f"judged: {message}" in text
+    else:
+        assert f"SLOW at {point.label()}: hold-out run failed, so it cannot be judged: " \
+               f"{message}" in text
     assert "passed" not in capsys.readouterr().out
+
+
+def test_a_failed_holdout_run_does_not_list_a_corner_that_misses_nowhere(tmp_path, monkeypatch,
+                                                                        listed):
+    point = liberty_point("SLOW", LOW, "first")
+    write_sweep(rows=failed_rows({("SLOW", point): WORKER_DEATH}))
+    use_models(monkeypatch)
+    listed[LOW.name] = "model misses: 5.66 percent, 1.13 of the bound"
+    with pytest.raises(checks.CheckFailed) as failure:
+        checks.check_unseen(FakeContext(tmp_path))
+    assert f"{LOW.name} stands on the pending list, but none of its measured hold-out points " \
+           f"misses" in str(failure.value)
 
 
 def test_order_check_names_a_failed_direct_run_and_judges_the_others(tmp_path, monkeypatch, capsys):
@@ -561,7 +596,7 @@ def test_ci_build_fails_on_a_failed_fresh_run(tmp_path, monkeypatch, capsys):
     context = FakeContext(tmp_path, outcomes=fresh_fails)
     with pytest.raises(build.BuildFailed) as failure:
         build.ci_process_build(context, "test", out=io.StringIO())
-    assert f"(fresh): run failed: {FAILURE}" in str(failure.value)
+    assert f"(fresh): run failed, so it cannot be judged: {FAILURE}" in str(failure.value)
     assert context.stages == ["CI sample"]
     assert "unseen-point check passed" not in capsys.readouterr().out
 
@@ -721,8 +756,8 @@ def test_unseen_reports_the_worst_row_of_a_class_in_either_order(tmp_path):
     near = direct_row("OUT", UNSEEN_TR, c1_rise=plain["OUT"]["c1_rise"] * 1.01)
     far = direct_row("OE_N", UNSEEN_TR, c1_rise=plain["OE_N"]["c1_rise"] * 1.03)
     for compared in ([near, far], [far, near]):
-        problems, worst = checks.unseen_problems(parsed_library, compared)
-        assert not problems
+        problems, worst, unjudged = checks.unseen_problems(parsed_library, compared)
+        assert not problems and not unjudged
         assert worst["core"][1].startswith(f"OE_N at {UNSEEN_TR:g} ns")
 
 
@@ -759,7 +794,8 @@ def test_unseen_check_fails_when_a_holdout_point_is_missing(tmp_path, monkeypatc
     assert "unseen-point check passed" in out
     assert f"surrogate unseen points of process {PROCESS}: {len(surrogate_points())} compared" in out
     for name in CORNER_NAMES:
-        assert f"Liberty unseen points at {name}: {len(liberty_points()) // 2} compared" in out
+        count = len(liberty_points()) // 2
+        assert f"Liberty unseen points at {name}: {count} of {count} compared" in out
 
     if kind == "liberty":
         dropped = liberty_point("DM[0]", LOW, "last")
@@ -849,7 +885,7 @@ def test_order_check_compares_every_corner_with_its_liberty(tmp_path, monkeypatc
     out = capsys.readouterr().out
     for name in CORNER_NAMES:
         assert f"rise and fall order at {name}: " in out
-        assert build.liberty_path(str(tmp_path / "build"), name) in out
+        assert build.staged_path(str(tmp_path / "build"), name) in out
     assert "rise and fall order check passed" in out
 
 
@@ -1044,6 +1080,7 @@ def test_process_build_writes_the_table_models_and_every_corner_liberty(tmp_path
     assert header["index"] == " ".join(f"{tr:g}" for tr in INDEX)
     assert header["unchecked_intervals"] == "none"
     assert all(header[name] == value for name, value in context_hashes().items())
+    assert build.rule_problems(header) == []
     for pin in pins.DRIVEN:
         reason, attempts, failed, deviation = header[f"sampling_{pin}"].split()
         assert (reason, attempts, failed, float(deviation)) == ("deviation", "20", "0", 0.0)
@@ -1051,11 +1088,14 @@ def test_process_build_writes_the_table_models_and_every_corner_liberty(tmp_path
     assert roles.count("holdout") == len(surrogate_points()) + len(liberty_points())
     assert roles.count("start") == 20 * len(pins.DRIVEN) and len(roles) == len(rows)
 
-    with open(build.models_path(context.build_dir, PROCESS)) as handle:
+    # the hyperparameters are committed beside the table
+    with open(build.models_path(PROCESS)) as handle:
         saved = json.load(handle)
     assert saved["process"] == PROCESS and saved["training_sha256"] == surrogate.rows_hash(rows)
     assert libraries == {name: build.liberty_path(context.build_dir, name) for name in CORNER_NAMES}
     assert all(os.path.exists(library) for library in libraries.values())
+    assert not any(os.path.exists(build.staged_path(context.build_dir, name))
+                   for name in CORNER_NAMES)
     assert "unseen-point check passed" in capsys.readouterr().out
 
 
@@ -1069,7 +1109,21 @@ def test_process_build_fails_when_a_liberty_misses_a_holdout_run(tmp_path, monke
         f"  {LOW.name}: PAD at {point.tr_ns:g} ns (holdout): c_rise measured")
 
 
-def missing_pad_at_low(monkeypatch):
+def test_a_failed_gate_leaves_no_liberty_in_build_lib(tmp_path, monkeypatch):
+    outcome = missing_pad_at_low(monkeypatch)
+    context = FakeContext(tmp_path, outcomes=outcome)
+    # Liberty of an earlier build that passed
+    for name in CORNER_NAMES:
+        os.makedirs(os.path.dirname(build.liberty_path(context.build_dir, name)))
+        write_liberty(build.liberty_path(context.build_dir, name), corner=corners.corner(name))
+    with pytest.raises(checks.CheckFailed):
+        build.process_build(context, "test", out=io.StringIO())
+    assert not any(os.path.exists(build.liberty_path(context.build_dir, name))
+                   for name in CORNER_NAMES)
+    assert os.path.exists(build.staged_path(context.build_dir, LOW.name))
+
+
+def missing_pad_at_low(monkeypatch, factor=1.06):
     models = use_models(monkeypatch)
     monkeypatch.setattr(surrogate, "fit_pin", lambda rows, pin, thetas=None: models[pin])
     point = liberty_point("PAD", LOW, "last")
@@ -1077,13 +1131,18 @@ def missing_pad_at_low(monkeypatch):
     def outcome(found):
         result = world_outcome(found)
         if (found.label, found.pin, found.tr_ns) == (LOW.name, "PAD", point.tr_ns):
-            result.figures["c_rise"] *= 1.06
+            result.figures["c_rise"] *= factor
         return result
     return outcome
 
 
+# A measured C_rise 1.06 times the written one: 0.06 / 1.06 of the measured value, which is 5.66
+# percent, and 1.13 of the 5 percent bound
+PAD_MISS = "5.66 percent, 1.13 of the bound"
+
+
 def test_a_listed_corner_that_misses_is_left_out(tmp_path, monkeypatch, listed, capsys):
-    listed.add(LOW.name)
+    listed[LOW.name] = f"model misses: PAD at 1.2 ns ({PAD_MISS}) in samplecap build"
     outcome = missing_pad_at_low(monkeypatch)
     context = FakeContext(tmp_path, outcomes=outcome)
     _, libraries = build.process_build(context, "test", out=io.StringIO())
@@ -1095,41 +1154,124 @@ def test_a_listed_corner_that_misses_is_left_out(tmp_path, monkeypatch, listed, 
     assert f"unseen-point check passed for {CORNER.name}" in out
 
 
+@pytest.mark.parametrize("reason", ["model misses: 5.67 percent, 1.13 of the bound",
+                                    "model misses: 5.66 percent, 1.14 of the bound",
+                                    "model misses: 1.13 of the bound",
+                                    f"model misses: {PAD_MISS}, and before {PAD_MISS}"],
+                         ids=["percent", "share", "none", "twice"])
+def test_the_pending_row_of_a_left_out_corner_states_its_measured_error(tmp_path, monkeypatch,
+                                                                        listed, reason):
+    listed[LOW.name] = reason
+    outcome = missing_pad_at_low(monkeypatch)
+    context = FakeContext(tmp_path, outcomes=outcome)
+    with pytest.raises(checks.CheckFailed) as failure:
+        build.process_build(context, "test", out=io.StringIO())
+    text = str(failure.value)
+    assert f"{LOW.name}: its pending row " in text and PAD_MISS in text
+    assert not os.path.exists(build.liberty_path(context.build_dir, CORNER.name))
+
+
 def test_a_listed_corner_that_no_longer_misses_fails(tmp_path, monkeypatch, listed):
-    listed.add(LOW.name)
+    listed[LOW.name] = f"model misses: {PAD_MISS}"
     models = use_models(monkeypatch)
     monkeypatch.setattr(surrogate, "fit_pin", lambda rows, pin, thetas=None: models[pin])
-    with pytest.raises(checks.CheckFailed, match=f"{LOW.name} stands on the pending list, but its "
-                                                 f"Liberty misses no hold-out point"):
+    with pytest.raises(checks.CheckFailed, match=f"{LOW.name} stands on the pending list, but none "
+                                                 f"of its measured hold-out points misses"):
         build.process_build(FakeContext(tmp_path, outcomes=world_outcome), "test",
                             out=io.StringIO())
 
 
-def test_listed_corners_are_read_from_the_pending_list(tmp_path):
+def test_listed_corners_are_read_from_the_pending_list(tmp_path, monkeypatch):
+    monkeypatch.setattr(build, "pending_corners", READ_PENDING)
     path = tmp_path / "pending"
-    path.write_text("# rows\n\ngpiov2:liberty:nokit_025C_1v40/present    misses\n"
+    path.write_text("# rows\n\ngpiov2:liberty:nokit_025C_1v40/present    misses: 1.00 percent\n"
                     "gpiov2:liberty:nokit_100C_1v40    no item\n"
                     "gpiov2:logic:nokit_n40C_1v95/present    another check\n"
+                    "gpiov2:liberty:nokit_n40C_1v95/present\n"
                     "samplecap:sram    not built yet\n")
-    assert READ_LISTED(str(path)) == {"nokit_025C_1v40"}
+    assert READ_LISTED(str(path)) == {"nokit_025C_1v40", "nokit_n40C_1v95"}
+    assert READ_PENDING(str(path)) == {"nokit_025C_1v40": "misses: 1.00 percent",
+                                       "nokit_n40C_1v95": ""}
     with pytest.raises(build.BuildFailed, match="pending list .* not read"):
         READ_LISTED(str(tmp_path / "missing"))
 
 
+# A LISTED CORNER NEEDS A MEASURED MISS WITH COMPLETE DATA
+
+def low_fresh(share_factor=1.0, failed=False):
+    """A fresh run at LOW's first fresh point: as the formula, scaled, or failed."""
+    corner_name, pin, condition = next(entry for entry in fresh_points() if entry[0] == LOW.name)
+    entry = {"pin": pin, "tr_ns": condition.tr_ns, "role": "fresh",
+             "status": "failed" if failed else "ok", "message": FAILURE if failed else ""}
+    if not failed:
+        entry.update({name: value * share_factor for name, value in
+                      figures_of(*rise_fall(pin, condition)).items()})
+    return {corner_name: [entry]}
+
+
+def staged_liberty(tmp_path):
+    paths = {}
+    for corner in CORNER_LIST:
+        paths[corner.name] = str(write_liberty(tmp_path / f"{corner.name}.lib", corner=corner))
+    return paths
+
+
+def test_deleted_holdout_rows_fail_at_a_listed_corner(tmp_path, listed):
+    listed[LOW.name] = f"model misses: {PAD_MISS}"
+    dropped = {(pin, condition) for pin, condition in liberty_points()
+               if condition.vccd == LOW.vccd}
+    rows = parsed(sweep_rows(dropped=dropped))
+    with pytest.raises(checks.CheckFailed) as failure:
+        checks.holdout_gates(fake_models(), rows, staged_liberty(tmp_path), PROCESS,
+                             low_fresh(1.06), listed)
+    text = str(failure.value)
+    assert text.count(f"Liberty hold-out point of {LOW.name} missing from the table") \
+        == len(dropped)
+
+
+def test_a_listed_corner_whose_only_problem_is_a_failed_fresh_run_fails(tmp_path, listed):
+    listed[LOW.name] = f"model misses: {PAD_MISS}"
+    with pytest.raises(checks.CheckFailed) as failure:
+        checks.holdout_gates(fake_models(), parsed(sweep_rows()), staged_liberty(tmp_path),
+                             PROCESS, low_fresh(failed=True), listed)
+    text = str(failure.value)
+    assert f"{LOW.name} stands on the pending list, but none of its measured hold-out points " \
+           f"misses" in text
+    assert f"(fresh): run failed, so it cannot be judged: {FAILURE}" in text
+
+
+def test_a_listed_corner_with_a_measured_miss_and_complete_data_is_left_out(tmp_path, listed,
+                                                                          capsys):
+    _, pin, condition = next(entry for entry in fresh_points() if entry[0] == LOW.name)
+    measured = low_fresh(1.06)[LOW.name][0]
+    written_value = figures_of(*rise_fall(pin, condition))["c1_rise"]
+    error = checks.error_text(bound.bound_error(measured["c1_rise"], written_value),
+                              measured["c1_rise"], written_value)
+    assert error == PAD_MISS
+    listed[LOW.name] = f"model misses: {error}"
+    left_out = checks.holdout_gates(fake_models(), parsed(sweep_rows()), staged_liberty(tmp_path),
+                                    PROCESS, low_fresh(1.06), listed)
+    assert left_out == {LOW.name}
+    assert f"unseen-point check passed for {CORNER.name}" in capsys.readouterr().out
+
+
 # CI BUILD
 
-def test_ci_build_refits_writes_every_corner_and_runs_the_ci_sample(tmp_path, monkeypatch, capsys):
-    use_models(monkeypatch)
-    path = write_sweep()
+def test_ci_build_recomputes_the_posteriors_writes_every_corner_and_runs_the_ci_sample(
+        tmp_path, monkeypatch, capsys):
+    models = use_models(monkeypatch)
+    loaded = []
+    monkeypatch.setattr(surrogate, "load_models", lambda path, rows, process, pin_names=None:
+                        loaded.append(path) or models)
+    monkeypatch.setattr(surrogate, "fit_all", lambda *args, **kwargs: pytest.fail("optimised"))
+    write_sweep()
     context = FakeContext(tmp_path, outcomes=world_outcome)
     out = io.StringIO()
     paths = build.ci_process_build(context, "test", out=out)
 
+    assert loaded == [build.models_path(PROCESS)]
     assert paths == {name: build.liberty_path(context.build_dir, name) for name in CORNER_NAMES}
     assert all(os.path.exists(library) for library in paths.values())
-    with open(build.models_path(context.build_dir, PROCESS)) as handle:
-        saved = json.load(handle)
-    assert saved["training_sha256"] == surrogate.rows_hash(table.read_sweep_table(path)[1])
 
     # one pool of the reproduction rows and the fresh points, never from the cache
     assert context.stages == ["CI sample"] and context.use_cache == [False]
@@ -1165,6 +1307,7 @@ def test_ci_build_names_a_reproduction_miss_and_a_fresh_miss(tmp_path, monkeypat
            f"rerun" in text
     assert f"unseen-point check missed:\n  {corner_name}: {pin} at {condition.tr_ns:g} ns (fresh): " \
            f"c2_rise measured" in text
+    assert not os.path.exists(os.path.join(context.build_dir, "lib"))
 
 
 def test_ci_build_fails_on_a_measurement_code_hash_mismatch(tmp_path, monkeypatch):
@@ -1176,7 +1319,41 @@ def test_ci_build_fails_on_a_measurement_code_hash_mismatch(tmp_path, monkeypatc
     assert "measurement_code_sha256 (table " + "0" * 64 + ", now measurement_code_sha256 of the " \
            "sources)" in str(failure.value)
     assert context.stages == []
-    assert not os.path.exists(build.models_path(context.build_dir, PROCESS))
+    assert not os.path.exists(os.path.join(context.build_dir, "staging"))
+
+
+@pytest.mark.parametrize("name, value", [("attempt_limit", "39"), ("attempt_limit", "41"),
+                                         ("deviation_limit", "0.21"), ("batch", "three"),
+                                         ("start_seed", "8"), ("holdout_seed", None)])
+def test_ci_build_fails_when_the_tables_sampling_rules_are_not_the_samplers(tmp_path, monkeypatch,
+                                                                           name, value):
+    use_models(monkeypatch)
+    write_sweep(header=sweep_header(**{name: value}))
+    context = FakeContext(tmp_path, outcomes=world_outcome)
+    with pytest.raises(build.BuildFailed) as failure:
+        build.ci_process_build(context, "test", out=io.StringIO())
+    expected = dict(build.TABLE_RULES)[name]
+    assert str(failure.value) == f"the table's sampling rules differ from the sampler's: " \
+                                 f"{name} (table {value}, sampler {expected})"
+    assert context.stages == []
+
+
+def test_ci_build_fails_when_the_tables_index_is_not_the_refinement_of_its_models(tmp_path,
+                                                                                 monkeypatch):
+    use_models(monkeypatch)
+    refined = INDEX[:3] + (0.1732,) + INDEX[3:]
+    for index, unchecked in ((refined, "none"), (INDEX, "0.01-0.03")):
+        write_sweep(header=sweep_header(index=" ".join(f"{tr:g}" for tr in index),
+                                        unchecked_intervals=unchecked))
+        context = FakeContext(tmp_path, outcomes=world_outcome)
+        with pytest.raises(build.BuildFailed) as failure:
+            build.ci_process_build(context, "test", out=io.StringIO())
+        text = str(failure.value)
+        assert text.startswith("the table's index is not the refinement of its models: ")
+        assert ("index (table 0.01 0.03 0.1 0.1732" in text) == (index == refined)
+        assert ("unchecked_intervals (table 0.01-0.03, refinement none)" in text) \
+            == (unchecked != "none")
+        assert context.stages == []
 
 
 def test_ci_build_checks_the_netlist_hash_of_the_sweep_table(tmp_path, monkeypatch):
@@ -1213,6 +1390,77 @@ def test_ci_build_checks_the_netlist_hash_of_every_view_of_a_views_table(tmp_pat
                 in text
             assert text.count("netlist_sha256") == 1
             assert context.stages == []
+
+
+# THE COMMITTED TABLE'S RUNS
+
+def test_a_build_takes_the_runs_of_a_committed_table_made_by_the_current_sources(tmp_path,
+                                                                                monkeypatch):
+    models = use_models(monkeypatch)
+    monkeypatch.setattr(surrogate, "fit_pin", lambda rows, pin, thetas=None: models[pin])
+    first = FakeContext(tmp_path, outcomes=world_outcome)
+    path, _ = build.process_build(first, "test", out=io.StringIO())
+    with open(path) as handle:
+        made = handle.read()
+
+    # every run is taken from the table, and the table is written again unchanged
+    again = FakeContext(tmp_path)
+    out = io.StringIO()
+    build.process_build(again, "test", out=out)
+    assert again.stages == [] and again.points == []
+    with open(path) as handle:
+        assert handle.read() == made
+    assert f"its {len(table.read_sweep_table(path)[1])} runs are taken" in out.getvalue()
+
+    # --fresh measures every run again
+    fresh = FakeContext(tmp_path, outcomes=world_outcome)
+    build.process_build(fresh, "test", out=io.StringIO(), fresh=True)
+    assert fresh.stages == ["start", "hold-out"]
+
+    # a table made by other sources is not taken
+    current = context_hashes()["measurement_code_sha256"]
+    with open(path, "w") as handle:
+        handle.write(made.replace(f"measurement_code_sha256 = {current}",
+                                  "measurement_code_sha256 = " + "0" * 64))
+    other = FakeContext(tmp_path, outcomes=world_outcome)
+    out = io.StringIO()
+    build.process_build(other, "test", out=out)
+    assert other.stages == ["start", "hold-out"]
+    assert "was made by other sources (measurement_code_sha256" in out.getvalue()
+
+
+def test_a_committed_failed_run_is_taken_as_a_failure(tmp_path, monkeypatch):
+    models = use_models(monkeypatch)
+    monkeypatch.setattr(surrogate, "fit_pin", lambda rows, pin, thetas=None: models[pin])
+    point = surrogate_points("SLOW")[0][1]
+
+    def one_fails(found):
+        if found.pin == "SLOW" and Condition(found.tr_ns, found.vccd, found.temp) == point:
+            return Outcome(False, message=WORKER_DEATH)
+        return world_outcome(found)
+    with pytest.raises(checks.CheckFailed):
+        build.process_build(FakeContext(tmp_path, outcomes=one_fails), "test", out=io.StringIO())
+    again = FakeContext(tmp_path)
+    with pytest.raises(checks.CheckFailed) as failure:
+        build.process_build(again, "test", out=io.StringIO())
+    assert again.stages == []
+    assert f"SLOW at {point.label()}: hold-out run failed, so it cannot be judged: " \
+           f"{WORKER_DEATH}" in str(failure.value)
+
+
+def test_a_context_takes_a_committed_run_by_its_deck_key_before_the_cache(tmp_path, monkeypatch):
+    monkeypatch.setattr(build, "Ngspice", lambda: SimpleNamespace(version="ngspice-test"))
+    monkeypatch.setattr(build.runner, "run_points",
+                        lambda *args, **kwargs: pytest.fail("a committed run was measured"))
+    context = build.Context(CORNER.name, 1, str(tmp_path / "build"), False)
+    point = context.sweep_point("OUT", sweep.start_conditions()[0])
+    key = context.key(point)[0]
+    taken = Outcome(True, {"c_rise": 1.0})
+    outcomes, keys = context.run([point], committed={key[:table.DECK_KEY_DIGITS]: taken})
+    assert outcomes == [taken] and keys == [key]
+    other = {("f" if key[0] != "f" else "e") + key[1:table.DECK_KEY_DIGITS]: taken}
+    with pytest.raises(pytest.fail.Exception):
+        context.run([point], committed=other)
 
 
 # MISSING OR GARBLED INPUTS
@@ -1267,12 +1515,11 @@ def test_unreadable_holdout_points_fail_the_checks_and_the_build(tmp_path, monke
     assert context.stages == []
 
 
-@pytest.mark.parametrize("case", ["missing", "not JSON", "other rows"])
-def test_checks_fail_clearly_without_the_fitted_models(tmp_path, case):
+@pytest.mark.parametrize("case", ["missing", "not JSON", "other rows", "other scikit-learn"])
+def test_checks_and_ci_build_fail_clearly_without_the_committed_models(tmp_path, case):
     write_sweep()
     context = FakeContext(tmp_path)
-    path = build.models_path(context.build_dir, PROCESS)
-    os.makedirs(os.path.dirname(path))
+    path = build.models_path(PROCESS)
     if case == "not JSON":
         with open(path, "w") as handle:
             handle.write('{"process": "tt", ')
@@ -1280,14 +1527,26 @@ def test_checks_fail_clearly_without_the_fitted_models(tmp_path, case):
         condition = sweep.start_conditions()[0]
         other = parsed(sweep_rows(changes={("OUT", condition): {"c_rise": 1.0}}))
         surrogate.save_models(fake_models(), other, path, PROCESS)
+    elif case == "other scikit-learn":
+        surrogate.save_models(fake_models(), parsed(sweep_rows()), path, PROCESS)
+        with open(path) as handle:
+            data = json.load(handle)
+        data["scikit_learn"] = "0.0.1"
+        with open(path, "w") as handle:
+            json.dump(data, handle)
     expected = {"missing": "are missing", "not JSON": "cannot be read",
-                "other rows": "fitted to other rows than the table's"}[case]
+                "other rows": "fitted to other rows than the table's",
+                "other scikit-learn": "fitted with scikit-learn 0.0.1"}[case]
     for check in (checks.check_unseen, checks.check_order, checks.check_values, checks.check_kit):
         with pytest.raises(checks.CheckFailed) as failure:
             check(context)
         text = str(failure.value)
         assert text.startswith("surrogates not loaded: ") and path in text and expected in text
+    with pytest.raises(build.BuildFailed) as failure:
+        build.ci_process_build(context, "test", out=io.StringIO())
+    assert str(failure.value).startswith("surrogates not loaded: ") and expected in str(failure.value)
     assert not os.path.exists(os.path.join(context.build_dir, "lib"))
+    assert not os.path.exists(os.path.join(context.build_dir, "staging"))
 
 
 def test_a_garbled_views_table_fails_the_order_check(tmp_path, monkeypatch):
@@ -1606,8 +1865,8 @@ def test_build_command_chooses_the_flow(tmp_path, monkeypatch, capsys):
         context.corner = corners.corner(corner)
         return context
 
-    def process_build(context, generator):
-        called.append(("process", generator))
+    def process_build(context, generator, fresh=False):
+        called.append(("process", generator, fresh))
         return "tt.csv", {name: f"{name}.lib" for name in CORNER_NAMES}
 
     def views_build(context):
@@ -1622,9 +1881,14 @@ def test_build_command_chooses_the_flow(tmp_path, monkeypatch, capsys):
     assert cli.main(["build"]) == 0
     assert cli.main(["build", "--ci", "--process", "tt"]) == 0
     assert cli.main(["build", "--views", "--corner", LOW.name]) == 0
-    assert made == [CORNER.name, CORNER.name, LOW.name]
-    assert called == [("process", "samplecap build --process tt"),
-                      ("ci", "samplecap build --process tt"), ("views", LOW.name)]
+    assert cli.main(["build", "--fresh"]) == 0
+    assert made == [CORNER.name, CORNER.name, LOW.name, CORNER.name]
+    assert called == [("process", "samplecap build --process tt", False),
+                      ("ci", "samplecap build --process tt"), ("views", LOW.name),
+                      ("process", "samplecap build --process tt", True)]
+    assert cli.main(["build", "--ci", "--fresh"]) == 2
+    assert cli.main(["build", "--views", "--fresh"]) == 2
+    assert len(called) == 4 and len(made) == 4
     out = capsys.readouterr().out
     assert all(f"liberty: {name}.lib" in out for name in CORNER_NAMES)
     assert "table: views.csv" in out

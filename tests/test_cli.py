@@ -68,10 +68,8 @@ def project(tmp_path, extraction):
 
 @pytest.fixture
 def fitted_project(project, models_file):
-    """The project copy holding the fitted models that the checks load."""
-    target = build.models_path(str(project / "build"), PROCESS)
-    os.makedirs(os.path.dirname(target))
-    shutil.copyfile(models_file, target)
+    """The project copy, which holds the committed hyperparameters that the checks load."""
+    assert os.path.exists(build.models_path(PROCESS, root=str(project)))
     return project
 
 

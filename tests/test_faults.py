@@ -54,17 +54,15 @@ def shared_extraction(extraction):
 
 
 def project_copy(target, models=None):
-    """The project's sources, tables and committed views, without its build or history, holding
-    the session's extraction, which the copy reuses where its stamp matches, and the fitted
-    models where given."""
+    """The project's sources, tables, committed hyperparameters and committed views, without its
+    build or history, holding the session's extraction, which the copy reuses where its stamp
+    matches."""
     shutil.copytree(ROOT, target, ignore=shutil.ignore_patterns(
         ".git", "build", ".pytest_cache", "__pycache__", "*.egg-info"))
     for extraction in EXTRACTION:
         shutil.copytree(extraction, os.path.join(target, "build", "extract"))
     if models is not None:
-        path = build.models_path(os.path.join(target, "build"), PROCESS)
-        os.makedirs(os.path.dirname(path))
-        shutil.copyfile(models, path)
+        assert os.path.exists(build.models_path(PROCESS, root=str(target)))
     return target
 
 

@@ -155,6 +155,48 @@ def test_saved_models_load_with_identical_predictions(fitted, tmp_path):
     assert same_predictions(predictions(models), predictions(loaded))
 
 
+def test_loaded_models_keep_the_stored_hyperparameters_without_optimising(fitted, tmp_path,
+                                                                          monkeypatch):
+    rows, models = fitted
+    path = tmp_path / "tt.json"
+    surrogate.save_models(models, rows, path, "tt")
+    stored = json.loads(path.read_text())["pins"]
+
+    def no_optimiser(*args, **kwargs):
+        raise AssertionError("the optimiser ran")
+    monkeypatch.setattr(surrogate.GaussianProcessRegressor, "_constrained_optimization",
+                        no_optimiser)
+    loaded = surrogate.load_models(path, rows, "tt", TWO_PINS)
+    for pin in TWO_PINS:
+        for figure in surrogate.FIGURES:
+            assert loaded[pin].figures[figure].theta == stored[pin][figure]
+
+
+def test_optima_are_distinct_best_first_and_hold_the_kernels_own_start(fitted, monkeypatch):
+    rows, models = fitted
+    found = surrogate.optima(rows, "OUT", "c_rise")
+    likelihoods = [likelihood for likelihood, _ in found]
+    assert likelihoods == sorted(likelihoods, reverse=True)
+    thetas = [model.regressor.kernel_.theta for _, model in found]
+    for number, first in enumerate(thetas):
+        for second in thetas[number + 1:]:
+            assert not np.allclose(first, second, atol=surrogate.OPTIMA_SAME)
+    # the optimiser's run from the kernel's own start is one of them
+    starts = []
+    original = surrogate.GaussianProcessRegressor.fit
+
+    def recorded(self, units, targets):
+        starts.append(self.kernel.theta)
+        return original(self, units, targets)
+    monkeypatch.setattr(surrogate.GaussianProcessRegressor, "fit", recorded)
+    surrogate.optima(rows, "OUT", "c_rise", starts=3)
+    assert np.array_equal(starts[0], surrogate.kernel().theta)
+    assert not np.array_equal(starts[1], starts[2])
+    # a model of the list predicts as a fit with its hyperparameters
+    likelihood, model = found[0]
+    assert likelihood == pytest.approx(float(model.regressor.log_marginal_likelihood_value_))
+
+
 def test_saved_models_load_after_a_holdout_row_changes(fitted, tmp_path):
     rows, models = fitted
     path = tmp_path / "tt.json"
@@ -216,9 +258,18 @@ def missing_hash(data):
     del data["training_sha256"]
 
 
+def other_scikit_learn(data):
+    data["scikit_learn"] = "0.0.1"
+
+
+def missing_scikit_learn(data):
+    del data["scikit_learn"]
+
+
 @pytest.mark.parametrize("change", [wrong_process, short_figures, swapped_figures, short_theta,
                                     long_theta, text_theta, null_theta, boolean_theta, nan_theta,
-                                    missing_figure, missing_pin, extra_pin, missing_hash])
+                                    missing_figure, missing_pin, extra_pin, missing_hash,
+                                    other_scikit_learn, missing_scikit_learn])
 def test_garbled_model_file_fails(fitted, tmp_path, change):
     rows, models = fitted
     path = tmp_path / "tt.json"

@@ -4,6 +4,7 @@ import os
 import shutil
 from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
 from samplecap import build, cli, corners, holdout, liberty, netlist, pins, report, surrogate
@@ -107,9 +108,10 @@ def header(**changes):
 
 @pytest.fixture(autouse=True)
 def listed(monkeypatch):
-    """The corners that the pending list leaves out: none, unless a test names some."""
-    names = set()
-    monkeypatch.setattr(build, "listed_corners", lambda path=None: set(names))
+    """The corners that the pending list leaves out, with their reasons: none, unless a test
+    names some."""
+    names = {}
+    monkeypatch.setattr(build, "pending_corners", lambda path=None: dict(names))
     return names
 
 
@@ -117,15 +119,16 @@ def listed(monkeypatch):
 def fitted(tmp_path_factory):
     """Models of every pin fitted to the start and sampled rows, saved, and the Liberty of each
     corner written from them and read back."""
-    build_dir = str(tmp_path_factory.mktemp("surrogate") / "build")
+    folder = tmp_path_factory.mktemp("surrogate")
+    build_dir = str(folder / "build")
     rows = parsed(text_rows())
     models = {pin: surrogate.fit_pin(rows, pin, {figure: THETA for figure in surrogate.FIGURES})
               for pin in pins.DRIVEN}
-    model_file = build.models_path(build_dir, PROCESS)
-    os.makedirs(os.path.dirname(model_file))
+    model_file = str(folder / f"{PROCESS}.json")
     surrogate.save_models(models, rows, model_file, PROCESS)
-    paths = build.write_corner_libraries(models, PROCESS, INDEX, build_dir, "test_surrogate_report")
-    return SimpleNamespace(build_dir=build_dir, models=models, paths=paths,
+    staged = build.write_corner_libraries(models, PROCESS, INDEX, build_dir, "test_surrogate_report")
+    paths = build.release(staged, set(), build_dir, PROCESS)
+    return SimpleNamespace(build_dir=build_dir, models=models, paths=paths, model_file=model_file,
                            libraries={name: read_library(path) for name, path in paths.items()})
 
 
@@ -134,7 +137,16 @@ def table_file(tmp_path, monkeypatch):
     path = str(tmp_path / "char" / f"{PROCESS}.csv")
     table.write_table(path, header(), text_rows(), table.SWEEP_COLUMNS)
     monkeypatch.setattr(build, "sweep_table_path", lambda process: path)
+    monkeypatch.setattr(build, "models_path",
+                        lambda process, root=None: str(tmp_path / "char" / f"{process}.json"))
     return path
+
+
+@pytest.fixture
+def committed(fitted, table_file):
+    """The fitted hyperparameters, committed beside the table."""
+    shutil.copyfile(fitted.model_file, build.models_path(PROCESS))
+    return fitted
 
 
 # READING THE PAGE
@@ -322,12 +334,78 @@ def test_a_liberty_value_that_is_not_a_number_fails(fitted):
                               COMMAND)
 
 
-def test_write_surrogate_writes_the_page_from_the_files(fitted, table_file, tmp_path):
+def test_write_surrogate_writes_the_page_from_the_files(fitted, committed, tmp_path,
+                                                       monkeypatch):
+    monkeypatch.setattr(surrogate, "OPTIMA_STARTS", 2)
+    monkeypatch.setattr(report, "surrogate_text", lambda *arguments: "the page\n")
+    found = []
+    original = report.optima_entries
+    monkeypatch.setattr(report, "optima_entries", lambda *arguments: found.append(arguments[2:])
+                        or original(arguments[0], arguments[1], arguments[2], ("OUT", "DM[0]")))
     path = report.write_surrogate(PROCESS, COMMAND, fitted.build_dir, doc_dir=str(tmp_path))
     assert path == str(tmp_path / f"surrogate_{PROCESS}.rst")
     with open(path) as handle:
         text = handle.read()
-    assert text == page(fitted)
+    _, rows = table.read_sweep_table(build.sweep_table_path(PROCESS))
+    entries = original(rows, fitted.models, PROCESS, ("OUT", "DM[0]"))
+    assert text == "the page\n\n" + "\n".join(report.optima_text(entries)).rstrip("\n") + "\n"
+    assert "Other optima of the likelihood" in text
+    assert found == [(PROCESS, pins.DRIVEN)]
+
+
+def test_the_page_of_the_files_is_the_page_of_its_parts(fitted, committed, tmp_path, monkeypatch):
+    monkeypatch.setattr(report, "optima_entries", lambda *arguments: [])
+    path = report.write_surrogate(PROCESS, COMMAND, fitted.build_dir, doc_dir=str(tmp_path))
+    with open(path) as handle:
+        text = handle.read()
+    assert text == page(fitted).rstrip("\n") + "\n\n" + "\n".join(report.optima_text([])) \
+        .rstrip("\n") + "\n"
+
+
+def test_optima_table_gives_each_other_optimum_with_its_largest_difference():
+    entries = [("INP_DIS", "c_fall", 26.021, 24.55, 1.0806, 0.2161, "1.3551 ns at tt_025C_1v80"),
+               ("DM[0]", "c2_rise", 12.5, 12.25, 0.4, 0.08, "0.277 ns, 1.515 V, -20.7 C")]
+    text = "\n".join(report.optima_text(entries))
+    found = records(text, "curve")
+    assert [(entry["pin"], entry["curve"], entry["log likelihood, committed"],
+             entry["log likelihood, other"], entry["largest difference (percent)"],
+             entry["share of the bound"], entry["at"]) for entry in found] == [
+        ("INP_DIS", "c_fall", "26.02", "24.55", "1.08", "0.22", "1.3551 ns at tt_025C_1v80"),
+        ("DM[0]", "c2_rise", "12.50", "12.25", "0.40", "0.08", "0.277 ns, 1.515 V, -20.7 C")]
+    assert "No curve has such an optimum." in "\n".join(report.optima_text([]))
+
+
+def test_optima_entries_compare_another_optimum_with_the_committed_model(fitted, table_file,
+                                                                        monkeypatch):
+    rows = parsed(text_rows())
+    committed = fitted.models["OUT"].figures["c1_rise"]
+    units = np.array([sweep.to_unit(condition) for condition, _ in
+                      report.holdout_conditions(PROCESS, ("OUT",))["OUT"]])
+    values = committed.predict(units)[0]
+    likelihood = float(committed.regressor.log_marginal_likelihood_value_)
+
+    class Shifted:
+        """An optimum whose predictions lie 2 percent above the committed model's at one
+        hold-out point and 1 percent at the others."""
+        regressor = SimpleNamespace(kernel_=SimpleNamespace(theta=committed.regressor.kernel_.theta
+                                                            + 1.0))
+
+        def predict(self, found):
+            factor = np.full(len(found), 1.01)
+            factor[1] = 1.02
+            return values * factor, np.zeros(len(found))
+
+    def optima(rows, pin, figure):
+        if (pin, figure) != ("OUT", "c1_rise"):
+            return []
+        return [(likelihood - 2.9, Shifted()), (likelihood - 3.1, Shifted())]
+    monkeypatch.setattr(surrogate, "optima", optima)
+    entries = report.optima_entries(rows, fitted.models, PROCESS, ("OUT",))
+    assert len(entries) == 1
+    pin, curve, first, second, percent, share, where = entries[0]
+    assert (pin, curve) == ("OUT", "c1_rise")
+    assert percent == pytest.approx(2.0) and share == pytest.approx(0.4)
+    assert where == report.holdout_conditions(PROCESS, ("OUT",))["OUT"][1][1]
 
 
 def test_missing_models_fail_and_name_the_command_to_run(table_file, tmp_path):
@@ -337,7 +415,7 @@ def test_missing_models_fail_and_name_the_command_to_run(table_file, tmp_path):
     assert not os.path.exists(tmp_path / f"surrogate_{PROCESS}.rst")
 
 
-def test_missing_liberty_fails(fitted, table_file, tmp_path):
+def test_missing_liberty_fails(fitted, committed, tmp_path):
     build_dir = tmp_path / "build"
     shutil.copytree(fitted.build_dir, build_dir)
     os.remove(build.liberty_path(str(build_dir), CORNER))
@@ -345,7 +423,7 @@ def test_missing_liberty_fails(fitted, table_file, tmp_path):
         report.write_surrogate(PROCESS, COMMAND, str(build_dir), doc_dir=str(tmp_path))
 
 
-def test_a_liberty_not_written_from_the_models_fails(fitted, table_file, tmp_path):
+def test_a_liberty_not_written_from_the_models_fails(fitted, committed, tmp_path):
     build_dir = tmp_path / "build"
     shutil.copytree(fitted.build_dir, build_dir)
     corner_name = CORNER
@@ -364,10 +442,8 @@ def test_plots_are_one_png_per_pin_under_the_build_folder(fitted, table_file, tm
     # three pins of the table, one of each class, so that the test draws three figures
     drawn = ("OUT", "ENABLE_H", "PAD")
     build_dir = str(tmp_path / "build")
-    model_file = build.models_path(build_dir, PROCESS)
-    os.makedirs(os.path.dirname(model_file))
     surrogate.save_models({pin: fitted.models[pin] for pin in drawn}, parsed(text_rows()),
-                          model_file, PROCESS)
+                          build.models_path(PROCESS), PROCESS)
     monkeypatch.setattr(pins, "DRIVEN", drawn)
     paths = report.write_plots(PROCESS, build_dir)
     folder = os.path.join(build_dir, "plots", PROCESS)
@@ -413,14 +489,14 @@ def test_report_command_without_models_prints_one_line(table_file, monkeypatch, 
     assert len(output.err.splitlines()) == 1
 
 
-def test_a_corner_left_out_shows_its_errors_from_a_liberty_of_its_own(fitted, table_file, tmp_path,
+def test_a_corner_left_out_shows_its_errors_from_a_liberty_of_its_own(fitted, committed, tmp_path,
                                                                       listed):
-    listed.add(CORNER)
+    listed[CORNER] = "model misses"
     build_dir = tmp_path / "build"
     shutil.copytree(fitted.build_dir, build_dir)
     os.remove(build.liberty_path(str(build_dir), CORNER))
     path = report.write_surrogate(PROCESS, COMMAND, str(build_dir), doc_dir=str(tmp_path))
     text = open(path).read()
     assert f"The Liberty of {CORNER} misses the bound at a hold-out point" in text
-    assert os.path.exists(build.liberty_path(str(build_dir / "left_out"), CORNER))
+    assert os.path.exists(build.staged_path(str(build_dir / "left_out"), CORNER))
     assert not os.path.exists(build.liberty_path(str(build_dir), CORNER))
