@@ -17,8 +17,8 @@ ALTER_LIMIT = 1e-6
 # table rows rerun: pin and the number of its start point (the Latin hypercube follows the corners)
 REPRODUCTION_SAMPLE = (("OUT", 8), ("DM[0]", 9), ("ENABLE_H", 10), ("PAD", 11))
 # Liberty hold-out points rerun afresh: corner, pin and interval
-FRESH_HOLDOUT = (("tt_025C_1v80", "OUT", "first"), ("tt_025C_1v40", "DM[0]", "last"),
-                 ("tt_025C_1v40", "HLD_H_N", "first"), ("tt_025C_1v80", "PAD", "last"))
+FRESH_HOLDOUT = (("tt_025C_1v80", "OUT", "0.01-0.03"), ("tt_025C_1v40", "DM[0]", "1-1.5"),
+                 ("tt_025C_1v40", "HLD_H_N", "0.01-0.03"), ("tt_025C_1v80", "PAD", "1-1.5"))
 PAD_DECK_TRANSITION = 0.1
 # A table figure has seven digits and the Liberty prints six, so an expected value often lies
 # exactly half a unit from the printed one; this share of the half unit covers binary rounding.

@@ -11,6 +11,10 @@ from .errors import ProjectError
 SEED = 11
 # transition index of every corner of the release before any refinement
 BASE_INDEX = (0.01, 0.03, 0.1, 0.3, 0.6, 1.0, 1.5)
+# index of this release as the tt sweep table's header records it, BASE_INDEX and the middle 0.1732
+# that refinement added
+RELEASE_INDEX = (0.01, 0.03, 0.1, 0.1732, 0.3, 0.6, 1.0, 1.5)
+MARGIN_SHARE = 0.1  # of the interval's log width, off its ends and the middle refinement adds
 SURROGATE_PER_PIN = 2
 PROCESSES = ("tt",)
 HOLDOUT_FILE = os.path.join(ROOT, "tests", "cases", "holdout.toml")
@@ -37,19 +41,33 @@ def draw_surrogate(generator, processes=PROCESSES):
     return rows
 
 
-def draw_liberty(generator, corner_names, index=BASE_INDEX):
-    """Off-index transitions in the first and the last interval of the index, per pin and corner."""
+def interval_name(low, high):
+    return f"{low:g}-{high:g}"
+
+
+def intervals(index=RELEASE_INDEX):
+    """The ends of every interval of the index by name, in order."""
+    return {interval_name(low, high): (low, high) for low, high in zip(index, index[1:])}
+
+
+def clear_of_margins(tr_ns, low, high):
+    """Whether a transition keeps MARGIN_SHARE of the interval's log width away from both ends and
+    from the log middle."""
+    margin = MARGIN_SHARE * math.log(high / low)
+    middle = math.sqrt(low * high)
+    return all(abs(math.log(tr_ns / mark)) > margin for mark in (low, high, middle))
+
+
+def draw_liberty(generator, corner_names, index=RELEASE_INDEX):
+    """One off-index transition per pin, corner and interval of the index, clear of the margins."""
     rows = []
-    intervals = (("first", (index[0], index[1])), ("last", (index[-2], index[-1])))
     for corner in corner_names:
         for pin in pins.DRIVEN:
-            for interval, (low, high) in intervals:
-                middle = math.sqrt(low * high)
+            for interval, (low, high) in intervals(index).items():
                 while True:
                     value = float(np.exp(generator.uniform(math.log(low), math.log(high))))
                     value = round(value, 4)
-                    # away from the ends and from the middle that the index may gain
-                    if all(abs(math.log(value / mark)) > 0.1 for mark in (low, high, middle)):
+                    if clear_of_margins(value, low, high):
                         break
                 rows.append({"corner": corner, "pin": pin, "tr_ns": value, "interval": interval})
     return rows
@@ -64,11 +82,12 @@ def draw(corner_names, seed=SEED, processes=PROCESSES):
 
 def render(drawn, seed=SEED):
     surrogate, liberty = drawn
-    lines = [f"# Hold-out points, written by samplecap holdout (numpy default_rng, seed {seed}),",
-             "# drawn before any fit. Surrogate points lie anywhere in the sweep box, off the",
-             "# candidate grid; Liberty points lie at each written corner, in the first and the",
-             "# last interval of the base transition index. No fit, index refinement or sampling",
-             "# step reads them.", ""]
+    lines = [f"# Hold-out points, written by samplecap holdout (numpy default_rng, seed {seed}).",
+             "# Surrogate points lie anywhere in the sweep box, off the candidate grid. Liberty",
+             "# points lie at each written corner, one per pin in every interval of the release",
+             f"# transition index, each more than {MARGIN_SHARE:g} of its interval's log width away from",
+             "# the interval's ends and log middle. No fit, index refinement or sampling step reads",
+             "# them.", ""]
     for row in surrogate:
         lines += ["[[surrogate]]", f'process = "{row["process"]}"', f'pin = "{row["pin"]}"',
                   f'tr_ns = {row["tr_ns"]}', f'vccd = {row["vccd"]}', f'temp = {row["temp"]}', ""]
@@ -105,12 +124,15 @@ def load_holdout(path=HOLDOUT_FILE, kind="liberty"):
         if kind == "liberty":
             if row["corner"] not in corners.CORNERS:
                 raise HoldoutError(f"{path}: unknown corner in {row}")
-            ends = {"first": BASE_INDEX[:2], "last": BASE_INDEX[-2:]}.get(row["interval"])
+            ends = intervals().get(row["interval"]) if isinstance(row["interval"], str) else None
             if ends is None:
                 raise HoldoutError(f"{path}: bad interval in {row}")
             if not ends[0] < row["tr_ns"] < ends[1]:
                 raise HoldoutError(f"{path}: {row['tr_ns']} ns is not inside the {row['interval']} "
                                    f"interval {ends[0]} to {ends[1]} ns")
+            if not clear_of_margins(row["tr_ns"], *ends):
+                raise HoldoutError(f"{path}: {row['tr_ns']} ns lies in a margin of the "
+                                   f"{row['interval']} interval")
         if kind == "surrogate":
             if row["process"] not in PROCESSES:
                 raise HoldoutError(f"{path}: unknown process in {row}")

@@ -509,7 +509,7 @@ def test_no_liberty_is_written_without_the_surrogate_of_every_pin(tmp_path):
 
 # A FAILED HOLD-OUT RUN
 
-@pytest.mark.parametrize("point", [liberty_point("SLOW", LOW, "first"), surrogate_points("SLOW")[1][1]],
+@pytest.mark.parametrize("point", [liberty_point("SLOW", LOW, "0.01-0.03"), surrogate_points("SLOW")[1][1]],
                          ids=["Liberty", "surrogate"])
 def test_a_failed_holdout_run_is_named_and_the_pin_judged_by_its_other_run(tmp_path, monkeypatch,
                                                                            capsys, point):
@@ -525,8 +525,7 @@ def test_a_failed_holdout_run_is_named_and_the_pin_judged_by_its_other_run(tmp_p
 @pytest.mark.parametrize("kind", ["Liberty", "surrogate"])
 def test_a_pin_without_a_holdout_run_that_succeeded_fails(tmp_path, monkeypatch, capsys, kind):
     if kind == "Liberty":
-        failed = {("SLOW", liberty_point("SLOW", LOW, "first")),
-                  ("SLOW", liberty_point("SLOW", LOW, "last"))}
+        failed = {("SLOW", liberty_point("SLOW", LOW, interval)) for interval in holdout.intervals()}
         expected = f"{LOW.name}: SLOW: no Liberty hold-out run of the pin succeeded"
     else:
         failed = {("SLOW", condition) for _, condition in surrogate_points("SLOW")}
@@ -540,7 +539,7 @@ def test_a_pin_without_a_holdout_run_that_succeeded_fails(tmp_path, monkeypatch,
 
 
 def test_order_check_names_a_failed_direct_run_and_judges_the_others(tmp_path, monkeypatch, capsys):
-    point = liberty_point("SLOW", LOW, "first")
+    point = liberty_point("SLOW", LOW, "0.01-0.03")
     write_sweep(rows=sweep_rows(failed={("SLOW", point)}))
     use_models(monkeypatch)
     checks.check_order(FakeContext(tmp_path))
@@ -762,7 +761,7 @@ def test_unseen_check_fails_when_a_holdout_point_is_missing(tmp_path, monkeypatc
         assert f"Liberty unseen points at {name}: {len(liberty_points()) // 2} compared" in out
 
     if kind == "liberty":
-        dropped = liberty_point("DM[0]", LOW, "last")
+        dropped = liberty_point("DM[0]", LOW, "1-1.5")
         expected = (f"{LOW.name}: DM[0] at {dropped.tr_ns:g} ns: Liberty hold-out point of "
                     f"{LOW.name} missing from the table")
     else:
@@ -1061,7 +1060,7 @@ def test_process_build_writes_the_table_models_and_every_corner_liberty(tmp_path
 
 def test_process_build_fails_when_a_liberty_misses_a_holdout_run(tmp_path, monkeypatch):
     outcome = missing_pad_at_low(monkeypatch)
-    point = liberty_point("PAD", LOW, "last")
+    point = liberty_point("PAD", LOW, "1-1.5")
     with pytest.raises(checks.CheckFailed) as failure:
         build.process_build(FakeContext(tmp_path, outcomes=outcome), "test", out=io.StringIO())
     lines = str(failure.value).splitlines()
@@ -1072,7 +1071,7 @@ def test_process_build_fails_when_a_liberty_misses_a_holdout_run(tmp_path, monke
 def missing_pad_at_low(monkeypatch):
     models = use_models(monkeypatch)
     monkeypatch.setattr(surrogate, "fit_pin", lambda rows, pin, thetas=None: models[pin])
-    point = liberty_point("PAD", LOW, "last")
+    point = liberty_point("PAD", LOW, "1-1.5")
 
     def outcome(found):
         result = world_outcome(found)

@@ -1,13 +1,15 @@
+import math
+
 import pytest
 
-from samplecap import corners, holdout, pins, sweep
+from samplecap import build, corners, holdout, pins, sweep, table
 from samplecap.holdout import HoldoutError
 
 CORNER_NAMES = list(corners.CORNERS)
 SURROGATE_ROW = ['[[surrogate]]', 'process = "tt"', 'pin = "OUT"', 'tr_ns = 0.2', 'vccd = 1.65',
                  'temp = 30.0']
 LIBERTY_ROW = ['[[liberty]]', 'corner = "tt_025C_1v80"', 'pin = "OUT"', 'tr_ns = 0.02',
-               'interval = "first"']
+               'interval = "0.01-0.03"']
 
 
 @pytest.fixture(scope="module")
@@ -24,6 +26,19 @@ def write(tmp_path, surrogate_row=SURROGATE_ROW, liberty_row=LIBERTY_ROW, extra=
 def replaced(row, line):
     name = line.split(" = ")[0]
     return [line if entry.startswith(name + " = ") else entry for entry in row]
+
+
+def liberty_row(tr_ns, interval):
+    return replaced(replaced(LIBERTY_ROW, f"tr_ns = {tr_ns!r}"), f'interval = "{interval}"')
+
+
+def margin_edges(low, high):
+    """The four transitions where the margins of an interval end, each with the side on which
+    the point is clear of the margin (+1 above, -1 below)."""
+    margin = holdout.MARGIN_SHARE * math.log(high / low)
+    middle = math.sqrt(low * high)
+    return [(low * math.exp(margin), 1), (middle * math.exp(-margin), -1),
+            (middle * math.exp(margin), 1), (high * math.exp(-margin), -1)]
 
 
 # DRAW
@@ -48,19 +63,33 @@ def test_surrogate_points_lie_in_the_box_off_the_grid(drawn):
         assert condition not in grid, row
 
 
-def test_liberty_points_lie_in_the_first_and_last_interval_off_the_index(drawn):
+def test_liberty_points_cover_every_interval_of_the_release_index(drawn):
     _, liberty = drawn
-    index = holdout.BASE_INDEX
-    intervals = {"first": (index[0], index[1]), "last": (index[-2], index[-1])}
+    index = holdout.RELEASE_INDEX
+    intervals = holdout.intervals()
+    assert list(intervals) == [f"{low:g}-{high:g}" for low, high in zip(index, index[1:])]
     for corner in CORNER_NAMES:
         for pin in pins.DRIVEN:
             rows = [row for row in liberty if row["corner"] == corner and row["pin"] == pin]
-            assert sorted(row["interval"] for row in rows) == ["first", "last"], (corner, pin)
-    assert len(liberty) == 2 * len(CORNER_NAMES) * len(pins.DRIVEN)
+            assert [row["interval"] for row in rows] == list(intervals), (corner, pin)
+    assert len(liberty) == len(intervals) * len(CORNER_NAMES) * len(pins.DRIVEN) == 280
     for row in liberty:
         low, high = intervals[row["interval"]]
         assert low < row["tr_ns"] < high, row
-        assert row["tr_ns"] not in index, row
+        assert holdout.clear_of_margins(row["tr_ns"], low, high), row
+
+
+def test_committed_file_covers_every_interval():
+    liberty = holdout.load_holdout(kind="liberty")
+    covered = {(row["corner"], row["pin"], row["interval"]) for row in liberty}
+    assert covered == {(corner, pin, interval) for corner in CORNER_NAMES for pin in pins.DRIVEN
+                       for interval in holdout.intervals()}
+
+
+def test_release_index_is_the_committed_table_index():
+    header, _ = table.read_sweep_table(build.sweep_table_path("tt"))
+    assert tuple(table.index_of(header)) == holdout.RELEASE_INDEX
+    assert set(holdout.BASE_INDEX) < set(holdout.RELEASE_INDEX)
 
 
 def test_rendered_points_load_back(drawn, tmp_path):
@@ -82,7 +111,7 @@ def test_good_rows_load(tmp_path):
     assert holdout.load_holdout(path, kind="surrogate") == [
         {"process": "tt", "pin": "OUT", "tr_ns": 0.2, "vccd": 1.65, "temp": 30.0}]
     assert holdout.load_holdout(path, kind="liberty") == [
-        {"corner": "tt_025C_1v80", "pin": "OUT", "tr_ns": 0.02, "interval": "first"}]
+        {"corner": "tt_025C_1v80", "pin": "OUT", "tr_ns": 0.02, "interval": "0.01-0.03"}]
 
 
 def test_missing_file_fails(tmp_path):
@@ -140,7 +169,12 @@ def test_bad_transition_fails(tmp_path, kind, line):
         holdout.load_holdout(path, kind=kind)
 
 
-@pytest.mark.parametrize("line", ['interval = "middle"', 'interval = ""', "interval = 1"])
+@pytest.mark.parametrize("line", [
+    'interval = "first"', 'interval = "last"', 'interval = "middle"', 'interval = ""',
+    "interval = 1", "interval = [0.01, 0.03]", 'interval = "0.01-0.1"', 'interval = "0.03-0.01"',
+    'interval = "0.1-0.3"', 'interval = "0.01-0.03-0.1"', 'interval = "0.01 - 0.03"',
+    'interval = "0.01-"', 'interval = "-0.03"', 'interval = "0.01_0.03"', 'interval = "0.01-0.03 ns"',
+    'interval = "1.5-2"'])
 def test_bad_interval_fails(tmp_path, line):
     path = write(tmp_path, liberty_row=replaced(LIBERTY_ROW, line))
     with pytest.raises(HoldoutError, match="bad interval"):
@@ -176,8 +210,38 @@ def test_unknown_corner_or_process_fails(tmp_path, kind, row):
         holdout.load_holdout(path, kind=kind)
 
 
-@pytest.mark.parametrize("line", ["tr_ns = 0.2", "tr_ns = 0.01", "tr_ns = 0.03"])
+@pytest.mark.parametrize("line", ["tr_ns = 0.2", "tr_ns = 0.01", "tr_ns = 0.03", "tr_ns = 0.0099",
+                                  "tr_ns = 0.0301"])
 def test_liberty_transition_outside_its_interval_fails(tmp_path, line):
     path = write(tmp_path, liberty_row=replaced(LIBERTY_ROW, line))
-    with pytest.raises(HoldoutError):
+    with pytest.raises(HoldoutError, match="is not inside the 0.01-0.03 interval"):
+        holdout.load_holdout(path, kind="liberty")
+
+
+# MARGINS
+
+@pytest.mark.parametrize("interval", list(holdout.intervals()))
+def test_point_just_clear_of_a_margin_loads(tmp_path, interval):
+    low, high = holdout.intervals()[interval]
+    for edge, side in margin_edges(low, high):
+        tr_ns = edge * (1 + side * 1e-6)
+        path = write(tmp_path, liberty_row=liberty_row(tr_ns, interval))
+        assert holdout.load_holdout(path, kind="liberty")[0]["tr_ns"] == tr_ns
+
+
+@pytest.mark.parametrize("interval", list(holdout.intervals()))
+@pytest.mark.parametrize("edge_number", range(4), ids=["low end", "below middle", "above middle",
+                                                     "high end"])
+def test_point_just_inside_a_margin_fails(tmp_path, interval, edge_number):
+    low, high = holdout.intervals()[interval]
+    edge, side = margin_edges(low, high)[edge_number]
+    path = write(tmp_path, liberty_row=liberty_row(edge * (1 - side * 1e-6), interval))
+    with pytest.raises(HoldoutError, match=f"lies in a margin of the {interval} interval"):
+        holdout.load_holdout(path, kind="liberty")
+
+
+@pytest.mark.parametrize("factor", [1.0, 1.000001, 0.999999])
+def test_point_at_the_log_middle_fails(tmp_path, factor):
+    path = write(tmp_path, liberty_row=liberty_row(math.sqrt(0.1 * 0.1732) * factor, "0.1-0.1732"))
+    with pytest.raises(HoldoutError, match="lies in a margin"):
         holdout.load_holdout(path, kind="liberty")

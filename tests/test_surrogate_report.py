@@ -72,7 +72,7 @@ def text_rows(planted=(), failed=(), skipped=()):
     SAMPLED_PIN, the second failed; planted maps (pin, condition) to figure values."""
     planted = dict(planted)
     failed = {(SAMPLED_PIN, SAMPLED[1]): FAILED_SAMPLED,
-              ("PAD", liberty_point("PAD", CORNER, "first")): FAILED_HOLDOUT, **dict(failed)}
+              ("PAD", liberty_point("PAD", CORNER, "0.01-0.03")): FAILED_HOLDOUT, **dict(failed)}
     specs = [(row["pin"], sweep.Condition(row["tr_ns"], row["vccd"], row["temp"]), "holdout")
              for row in holdout.load_holdout(kind="surrogate") if row["process"] == PROCESS]
     specs += [(row["pin"], sweep.corner_condition(row["corner"], row["tr_ns"]), "holdout")
@@ -183,7 +183,7 @@ def test_page_gives_planted_errors_in_percent_and_share_of_the_bound(fitted):
     # 0.3 / (0.05 * 10.3) = 0.58 of the bound; Liberty 10 fF against 9.8 fF measured is
     # 0.2 / 9.8 = 2.04 percent and 0.2 / 0.49 = 0.41 of the bound
     first = surrogate_points("DM[0]")[0]
-    point = liberty_point("DM[0]", CORNER, "last")
+    point = liberty_point("DM[0]", CORNER, "1-1.5")
     text = page(fitted, text_rows({("DM[0]", first): {"c_fall": 10.3},
                                    ("DM[0]", point): {"c_rise": 9.8}}))
     pin = by_first(text, "class")["DM[0]"]
@@ -212,8 +212,8 @@ def test_class_error_is_the_worst_pin_in_either_order(fitted, first, second, fir
     # the bound
     planted = {("DM[0]", surrogate_points("DM[0]")[0]): {"c_fall": first},
                ("DM[1]", surrogate_points("DM[1]")[0]): {"c_fall": second},
-               ("DM[0]", liberty_point("DM[0]", CORNER, "last")): {"c1_rise": first_liberty},
-               ("DM[1]", liberty_point("DM[1]", CORNER, "last")): {"c1_rise": second_liberty}}
+               ("DM[0]", liberty_point("DM[0]", CORNER, "1-1.5")): {"c1_rise": first_liberty},
+               ("DM[1]", liberty_point("DM[1]", CORNER, "1-1.5")): {"c1_rise": second_liberty}}
     core = by_first(page(fitted, text_rows(planted)), "pins")["core"]
     assert core["surrogate"] == "2.91 (0.58)"
     assert core[f"Liberty {CORNER}"] == "3.09 (0.62)"
@@ -229,7 +229,7 @@ def test_a_point_just_past_the_bound_is_listed(fitted, source, measured, past):
     if source == "surrogate":
         point = surrogate_points("DM[0]")[0]
     else:
-        point = liberty_point("DM[0]", CORNER, "first")
+        point = liberty_point("DM[0]", CORNER, "0.01-0.03")
     text = page(fitted, text_rows({("DM[0]", point): {"c_fall": measured}}))
     if past:
         (listed,) = records(text, "point")
@@ -297,7 +297,7 @@ def test_a_missing_or_garbled_header_entry_fails(fitted, changes):
 
 @pytest.mark.parametrize("skipped", [
     lambda: ("DM[0]", surrogate_points("DM[0]")[1]),
-    lambda: ("OUT", liberty_point("OUT", CORNER, "last")),
+    lambda: ("OUT", liberty_point("OUT", CORNER, "1-1.5")),
 ])
 def test_a_hold_out_point_missing_from_the_table_fails(fitted, skipped):
     with pytest.raises(report.ReportError, match="missing from the table"):

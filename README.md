@@ -50,7 +50,7 @@ Each process has its own surrogates, over input transition (0.01 to 1.5 ns, log 
 - **Active sampling.** Each round gives every pin that has not stopped up to 3 candidates of a fixed grid (10 transitions, 7 VCCD values that hold 1.40 and 1.80 V, and 5 temperatures that hold 25 C). The first is the candidate with the largest predictive deviation relative to the pin class bound (5 percent or 0.1 fF). The others follow in turn, each with the chosen points added to the fit, because a Gaussian process's deviation does not depend on the values. A pin stops when the largest relative deviation on the grid is below 0.2, or after 40 attempts. The choice reads only the table, so it depends neither on the worker count nor on the order in which runs finish.
 - **Failed runs.** A failed candidate leaves the grid, counts as an attempt and is listed with ngspice's or the measurement's message in the table and on the surrogate page.
 - **Temperature.** A point at another temperature loads its circuit afresh. The runner sorts the points of a batch by temperature and gives each worker a contiguous share, so that a worker loads each temperature once (`tests/test_runner.py`). No temperature is reached by alteration, so the alteration check covers pin, transition and VCCD.
-- **Hold-out points.** `tests/cases/holdout.toml` was drawn with seed 11 before any fit (`samplecap holdout`). It holds 2 surrogate points per pin anywhere in the box and off the grid, and 2 Liberty points per pin and corner, one in the first and one in the last interval of the base index. Their rows carry the role holdout, and no fit, refinement or sampling step reads them. A hold-out run that fails the measurement's own checks holds no figures to compare. It is named by the check and on the surrogate page, and every pin must keep at least one hold-out run that succeeded of each kind, at each corner for the Liberty points, or the check fails.
+- **Hold-out points.** `tests/cases/holdout.toml` is drawn with seed 11 by `samplecap holdout`. It holds 2 surrogate points per pin anywhere in the box and off the grid, the same as in the earlier draw, and 7 Liberty points per pin and corner, one in every interval of the release index. A Liberty point lies more than 0.1 of its interval's log width away from the interval's ends and from its log middle, where refinement may add an entry. The hold-out rows carry the role holdout, and no fit, refinement or sampling step reads them. A hold-out run that fails the measurement's own checks holds no figures to compare. It is named by the check and on the surrogate page, and every pin must keep at least one hold-out run that succeeded of each kind, at each corner for the Liberty points, or the check fails. The sweep table holds the Liberty points of the earlier draw, which lay in the first and the last interval of the base index, so it lacks runs at 139 of the 140 new points of each corner.
 - **Liberty.** The tt corners (tt_025C_1v80 and tt_025C_1v40) are written from the tt surrogates on one transition index for every corner of the release: the base 0.01, 0.03, 0.1, 0.3, 0.6, 1.0 and 1.5 ns, with the middle of an interval added wherever linear interpolation between its ends misses a surrogate by more than half the bound at either corner.
 
 The sweep table `char/tt.csv` keeps one row per run with its role (start, sampled or holdout), the measured figures and the first 16 hex digits of the run's cache key. The split figures are formed again from them when the table is read. Its header records the hashes of the extracted netlist, the deck templates and the measurement code, the index, and each pin's attempts, failures and reason for stopping.
