@@ -546,7 +546,7 @@ def failed_rows(failures):
 @pytest.mark.parametrize("message", [WORKER_DEATH, SELF_CHECK], ids=["worker death", "self-check"])
 @pytest.mark.parametrize("kind", ["Liberty", "surrogate"])
 def test_a_failed_holdout_run_fails_the_gate(tmp_path, monkeypatch, capsys, kind, message):
-    point = liberty_point("SLOW", LOW, "first") if kind == "Liberty" \
+    point = liberty_point("SLOW", LOW, "0.01-0.03") if kind == "Liberty" \
         else surrogate_points("SLOW")[1][1]
     write_sweep(rows=failed_rows({("SLOW", point): message}))
     use_models(monkeypatch)
@@ -564,7 +564,7 @@ def test_a_failed_holdout_run_fails_the_gate(tmp_path, monkeypatch, capsys, kind
 
 def test_a_failed_holdout_run_does_not_list_a_corner_that_misses_nowhere(tmp_path, monkeypatch,
                                                                         listed):
-    point = liberty_point("SLOW", LOW, "first")
+    point = liberty_point("SLOW", LOW, "0.01-0.03")
     write_sweep(rows=failed_rows({("SLOW", point): WORKER_DEATH}))
     use_models(monkeypatch)
     listed[LOW.name] = "model misses: 5.66 percent, 1.13 of the bound"
@@ -575,7 +575,7 @@ def test_a_failed_holdout_run_does_not_list_a_corner_that_misses_nowhere(tmp_pat
 
 
 def test_order_check_names_a_failed_direct_run_and_judges_the_others(tmp_path, monkeypatch, capsys):
-    point = liberty_point("SLOW", LOW, "first")
+    point = liberty_point("SLOW", LOW, "0.01-0.03")
     write_sweep(rows=sweep_rows(failed={("SLOW", point)}))
     use_models(monkeypatch)
     checks.check_order(FakeContext(tmp_path))
@@ -798,7 +798,7 @@ def test_unseen_check_fails_when_a_holdout_point_is_missing(tmp_path, monkeypatc
         assert f"Liberty unseen points at {name}: {count} of {count} compared" in out
 
     if kind == "liberty":
-        dropped = liberty_point("DM[0]", LOW, "last")
+        dropped = liberty_point("DM[0]", LOW, "1-1.5")
         expected = (f"{LOW.name}: DM[0] at {dropped.tr_ns:g} ns: Liberty hold-out point of "
                     f"{LOW.name} missing from the table")
     else:
@@ -1101,7 +1101,7 @@ def test_process_build_writes_the_table_models_and_every_corner_liberty(tmp_path
 
 def test_process_build_fails_when_a_liberty_misses_a_holdout_run(tmp_path, monkeypatch):
     outcome = missing_pad_at_low(monkeypatch)
-    point = liberty_point("PAD", LOW, "last")
+    point = liberty_point("PAD", LOW, "1-1.5")
     with pytest.raises(checks.CheckFailed) as failure:
         build.process_build(FakeContext(tmp_path, outcomes=outcome), "test", out=io.StringIO())
     lines = str(failure.value).splitlines()
@@ -1126,7 +1126,7 @@ def test_a_failed_gate_leaves_no_liberty_in_build_lib(tmp_path, monkeypatch):
 def missing_pad_at_low(monkeypatch, factor=1.06):
     models = use_models(monkeypatch)
     monkeypatch.setattr(surrogate, "fit_pin", lambda rows, pin, thetas=None: models[pin])
-    point = liberty_point("PAD", LOW, "last")
+    point = liberty_point("PAD", LOW, "1-1.5")
 
     def outcome(found):
         result = world_outcome(found)
