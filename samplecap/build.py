@@ -6,6 +6,7 @@ import os
 import re
 import sys
 import time
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -55,6 +56,7 @@ class Context:
         # taken now, so that a source edited during a long build cannot enter the table
         self.hashes = table_hashes(self)
         self.cache = cache.Cache(os.path.join(self.build_dir, "cache", "results.sqlite"))
+        self.tally = Tally()
         self.run_root = os.path.join(self.build_dir, "runs")
 
     def point(self, pin, tr_ns, state=None, tmax_ps=deck.TMAX_PS, vccd=None):
@@ -84,11 +86,15 @@ class Context:
             taken = (committed or {}).get(key[:table.DECK_KEY_DIGITS])
             if taken is not None:
                 outcomes[number] = taken
+                self.tally.committed += 1
                 continue
             stored = self.cache.get(key) if use_cache else None
             if stored is None:
                 missing.append(number)
-            elif stored.status == "ok":
+                self.tally.measured += 1
+                continue
+            self.tally.cached += 1
+            if stored.status == "ok":
                 figures = dict(stored.figures)
                 off = figures.pop("driver_off_current", None)
                 outcomes[number] = runner.Outcome(True, figures, driver_off_current=off)
@@ -348,6 +354,20 @@ def sweep_table_path(process, root=ROOT):
     return os.path.join(root, "char", f"{process}.csv")
 
 
+def record_path(process, root=ROOT):
+    """The record of the full build that wrote a process's sweep table."""
+    return os.path.join(root, "char", f"{process}_build.txt")
+
+
+def write_record(process, jobs, stages, generator):
+    lines = [f"# written by {generator} beside char/{process}.csv: the workers and the stages of "
+             "the build that wrote it", f"jobs = {jobs}"]
+    for name, seconds, runs in stages.record:
+        lines.append(f"stage {name} = {seconds:.0f} s" + (f", {runs.text()}" if runs else ""))
+    with open(record_path(process), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
 def models_path(process, root=ROOT):
     """The committed hyperparameters of a process's surrogates, beside its sweep table."""
     return os.path.join(root, "char", f"{process}.json")
@@ -362,23 +382,52 @@ def staged_path(build_dir, corner_name):
     return os.path.join(build_dir, "staging", "lib", corner_name, "samplecap_gpiov2.lib")
 
 
-class Stages:
-    """Prints each stage's name when it starts and its measured time when it ends."""
+@dataclass
+class Tally:
+    """Runs a context was asked for: measured, taken from the committed table, or from the
+    cache."""
+    measured: int = 0
+    committed: int = 0
+    cached: int = 0
 
-    def __init__(self, out):
+    def since(self, before):
+        return Tally(self.measured - before.measured, self.committed - before.committed,
+                     self.cached - before.cached)
+
+    def text(self):
+        return (f"{self.measured} runs measured, {self.committed} taken from the committed table, "
+                f"{self.cached} from the cache")
+
+
+class Stages:
+    """Prints each stage's name when it starts and its measured time when it ends, with the runs
+    of the context that it made or took, and keeps a record of both."""
+
+    def __init__(self, out, context=None):
         self.out = out
+        self.context = context
         self.started = None
         self.name = None
+        self.before = None
+        self.record = []
+
+    def tally(self):
+        found = getattr(self.context, "tally", None)
+        return dataclasses.replace(found) if found is not None else None
 
     def start(self, name):
         self.end()
-        self.name, self.started = name, time.monotonic()
+        self.name, self.started, self.before = name, time.monotonic(), self.tally()
         print(f"samplecap: stage {name}", file=self.out, flush=True)
 
     def end(self):
         if self.name is not None:
-            print(f"samplecap: stage {self.name}: {time.monotonic() - self.started:.0f} s",
-                  file=self.out, flush=True)
+            seconds = time.monotonic() - self.started
+            runs = self.tally().since(self.before) if self.before is not None else None
+            self.record.append((self.name, seconds, runs))
+            print(f"samplecap: stage {self.name}: {seconds:.0f} s"
+                  + (f", {runs.text()}" if runs is not None and any(dataclasses.astuple(runs))
+                     else ""), file=self.out, flush=True)
         self.name = None
 
 
@@ -620,7 +669,7 @@ def process_build(context, generator, out=sys.stdout, fresh=False):
     from . import checks, surrogate
 
     process = context.corner.process
-    stages = Stages(out)
+    stages = Stages(out, context)
     started = time.monotonic()
     if context.view != netlist.LIBERTY_VIEW:
         raise BuildFailed(f"the process build measures the {netlist.LIBERTY_VIEW} view")
@@ -673,6 +722,8 @@ def process_build(context, generator, out=sys.stdout, fresh=False):
     parsed = table.read_sweep_table(path)[1]
     surrogate.save_models(models, parsed, models_path(process), process)
     staged = write_corner_libraries(models, process, index, context.build_dir, generator)
+    stages.end()
+    write_record(process, context.jobs, stages, generator)
 
     stages.start("hold-out comparison")
     left_out = judged(context.build_dir, process,
@@ -693,7 +744,7 @@ def ci_process_build(context, generator, out=sys.stdout):
     from . import checks, surrogate
 
     process = context.corner.process
-    stages = Stages(out)
+    stages = Stages(out, context)
     started = time.monotonic()
 
     stages.start("table hashes")

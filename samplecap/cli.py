@@ -80,6 +80,12 @@ def command_cost(arguments):
 
 def command_report(arguments):
     from . import report
+    if arguments.plane:
+        process = corners.corner(arguments.corner).process
+        context = build.Context(corners.process_corners(process)[0].name, arguments.jobs)
+        command = f"samplecap report --corner {arguments.corner} --plane {arguments.plane}"
+        print(f"wrote {report.write_plane(process, arguments.plane, command, context)}")
+        return 0
     if not (arguments.surrogate or arguments.plots):
         command = f"samplecap report --corner {arguments.corner}"
         print(f"wrote {report.write_results(arguments.corner, command)}")
@@ -154,6 +160,9 @@ def dispatch(argv=None):
     sub.add_argument("--surrogate", action="store_true",
                      help="write doc/surrogate_PROCESS.rst from the sweep table, the fitted models "
                           "and the Liberty of every corner")
+    sub.add_argument("--plane", metavar="PIN",
+                     help="run PIN on a VCCD by transition plane at 25 C and write "
+                          "doc/plane_PROCESS_PIN.rst against its surrogate")
     sub.add_argument("--plots", action="store_true",
                      help="write one PNG per pin of the surrogates and the runs under "
                           "build/plots/PROCESS")

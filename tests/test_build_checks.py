@@ -143,6 +143,8 @@ def tables(tmp_path, monkeypatch):
                         lambda process, root=None: str(folder / f"{process}.csv"))
     monkeypatch.setattr(build, "table_path", lambda corner_name: str(folder / f"{corner_name}.csv"))
     monkeypatch.setattr(build, "models_path", lambda process, root=None: str(folder / f"{process}.json"))
+    monkeypatch.setattr(build, "record_path",
+                        lambda process, root=None: str(folder / f"{process}_build.txt"))
     return folder
 
 
@@ -196,6 +198,7 @@ class FakeContext:
         self.models = "models.spice"
         self.outcomes = outcomes
         self.stages, self.points, self.use_cache = [], [], []
+        self.tally = build.Tally()
 
     def point(self, pin, tr_ns, state=None, vccd=None):
         return SimpleNamespace(pin=pin, tr_ns=float(tr_ns), state=pins.state_for(pin, state),
@@ -218,6 +221,8 @@ class FakeContext:
             self.stages.append(stage)
             self.use_cache.append(use_cache)
             self.points += left
+        self.tally.measured += len(left)
+        self.tally.committed += len(points) - len(left)
         return [taken[number] or self.outcomes(point) for number, point in enumerate(points)], keys
 
 
@@ -1412,10 +1417,22 @@ def test_a_build_takes_the_runs_of_a_committed_table_made_by_the_current_sources
         assert handle.read() == made
     assert f"its {len(table.read_sweep_table(path)[1])} runs are taken" in out.getvalue()
 
+    with open(build.record_path(PROCESS)) as handle:
+        record = handle.read().splitlines()
+    assert record[1] == f"jobs = {again.jobs}"
+    start = len(sweep.start_conditions()) * len(pins.DRIVEN)
+    assert f"stage start points = 0 s, 0 runs measured, {start} taken from the committed table, " \
+           f"0 from the cache" in record
+
     # --fresh measures every run again
     fresh = FakeContext(tmp_path, outcomes=world_outcome)
     build.process_build(fresh, "test", out=io.StringIO(), fresh=True)
     assert fresh.stages == ["start", "hold-out"]
+    with open(build.record_path(PROCESS)) as handle:
+        record = handle.read()
+    assert f"stage start points = 0 s, {start} runs measured, 0 taken from the committed table, " \
+           f"0 from the cache" in record
+    assert record.startswith("# written by test beside char/tt.csv")
 
     # a table made by other sources is not taken
     current = context_hashes()["measurement_code_sha256"]

@@ -10,6 +10,7 @@ import pytest
 from samplecap import build, cli, corners, holdout, liberty, netlist, pins, report, surrogate
 from samplecap import sweep, table
 from samplecap.liberty_reader import read_library
+from samplecap.runner import Outcome
 
 PROCESS = "tt"
 CORNER_NAMES = ("tt_025C_1v80", "tt_025C_1v40")
@@ -139,7 +140,17 @@ def table_file(tmp_path, monkeypatch):
     monkeypatch.setattr(build, "sweep_table_path", lambda process: path)
     monkeypatch.setattr(build, "models_path",
                         lambda process, root=None: str(tmp_path / "char" / f"{process}.json"))
+    monkeypatch.setattr(build, "record_path",
+                        lambda process, root=None: str(tmp_path / "char" / f"{process}_build.txt"))
+    (tmp_path / "char" / f"{PROCESS}_build.txt").write_text(RECORD)
     return path
+
+
+RECORD = """# written by samplecap build --process tt beside char/tt.csv: the workers and the stages
+jobs = 8
+stage start points = 3120 s, 400 runs measured, 0 taken from the committed table, 0 from the cache
+stage fit and index = 52 s
+"""
 
 
 @pytest.fixture
@@ -348,7 +359,8 @@ def test_write_surrogate_writes_the_page_from_the_files(fitted, committed, tmp_p
         text = handle.read()
     _, rows = table.read_sweep_table(build.sweep_table_path(PROCESS))
     entries = original(rows, fitted.models, PROCESS, ("OUT", "DM[0]"))
-    assert text == "the page\n\n" + "\n".join(report.optima_text(entries)).rstrip("\n") + "\n"
+    assert text == "the page\n\n" + "\n".join(report.record_text(PROCESS)).rstrip("\n") \
+        + "\n\n" + "\n".join(report.optima_text(entries)).rstrip("\n") + "\n"
     assert "Other optima of the likelihood" in text
     assert found == [(PROCESS, pins.DRIVEN)]
 
@@ -358,8 +370,9 @@ def test_the_page_of_the_files_is_the_page_of_its_parts(fitted, committed, tmp_p
     path = report.write_surrogate(PROCESS, COMMAND, fitted.build_dir, doc_dir=str(tmp_path))
     with open(path) as handle:
         text = handle.read()
-    assert text == page(fitted).rstrip("\n") + "\n\n" + "\n".join(report.optima_text([])) \
-        .rstrip("\n") + "\n"
+    assert text == page(fitted).rstrip("\n") + "\n\n" \
+        + "\n".join(report.record_text(PROCESS)).rstrip("\n") + "\n\n" \
+        + "\n".join(report.optima_text([])).rstrip("\n") + "\n"
 
 
 def test_optima_table_gives_each_other_optimum_with_its_largest_difference():
@@ -500,3 +513,79 @@ def test_a_corner_left_out_shows_its_errors_from_a_liberty_of_its_own(fitted, co
     assert f"The Liberty of {CORNER} misses the bound at a hold-out point" in text
     assert os.path.exists(build.staged_path(str(build_dir / "left_out"), CORNER))
     assert not os.path.exists(build.liberty_path(str(build_dir), CORNER))
+
+
+# DIRECT RUNS ON A PLANE
+
+class PlaneModel:
+    """A surrogate that predicts every curve as 10 fF."""
+
+    def predict(self, conditions, curve):
+        return np.full(len(conditions), 10.0), np.zeros(len(conditions))
+
+
+def plane_outcomes(changes=None):
+    """Runs that give 10 fF on every curve, but for the changed (number, curve) values."""
+    conditions = report.plane_conditions()
+    outcomes = []
+    for number, _ in enumerate(conditions):
+        figures = {curve: 10.0 for curve in build.LIBERTY_CURVES}
+        figures.update({curve: value for (at, curve), value in (changes or {}).items()
+                        if at == number})
+        outcomes.append(Outcome(True, figures))
+    return conditions, outcomes
+
+
+@pytest.mark.parametrize("first, second", [(9.7, 9.2), (9.2, 9.7)])
+def test_plane_names_the_worst_curve_in_either_order(first, second):
+    conditions, outcomes = plane_outcomes({(3, "c2_rise"): first, (7, "c1_fall"): second})
+    text = report.plane_text(PROCESS, "INP_DIS", PlaneModel(), conditions, outcomes, COMMAND,
+                             "measure-4")
+    worst = "c2_rise" if first < second else "c1_fall"
+    assert f"The worst curve, {worst}:" in text
+    # 10 fF written against 9.2 fF measured: 0.8 fF over a bound of 0.46 fF
+    found = {entry["curve"]: entry for entry in records(text, "worst share of the bound")}
+    assert found[worst]["worst share of the bound"] == "1.74"
+    at = 3 if worst == "c2_rise" else 7
+    assert found[worst]["at"] == conditions[at].label()
+    table_cell = f"9.200 / 10.000 (1.74)"
+    assert table_cell in text
+
+
+def test_plane_fails_on_a_failed_run_or_a_prediction_that_is_not_a_number():
+    conditions, outcomes = plane_outcomes()
+    outcomes[4] = Outcome(False, message="ngspice: timestep too small")
+    with pytest.raises(report.ReportError, match="timestep too small"):
+        report.plane_text(PROCESS, "OUT", PlaneModel(), conditions, outcomes, COMMAND, "measure-4")
+
+    class NotANumber(PlaneModel):
+        def predict(self, conditions, curve):
+            return np.full(len(conditions), math.nan), np.zeros(len(conditions))
+    conditions, outcomes = plane_outcomes()
+    with pytest.raises(report.ReportError, match="not a number"):
+        report.plane_text(PROCESS, "OUT", NotANumber(), conditions, outcomes, COMMAND, "measure-4")
+
+
+# THE BUILD'S RECORD
+
+def test_record_gives_the_workers_and_each_stage(table_file):
+    text = "\n".join(report.record_text(PROCESS))
+    assert "ran on 8 workers" in " ".join(text.split())
+    found = records(text, "time")
+    assert [(entry["stage"], entry["time"], entry["runs"]) for entry in found] == [
+        ("start points", "3120 s", "400 runs measured, 0 taken from the committed table, 0 from "
+                                   "the cache"),
+        ("fit and index", "52 s", "none")]
+
+
+@pytest.mark.parametrize("text", ["", "stage start points = 12 s\n", "jobs = 8\nstage x = fast\n",
+                                  "jobs = eight\n", None], ids=["empty", "no jobs", "garbled stage",
+                                                                "garbled jobs", "missing"])
+def test_a_missing_or_garbled_record_fails(table_file, tmp_path, text):
+    path = tmp_path / "char" / f"{PROCESS}_build.txt"
+    if text is None:
+        path.unlink()
+    else:
+        path.write_text(text)
+    with pytest.raises(report.ReportError):
+        report.record_text(PROCESS)
