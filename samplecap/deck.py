@@ -24,10 +24,15 @@ T_HOLD = {"core": 300e-12, "hv": 300e-12, "pad": 2.5e-9}
 # (PAD and ENABLE_VDDIO), because internal nodes do not start in the state that an edge leaves
 # them in. Every run therefore begins with one rise and fall at the same transition, which are
 # not measured.
-# On the extracted pad, OUT's wiring couples to the output stage, which moves the 5 pF on PAD
-# for several ns after OUT's edge. OUT's current was still 0.17 percent of its peak 6 ns after
-# the ramp, so every interval settles for 10 ns.
-T_SETTLE = 10e-9
+# On the extracted pad, OUT's wiring couples to the output stage, whose nodes still switch 10
+# to 20 ns after OUT's fall and settle over tens of ns after that. OUT's current 10 ns after an
+# edge was still 60 nA at -40 C, against 7.5 nA after 40 ns, so OUT settles for 40 ns.
+T_SETTLE = {"OUT": 40e-9}
+T_SETTLE_OTHER = 10e-9
+
+
+def settle_time(pin):
+    return T_SETTLE.get(pin, T_SETTLE_OTHER)
 
 C_LOAD_OPERATING = 5e-12
 R_PAD_OFF = 1e12
@@ -75,15 +80,16 @@ def timeline(tr_ns, pin):
     ramp = tr_ns * 1e-9 / 0.6
     pin_class = pin_table.PIN_BY_NAME[pin].pin_class
     hold = T_HOLD[pin_class]
+    settle = settle_time(pin)
     pre_rise = T_START
-    pre_fall = pre_rise + ramp + T_SETTLE
-    low_step = pre_fall + ramp + T_SETTLE
+    pre_fall = pre_rise + ramp + settle
+    low_step = pre_fall + ramp + settle
     low_back = low_step + T_EDGE + hold
     rise = low_back + T_EDGE + hold
-    high_step = rise + ramp + T_SETTLE
+    high_step = rise + ramp + settle
     high_back = high_step + T_EDGE + hold
     fall = high_back + T_EDGE + hold
-    stop = fall + ramp + T_SETTLE
+    stop = fall + ramp + settle
     return Timeline(pre_rise, pre_fall, low_step, low_back, rise, ramp, high_step, high_back,
                     fall, stop)
 

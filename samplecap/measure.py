@@ -9,7 +9,9 @@ SETTLE_FRACTION = 0.001         # current within 0.1 percent of its peak ...
 SETTLE_TIME = 1e-9              # ... for the last 1 ns of each settle interval
 STEP_SETTLE_TIME = 100e-12      # ... and for the last 100 ps of each 20 mV step's hold
 DRIVER_OFF_LIMIT = 1e-6         # PAD's DC current at VDDIO/2
-DC_AVERAGE = 50e-12             # DC current is read over this much time before a window
+DC_AVERAGE = 50e-12             # current is read over this much time before a moment
+RESIDUAL_LIMIT = 0.001          # current left at the end of an edge's settle interval, less the
+                                # rail's DC current, within 0.1 percent of the mean ramp current
 STOP_TOLERANCE = 1e-12          # ngspice may end a run this much short of its stop time
 
 FIGURES = ("c_rise", "c_fall", "c1_rise", "c2_rise", "c1_fall", "c2_fall",
@@ -78,12 +80,12 @@ class Integral:
     def q(self, moment):
         return float(np.interp(moment, self.time, self.charge))
 
-    def dc_before(self, moment):
-        """Mean current over DC_AVERAGE before a moment, in A."""
-        start = moment - DC_AVERAGE
+    def dc_before(self, moment, span=DC_AVERAGE):
+        """Mean current over span before a moment, in A."""
+        start = moment - span
         if not self.covers(start, moment):
             raise MeasurementError(f"no samples before {moment:.4g} s")
-        return (self.q(moment) - self.q(start)) * 1e-15 / DC_AVERAGE
+        return (self.q(moment) - self.q(start)) * 1e-15 / span
 
     def charge_between(self, start, end, leakage):
         """Charge in fC from start to end, less the leakage current's charge over the window."""
@@ -105,29 +107,37 @@ class Integral:
         return spread <= SETTLE_FRACTION * peak, spread, peak
 
 
-def measure(waves, line, swing, dv, use_integrator=True, checked=True):
+def rail_currents(dc):
+    """The pin's DC currents at the low and the high rail, in A."""
+    try:
+        low, high = (float(value) for value in dc)
+    except (TypeError, ValueError):
+        raise MeasurementError("DC currents at the rails missing") from None
+    if not (math.isfinite(low) and math.isfinite(high)):
+        raise MeasurementError("DC current at a rail is not finite")
+    return low, high
+
+
+def measure(waves, line, swing, dv, dc, use_integrator=True, checked=True):
     """Figures of one run in fF and fC; raises MeasurementError when a self-check fails.
 
+    dc holds the pin's DC currents at the low and the high rail, from operating points.
     checked=False gives the same figures with the self-checks left out, for the step table's
     comparison of integration methods only."""
     if not (swing > 0 and dv > 0 and line.ramp > 0):
         raise MeasurementError("swing, step and ramp must be positive")
+    i_low, i_high = rail_currents(dc)
     run = Integral(waves, use_integrator)
 
-    # DC current at each rail, read just before the edges
-    i_low = run.dc_before(line.rise)
-    i_high = run.dc_before(line.fall)
-
-    # leakage: the DC current just before a window, times the window's length
+    # leakage: the DC current at the window's rail, times the window's length
     def flat(current):
         return lambda start, end: current * (end - start)
 
     # static capacitance from the 20 mV steps, up and back
-    q_low_up = run.charge_between(line.low_step, line.low_back, flat(run.dc_before(line.low_step)))
-    q_low_down = run.charge_between(line.low_back, line.rise, flat(run.dc_before(line.low_step)))
-    i_before_high_step = run.dc_before(line.high_step)
-    q_high_down = run.charge_between(line.high_step, line.high_back, flat(i_before_high_step))
-    q_high_up = run.charge_between(line.high_back, line.fall, flat(i_before_high_step))
+    q_low_up = run.charge_between(line.low_step, line.low_back, flat(i_low))
+    q_low_down = run.charge_between(line.low_back, line.rise, flat(i_low))
+    q_high_down = run.charge_between(line.high_step, line.high_back, flat(i_high))
+    q_high_up = run.charge_between(line.high_back, line.fall, flat(i_high))
     c_static_low = 0.5 * (q_low_up - q_low_down) / dv
     c_static_high = 0.5 * (q_high_up - q_high_down) / dv
 
@@ -162,6 +172,17 @@ def measure(waves, line, swing, dv, use_integrator=True, checked=True):
     mean_whole = 0.5 * (abs(q_whole_rise) + abs(q_whole_fall))
     if not mean_whole > 0:
         raise MeasurementError("no charge over the edges")
+
+    # An edge's current must be back at its rail's DC current when its settle interval ends, the
+    # unmeasured pair too, because whatever is left flows on into the next windows.
+    mean_ramp = 0.5 * (abs(q_rise) + abs(q_fall)) * 1e-15 / line.ramp
+    allowed = RESIDUAL_LIMIT * mean_ramp
+    for name, end, rail in (("first rise", line.pre_fall, i_high), ("first fall", line.low_step, i_low),
+                            ("rise", line.high_step, i_high), ("fall", line.stop, i_low)):
+        left = run.dc_before(end, SETTLE_TIME) - rail
+        if checked and abs(left) > allowed:
+            raise MeasurementError(f"{name}: current not settled, {left:.3g} A from the rail's DC "
+                                   f"current at the end of its settle interval (limit {allowed:.3g} A)")
     disagreement = abs(q_whole_rise + q_whole_fall) / mean_whole
     if checked and (q_whole_rise <= 0 or q_whole_fall >= 0 or disagreement > WHOLE_EDGE_LIMIT):
         raise MeasurementError(f"whole-edge charges disagree: rise {q_whole_rise:.6g} fC, "

@@ -12,7 +12,7 @@ from .ngspice import Ngspice, NgspiceError
 
 # Figures are stored to a fixed precision. A run from a loaded circuit and one from a fresh
 # load agree to about 1e-13 in a capacitance, because each DC solution starts from the last
-# one, and to about 1e-8 in a DC current of a few pA, which is a difference of two charges.
+# one, and DC currents are kept to 3 digits for the same reason.
 # The split figures are differences of nearly equal capacitances, so they are formed again
 # from the rounded figures rather than rounded themselves.
 STORED_DIGITS = 10
@@ -39,6 +39,18 @@ def round_figures(figures):
 
 
 # WORKER SIDE
+
+def rail_currents(spice, sense, swing, rest):
+    """DC current through the sense source with V_WAVE at 0 and at the swing, from operating
+    points; V_WAVE's DC value is then set back to rest."""
+    currents = []
+    for level in (0.0, swing):
+        spice.run_commands([f"alter V_WAVE dc = {deck.format_number(level)}", f"save {sense}", "op"])
+        currents.append(float(spice.vector(sense)[0]))
+        spice.destroy_plots()
+    spice.run_commands([f"alter V_WAVE dc = {deck.format_number(rest)}"])
+    return tuple(currents)
+
 
 class Worker:
     def __init__(self, netlist, models):
@@ -71,6 +83,7 @@ class Worker:
                 off_current = self.driver_off_current(point)
                 measure.driver_off(off_current)
             sense = deck.sense_source(point.pin).lower() + "#branch"
+            dc = rail_currents(self.spice, sense, point.swing, point.swing / 2)
             self.spice.run_commands([f"save time {sense} q", deck.tran_command(point)])
             waves = measure.Waveforms(np.array(self.spice.vector("time")),
                                       np.array(self.spice.vector(sense)),
@@ -78,8 +91,8 @@ class Worker:
             self.spice.destroy_plots()
             line = deck.timeline(point.tr_ns, point.pin)
             measure.reached_stop(waves.time[-1], line.stop)
-            figures = measure.measure(waves, line, point.swing, deck.STEP_DV)
-            trapezoid = measure.measure(waves, line, point.swing, deck.STEP_DV,
+            figures = measure.measure(waves, line, point.swing, deck.STEP_DV, dc)
+            trapezoid = measure.measure(waves, line, point.swing, deck.STEP_DV, dc,
                                         use_integrator=False, checked=False)
             for name in TRAPEZOID_FIGURES:
                 figures["trapezoid_" + name] = trapezoid[name]

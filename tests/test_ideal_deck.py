@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from samplecap import deck, measure
+from samplecap import deck, measure, runner
 from samplecap.ngspice import Ngspice
 
 CASES = Path(__file__).parent / "cases"
@@ -20,12 +20,13 @@ def run_case(name, tr_ns, tmax, **values):
         wave=wave, tstop=f"{line.stop:.9g}", tmax=tmax, **values)
     spice = Ngspice()
     spice.load(text)
+    dc = runner.rail_currents(spice, "v_pin#branch", SWING, 0.0)
     spice.run_commands(["save time v_pin#branch q", f"tran 1p {line.stop:.9g} 0 {tmax}"])
     waves = measure.Waveforms(np.array(spice.vector("time")), np.array(spice.vector("v_pin#branch")),
                               np.array(spice.vector("q")))
     spice.destroy_plots()
-    return measure.measure(waves, line, SWING, deck.STEP_DV), \
-        measure.measure(waves, line, SWING, deck.STEP_DV, use_integrator=False, checked=False)
+    return measure.measure(waves, line, SWING, deck.STEP_DV, dc), \
+        measure.measure(waves, line, SWING, deck.STEP_DV, dc, use_integrator=False, checked=False)
 
 
 def run_ideal(slope, tr_ns=0.3):
@@ -102,3 +103,12 @@ def test_rc_closed_form_at_1p5ns():
     figures, _ = run_case("ideal_rc.sp", 1.5, RC_STEP, cap="10f", resistance="2k")
     for name, value in expected.items():
         assert figures[name] == pytest.approx(value, rel=0.005, abs=1e-4), name
+
+
+# SLOW SECOND BRANCH
+
+def test_slow_branch_that_does_not_settle_fails():
+    # 10 fF behind 4 MOhm (40 ns) still charges when every settle interval ends
+    with pytest.raises(measure.MeasurementError,
+                       match="^first rise: current not settled, .* from the rail's DC"):
+        run_case("slow_branch.sp", 0.3, "20p", cap="10f", resistance="4meg")
