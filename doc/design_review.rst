@@ -398,6 +398,22 @@ Findings of our own runs
      - ``tests/test_pad_engine.py`` runs on a small stand-in circuit instead of the pad, in
        21.6 s.
      - ``tests/test_pad_engine.py`` on ``tests/cases/small_pad.spice``
+   * - All 17 tt runs of OUT below 0 C with a transition above 0.1 ns failed the whole-edge
+       check (0.55 to 1.02 percent against 0.5) in ``char/tt.csv``. The DC current read over
+       the 50 ps before each window was the tail of the previous edge and of the 20 mV step,
+       because OUT had not settled 10 ns after an edge, and it was subtracted over the whole
+       window. At -40 C, 1.0 ns and 1.35 V it added 0.82 fC to the rise and 0.26 fC to the
+       fall, where the charges before the subtraction agreed within 0.012 percent. OUT's
+       DC current at both rails is 0 A.
+     - high
+     - The leakage is the pin's DC current at each rail from operating points. Every edge's
+       current must be back at that DC current when its settle interval ends, within
+       0.1 percent of the mean ramp current, and OUT settles for 40 ns. The measurement
+       version is measure-5, so every table row must be measured again.
+     - ``tests/test_measure.py`` (slow tails of each edge, the limit just inside and past
+       at each edge end, rail currents in both orders, garbled rail currents),
+       ``tests/test_ideal_deck.py`` (a capacitor behind 4 MOhm fails), and the OUT reruns
+       in ``doc/method.rst``
 
 Repairs after the first review
 ------------------------------

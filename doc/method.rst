@@ -11,11 +11,13 @@ Waveform
 The pin is driven by an ideal source whose 20 to 80 percent time equals the transition, so
 the ramp lasts the transition divided by 0.6. The waveform holds, in order:
 
-- one rise and fall that are not measured, each followed by a 10 ns settle interval,
+- one rise and fall that are not measured, each followed by a settle interval,
 - a 20 mV step up from the low rail and back,
-- the rising ramp and a 10 ns settle interval,
+- the rising ramp and a settle interval,
 - a 20 mV step down from the high rail and back,
-- the falling ramp and a 10 ns settle interval.
+- the falling ramp and a settle interval.
+
+The settle interval is 40 ns on OUT and 10 ns on every other pin.
 
 Each measured ramp has a waveform corner at its 50 percent point, so that the simulator
 lands where C1 ends and C2 begins.
@@ -26,11 +28,81 @@ unmeasured edge pair puts them there before any window opens. PAD's 20 mV steps 
 2.5 ns, where core and hv pins hold for 300 ps, because PAD's ESD resistors and large
 capacitance settle slowly.
 
-The settle interval was 3 ns on the schematic. On the extracted pad, OUT's wiring couples
-to the output stage, which moves the 5 pF on PAD for several ns after OUT's edge, and OUT's
-current was still 0.17 percent of its peak 6 ns after its ramp, against the 0.1 percent
-that ends the whole-edge window. At 10 ns it settles (single runs of OUT at 0.1 ns on the
-extracted view with 3, 6 and 10 ns).
+The settle interval was 3 ns on the schematic and 10 ns on the first builds of the
+extracted pad. On the extracted pad, OUT's wiring couples to the output stage, whose nodes
+still switch 10 to 20 ns after OUT's fall and then settle over tens of ns. OUT's current
+therefore returns to its DC current (0 A at both rails in the operating points) long after
+its ramp has ended. Single runs of OUT at 1.0 ns and VCCD 1.35 V with longer settle
+intervals gave these currents after the ramp's end:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - edge
+     - 10 ns
+     - 20 ns
+     - 40 ns
+     - 100 ns
+   * - -40 C, 150 ns intervals
+     - rise
+     - 29.8 nA
+     - 7.3 nA
+     - 3.0 nA
+     - 0.24 nA
+   * - -40 C, 150 ns intervals
+     - fall
+     - -60.6 nA
+     - -40.9 nA
+     - -7.4 nA
+     - -0.68 nA
+   * - 25 C, 40 ns intervals
+     - rise
+     - 44.0 nA
+     - 22.0 nA
+     - 12.9 nA
+     -
+   * - 25 C, 40 ns intervals
+     - fall
+     - -50.1 nA
+     - -56.7 nA
+     - -9.2 nA
+     -
+
+Each value is the mean over the 1 ns before that time. At this transition the check on the
+current left at the end of a settle interval (see Failed runs) allows 33 nA, so it fails
+with 10 ns at both temperatures and passes with 40 ns, and OUT settles for 40 ns.
+
+Five OUT points of ``char/tt.csv`` were run again with the operating-point leakage and
+40 ns intervals. The first four failed the whole-edge check before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - whole-edge charges before
+     - whole-edge charges now
+     - C_rise, C_fall now
+   * - 1.5 ns, 1.35 V, -40 C
+     - 61.038 and -60.417 fC (1.02 percent)
+     - 61.152 and -61.156 fC (0.006 percent)
+     - 41.494, 40.034 fF
+   * - 1.0 ns, 1.95 V, -40 C
+     - 88.607 and -88.133 fC (0.536 percent)
+     - 88.875 and -88.874 fC (0.002 percent)
+     - 42.789, 42.542 fF
+   * - 0.34 ns, 1.701 V, -39.3 C
+     - 77.011 and -76.586 fC (0.553 percent)
+     - 77.349 and -77.347 fC (0.002 percent)
+     - 42.643, 40.876 fF
+   * - 1.0 ns, 1.35 V, -5 C
+     - 60.753 and -60.392 fC (0.596 percent)
+     - 61.222 and -61.224 fC (0.004 percent)
+     - 41.768, 40.145 fF
+   * - 1.281 ns, 1.5 V, 69.4 C
+     - 67.126 and -67.023 fC (0.153 percent), C_rise 42.434 and C_fall 41.707 fF
+     - 68.020 and -68.024 fC (0.006 percent)
+     - 42.413, 41.677 fF
 
 Charge
 ------
@@ -38,7 +110,15 @@ Charge
 The charge into the pin is formed inside the simulation, by a behavioural current source
 that copies the current of the pin's 0 V sense source into 1 fF, so that ngspice's own
 error control covers it and v(q) reads femtocoulombs. Leakage is removed by subtracting
-the DC current just before each window times the window's length. The maximum time step
+the pin's DC current at the rail where the window starts, times the window's length. The
+DC current at each rail comes from an operating point with the pin at that rail, taken in
+the loaded circuit before the transient (``i_dc_low`` and ``i_dc_high``).
+
+The DC current used to be read over the 50 ps before each window. That reading held the
+tail of the previous edge and of the 20 mV step 300 ps before, so it was not a DC current.
+On OUT at -40 C, 1.0 ns and 1.35 V it read -70.6 nA before the rise and 22.4 nA before the
+fall, and over the 11.7 ns window it added 0.82 fC to the rise and 0.26 fC to the fall,
+while the charges before the subtraction agreed within 0.012 percent. The maximum time step
 comes from ``doc/step_table.rst``.
 
 Figures
@@ -115,6 +195,10 @@ A run is a failed run, stored with its reason and never turned into a value, whe
   0.5 percent,
 - the current has moved by more than 0.1 percent of the window's peak in the last 1 ns
   of a settle interval, or in the last 100 ps of a 20 mV step's hold,
+- the mean current over the last 1 ns of an edge's settle interval, the unmeasured edges
+  included, differs from the DC current at that rail by more than 0.1 percent of the
+  mean current of the ramp (the mean of the rise and fall ramp charges divided by the ramp
+  length), because that current would flow on into the next windows,
 - a ramp or static figure is not positive,
 - a PAD run's DC current at VDDIO/2 is 1 uA or more (the driver is on), checked before
   the transient.
