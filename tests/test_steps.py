@@ -3,9 +3,17 @@ import pytest
 from samplecap import runner, steps
 
 
+LARGEST = max(steps.STEPS_PS)
+
+
 class FigureContext:
+    """Runs whose figures are off the reference by the given errors; the largest step misses by
+    1 percent everywhere unless a test says otherwise."""
+
     def __init__(self, errors):
-        self.errors = errors            # {(pin, tr, step, method, figure): relative error}
+        self.errors = {(pin, tr, LARGEST, method, "c_rise"): 0.01 for pin in steps.PINS
+                       for tr in steps.TRANSITIONS for method, _ in steps.METHODS}
+        self.errors.update(errors)      # {(pin, tr, step, method, figure): relative error}
 
     def point(self, pin, tr, tmax_ps):
         return (pin, tr, tmax_ps)
@@ -39,6 +47,15 @@ def test_cheapest_setting_within_the_limit_is_chosen():
     _, worst, _, chosen, failures = steps.step_table(step_errors(errors))
     assert chosen == (10.0, "integrator") and not failures
     assert worst[("integrator", 20.0)] > steps.LIMIT
+
+
+def test_the_largest_step_is_chosen_where_it_stays_within_the_limit():
+    errors = {LARGEST: 0.0049, 20.0: 0.001, 10.0: 0.001, 5.0: 0.001, 2.5: 0.0}
+    _, worst, _, chosen, _ = steps.step_table(step_errors(errors))
+    assert chosen == (LARGEST, "integrator")
+    errors[LARGEST] = 0.0051
+    _, _, _, chosen, _ = steps.step_table(step_errors(errors))
+    assert chosen == (20.0, "integrator")
 
 
 def test_a_failed_reference_leaves_nothing_chosen():
