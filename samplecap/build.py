@@ -122,6 +122,8 @@ def cached_worker_main(cache_path, keys, folder, netlist, models, points, connec
         outcome = worker.run(point)
         store(results, keys[number], point, outcome)
         connection.send((number, dataclasses.asdict(outcome)))
+        if outcome.retire:
+            break
     results.close()
     connection.close()
 

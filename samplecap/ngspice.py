@@ -2,6 +2,7 @@ import ctypes
 import ctypes.util
 import os
 import re
+import threading
 
 import numpy as np
 
@@ -10,6 +11,11 @@ LIBRARY_NAMES = ("libngspice.so.0", "libngspice.so")
 
 class NgspiceError(RuntimeError):
     pass
+
+
+class LimitReached(NgspiceError):
+    """An analysis passed a count limit. An instance whose analysis could not be stopped keeps
+    it running and takes no further command."""
 
 
 class VectorInfo(ctypes.Structure):
@@ -43,6 +49,28 @@ ERROR_PATTERNS = (
     re.compile(r"source stepping failed", re.IGNORECASE),
 )
 
+# No ngspice option bounds the number of gmin and source steps of an operating point (dynamic
+# gmin stepping can shrink its step to a factor of 1.00005), and nothing breaks one off. The
+# steps are counted from the lines that ngspice prints under ngdebug, and each analysis runs in a
+# thread of its own, which is left running when the count reaches the limit.
+STEP_LIMIT = 200                # gmin and source steps in one analysis
+STEP_LINE = re.compile(r"Trying gmin =|Supplies reduced to")
+METHOD_LINE = re.compile(r"Starting .*stepping|Transient op started")
+STOP_LINE = re.compile(r"condition met: stop\s+after\s+(\d+)", re.IGNORECASE)
+INTERRUPTED_LINE = re.compile(r"simulation interrupted", re.IGNORECASE)
+ANALYSES = ("op", "tran", "ac", "dc")
+
+# A stop on a transient's last time point leaves ngspice's pause request standing, and the next
+# analysis of any circuit would stop at its first point. The transient of this circuit takes it.
+PAUSE_TAKER = "pause taker\nV1 a 0 1\nR1 a 0 1\n.end"
+
+
+def check_limit(value, name):
+    """A count limit must be a whole number of at least 1."""
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise ValueError(f"{name} must be a whole number of at least 1, got {value!r}")
+    return value
+
 
 def find_library():
     override = os.environ.get("SAMPLECAP_LIBNGSPICE")
@@ -62,11 +90,16 @@ def find_library():
 class Ngspice:
     """One libngspice instance. Load it once per worker process."""
 
-    def __init__(self, library=None):
+    def __init__(self, library=None, step_limit=STEP_LIMIT):
+        self.step_limit = check_limit(step_limit, "step limit")
         path = library or find_library()
         self.lib = ctypes.CDLL(path, mode=ctypes.RTLD_GLOBAL)
         self.output = []
         self.exited = None
+        self.busy = None            # the analysis left running at the step limit
+        self.steps = 0
+        self.woken = threading.Event()
+        self.thread = None
         self._send_char = SEND_CHAR(self._on_char)
         self._send_stat = SEND_STAT(self._on_stat)
         self._controlled_exit = CONTROLLED_EXIT(self._on_exit)
@@ -81,11 +114,18 @@ class Ngspice:
         self.lib.ngSpice_Init(self._send_char, self._send_stat, self._controlled_exit,
                               None, None, None, None)
         self.command("set num_threads=1")
+        # an instance before this one in the process may have left ngdebug set, and a circuit
+        # loaded under ngdebug writes debug files into the working folder
+        self.command("unset ngdebug")
         self.version = self._read_version()
 
     def _on_char(self, text, ident, user):
         line = text.decode(errors="replace")
         self.output.append(line)
+        if STEP_LINE.search(line):
+            self.steps += 1
+            if self.steps >= self.step_limit:
+                self.woken.set()
         return 0
 
     def _on_stat(self, text, ident, user):
@@ -105,10 +145,42 @@ class Ngspice:
         raise NgspiceError("could not read the ngspice version: " + " | ".join(self.output))
 
     def command(self, text):
+        if self.busy is not None:
+            raise LimitReached(f"ngspice is still running {self.busy!r}, stopped at its limit")
         if self.exited is not None:
             raise NgspiceError(f"ngspice has exited with status {self.exited}")
         status = self.lib.ngSpice_Command(text.encode())
         if status != 0:
+            raise NgspiceError(f"ngspice refused command {text!r}")
+
+    def analysis(self, text):
+        """Run one analysis and wait until it ends or until ngspice has taken step_limit gmin and
+        source steps. Raises LimitReached at the limit."""
+        self.command("set ngdebug")
+        mark = len(self.output)
+        self.steps = 0
+        self.woken.clear()
+        status = []
+
+        def target():
+            status.append(self.lib.ngSpice_Command(text.encode()))
+            self.woken.set()
+
+        self.thread = threading.Thread(target=target, daemon=True)
+        self.thread.start()
+        self.woken.wait()
+        reached = self.steps >= self.step_limit
+        if reached and not status:
+            self.busy = text
+        else:
+            self.thread.join()
+            self.command("unset ngdebug")
+        if reached:
+            methods = [line.strip() for line in self.output[mark:] if METHOD_LINE.search(line)]
+            steps = [line.strip() for line in self.output[mark:] if STEP_LINE.search(line)]
+            raise LimitReached(f"{text.split()[0]} reached the limit of {self.step_limit} gmin and "
+                               f"source steps ({'; '.join(methods[-1:] + steps[-1:])})")
+        if status[0] != 0:
             raise NgspiceError(f"ngspice refused command {text!r}")
 
     def errors(self, since=0):
@@ -120,6 +192,8 @@ class Ngspice:
 
     def load(self, deck_text):
         """Load a circuit from deck text. Raises NgspiceError with ngspice's words."""
+        if self.busy is not None:
+            raise LimitReached(f"ngspice is still running {self.busy!r}, stopped at its limit")
         mark = len(self.output)
         lines = [line.encode() for line in deck_text.splitlines()]
         array = (ctypes.c_char_p * (len(lines) + 1))(*lines, None)
@@ -132,7 +206,18 @@ class Ngspice:
         """Run control commands; raise NgspiceError with ngspice's message on any error."""
         mark = len(self.output)
         for text in commands:
-            self.command(text)
+            if text.split()[0].lower() in ANALYSES:
+                self.analysis(text)
+            else:
+                self.command(text)
+            stops = [line.strip() for line in self.output[mark:] if STOP_LINE.search(line)]
+            if stops:
+                if not any(INTERRUPTED_LINE.search(line) for line in self.output[mark:]):
+                    self.load(PAUSE_TAKER)
+                    self.command("tran 1 2")
+                count = STOP_LINE.search(stops[0]).group(1)
+                raise LimitReached(f"{text.split()[0]} reached the limit of {count} accepted time "
+                                   f"points ({stops[0]})")
             problems = self.errors(mark)
             if problems or self.exited is not None:
                 raise NgspiceError("; ".join(problems) or f"ngspice exited ({self.exited})")

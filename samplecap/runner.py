@@ -1,3 +1,4 @@
+import math
 import multiprocessing
 import multiprocessing.connection
 import os
@@ -8,7 +9,7 @@ from dataclasses import asdict, dataclass, field
 import numpy as np
 
 from . import deck, measure
-from .ngspice import Ngspice, NgspiceError
+from .ngspice import Ngspice, NgspiceError, check_limit
 
 # Figures are stored to a fixed precision. A run from a loaded circuit and one from a fresh
 # load agree to about 1e-13 in a capacitance, because each DC solution starts from the last
@@ -22,6 +23,12 @@ CURRENT_FIGURES = ("i_dc_low", "i_dc_high")
 # the same ramp figures from a trapezoid sum of the saved current, for the step table
 TRAPEZOID_FIGURES = ("c_rise", "c_fall", "c1_rise", "c1_fall", "c2_rise", "c2_fall")
 
+TIME_POINT_FACTOR = 4           # ngspice's stop after, in time points of the largest step
+
+
+class WorkerSpent(RuntimeError):
+    """The worker's ngspice is still in an analysis stopped at its step limit."""
+
 
 @dataclass
 class Outcome:
@@ -29,6 +36,14 @@ class Outcome:
     figures: dict = field(default_factory=dict)
     message: str = ""
     driver_off_current: float = None
+    retire: bool = False        # the worker's ngspice is still busy, so the runner ends the worker
+
+
+def time_point_limit(point, factor=TIME_POINT_FACTOR):
+    """Accepted time points at which ngspice stops the point's transient."""
+    check_limit(factor, "time point factor")
+    line = deck.timeline(point.tr_ns, point.pin)
+    return math.ceil(factor * line.stop / (point.tmax_ps * 1e-12))
 
 
 def round_figures(figures):
@@ -58,12 +73,14 @@ class Worker:
     def driver_off_current(self, point):
         """DC current into PAD with V_WAVE at its DC value, mid-rail."""
         sense = deck.sense_source(point.pin).lower() + "#branch"
-        self.spice.run_commands([f"save {sense}", "op"])
+        self.spice.run_commands(["delete all", f"save {sense}", "op"])
         current = self.spice.vector(sense)[0]
         self.spice.destroy_plots()
         return current
 
     def run(self, point):
+        if self.spice.busy is not None:
+            raise WorkerSpent(f"ngspice is still running {self.spice.busy!r}")
         try:
             self.prepare(point)
             off_current = None
@@ -71,7 +88,9 @@ class Worker:
                 off_current = self.driver_off_current(point)
                 measure.driver_off(off_current)
             sense = deck.sense_source(point.pin).lower() + "#branch"
-            self.spice.run_commands([f"save time {sense} q", deck.tran_command(point)])
+            self.spice.run_commands(["delete all", f"save time {sense} q",
+                                     f"stop after {time_point_limit(point)}",
+                                     deck.tran_command(point)])
             waves = measure.Waveforms(np.array(self.spice.vector("time")),
                                       np.array(self.spice.vector(sense)),
                                       np.array(self.spice.vector("q")))
@@ -93,7 +112,7 @@ class Worker:
                 self.spice.destroy_plots()
             except NgspiceError:
                 pass
-            return Outcome(False, message=f"ngspice: {error}")
+            return Outcome(False, message=f"ngspice: {error}", retire=self.spice.busy is not None)
         except measure.MeasurementError as error:
             try:
                 self.spice.destroy_plots()
@@ -109,6 +128,8 @@ def worker_main(folder, netlist, models, points, connection):
     for number, point in points:
         outcome = worker.run(point)
         connection.send((number, asdict(outcome)))
+        if outcome.retire:
+            break
     connection.close()
 
 
@@ -129,7 +150,8 @@ def partition(items, count):
 def run_points(points, netlist, models, jobs, run_root, progress=True, out=sys.stderr, stage="runs",
                target=worker_main):
     """Run every point; returns {index: Outcome}. A point whose worker dies is retried once, in a
-    fresh worker, and is a failure when that worker dies too."""
+    fresh worker, and is a failure when that worker dies too. A worker whose outcome asks to be
+    retired is ended, and the points left in its chunk go to a fresh worker."""
     ordered = sorted(enumerate(points), key=lambda item: (item[1].process_key, item[1].pin,
                                                           item[1].state, item[1].tr_ns,
                                                           item[1].vccd, item[1].tmax_ps))
@@ -178,6 +200,16 @@ def run_points(points, netlist, models, jobs, run_root, progress=True, out=sys.s
                 continue
             results[number] = Outcome(**outcome)
             done.add(number)
+            if results[number].retire:
+                # its ngspice cannot be stopped, so the worker is ended and nothing more is read
+                del running[receive]
+                process.kill()
+                process.join()
+                receive.close()
+                free_slots.append(slot)
+                left = [(number, point) for number, point in chunk if number not in done]
+                if left:
+                    pending.append(left)
         now = time.monotonic()
         if progress and now - last_report > 15:
             last_report = now

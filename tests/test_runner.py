@@ -1,8 +1,13 @@
 import dataclasses
+import math
 import os
 import signal
+import threading
 
-from samplecap import runner
+import pytest
+
+from samplecap import build, cache, deck, ngspice, runner
+from stub_engine import StubLibrary, ideal_waves
 
 
 @dataclasses.dataclass(frozen=True)
@@ -101,3 +106,148 @@ def test_points_at_other_temperatures_are_grouped_so_each_worker_loads_each_once
     # 40 points at 4 temperatures on 3 workers: each worker loads only the temperatures it runs
     assert all(loads[pid] == len(temps_run) for pid, temps_run in by_worker.items())
     assert sum(loads.values()) <= len(temps) + 2
+
+
+# LIMITS BY COUNT
+
+def retiring_worker(folder, netlist, models, points, connection):
+    """worker_main's part for fake points: a point of fate 'limit' ends at its count limit with
+    ngspice still busy, so the worker sends its failure and blocks until the runner ends it."""
+    os.makedirs(folder, exist_ok=True)
+    root = os.path.dirname(folder)
+    for number, point in points:
+        with open(os.path.join(root, f"run_{number}_{os.getpid()}"), "w"):
+            pass
+        if point.fate == "limit":
+            outcome = runner.Outcome(False, message="ngspice: tran reached the limit of 200 gmin "
+                                                    "and source steps", retire=True)
+            connection.send((number, dataclasses.asdict(outcome)))
+            threading.Event().wait()
+        figures = {"pid": float(os.getpid()), "number": float(number)}
+        connection.send((number, dataclasses.asdict(runner.Outcome(True, figures))))
+    connection.close()
+
+
+def test_worker_at_its_limit_is_ended_and_its_other_points_run_in_a_fresh_worker(tmp_path):
+    points = [FakePoint("A", "ok"), FakePoint("B", "limit"), FakePoint("C", "ok"),
+              FakePoint("D", "ok")]
+    root = str(tmp_path)
+    results = runner.run_points(points, "netlist", "models", 1, root, progress=False,
+                                target=retiring_worker)
+    assert sorted(results) == list(range(len(points)))
+
+    limited = 1
+    assert not results[limited].ok and results[limited].figures == {}
+    assert results[limited].message == ("ngspice: tran reached the limit of 200 gmin and source "
+                                        "steps")
+    assert len(runs_of(root, limited)) == 1
+    first = runs_of(root, limited)[0]
+
+    # the points behind it ran once each, in a fresh worker, and were not charged a death
+    for number in (2, 3):
+        assert results[number].ok, results[number].message
+        assert len(runs_of(root, number)) == 1
+        assert results[number].figures["pid"] != first
+    assert results[0].ok and results[0].figures["pid"] == first
+
+
+def pad_point(tr_ns=0.1):
+    return deck.Point("PAD", "driver_off", "tt_025C_1v80", "tt", 1.8, 3.3, 25.0, tr_ns)
+
+
+def stub_worker(monkeypatch, point, points, steps=None, hang=()):
+    """A Worker whose ngspice is the stub library, with an ideal 1 pF capacitor on the point's
+    waveform over the given number of time points."""
+    waves = ideal_waves(point, points)
+    library = StubLibrary(waves={"op": {"v_pad#branch": [1e-12]},
+                                 "tran": {"time": waves["time"], "v_pad#branch": waves["current"],
+                                          "q": waves["charge"]}},
+                          steps=steps, hang=hang)
+    monkeypatch.setattr(ngspice.ctypes, "CDLL", lambda path, mode=0: library)
+    return runner.Worker("/netlist.spice", "/models.lib"), library
+
+
+def test_stub_run_past_the_step_limit_is_stored_as_a_failure(monkeypatch, tmp_path):
+    point = pad_point()
+    limit = runner.time_point_limit(point)
+
+    # one step short of the limit, the run ends with figures
+    worker, _ = stub_worker(monkeypatch, point, limit // 2, steps={"op": ngspice.STEP_LIMIT - 1})
+    outcome = worker.run(point)
+    assert outcome.ok and not outcome.retire, outcome.message
+    assert outcome.figures["c_static_low"] == pytest.approx(1000.0, rel=1e-6)
+
+    # at the limit, in the driver-off operating point and in the transient's own
+    results = cache.Cache(str(tmp_path / "results.sqlite"))
+    for name, key in (("op", "0a"), ("tran", "0b")):
+        worker, library = stub_worker(monkeypatch, point, limit // 2,
+                                      steps={name: ngspice.STEP_LIMIT}, hang=(name,))
+        outcome = worker.run(point)
+        assert not outcome.ok and outcome.retire and outcome.figures == {}
+        last = f"{1e-3 / 1.01 ** (ngspice.STEP_LIMIT - 1):12.4E}"
+        assert outcome.message == (f"ngspice: {name} reached the limit of {ngspice.STEP_LIMIT} "
+                                   "gmin and source steps (stderr Note: Starting dynamic gmin "
+                                   f"stepping; stderr Trying gmin = {last} Note: One successful "
+                                   "gmin step)")
+        build.store(results, key, point, outcome)
+        stored = results.get(key)
+        assert stored.status == "failed" and stored.figures is None
+        assert stored.message == outcome.message
+
+        # ngspice is still in that analysis, so the worker takes no other point
+        with pytest.raises(runner.WorkerSpent, match=f"still running '{name}"):
+            worker.run(point)
+        assert library.commands[-1].startswith(name)
+
+
+def test_stub_transient_past_its_time_point_limit_is_stored_as_a_failure(monkeypatch):
+    point = pad_point(0.3)
+    limit = runner.time_point_limit(point)
+
+    worker, _ = stub_worker(monkeypatch, point, limit - 1)
+    outcome = worker.run(point)
+    assert outcome.ok, outcome.message
+    assert outcome.figures["points"] == limit - 1
+
+    # a stop before the last point, and a stop on it, whose pause request the worker clears
+    for points in (limit + 1, limit):
+        worker, library = stub_worker(monkeypatch, point, points)
+        outcome = worker.run(point)
+        assert not outcome.ok and not outcome.retire and outcome.figures == {}
+        assert outcome.message == (f"ngspice: tran reached the limit of {limit} accepted time "
+                                   f"points (stderr 1 : condition met: stop  after {limit})")
+        assert not library.pause
+
+        # the next run loads its circuit afresh and arms its own breakpoint
+        waves = ideal_waves(point, limit - 1)
+        library.waves["tran"] = {"time": waves["time"], "v_pad#branch": waves["current"],
+                                 "q": waves["charge"]}
+        outcome = worker.run(point)
+        assert outcome.ok, outcome.message
+        assert library.loads == (2 if points > limit else 3)
+        assert library.commands.count("delete all") == 4
+        assert library.commands.count(f"stop after {limit}") == 2
+
+
+def test_limit_settings_reach_ngspice(monkeypatch):
+    point = pad_point()
+    expected = math.ceil(4 * deck.timeline(0.1, "PAD").stop / 20e-12)
+    assert runner.time_point_limit(point) == expected
+
+    worker, library = stub_worker(monkeypatch, point, 3000)
+    assert worker.run(point).ok
+    sense = "v_pad#branch"
+    assert library.commands == [
+        "set num_threads=1", "unset ngdebug", "version -s",
+        "delete all", f"save {sense}", "set ngdebug", "op", "unset ngdebug", "destroy all",
+        "delete all", f"save time {sense} q", f"stop after {expected}", "set ngdebug",
+        deck.tran_command(point), "unset ngdebug", "destroy all"]
+
+
+@pytest.mark.parametrize("count", [None, 0, -1, 2.5, "200", True])
+def test_missing_or_garbled_count_fails(monkeypatch, count):
+    monkeypatch.setattr(ngspice.ctypes, "CDLL", lambda path, mode=0: StubLibrary())
+    with pytest.raises(ValueError, match="step limit must be a whole number of at least 1"):
+        ngspice.Ngspice(step_limit=count)
+    with pytest.raises(ValueError, match="time point factor must be a whole number of at least 1"):
+        runner.time_point_limit(pad_point(), factor=count)

@@ -1,0 +1,58 @@
+import string
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from samplecap import deck
+from samplecap.ngspice import LimitReached, Ngspice
+
+CASES = Path(__file__).parent / "cases"
+GMIN_STEPS = 11                 # steps of tests/cases/gmin_steps.sp in ngspice-45
+
+
+def test_operating_point_at_its_step_limit_fails_with_ngspice_words():
+    text = (CASES / "gmin_steps.sp").read_text()
+
+    spice = Ngspice(step_limit=GMIN_STEPS + 1)
+    spice.load(text)
+    spice.run_commands(["save out", "op"])
+    assert spice.steps == GMIN_STEPS
+    assert 0.7 < spice.vector("out")[0] < 1.0
+
+    spice = Ngspice(step_limit=GMIN_STEPS)
+    spice.load(text)
+    with pytest.raises(LimitReached, match=r"^op reached the limit of 11 gmin and source steps "
+                                           r"\(stderr Note: Starting dynamic gmin stepping; "
+                                           r"stderr Trying gmin = +1\.0000E-12 "):
+        spice.run_commands(["save out", "op"])
+
+    # this operating point ends on its own a moment later, in the thread that ran it
+    spice.thread.join()
+
+
+def test_transient_at_its_time_point_limit_fails_with_ngspice_words():
+    line = deck.timeline(0.3, "OUT")
+    wave = " ".join(f"{t:.9g} {v:.9g}" for t, v in deck.wave_points(0.3, 1.8, "OUT"))
+    text = string.Template((CASES / "ideal_rc.sp").read_text()).substitute(
+        wave=wave, tstop=f"{line.stop:.9g}", tmax="20p", cap="10f", resistance="1k")
+    tran = f"tran 1p {line.stop:.9g} 0 20p"
+
+    spice = Ngspice()
+    spice.load(text)
+    spice.run_commands(["save time q", tran])
+    points = len(spice.vector("time"))
+
+    # a stop before the last point and a stop on it, which leaves no pause behind
+    for limit in (points - 1, points):
+        spice.load(text)
+        with pytest.raises(LimitReached, match=rf"^tran reached the limit of {limit} accepted "
+                                               rf"time points \(stderr \d+ ?: condition met: "
+                                               rf"stop +after {limit}\)$"):
+            spice.run_commands(["delete all", "save time q", f"stop after {limit}", tran])
+
+    spice.load(text)
+    spice.run_commands(["delete all", "save time q", f"stop after {points + 1}", tran])
+    time = spice.vector("time")
+    assert len(time) == points and time[-1] == pytest.approx(line.stop)
+    assert np.all(np.diff(time) > 0)
