@@ -555,3 +555,25 @@ each with the case that showed it.
        error. The build and the CI build leave out a missing corner only where the list names
        it, and fail on a listed corner that no longer misses.
      - ``samplecap build --ci`` in CI, ``signoff/pending`` row ``samplecap:corner:tt_025C_1v40``
+   * - (sweep build) The PAD hold-out run at 0.01483 ns, 1.717 V and -7.6 C did not return.
+       Run again, its transient's operating point was in dynamic gmin stepping, which had
+       shrunk its step to a factor of 1.0068 at a gmin of 1.4e-6 S, 0.5 s per step, with about
+       2000 steps left to 1e-12 S. No ngspice option bounds the number of gmin and source
+       steps, and nothing in ngspice breaks off an operating point. Batch ngspice with no
+       output vector never ran that transient ("no data saved for Transient analysis"). It
+       gave "Too many iterations without convergence" as the reason, where a small deck whose
+       op needs no stepping gives "not found", and we take it to be the text left from the
+       op's failed dynamic gmin stepping.
+     - high
+     - Every run has limits by count on its gmin and source steps and on its time points
+       (the method page, section Engine), in ``samplecap/ngspice.py`` and
+       ``samplecap/runner.py``. Reruns of 7 table rows took at most 49 steps in one
+       analysis and 1.05 times the time points of the largest step. The hold-out run now
+       fails after 200 steps of the transient's operating point, and the runner ends its
+       worker.
+     - ``tests/test_limits.py`` (one step and one time point each side of both limits on
+       small decks), ``tests/test_runner.py`` (stub runs at both limits stored as failures,
+       the commands that carry the limits, a garbled count, a worker ended at its limit),
+       the reruns of 7 table rows, whose 89 figures are those of the table to 7 digits
+       but PAD's C_static_high at 0.01 ns, 1.35 V and 100 C (2065.983 against 2065.982 fF,
+       where a fresh load without the limits gives the same 10 digits as with them)

@@ -195,6 +195,19 @@ reached by alteration (other pin, transition and VCCD) with the same decks loade
 A worker that dies has its point retried once in a fresh worker, and the point is a
 failed run when that worker dies too.
 
+Every run has limits by count, never by time:
+
+- An analysis fails at 200 gmin and source steps. ngspice has no bound on the steps of an
+  operating point, so each analysis runs with ``ngdebug`` set, under which ngspice prints
+  one line per step, and we count them. Nothing in ngspice breaks off an operating point,
+  so the analysis runs in a thread of its own. The worker returns the failed run while
+  ngspice is still stepping, and the runner ends that worker and gives the rest of its
+  points to a fresh one.
+- A transient stops at 4 times the time points that its largest step needs up to the stop
+  time (ngspice's ``stop after``), and is then a failed run.
+
+Both failures name the count that was reached.
+
 The cache stores figures to 10 significant digits and DC currents to 3, because runs
 reached by alteration and by a fresh load differ in the last digits (each DC solution
 starts from the previous one), so results with one and with two workers are equal at that

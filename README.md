@@ -80,7 +80,7 @@ Each check is `samplecap check NAME`, runs on the extracted view, and exits non-
 The sweep table `char/tt.csv` (124 kB, measurement version measure-4) and the Liberty `liberty/tt_025C_1v80/samplecap_gpiov2.lib` come from `samplecap build --process tt` on the 8-core machine. It was run in parts, and every part took its runs from the same cache:
 
 - The 400 start points ran first, in a pool of 6 workers that called the build's own code before the sampler was written (about 83 minutes). 54 hold-out points ran beside them in a pool of 2 workers.
-- `samplecap build --process tt --jobs 8` then sampled in 10 rounds (2870 s) and ran the other hold-out points. One surrogate hold-out run of PAD (0.01483 ns, 1.717 V, -7.6 C) had not returned after more than 20 minutes in two workers. The same deck in batch ngspice stops with "Too many iterations without convergence" in the transient's operating point. The build was stopped and the 8 points that waited behind it ran in a pool of their own. The build was then started again, the worker of the PAD run was killed twice with SIGKILL from outside the build, and the runner stored the run as a failed run ("worker died twice").
+- `samplecap build --process tt --jobs 8` then sampled in 10 rounds (2870 s) and ran the other hold-out points. One surrogate hold-out run of PAD (0.01483 ns, 1.717 V, -7.6 C) had not returned after more than 20 minutes in two workers. Run again in one worker, and in batch ngspice as the worker runs it (op, then tran, one thread), the transient's operating point was still in dynamic gmin stepping after 3 and after 9 minutes (the design review gives the limit that now ends such a run). The build was stopped and the 8 points that waited behind it ran in a pool of their own. The build was then started again, the worker of the PAD run was killed twice with SIGKILL from outside the build, and the runner stored the run as a failed run ("worker died twice").
 - The last run of the command took every run from the cache and ended in 157 s with exit 0.
 
 It made 688 runs, 39 of them failed: 568 start and sampled runs, which is 0.142 of a full grid of the same box (every index transition at 5 VCCD values and 5 temperatures), and 120 hold-out runs. Eleven pins stopped at their 20 start points with a relative deviation below 0.2, OE_N after 31 attempts, OUT after 38 and IB_MODE_SEL after 39, and INP_DIS, DM[2], DM[1], DM[0], VTRIP_SEL and HLD_OVR at the limit of 40. OUT's runs at -40 C and at long ramps often failed the whole-edge self-check, so 18 of its 38 attempts failed. The index of the release is 0.01, 0.03, 0.1, 0.1732, 0.3, 0.6, 1.0 and 1.5 ns.
