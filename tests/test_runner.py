@@ -225,7 +225,8 @@ def test_stub_transient_past_its_time_point_limit_is_stored_as_a_failure(monkeyp
         outcome = worker.run(point)
         assert outcome.ok, outcome.message
         assert library.loads == (2 if points > limit else 3)
-        assert library.commands.count("delete all") == 4
+        # each run: the driver-off op, the ops at both rails and the transient
+        assert library.commands.count("delete all") == 8
         assert library.commands.count(f"stop after {limit}") == 2
 
 
@@ -237,9 +238,14 @@ def test_limit_settings_reach_ngspice(monkeypatch):
     worker, library = stub_worker(monkeypatch, point, 3000)
     assert worker.run(point).ok
     sense = "v_pad#branch"
+    rails = []
+    for level in (0.0, point.swing):
+        rails += ["delete all", f"alter V_WAVE dc = {deck.format_number(level)}", f"save {sense}",
+                  "set ngdebug", "op", "unset ngdebug", "destroy all"]
     assert library.commands == [
         "set num_threads=1", "unset ngdebug", "version -s",
         "delete all", f"save {sense}", "set ngdebug", "op", "unset ngdebug", "destroy all",
+        *rails, f"alter V_WAVE dc = {deck.format_number(point.swing / 2)}",
         "delete all", f"save time {sense} q", f"stop after {expected}", "set ngdebug",
         deck.tran_command(point), "unset ngdebug", "destroy all"]
 
