@@ -17,7 +17,7 @@ the ramp lasts the transition divided by 0.6. The waveform holds, in order:
 - a 20 mV step down from the high rail and back,
 - the falling ramp and a settle interval.
 
-The settle interval is 40 ns on OUT and 10 ns on every other pin.
+The settle interval is 40 ns on OUT and ANALOG_EN and 10 ns on every other pin.
 
 Each measured ramp has a waveform corner at its 50 percent point, so that the simulator
 lands where C1 ends and C2 begins.
@@ -103,6 +103,12 @@ Five OUT points of ``char/tt.csv`` were run again with the operating-point leaka
      - 67.126 and -67.023 fC (0.153 percent), C_rise 42.434 and C_fall 41.707 fF
      - 68.020 and -68.024 fC (0.006 percent)
      - 42.413, 41.677 fF
+
+ANALOG_EN's current moves slowly too. In the table of measurement version measure-4 its runs
+at 1.5 ns and 1.35 V failed the settle check with 10 ns intervals (its current moved 35 nA
+at -40 C and 62 nA at 100 C in the last ns, against about 24 nA allowed), and so did its
+hold-out run at 1.1078 ns, 1.4 V and 25 C. With 40 ns intervals all three passed every
+check (whole-edge charges within 0.005 percent), so ANALOG_EN settles for 40 ns as well.
 
 Charge
 ------

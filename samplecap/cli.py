@@ -12,7 +12,8 @@ def command_steps(arguments):
     context = build.Context(arguments.corner, arguments.jobs)
     entries, worst, cost, chosen, failures = steps.step_table(context)
     command = f"samplecap steps --corner {arguments.corner}"
-    text = steps.render(entries, worst, cost, chosen, failures, command, context.view)
+    text = steps.render(entries, worst, cost, chosen, failures, command, context.view,
+                        context.measurement_version)
     path = os.path.join(build.ROOT, "doc", "step_table.rst")
     with open(path, "w") as handle:
         handle.write(text)

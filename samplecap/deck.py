@@ -9,7 +9,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TEMPLATE = os.path.join(ROOT, "decks", "pin_cap.sp")
 
 # shipped simulation settings; doc/step_table.rst gives the run that chose them
-TMAX_PS = 20.0
+TMAX_PS = 40.0
 RELTOL = "1e-3"
 
 # waveform timing in seconds
@@ -27,12 +27,15 @@ T_HOLD = {"core": 300e-12, "hv": 300e-12, "pad": 2.5e-9}
 # On the extracted pad, OUT's wiring couples to the output stage, whose nodes still switch 10
 # to 20 ns after OUT's fall and settle over tens of ns after that. OUT's current 10 ns after an
 # edge was still 60 nA at -40 C, against 7.5 nA after 40 ns, so OUT settles for 40 ns.
-T_SETTLE = {"OUT": 40e-9}
+# ANALOG_EN's current still moved 35 nA (-40 C) and 62 nA (100 C) in the last ns of a 10 ns
+# interval at 1.5 ns and 1.35 V, against about 24 nA allowed, and settled within 40 ns.
+T_SETTLE = {"OUT": 40e-9, "ANALOG_EN": 40e-9}
 T_SETTLE_OTHER = 10e-9
 
 
 def settle_time(pin):
     return T_SETTLE.get(pin, T_SETTLE_OTHER)
+
 
 C_LOAD_OPERATING = 5e-12
 R_PAD_OFF = 1e12

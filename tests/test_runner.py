@@ -232,7 +232,7 @@ def test_stub_transient_past_its_time_point_limit_is_stored_as_a_failure(monkeyp
 
 def test_limit_settings_reach_ngspice(monkeypatch):
     point = pad_point()
-    expected = math.ceil(4 * deck.timeline(0.1, "PAD").stop / 20e-12)
+    expected = math.ceil(4 * deck.timeline(0.1, "PAD").stop / (deck.TMAX_PS * 1e-12))
     assert runner.time_point_limit(point) == expected
 
     worker, library = stub_worker(monkeypatch, point, 3000)
