@@ -27,7 +27,10 @@ R_Q q 0 1e15
 
 Xpad $pad_nodes sky130_fd_io__top_gpiov2
 
-.options method=gear reltol=$reltol
+* an operating point that Newton's method does not reach goes to source stepping; gmin stepping
+* crept for hundreds of steps at a gmin near 5e-3 S with PAD held at a rail, where source
+* stepping took 40 to 44 steps (the method page, section Engine)
+.options method=gear reltol=$reltol gminsteps=0
 $op
 .tran 1p $tstop 0 $tmax
 .end

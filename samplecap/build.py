@@ -73,9 +73,9 @@ class Context:
                           condition.tr_ns)
 
     def key(self, point):
-        text = deck.render(point, self.netlist, self.models)
-        return cache.cache_key(text, self.included, self.ngspice_version,
-                               self.measurement_version), text
+        """The point's cache key and its deck text."""
+        return (run_key(point, self.included, self.ngspice_version, self.measurement_version),
+                deck.render(point, self.netlist, self.models))
 
     def run(self, points, use_cache=True, stage="runs", committed=None):
         """Outcomes of the points: a committed run with the same deck key, else from the cache
@@ -111,6 +111,20 @@ class Context:
                 outcomes[number] = fresh[local]
                 store(self.cache, keys[number], points[number], fresh[local])
         return [outcomes[n] for n in range(len(points))], keys
+
+
+# The deck is keyed with the netlist and the models named, not by their paths, so that a checkout
+# in any folder, and a kit under any PDK_ROOT, give the same keys. Their contents enter the key as
+# included files.
+KEY_NETLIST = "NETLIST"
+KEY_MODELS = "MODELS"
+
+
+def run_key(point, included, ngspice_version, measurement_version):
+    """The cache key of a point: its deck text, the contents of the netlist and model files that
+    the deck includes, the ngspice version and the measurement version."""
+    return cache.cache_key(deck.render(point, KEY_NETLIST, KEY_MODELS), included, ngspice_version,
+                           measurement_version)
 
 
 def store(results, key, point, outcome):

@@ -125,6 +125,33 @@ def test_key_follows_included_file(tmp_path):
     assert cache_key("deck", [str(included)], "ngspice-45", "measure-1") != first
 
 
+def test_run_key_names_no_folder(tmp_path):
+    """A checkout in another folder and a kit under another PDK_ROOT give the same key; the
+    files' contents, the point and the measurement version still change it."""
+    from samplecap import build, deck
+    point = deck.Point("OUT", "operating", "tt sweep", "tt", 1.8, 3.3, 25.0, 0.1)
+    keys = []
+    for folder in ("first", "second/deeper"):
+        netlist = tmp_path / folder / "build" / "netlist" / "extracted.spice"
+        models = tmp_path / folder / "pdk" / "models.lib"
+        netlist.parent.mkdir(parents=True)
+        models.parent.mkdir(parents=True)
+        netlist.write_bytes(b"* netlist\nR1 a b 1k\n")
+        models.write_bytes(b"* models\n")
+        keys.append(build.run_key(point, [str(netlist), str(models)], "ngspice-45", "measure-1"))
+        assert str(tmp_path) not in deck.render(point, build.KEY_NETLIST, build.KEY_MODELS)
+    assert keys[0] == keys[1]
+
+    included = [str(netlist), str(models)]
+    netlist.write_bytes(b"* netlist\nR1 a b 2k\n")
+    assert build.run_key(point, included, "ngspice-45", "measure-1") != keys[0]
+    netlist.write_bytes(b"* netlist\nR1 a b 1k\n")
+    assert build.run_key(point, included, "ngspice-45", "measure-1") == keys[0]
+    assert build.run_key(point, included, "ngspice-45", "measure-2") != keys[0]
+    other = deck.Point("OUT", "operating", "tt sweep", "tt", 1.8, 3.3, 25.0, 0.11)
+    assert build.run_key(other, included, "ngspice-45", "measure-1") != keys[0]
+
+
 # A STOPPED BUILD KEEPS EVERY FINISHED RUN
 
 class StoppingWorker:

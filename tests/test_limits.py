@@ -9,6 +9,7 @@ from samplecap.ngspice import LimitReached, Ngspice
 
 CASES = Path(__file__).parent / "cases"
 GMIN_STEPS = 11                 # steps of tests/cases/gmin_steps.sp in ngspice-45
+SOURCE_STEPS = 18               # steps of tests/cases/source_steps.sp in ngspice-45
 
 
 def test_operating_point_at_its_step_limit_fails_with_ngspice_words():
@@ -28,6 +29,27 @@ def test_operating_point_at_its_step_limit_fails_with_ngspice_words():
         spice.run_commands(["save out", "op"])
 
     # this operating point ends on its own a moment later, in the thread that ran it
+    spice.thread.join()
+
+
+def test_source_steps_count_against_the_same_limit():
+    """The decks turn gmin stepping off (gminsteps=0), so a hard operating point goes to source
+    stepping, whose steps the limit counts too."""
+    text = (CASES / "source_steps.sp").read_text()
+
+    spice = Ngspice(step_limit=SOURCE_STEPS + 1)
+    spice.load(text)
+    spice.run_commands(["save out", "op"])
+    assert spice.steps == SOURCE_STEPS
+    assert 0.7 < spice.vector("out")[0] < 1.0
+    assert not any("gmin" in line for line in spice.output)
+
+    spice = Ngspice(step_limit=SOURCE_STEPS)
+    spice.load(text)
+    with pytest.raises(LimitReached, match=r"^op reached the limit of 18 gmin and source steps "
+                                           r"\(stderr Note: Starting source stepping; "
+                                           r"stderr Supplies reduced to +100\.0000% "):
+        spice.run_commands(["save out", "op"])
     spice.thread.join()
 
 
