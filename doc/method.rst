@@ -298,6 +298,26 @@ Every run has limits by count, never by time:
 
 Both failures name the count that was reached.
 
+Every deck sets ``gminsteps=0``, so an operating point that Newton's method does not reach
+goes to ngspice's source stepping, with no gmin stepping before it. Under ngspice's default
+order, dynamic gmin stepping first, the operating point with PAD held at 0 V crept. At
+0.07487 ns, 1.573 V and 7.7 C it reached the limit of 200 steps still at a gmin of
+4.96e-3 S, and run without the limit it had not ended after 40 minutes. At the hold-out point
+0.01483 ns, 1.717 V and -7.6 C it had not ended after 10 minutes. Under source stepping the
+hardest operating point of these two runs took 44 and 40 steps (16 and 19 s), and both runs
+passed every check. Two start points of every pin, 40 runs, were run under both orders (the
+previous measurement version and this one): in 30 every figure differed by less than
+0.00001 percent, in 7 by at most 0.0011 percent, and the largest differences were 0.0033 percent (OUT's
+whole-edge rise at 0.03893 ns, 1.912 V and 60.3 C), 0.017 percent (ENABLE_H's static low at
+0.01135 ns, 1.476 V and 98.5 C) and 0.056 percent (PAD's static low at 0.1708 ns, 1.396 V and
+1.3 C).
+
+A run's cache key holds its deck text with the netlist and the models named rather than
+given by their paths, the contents of both, the ngspice version and the measurement version
+with the hash of the measurement code. A checkout in any folder, with the kit under any
+``PDK_ROOT``, therefore gives the same keys, and the build can take a committed table's rows
+by the key each row carries.
+
 The cache stores figures to 10 significant digits and DC currents to 3, because runs
 reached by alteration and by a fresh load differ in the last digits (each DC solution
 starts from the previous one), so results with one and with two workers are equal at that
