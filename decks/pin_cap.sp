@@ -27,10 +27,11 @@ R_Q q 0 1e15
 
 Xpad $pad_nodes sky130_fd_io__top_gpiov2
 
-* an operating point that Newton's method does not reach goes to source stepping; gmin stepping
-* crept for hundreds of steps at a gmin near 5e-3 S with PAD held at a rail, where source
-* stepping took 40 to 44 steps (the method page, section Engine)
-.options method=gear reltol=$reltol gminsteps=0
+* an operating point that Newton's method misses takes 100 gmin steps of a tenth of a decade, from
+* 1e-2 S down to gmin, and source stepping where one fails. ngspice's default, dynamic gmin
+* stepping, can creep without end (PAD held at 0 V), and source stepping alone fails where gmin
+* stepping succeeds (ANALOG_EN at its high rail, 1.95 V, -40 C): the method page, section Engine
+.options method=gear reltol=$reltol gminsteps=100 gminfactor=1.258925
 $op
 .tran 1p $tstop 0 $tmax
 .end

@@ -298,19 +298,25 @@ Every run has limits by count, never by time:
 
 Both failures name the count that was reached.
 
-Every deck sets ``gminsteps=0``, so an operating point that Newton's method does not reach
-goes to ngspice's source stepping, with no gmin stepping before it. Under ngspice's default
-order, dynamic gmin stepping first, the operating point with PAD held at 0 V crept. At
-0.07487 ns, 1.573 V and 7.7 C it reached the limit of 200 steps still at a gmin of
-4.96e-3 S, and run without the limit it had not ended after 40 minutes. At the hold-out point
-0.01483 ns, 1.717 V and -7.6 C it had not ended after 10 minutes. Under source stepping the
-hardest operating point of these two runs took 44 and 40 steps (16 and 19 s), and both runs
-passed every check. Two start points of every pin, 40 runs, were run under both orders (the
-previous measurement version and this one): in 30 every figure differed by less than
-0.00001 percent, in 7 by at most 0.0011 percent, and the largest differences were 0.0033 percent (OUT's
-whole-edge rise at 0.03893 ns, 1.912 V and 60.3 C), 0.017 percent (ENABLE_H's static low at
-0.01135 ns, 1.476 V and 98.5 C) and 0.056 percent (PAD's static low at 0.1708 ns, 1.396 V and
-1.3 C).
+Every deck bounds its gmin stepping: an operating point that Newton's method does not reach
+takes 100 gmin steps of a tenth of a decade, from 1e-2 S down to the gmin of 1e-12 S
+(``gminsteps=100 gminfactor=1.258925``, ngspice's stepping of fixed steps), and goes on to
+source stepping where one of them fails. Neither of ngspice's other orders served the pad:
+
+- Under ngspice's default, dynamic gmin stepping first, the operating point with PAD held at
+  0 V crept. At 0.07487 ns, 1.573 V and 7.7 C it reached the limit of 200 steps still at a
+  gmin of 4.96e-3 S, and run without the limit it had not ended after 40 minutes. At the
+  hold-out point 0.01483 ns, 1.717 V and -7.6 C it had not ended after 10 minutes.
+- With gmin stepping turned off (``gminsteps=0``), both PAD runs passed every check, with 44
+  and 40 source steps in their hardest operating point, but ANALOG_EN at 0.01 ns, 1.95 V and
+  -40 C failed: source stepping stopped at 18.3 percent of the supplies in the operating
+  point at its high rail, which dynamic gmin stepping reaches in 32 steps. Ten steps of a
+  decade, and 40 of a quarter decade, failed there too before source stepping.
+
+With steps of a tenth of a decade all three runs passed every check. Their hardest operating
+points took 53, 109 and 101 steps, so the limit of 200 steps stays. The two PAD runs gave
+the same C_rise, C_fall and static values to 10 digits under source stepping alone and under
+this order, and ANALOG_EN the same as under dynamic gmin stepping.
 
 A run's cache key holds its deck text with the netlist and the models named rather than
 given by their paths, the contents of both, the ngspice version and the measurement version

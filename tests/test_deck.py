@@ -27,14 +27,14 @@ def test_pad_deck_drives_pad_without_load_and_checks_the_driver():
     assert "V_LEVEL_DM0 level_dm0 0 dc 1.8" in text and "V_LEVEL_DM1 level_dm1 0 dc 0" in text
 
 
-def test_every_deck_turns_gmin_stepping_off():
-    """An operating point that Newton's method misses goes to source stepping in every pin's
-    deck (the method page, section Engine)."""
+def test_every_deck_bounds_its_gmin_steps():
+    """An operating point that Newton's method misses takes 100 gmin steps of a tenth of a decade
+    and then source stepping, in every pin's deck (the method page, section Engine)."""
     for pin in pins.PIN_BY_NAME:
         point = deck.Point(pin, pins.state_for(pin), "tt_025C_1v80", "tt", 1.8, 3.3, 25.0, 0.1)
         options = [line for line in deck.render(point, "/netlist.spice", "/models.lib").splitlines()
                    if line.startswith(".options")]
-        assert options == [f".options method=gear reltol={deck.RELTOL} gminsteps=0"], pin
+        assert options == [f".options method=gear reltol={deck.RELTOL} gminsteps=100 gminfactor=1.258925"], pin
 
 
 def test_waveform_times_increase_and_ramps_meet_the_transition():

@@ -33,8 +33,8 @@ def test_operating_point_at_its_step_limit_fails_with_ngspice_words():
 
 
 def test_source_steps_count_against_the_same_limit():
-    """The decks turn gmin stepping off (gminsteps=0), so a hard operating point goes to source
-    stepping, whose steps the limit counts too."""
+    """Where a gmin step fails, the decks' operating points go on to source stepping, whose steps
+    the limit counts too (this small deck turns gmin stepping off to reach it at once)."""
     text = (CASES / "source_steps.sp").read_text()
 
     spice = Ngspice(step_limit=SOURCE_STEPS + 1)
