@@ -125,7 +125,11 @@ tail of the previous edge and of the 20 mV step 300 ps before, so it was not a D
 On OUT at -40 C, 1.0 ns and 1.35 V it read -70.6 nA before the rise and 22.4 nA before the
 fall, and over the 11.7 ns window it added 0.82 fC to the rise and 0.26 fC to the fall,
 while the charges before the subtraction agreed within 0.012 percent. The maximum time step
-comes from ``doc/step_table.rst``.
+comes from ``doc/step_table.rst``: at 40 ps the in-simulation integrator stays within
+0.138 percent of its result at 2.5 ps on every entry, against the table's limit of
+0.5 percent, with about half the time points of 20 ps. The table's runs were made by
+measurement version measure-5, whose OUT and PAD decks differ from measure-7's only in the
+operating-point options (section Engine).
 
 Figures
 -------
