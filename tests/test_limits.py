@@ -12,45 +12,41 @@ GMIN_STEPS = 11                 # steps of tests/cases/gmin_steps.sp in ngspice-
 SOURCE_STEPS = 18               # steps of tests/cases/source_steps.sp in ngspice-45
 
 
-def test_operating_point_at_its_step_limit_fails_with_ngspice_words():
-    text = (CASES / "gmin_steps.sp").read_text()
+# Where a gmin step fails, the decks' operating points go on to source stepping, whose steps the
+# limit counts too; the second small deck turns gmin stepping off to reach it at once.
+STEPPED_CASES = [
+    ("gmin_steps.sp", GMIN_STEPS, r"\(stderr Note: Starting dynamic gmin stepping; "
+                                  r"stderr Trying gmin = +1\.0000E-12 "),
+    ("source_steps.sp", SOURCE_STEPS, r"\(stderr Note: Starting source stepping; "
+                                      r"stderr Supplies reduced to +100\.0000% "),
+]
 
-    spice = Ngspice(step_limit=GMIN_STEPS + 1)
+
+@pytest.mark.parametrize("case, steps, words", STEPPED_CASES)
+def test_operating_point_at_its_step_limit_fails_with_ngspice_words(case, steps, words):
+    text = (CASES / case).read_text()
+
+    spice = Ngspice(step_limit=steps + 1)
     spice.load(text)
     spice.run_commands(["save out", "op"])
-    assert spice.steps == GMIN_STEPS
+    assert spice.steps == steps
     assert 0.7 < spice.vector("out")[0] < 1.0
 
-    spice = Ngspice(step_limit=GMIN_STEPS)
+    spice = Ngspice(step_limit=steps)
     spice.load(text)
-    with pytest.raises(LimitReached, match=r"^op reached the limit of 11 gmin and source steps "
-                                           r"\(stderr Note: Starting dynamic gmin stepping; "
-                                           r"stderr Trying gmin = +1\.0000E-12 "):
+    with pytest.raises(LimitReached, match=rf"^op reached the limit of {steps} gmin and source "
+                                           rf"steps {words}"):
         spice.run_commands(["save out", "op"])
 
     # this operating point ends on its own a moment later, in the thread that ran it
     spice.thread.join()
 
 
-def test_source_steps_count_against_the_same_limit():
-    """Where a gmin step fails, the decks' operating points go on to source stepping, whose steps
-    the limit counts too (this small deck turns gmin stepping off to reach it at once)."""
-    text = (CASES / "source_steps.sp").read_text()
-
-    spice = Ngspice(step_limit=SOURCE_STEPS + 1)
-    spice.load(text)
+def test_source_stepping_takes_no_gmin_step():
+    spice = Ngspice()
+    spice.load((CASES / "source_steps.sp").read_text())
     spice.run_commands(["save out", "op"])
-    assert spice.steps == SOURCE_STEPS
-    assert 0.7 < spice.vector("out")[0] < 1.0
     assert not any("gmin" in line for line in spice.output)
-
-    spice = Ngspice(step_limit=SOURCE_STEPS)
-    spice.load(text)
-    with pytest.raises(LimitReached, match=r"^op reached the limit of 18 gmin and source steps "
-                                           r"\(stderr Note: Starting source stepping; "
-                                           r"stderr Supplies reduced to +100\.0000% "):
-        spice.run_commands(["save out", "op"])
-    spice.thread.join()
 
 
 def test_transient_at_its_time_point_limit_fails_with_ngspice_words():
