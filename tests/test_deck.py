@@ -34,7 +34,8 @@ def test_every_deck_bounds_its_gmin_steps():
         point = deck.Point(pin, pins.state_for(pin), "tt_025C_1v80", "tt", 1.8, 3.3, 25.0, 0.1)
         options = [line for line in deck.render(point, "/netlist.spice", "/models.lib").splitlines()
                    if line.startswith(".options")]
-        assert options == [f".options method=gear reltol={deck.RELTOL} gminsteps=100 gminfactor=1.258925"], pin
+        assert options == [f".options method=gear reltol={deck.RELTOL} "
+                           f"gminsteps=100 gminfactor=1.258925"], pin
 
 
 def test_waveform_times_increase_and_ramps_meet_the_transition():
