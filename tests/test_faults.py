@@ -93,7 +93,8 @@ def python_in(copy, code):
 
 def missed_pins(stdout, says):
     """(corner, pin) named on each problem line that follows the check's failure message; the
-    corner is None on a line that names none."""
+    corner is None on a line that names none. A line that names no pin, such as a pending row
+    whose stated error differs, is left out."""
     found = set()
     for line in stdout.split(says, 1)[1].splitlines()[1:]:
         if not line.startswith("  "):
@@ -102,7 +103,8 @@ def missed_pins(stdout, says):
         corner = words[0].rstrip(":") if words[0].rstrip(":") in corners.CORNERS else None
         if corner is not None:
             words = words[1:]
-        found.add((corner, words[0].split(":")[0]))
+        if words[0].split(":")[0] in pins.DRIVEN:
+            found.add((corner, words[0].split(":")[0]))
     return found
 
 
@@ -162,6 +164,12 @@ def test_writer_fault_is_caught(tmp_path, models_file, name):
                              if row["corner"] in process_corners()},
                 "swapped_rise_fall": {(corner, "DM[1]") for corner in process_corners()}}[name]
     assert missed_pins(result.stdout, entry["says"]) == expected, result.stdout
+    # a corner left out by the pending list keeps out, but its row's stated error is no longer
+    # the measured one once every value is a thousand times too large
+    if name == "pf_as_ff":
+        every = {corner.name for corner in corners.process_corners(PROCESS)}
+        for corner in every - set(process_corners()):
+            assert f"{corner}: its pending row states" in result.stdout, result.stdout
 
 
 def probe(copy):
@@ -257,7 +265,9 @@ def test_missed_pins_reads_the_problem_lines():
               "  tt_025C_1v40: PAD at 1.357 ns (holdout): c_rise measured 14.4416 fF, Liberty "
               "14441.6 fF\n"
               "  tt_025C_1v80: DM[1]: rise_capacitance and fall_capacitance in the wrong order\n"
-              "  HLD_H_N at 0.2 ns, 1.5 V, 60 C: hold-out point missing from the table\n")
+              "  HLD_H_N at 0.2 ns, 1.5 V, 60 C: hold-out point missing from the table\n"
+              "  tt_025C_1v40: its pending row states 6.54 percent, 1.31 of the bound, but the "
+              "worst measured point is INP_DIS at 1.0753 ns (holdout) c2_rise at 7.00 percent\n")
     assert missed_pins(stdout, "unseen-point check missed") \
         == {("tt_025C_1v40", "PAD"), ("tt_025C_1v80", "DM[1]"), (None, "HLD_H_N")}
 
