@@ -412,8 +412,10 @@ Findings of our own runs
        version is measure-5, so every table row must be measured again.
      - ``tests/test_measure.py`` (slow tails of each edge, the limit just inside and past
        at each edge end, rail currents in both orders, garbled rail currents),
-       ``tests/test_ideal_deck.py`` (a capacitor behind 4 MOhm fails), and the OUT reruns
-       in ``doc/method.rst``
+       ``tests/test_ideal_deck.py`` (a capacitor behind 4 MOhm fails), the OUT reruns
+       in ``doc/method.rst``, and the table of measurement version measure-7
+       (``samplecap build --process tt``), in which all 21 of OUT's start and sampled runs
+       passed, the 3 below 0 C above 0.1 ns among them (two at 1.5 ns and -40 C)
 
 Repairs after the first review
 ------------------------------
@@ -574,8 +576,8 @@ each with the case that showed it.
    * - (sweep build) The PAD hold-out run at 0.01483 ns, 1.717 V and -7.6 C did not return.
        Run again, its transient's operating point was in dynamic gmin stepping, which had
        shrunk its step to a factor of 1.0068 at a gmin of 1.4e-6 S, 0.5 s per step, with about
-       2000 steps left to 1e-12 S. No ngspice option bounds the number of gmin and source
-       steps, and nothing in ngspice breaks off an operating point. Batch ngspice with no
+       2000 steps left to 1e-12 S. No ngspice option bounds the steps of its default dynamic
+       gmin stepping, and nothing in ngspice breaks off an operating point. Batch ngspice with no
        output vector never ran that transient ("no data saved for Transient analysis"). It
        gave "Too many iterations without convergence" as the reason, where a small deck whose
        op needs no stepping gives "not found", and we take it to be the text left from the
@@ -593,3 +595,170 @@ each with the case that showed it.
        the reruns of 7 table rows, whose 89 figures are those of the table to 7 digits
        but PAD's C_static_high at 0.01 ns, 1.35 V and 100 C (2065.983 against 2065.982 fF,
        where a fresh load without the limits gives the same 10 digits as with them)
+
+Third review: corners, driver cells and budgets
+-----------------------------------------------
+
+The rows below cover the third review's findings on the surrogate landing (committed
+hyperparameters, the Liberty hold-out draw and a listed corner on missing data) and the
+repairs that the same reading of the code found. Rows for the slow and fast corners, the
+driver cells and the replay budget stand under their pending rows until those parts are
+built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 8 35 32
+
+   * - failing case
+     - severity
+     - fix
+     - covered by
+   * - CI failed on a clean clone on an 8-core AMD EPYC machine. The CI build refitted every
+       surrogate with the hyperparameter optimiser, whose result depends on the machine's
+       floating point, and INP_DIS's fall_capacitance_range upper end came out 0.00736771
+       against the committed 0.00746353, so signoff's rebuilt check failed.
+     - high
+     - The full build writes the fitted hyperparameters beside the table
+       (``char/tt.json``, with the hash of the rows they fit and the scikit-learn that
+       fitted them), and the CI build and every check recompute each posterior from them
+       without the optimiser. scikit-learn is pinned to that version in
+       ``pyproject.toml``. The surrogate page lists every other optimum of a Liberty
+       curve's likelihood within 3 of the committed one (8 starts): INP_DIS's c_fall has
+       one with a log likelihood 0.29 above the committed model's, whose predictions lie
+       at most 0.65 percent (0.13 of the bound) away at its hold-out points, at 0.821 ns
+       at tt_025C_1v40. Its c2_rise has one 2.19 below, 6.43 percent (1.29 of the bound)
+       away at 0.2006 ns at tt_025C_1v80, and 12 curves of 9 pins have an optimum of
+       higher likelihood than the one the full build's 5 starts found. These are
+       findings, not gates.
+     - ``tests/test_committed.py`` (the committed table and hyperparameters write the
+       committed Liberty of every released corner, text for text),
+       ``tests/test_surrogate.py`` (stored hyperparameters kept without the optimiser,
+       another scikit-learn fails), the surrogate page's optima table
+   * - A listed corner passed on missing data. With tt_025C_1v40 on the pending list,
+       deleting all its Liberty hold-out rows, or a failed fresh run there, still gave
+       "unseen-point check passed".
+     - high
+     - A missing hold-out row fails the gate at every corner, listed or not. A failed run
+       cannot be judged and keeps its corner out of the release, and a corner is left out
+       only where the pending list names it and at least one of its measured points misses.
+     - ``tests/test_build_checks.py`` (deleted rows at a listed corner fail, a listed corner
+       whose only problem is a failed fresh run fails, the same corner with a measured miss
+       and complete data is left out)
+   * - The Liberty hold-out draw had collapsed onto two windows: a fixed 0.1 of log transition
+       kept from the ends and the middle of 1.0 to 1.5 ns left 1.105 to 1.108 and 1.345 to
+       1.357 ns, and no point lay between 0.03 and 1.0 ns.
+     - high
+     - The margin is 0.1 of the interval's log width, from both ends and from the log middle,
+       and one point per pin and corner is drawn in every interval of the release index
+       (280 points, seed 11, surrogate points unchanged), all run in the new build.
+     - ``tests/test_holdout_draw.py`` (a point just inside and just past the margin at an end
+       and at the middle, every interval covered, the committed file equals a fresh draw)
+   * - A failed, killed or hung hold-out run was skipped by the gates, which judged the
+       pin by its other run, so a gate passed exactly where the model had least data.
+     - high
+     - A hold-out run that failed cannot be judged. It fails the surrogate gate, and at a
+       corner it keeps the corner out of the release: the Liberty gate fails unless the
+       pending list names the corner and the corner also has a measured miss. The PAD
+       hold-out run
+       that did not return ran again under the limits by count and the bounded gmin stepping
+       of measurement version measure-7 (the rows below) and passed.
+     - ``tests/test_build_checks.py`` (a worker death and a failed self-check at a hold-out
+       point each fail the gate, for both kinds)
+   * - A Liberty that missed stayed in build/lib, where signoff's rebuilt check and any user
+       find it, because every corner was written before the gates ran.
+     - medium
+     - Each corner's Liberty is written to ``build/staging/lib`` and moved into
+       ``build/lib`` only once its gates have passed. A failed gate leaves no Liberty of the
+       process in build/lib, and the checks write to the staging folder only.
+     - ``tests/test_build_checks.py`` (a failed gate leaves no Liberty in build/lib, a
+       left-out corner has none there)
+   * - The pending row's error was never checked, so "6.26 percent, 1.25 of the bound" could
+       go stale while CI stayed green.
+     - medium
+     - The build and the CI build read the row of a left-out corner and fail unless it states
+       the worst measured error exactly once, as printed to two decimals.
+     - ``tests/test_build_checks.py`` (a row one digit off in the percent or the share, a row
+       without the figure and a row with it twice each fail)
+   * - The table's own rules were not checked: its attempt limit, deviation limit, batch size
+       and seeds against the sampler's, and its index against the refinement of the refitted
+       models.
+     - medium
+     - The CI build compares each and fails on a difference, before any run.
+     - ``tests/test_build_checks.py`` (each rule off by one, a garbled and a missing entry,
+       an index with a middle too many and an unchecked interval that the models do not
+       leave)
+   * - The lock named four corners and the driver cells' corners, while the project still
+       had one corner and its own corner rows.
+     - medium
+     - Both locked files are copied into ``signoff/``. tt_025C_1v80 gets its lib and
+       [[rebuilt]] entry in ``signoff/gpiov2.toml``, and each corner not written stands as
+       signoff's own row ``gpiov2:liberty:NAME/present``, which the build reads.
+       ``signoff/hd.limits.toml`` is included by no configuration yet.
+     - signoff's lock check in CI, ``tests/test_build_checks.py`` (the pending rows read)
+   * - A new user's ``samplecap build --process tt`` planned 520 to 920 runs on 2 workers,
+       so the committed Liberty took about 15 hours to reappear, and the README carried the
+       run diary.
+     - medium
+     - Where the committed table was made by the current netlist, decks and measurement
+       code, the build takes its rows as the runs (by the deck key each row carries) and
+       measures only what is missing. ``--fresh`` measures every run again. The build
+       writes its workers and stage times beside the table, and the surrogate page shows
+       them.
+     - ``tests/test_build_checks.py`` (a second build measures nothing and writes the same
+       table, ``--fresh`` measures again, a table of other sources is not taken, a committed
+       failed run stays a failure), @README@
+   * - ANALOG_EN's current had not settled 10 ns after a long ramp at low VCCD: its runs at
+       1.5 ns and 1.35 V (-40 and 100 C) and its hold-out run at 1.1078 ns, 1.4 V and 25 C
+       failed the settle check, so a corner with such a hold-out run could not be judged.
+     - high
+     - ANALOG_EN settles for 40 ns, as OUT does. All three points passed every check with
+       40 ns intervals.
+     - ``doc/method.rst`` (the three runs), the rebuilt table's ANALOG_EN rows
+   * - (surrogate issue) The Liberty of tt_025C_1v40 missed INP_DIS in C2 rise, and the
+       surrogate's own deviation there was below 0.2 of the bound. Direct runs on the 25 C
+       plane show why: C2 rise steps up by 0.3 to 0.6 fF at a transition that moves from
+       0.55 to 0.8 ns at 1.8 V to 1.1 to 1.5 ns at 1.4 V, as a late stage's Miller charge
+       enters the ramp window, and a stationary kernel fitted to 40 runs spread over the box
+       smooths the step into a bump.
+     - high
+     - Not fixed. The issue's sampling rule (the largest relative deviation) and its limit
+       of 40 attempts per pin and process are the specification's, and the surrogate
+       within them does not follow the step. The corner stays on the pending list with its
+       measured error. Under measure-7 the plane's 30 runs put the surrogate 1.40 to 1.52
+       of the bound above them at 1.1 ns from 1.35 to 1.45 V, and 1.24 to 1.45 below them
+       at 1.5 ns from 1.45 to 1.6 V.
+     - ``samplecap report --plane INP_DIS`` (``doc/plane_tt_INP_DIS.rst``)
+   * - (repairs build) Under the limit of 200 gmin and source steps, the operating point with
+       PAD held at 0 V failed a start point that had passed before (0.07487 ns, 1.573 V,
+       7.7 C), still at a gmin of 4.96e-3 S, and without the limit it had not ended after 40
+       minutes. The hold-out point that had hung (0.01483 ns, 1.717 V, -7.6 C) would have
+       failed at the limit, and a failed surrogate hold-out run fails the gate. Source
+       stepping alone, tried next, failed ANALOG_EN at 0.01 ns, 1.95 V and -40 C.
+     - high
+     - Every deck bounds its gmin stepping to 100 steps of a tenth of a decade, after which
+       ngspice goes on to source stepping (``gminsteps=100 gminfactor=1.258925``). All three
+       points then passed every check, with at most 109 steps in one operating point, and
+       gave the figures of the order under which each had passed before. The limit of 200
+       steps stays as it was. Measurement version measure-7.
+     - ``tests/test_deck.py`` (every pin's deck carries the bounded stepping),
+       ``tests/test_limits.py`` (source steps counted against the limit, one step each
+       side), the three runs under each order (the method page, section Engine)
+   * - (repairs build) A run's cache key held the deck text, which names the netlist and the
+       models by their full paths, so a clone in another folder, or a kit under another
+       ``PDK_ROOT``, matched no row of the committed table and measured every run again.
+     - medium
+     - The key holds the deck text with the netlist and the models named, and their contents
+       as before.
+     - ``tests/test_cache.py`` (two folders give one key; the contents, the point and the
+       measurement version each change it)
+   * - (repairs build) Under the bounded gmin stepping and source stepping of measure-7, one
+       start point of PAD failed (0.34 ns, 1.701 V, -39.3 C: source stepping stopped at
+       36.7 percent of the supplies) that had passed under ngspice's dynamic gmin stepping.
+       Each of ngspice's three orders fails at least one point of the pad that another
+       passes.
+     - medium
+     - Not fixed. A fallback from one order to the other within a run would recover such a
+       point, and is measurement code that keys every run. The failed start point is listed
+       in the table and on the surrogate page and counts as one of PAD's attempts. All 16
+       hold-out points of PAD passed under measure-7.
+     - ``doc/surrogate_tt.rst`` (failed runs)

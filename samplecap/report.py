@@ -531,8 +531,9 @@ def surrogate_text(process, header, rows, models, libraries, command):
     failures = [row for row in rows if row["status"] != "ok"]
     lines += ["Failed runs", "-----------", ""]
     if failures:
-        lines += paragraph(f"{len(failures)} runs failed. None of them enters a fit or a "
-                           "comparison.")
+        counted = "1 run failed. It enters" if len(failures) == 1 else \
+            f"{len(failures)} runs failed. None of them enters"
+        lines += paragraph(f"{counted} no fit and no comparison.")
         lines += list_table(["pin", "conditions", "role", "message"],
                             [[row["pin"], sweep.condition_of(row).label(), row["role"],
                               row["message"] or "no message"] for row in failures])
