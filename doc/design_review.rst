@@ -706,7 +706,7 @@ built.
        them.
      - ``tests/test_build_checks.py`` (a second build measures nothing and writes the same
        table, ``--fresh`` measures again, a table of other sources is not taken, a committed
-       failed run stays a failure), @README@
+       failed run stays a failure), the README (Commands)
    * - ANALOG_EN's current had not settled 10 ns after a long ramp at low VCCD: its runs at
        1.5 ns and 1.35 V (-40 and 100 C) and its hold-out run at 1.1078 ns, 1.4 V and 25 C
        failed the settle check, so a corner with such a hold-out run could not be judged.
@@ -762,3 +762,17 @@ built.
        in the table and on the surrogate page and counts as one of PAD's attempts. All 16
        hold-out points of PAD passed under measure-7.
      - ``doc/surrogate_tt.rst`` (failed runs)
+   * - (repairs build) Under the operating-point order of measure-7, 99 of the schematic view's
+       120 runs at tt_025C_1v80 failed, all with "source stepping failed" at 2.9491 percent of
+       the supplies, where the views build of measure-4 had passed them under ngspice's
+       dynamic gmin stepping. Only DM[1], ENABLE_H and PAD (6 runs each) and ENABLE_INP_H
+       (3 runs) passed. The extracted view's 368 runs and the devices view's 120 passed.
+     - medium
+     - Not fixed. It is the same cause as the failed PAD start point above: each of
+       ngspice's orders fails points that another passes, and the fallback between them is
+       measurement code that keys every run. The schematic view serves the comparison with
+       the kit's schematic on the results page only, so no Liberty, gate or check reads it.
+       The results page names the pins that lack the view, and the pending list holds
+       ``samplecap:schematic-view``.
+     - ``doc/results_tt_025C_1v80.rst`` (pins lacking a view, failed runs),
+       ``signoff/pending``
