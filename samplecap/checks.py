@@ -2,11 +2,12 @@ import math
 import os
 import re
 import sys
+import threading
 import time
 from dataclasses import dataclass
 
 from . import bound, build, corners, deck, holdout, kit, liberty, measure, netlist, pins
-from . import sweep, table
+from . import runner, sweep, table
 from .errors import ProjectError
 from .liberty_reader import RECEIVER_TABLES, LibertyError, pin_figures, read_library
 from .ngspice import Ngspice, NgspiceError
@@ -620,12 +621,32 @@ def alteration_problems(pairs):
     return problems, lines
 
 
+def fresh_loads(context, targets):
+    """Each target in a worker of its own, so that each is a freshly loaded deck."""
+    return runner.run_points(targets, context.netlist, context.models, len(targets),
+                             os.path.join(context.build_dir, "runs", "alter"), context.progress,
+                             stage="alter, fresh loads")
+
+
 def check_alter(context):
+    """The targets reached by alter from a loaded start point, in this process, against the same
+    targets freshly loaded, each in a worker of its own. The fresh loads run beside the altered
+    chain, which must stay in one circuit and so runs in turn."""
     start = context.point("OUT", PAD_DECK_TRANSITION)
     corner = context.corner
     targets = [context.point("OUT", 0.3, vccd=corner.vccd - 0.1),
                context.point("DM[0]", 1.0, vccd=corner.vccd + 0.1)]
-    progress = Progress("alter", 1 + 2 * len(targets), context.progress)
+    progress = Progress("alter", 1 + len(targets), context.progress)
+    fresh, errors = {}, []
+
+    def load_fresh():
+        try:
+            fresh.update(fresh_loads(context, targets))
+        except Exception as error:      # raised in this thread after the altered chain
+            errors.append(error)
+
+    beside = threading.Thread(target=load_fresh, daemon=True)
+    beside.start()
 
     def timed(worker, point, how):
         progress.before(f"{point.pin} at {point.tr_ns:g} ns, VCCD {point.vccd:g} V, {how}")
@@ -635,14 +656,17 @@ def check_alter(context):
 
     altered = Worker(context.netlist, context.models)
     first = timed(altered, start, "loaded")
+    by_alter = [timed(altered, target, "altered circuit") for target in targets] if first.ok else []
+    beside.join()
+    if errors:
+        raise errors[0]
     if not first.ok:
         raise CheckFailed(f"alteration check: start point failed: {first.message}")
-    pairs = []
-    for target in targets:
-        by_alter = timed(altered, target, "altered circuit")
-        fresh = timed(Worker(context.netlist, context.models), target, "fresh load")
-        pairs.append((target, by_alter, fresh))
-    problems, lines = alteration_problems(pairs)
+    missing = [target.pin for number, target in enumerate(targets) if number not in fresh]
+    if missing:
+        raise CheckFailed(f"alteration check: no fresh load of {', '.join(missing)}")
+    problems, lines = alteration_problems(
+        [(target, by_alter[number], fresh[number]) for number, target in enumerate(targets)])
     for line in lines:
         print(line)
     if problems:

@@ -1590,15 +1590,69 @@ class FakeWorker:
         return Outcome(True, {curve: 10.0 + number for number, curve in enumerate(liberty.CURVES)})
 
 
+def fresh_outcomes(shift=0.0):
+    """A stand-in for the fresh loads: the FakeWorker's figures, moved by a share."""
+    def loads(context, targets):
+        figures = FakeWorker(None, None).run(None).figures
+        moved = {name: value * (1 + shift) for name, value in figures.items()}
+        return {number: Outcome(True, dict(moved)) for number in range(len(targets))}
+    return loads
+
+
 def test_alter_prints_progress_before_and_after_each_run(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(checks, "Worker", FakeWorker)
+    monkeypatch.setattr(checks, "fresh_loads", fresh_outcomes())
     checks.check_alter(FakeContext(tmp_path))
     captured = capsys.readouterr()
     progress = [line for line in captured.err.splitlines() if line.startswith("samplecap: alter: ")]
-    assert len(progress) == 10
-    assert progress[0].startswith("samplecap: alter: run 1/5: OUT at 0.1 ns")
-    assert re.fullmatch(r"samplecap: alter: 5/5 runs, 0 failed, \d+ s", progress[-1])
+    assert len(progress) == 6
+    assert progress[0].startswith("samplecap: alter: run 1/3: OUT at 0.1 ns")
+    assert progress[2].startswith("samplecap: alter: run 2/3: OUT at 0.3 ns, VCCD 1.7 V, altered")
+    assert re.fullmatch(r"samplecap: alter: 3/3 runs, 0 failed, \d+ s", progress[-1])
     assert "alteration check passed" in captured.out
+
+
+def test_alter_loads_each_target_in_a_worker_of_its_own(tmp_path, monkeypatch):
+    seen = []
+
+    def run_points(points, netlist, models, jobs, run_root, progress=True, stage="runs"):
+        seen.append((len(points), jobs, stage))
+        return {number: Outcome(True, {}) for number in range(len(points))}
+
+    monkeypatch.setattr(checks.runner, "run_points", run_points)
+    context = FakeContext(tmp_path)
+    targets = [context.point("OUT", 0.3), context.point("DM[0]", 1.0)]
+    assert set(checks.fresh_loads(context, targets)) == {0, 1}
+    assert seen == [(2, 2, "alter, fresh loads")]
+
+
+@pytest.mark.parametrize("shift, passes", ((0.9e-6, True), (1.1e-6, False)))
+def test_alter_compares_the_altered_chain_with_the_fresh_loads(tmp_path, monkeypatch, capsys,
+                                                               shift, passes):
+    monkeypatch.setattr(checks, "Worker", FakeWorker)
+    monkeypatch.setattr(checks, "fresh_loads", fresh_outcomes(shift))
+    if passes:
+        checks.check_alter(FakeContext(tmp_path))
+        assert "alteration check passed" in capsys.readouterr().out
+    else:
+        with pytest.raises(checks.CheckFailed, match="alteration check missed"):
+            checks.check_alter(FakeContext(tmp_path))
+
+
+def test_alter_fails_without_a_fresh_load_or_when_the_loads_fail(tmp_path, monkeypatch):
+    monkeypatch.setattr(checks, "Worker", FakeWorker)
+    monkeypatch.setattr(checks, "fresh_loads",
+                        lambda context, targets: {0: FakeWorker(None, None).run(None)})
+    missing = re.escape("alteration check: no fresh load of DM[0]")
+    with pytest.raises(checks.CheckFailed, match=missing):
+        checks.check_alter(FakeContext(tmp_path))
+
+    def broken(context, targets):
+        raise OSError("no run folder")
+
+    monkeypatch.setattr(checks, "fresh_loads", broken)
+    with pytest.raises(OSError, match="no run folder"):
+        checks.check_alter(FakeContext(tmp_path))
 
 
 class FakeSpice:
