@@ -781,7 +781,7 @@ built.
        but took 6185 s, over the 60 minutes: unit tests 706 s, the CI build 1086 s (its 8
        fresh runs 1051 s, against 206 s for the whole CI build of measure-4), the
        alteration check 1724 s (its altered OUT run alone 942 s) and signoff 2525 s (its
-       faults 1694 s, most of it the reproduction fault's pad runs). At one look during
+       faults 1694 s, which hold the reproduction fault's 4 pad runs on 2 workers). At one look during
        signoff, top showed 4 running processes at about half a CPU each with 73 percent of
        the CPUs idle, so the machine then gave less than its 8 CPUs.
      - high
