@@ -776,14 +776,14 @@ built.
        ``samplecap:schematic-view``.
      - ``doc/results_tt_025C_1v80.rst`` (pins lacking a view, failed runs),
        ``signoff/pending``
-   * - (repairs CI) ``.ci/run`` of 400d87b on a clean clone with an empty HOME, under
-       ``taskset -c 2-7`` beside a run under ``taskset -c 0,1``, passed with SIGNOFF OPEN
-       but took 6185 s, over the 60 minutes: unit tests 706 s, the CI build 1086 s (its 8
-       fresh runs 1051 s, against 206 s for the whole CI build of measure-4), the
-       alteration check 1724 s (its altered OUT run alone 942 s) and signoff 2525 s (its
-       faults 1694 s, which hold the reproduction fault's 4 pad runs on 2 workers). At one look during
-       signoff, top showed 4 running processes at about half a CPU each with 73 percent of
-       the CPUs idle, so the machine then gave less than its 8 CPUs.
+   * - (repairs CI) ``.ci/run`` of 400d87b on a clean clone with an empty HOME, under ``taskset
+       -c 2-7`` beside a run under ``taskset -c 0,1``, passed with SIGNOFF OPEN but took 6185
+       s, over the 60 minutes: unit tests 706 s, the CI build 1086 s (its 8 fresh runs 1051 s,
+       against 206 s for the whole CI build of measure-4), the alteration check 1724 s (its
+       altered OUT run alone 942 s) and signoff 2525 s (its faults 1694 s, which hold the
+       reproduction fault's 4 pad runs on 2 workers). At one look during signoff, top showed 4
+       running processes at about half a CPU each with 73 percent of the CPUs idle, so the
+       machine then gave less than its 8 CPUs.
      - high
      - In part (94c8951): the alteration check's fresh loads run in workers of their own
        beside its altered chain, and CI runs the check beside signoff. Not yet measured. The
