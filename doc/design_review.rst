@@ -776,17 +776,18 @@ built.
        ``samplecap:schematic-view``.
      - ``doc/results_tt_025C_1v80.rst`` (pins lacking a view, failed runs),
        ``signoff/pending``
-   * - (repairs CI) ``.ci/run`` of 400d87b on a clean clone with an empty HOME, under ``taskset
-       -c 2-7`` beside a run under ``taskset -c 0,1``, passed with SIGNOFF OPEN but took 6185
-       s, over the 60 minutes: unit tests 706 s, the CI build 1086 s (its 8 fresh runs 1051 s,
-       against 206 s for the whole CI build of measure-4), the alteration check 1724 s (its
-       altered OUT run alone 942 s) and signoff 2525 s (its faults 1694 s, which hold the
-       reproduction fault's 4 pad runs on 2 workers). At one look during signoff, top showed 4
-       running processes at about half a CPU each with 73 percent of the CPUs idle, so the
-       machine then gave less than its 8 CPUs.
-     - high
-     - In part (94c8951): the alteration check's fresh loads run in workers of their own
-       beside its altered chain, and CI runs the check beside signoff. Not yet measured. The
-       cost of a freshly loaded run under measure-7's operating-point order, which every CI
-       run and fault pays, is not yet measured apart from the transient.
+   * - (repairs CI) Two runs of ``.ci/run`` of 400d87b on clean clones with an empty HOME, both
+       under ``taskset -c 0,1`` at the same time, because the run meant for cores 2 to 7 failed
+       at install on apt's lock taken by the other and was started again with the other's
+       cores. Each run thus had about one core. Both passed with SIGNOFF OPEN, in 6185 s and
+       6584 s. The first: unit tests 706 s, the CI build 1086 s (its 8 fresh runs 1051 s), the
+       alteration check 1724 s (its altered OUT run 942 s) and signoff 2525 s (faults 1694 s).
+       The second: unit tests 1780 s, the CI build 998 s, the alteration check 1410 s and
+       signoff 2247 s. On a free core a fresh OUT run at 0.3 ns and 1.7 V took 45 s to load, 2
+       s for both rail operating points and 185 s for its transient of 4173 time points, and
+       DM[0] at 1.0 ns and 1.9 V took 50, 9 and 72 s.
+     - medium
+     - The alteration check's fresh loads run in workers of their own beside its altered chain,
+       and CI runs the check beside signoff (94c8951). CI times on 6 and on 2 cores, each run
+       alone on its cores, are not yet measured.
      - the next CI run of the branch (``doc/ci_times.rst`` still holds 2461502)
