@@ -2,8 +2,8 @@ import math
 import os
 import re
 import sys
-import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 from . import bound, build, corners, deck, holdout, kit, liberty, measure, netlist, pins
@@ -637,16 +637,6 @@ def check_alter(context):
     targets = [context.point("OUT", 0.3, vccd=corner.vccd - 0.1),
                context.point("DM[0]", 1.0, vccd=corner.vccd + 0.1)]
     progress = Progress("alter", 1 + len(targets), context.progress)
-    fresh, errors = {}, []
-
-    def load_fresh():
-        try:
-            fresh.update(fresh_loads(context, targets))
-        except Exception as error:      # raised in this thread after the altered chain
-            errors.append(error)
-
-    beside = threading.Thread(target=load_fresh, daemon=True)
-    beside.start()
 
     def timed(worker, point, how):
         progress.before(f"{point.pin} at {point.tr_ns:g} ns, VCCD {point.vccd:g} V, {how}")
@@ -654,12 +644,13 @@ def check_alter(context):
         progress.after(outcome.ok)
         return outcome
 
-    altered = Worker(context.netlist, context.models)
-    first = timed(altered, start, "loaded")
-    by_alter = [timed(altered, target, "altered circuit") for target in targets] if first.ok else []
-    beside.join()
-    if errors:
-        raise errors[0]
+    with ThreadPoolExecutor(max_workers=1) as beside:
+        loading = beside.submit(fresh_loads, context, targets)
+        altered = Worker(context.netlist, context.models)
+        first = timed(altered, start, "loaded")
+        by_alter = [timed(altered, target, "altered circuit") for target in targets] \
+            if first.ok else []
+        fresh = loading.result()        # an error of the fresh loads is raised here
     if not first.ok:
         raise CheckFailed(f"alteration check: start point failed: {first.message}")
     missing = [target.pin for number, target in enumerate(targets) if number not in fresh]
