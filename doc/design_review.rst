@@ -788,6 +788,7 @@ built.
        DM[0] at 1.0 ns and 1.9 V took 50, 9 and 72 s.
      - medium
      - The alteration check's fresh loads run in workers of their own beside its altered chain,
-       and CI runs the check beside signoff (94c8951). CI times on 6 and on 2 cores, each run
-       alone on its cores, are not yet measured.
-     - the next CI run of the branch (``doc/ci_times.rst`` still holds 2461502)
+       and CI runs the check beside signoff (94c8951). CI of 8a791d5, run alone on each core
+       set (6 and 2 cores side by side), took 3018 s and 4082 s, with the alteration check at
+       590 s and 1218 s beside signoff.
+     - ``doc/ci_times.rst`` (both runs of 8a791d5)
