@@ -610,6 +610,7 @@ def stop_header(stops, rows):
 
 TABLE_RULES = (("attempt_limit", sweep.ATTEMPT_LIMIT), ("deviation_limit", sweep.DEVIATION_LIMIT),
                ("batch", sweep.BATCH), ("start_seed", sweep.START_SEED),
+               ("corner_ends", " ".join(f"{tr:g}" for tr in sweep.CORNER_ENDS)),
                ("holdout_seed", holdout.SEED))
 
 
@@ -690,7 +691,9 @@ def process_build(context, generator, out=sys.stdout, fresh=False):
     if context.view != netlist.LIBERTY_VIEW:
         raise BuildFailed(f"the process build measures the {netlist.LIBERTY_VIEW} view")
     held = holdout_specs(process)
-    start = [(pin, condition, None) for condition in sweep.start_conditions() for pin in pins.DRIVEN]
+    per_pin = len(sweep.start_conditions(process))
+    start = [(pin, condition, None) for condition in sweep.start_conditions(process)
+             for pin in pins.DRIVEN]
     corner_names = [corner.name for corner in corners.process_corners(process)]
     committed = {} if fresh else committed_runs(context, process, out)
 
@@ -698,10 +701,10 @@ def process_build(context, generator, out=sys.stdout, fresh=False):
     print(f"samplecap: plan for process {process} on {context.jobs} workers, corners "
           f"{', '.join(corner_names)}", file=out)
     print(f"samplecap: plan: hold-out {len(held)} runs, start {len(start)} runs "
-          f"({len(sweep.start_conditions())} per pin), then rounds of up to {sweep.BATCH} runs per "
+          f"({per_pin} per pin), then rounds of up to {sweep.BATCH} runs per "
           f"pin until the relative deviation is below {sweep.DEVIATION_LIMIT:g} or a pin has made "
           f"{sweep.ATTEMPT_LIMIT} attempts (at most "
-          f"{len(pins.DRIVEN) * (sweep.ATTEMPT_LIMIT - len(sweep.start_conditions()))} more runs)",
+          f"{len(pins.DRIVEN) * (sweep.ATTEMPT_LIMIT - per_pin)} more runs)",
           file=out, flush=True)
 
     stages.start("start points")

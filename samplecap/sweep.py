@@ -14,6 +14,7 @@ VDDIO = 3.3                        # V, held
 # START POINTS AND ACTIVE SAMPLING
 START_SEED = 7
 START_INTERIOR = 12                # Latin hypercube points beside the 8 corners of the box
+CORNER_ENDS = TR_RANGE             # transitions run at every written corner of the process
 ATTEMPT_LIMIT = 40                 # runs per pin and process, start points and failures included
 DEVIATION_LIMIT = 0.2              # largest predictive deviation, as a share of the pin class bound
 BATCH = 3                          # further points per pin and round
@@ -87,9 +88,18 @@ def latin_hypercube(count, seed=START_SEED):
     return [from_unit(unit) for unit in zip(*columns)]
 
 
-def start_conditions():
-    """The same start points for every pin: the box's corners, then the Latin hypercube."""
-    return box_corners() + latin_hypercube(START_INTERIOR)
+def corner_ends(process="tt"):
+    """Both ends of the transition index at the VCCD and temperature of every written corner of
+    the process. A Liberty table is read on these planes, and a surrogate fitted only to the box's
+    corners and the Latin hypercube may have no run near them at slow transitions."""
+    return [Condition(tr, corner.vccd, corner.temp) for corner in corners.process_corners(process)
+            for tr in CORNER_ENDS]
+
+
+def start_conditions(process="tt"):
+    """The same start points for every pin: the box's corners, the Latin hypercube, then the ends
+    of the index at each written corner of the process."""
+    return box_corners() + latin_hypercube(START_INTERIOR) + corner_ends(process)
 
 
 def candidate_grid():

@@ -916,7 +916,9 @@ def test_order_check_takes_the_extracted_rows_of_a_views_table(tmp_path, monkeyp
                        if (entry["vccd"], entry["temp"]) == (CORNER.vccd, CORNER.temp)]
     assert len(found) == len(sweep_at_corner) + len(extracted)
     assert {entry.get("view", "extracted") for entry in found} == {"extracted"}
-    assert len(checks.direct_runs(LOW)) == len(liberty_points()) // 2
+    # the Liberty hold-out points at LOW and the start points at both ends of its index
+    assert len(checks.direct_runs(LOW)) == len(liberty_points()) // 2 \
+        + len(sweep.CORNER_ENDS) * len(pins.DRIVEN)
 
     use_models(monkeypatch)
     checks.check_order(FakeContext(tmp_path))
@@ -1076,7 +1078,7 @@ def test_process_build_writes_the_table_models_and_every_corner_liberty(tmp_path
     assert f"samplecap: plan for process {PROCESS} on 2 workers, corners {', '.join(CORNER_NAMES)}" \
         in plan
     assert f"samplecap: plan: hold-out {len(surrogate_points()) + len(liberty_points())} runs, " \
-           f"start {20 * len(pins.DRIVEN)} runs" in plan
+           f"start {len(sweep.start_conditions()) * len(pins.DRIVEN)} runs" in plan
     assert context.stages == ["start", "hold-out"]
 
     assert path == build.sweep_table_path(PROCESS)
@@ -1088,10 +1090,12 @@ def test_process_build_writes_the_table_models_and_every_corner_liberty(tmp_path
     assert build.rule_problems(header) == []
     for pin in pins.DRIVEN:
         reason, attempts, failed, deviation = header[f"sampling_{pin}"].split()
-        assert (reason, attempts, failed, float(deviation)) == ("deviation", "20", "0", 0.0)
+        assert (reason, attempts, failed, float(deviation)) == \
+            ("deviation", str(len(sweep.start_conditions())), "0", 0.0)
     roles = [entry["role"] for entry in rows]
     assert roles.count("holdout") == len(surrogate_points()) + len(liberty_points())
-    assert roles.count("start") == 20 * len(pins.DRIVEN) and len(roles) == len(rows)
+    assert roles.count("start") == len(sweep.start_conditions()) * len(pins.DRIVEN)
+    assert len(roles) == len(rows)
 
     # the hyperparameters are committed beside the table
     with open(build.models_path(PROCESS)) as handle:
@@ -1329,7 +1333,8 @@ def test_ci_build_fails_on_a_measurement_code_hash_mismatch(tmp_path, monkeypatc
 
 @pytest.mark.parametrize("name, value", [("attempt_limit", "39"), ("attempt_limit", "41"),
                                          ("deviation_limit", "0.21"), ("batch", "three"),
-                                         ("start_seed", "8"), ("holdout_seed", None)])
+                                         ("start_seed", "8"), ("corner_ends", "0.01 1"),
+                                         ("corner_ends", None), ("holdout_seed", None)])
 def test_ci_build_fails_when_the_tables_sampling_rules_are_not_the_samplers(tmp_path, monkeypatch,
                                                                            name, value):
     use_models(monkeypatch)

@@ -112,7 +112,7 @@ def test_added_point_lowers_the_deviation_at_that_point(fitted):
 def test_training_rows_hold_only_ok_start_and_sampled_rows_in_a_fixed_order(fitted):
     rows, _ = fitted
     chosen = surrogate.training_rows(rows, "OUT")
-    assert len(chosen) == 20 + EXTRA_POINTS
+    assert len(chosen) == len(sweep.start_conditions()) + EXTRA_POINTS
     assert all(row["status"] == "ok" and row["role"] in ("start", "sampled") for row in chosen)
     shuffled = list(rows)
     random.Random(5).shuffle(shuffled)

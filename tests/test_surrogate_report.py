@@ -17,6 +17,7 @@ CORNER_NAMES = ("tt_025C_1v80", "tt_025C_1v40")
 CORNER = "tt_025C_1v40"            # the corner that planted Liberty errors go to
 INDEX = list(holdout.BASE_INDEX)
 COMMAND = "samplecap report --corner tt_025C_1v80 --surrogate"
+START = len(sweep.start_conditions())   # start points of every pin
 # fixed hyperparameters (log variance, three log length scales, log noise), so that no fit
 # optimises and the module's models take well under a second
 THETA = [0.0, 0.0, 0.0, 0.0, math.log(1e-8)]
@@ -98,11 +99,11 @@ def header(**changes):
                "ngspice": "ngspice-45", "measurement_version": "measure-4", "process": PROCESS,
                "corners": " ".join(CORNER_NAMES), "index": " ".join(f"{tr:g}" for tr in INDEX),
                "unchecked_intervals": "0.01-0.03", "start_seed": "7", "holdout_seed": "11",
-               "attempt_limit": "22", "deviation_limit": "0.2", "batch": "3"}
+               "attempt_limit": str(START + 2), "deviation_limit": "0.2", "batch": "3"}
     for pin in pins.DRIVEN:
-        entries[f"sampling_{pin}"] = "deviation 20 0 0.1834"
-    entries[f"sampling_{SAMPLED_PIN}"] = "attempts 22 1"
-    entries[f"sampling_{GRID_PIN}"] = "grid 20 0"
+        entries[f"sampling_{pin}"] = f"deviation {START} 0 0.1834"
+    entries[f"sampling_{SAMPLED_PIN}"] = f"attempts {START + 2} 1"
+    entries[f"sampling_{GRID_PIN}"] = f"grid {START} 0"
     entries.update(changes)
     return {name: text for name, text in entries.items() if text is not None}
 
@@ -193,9 +194,9 @@ def by_first(text, second_heading):
 
 def test_page_counts_the_runs_of_each_pin_and_why_its_sampling_stopped(fitted):
     found = by_first(page(fitted), "class")
-    assert (found[SAMPLED_PIN]["runs"], found[SAMPLED_PIN]["failed"]) == ("22", "1")
-    assert found[SAMPLED_PIN]["why sampling stopped"] == "22 attempts, the limit"
-    assert (found["DM[0]"]["runs"], found["DM[0]"]["failed"]) == ("20", "0")
+    assert (found[SAMPLED_PIN]["runs"], found[SAMPLED_PIN]["failed"]) == (str(START + 2), "1")
+    assert found[SAMPLED_PIN]["why sampling stopped"] == f"{START + 2} attempts, the limit"
+    assert (found["DM[0]"]["runs"], found["DM[0]"]["failed"]) == (str(START), "0")
     assert found["DM[0]"]["why sampling stopped"] == "deviation 0.1834 below 0.2"
     assert found[GRID_PIN]["why sampling stopped"] == "no candidate left"
     assert list(found) == list(pins.DRIVEN)
@@ -279,11 +280,12 @@ def test_runs_are_set_against_the_full_grid(fitted):
     # 7 index transitions at 5 VCCD and 5 temperatures make 175 runs per pin, 3500 for 20 pins
     held = len(surrogate_points()) + len(holdout.load_holdout(kind="liberty"))
     runs = by_first(page(fitted), "runs")
-    assert runs["start and sampled"]["runs"] == str(20 * 20 + 2)
-    assert runs["start and sampled"]["share of the full grid"] == f"{402 / 3500:.3f}"
-    assert runs["start, sampled and hold-out"]["runs"] == str(402 + held)
+    sampled = START * 20 + 2
+    assert runs["start and sampled"]["runs"] == str(sampled)
+    assert runs["start and sampled"]["share of the full grid"] == f"{sampled / 3500:.3f}"
+    assert runs["start, sampled and hold-out"]["runs"] == str(sampled + held)
     assert runs["start, sampled and hold-out"]["share of the full grid"] == \
-        f"{(402 + held) / 3500:.3f}"
+        f"{(sampled + held) / 3500:.3f}"
 
 
 def test_page_names_the_table_hashes_index_and_unchecked_intervals(fitted):
@@ -300,11 +302,11 @@ def test_page_names_the_table_hashes_index_and_unchecked_intervals(fitted):
 
 @pytest.mark.parametrize("changes", [
     {"sampling_DM[0]": None},
-    {"sampling_DM[0]": "deviation 20 0"},
-    {"sampling_DM[0]": "deviation 21 0 0.1834"},
-    {f"sampling_{SAMPLED_PIN}": "attempts 22 0"},
-    {"sampling_DM[0]": "converged 20 0"},
-    {"sampling_DM[0]": "deviation 20 0 0.2"},
+    {"sampling_DM[0]": f"deviation {START} 0"},
+    {"sampling_DM[0]": f"deviation {START + 1} 0 0.1834"},
+    {f"sampling_{SAMPLED_PIN}": f"attempts {START + 2} 0"},
+    {"sampling_DM[0]": f"converged {START} 0"},
+    {"sampling_DM[0]": f"deviation {START} 0 0.2"},
     {"sampling_DM[0]": "deviation twenty 0 0.1"},
     {"measurement_version": None},
     {table.netlist_hash_name(netlist.LIBERTY_VIEW): None},

@@ -47,12 +47,25 @@ def no_fit(rows, pin):
 
 # BOX AND START POINTS
 
-def test_start_conditions_are_twenty_points_with_every_box_corner():
+def test_start_conditions_are_24_points_with_every_box_corner_and_corner_end():
     start = sweep.start_conditions()
-    assert len(start) == 20
-    assert len(set(start)) == 20
+    assert len(start) == 24
+    assert len(set(start)) == 24
     assert set(sweep.box_corners()) <= set(start)
     assert len(set(sweep.box_corners())) == 8
+    # both written tt corners at both ends of the index, after the Latin hypercube
+    assert start[20:] == [Condition(0.01, 1.8, 25.0), Condition(1.5, 1.8, 25.0),
+                          Condition(0.01, 1.4, 25.0), Condition(1.5, 1.4, 25.0)]
+    assert start[20:] == sweep.corner_ends("tt")
+
+
+def test_corner_ends_of_a_process_without_corners_are_none():
+    assert sweep.corner_ends("nokit") == []
+    assert len(sweep.start_conditions("nokit")) == 20
+
+
+def test_corner_ends_are_candidates_so_sampling_never_picks_them_again():
+    assert set(sweep.corner_ends("tt")) <= set(sweep.candidate_grid())
 
 
 def test_start_conditions_are_the_same_on_every_call():
@@ -60,7 +73,7 @@ def test_start_conditions_are_the_same_on_every_call():
 
 
 def test_latin_hypercube_points_lie_in_the_box_one_per_stratum_in_each_axis():
-    interior = sweep.start_conditions()[8:]
+    interior = sweep.start_conditions()[8:20]
     assert len(interior) == sweep.START_INTERIOR
     units = np.array([sweep.to_unit(condition) for condition in interior])
     assert all(sweep.in_box(condition) for condition in interior)
@@ -108,8 +121,8 @@ def test_deviation_just_below_the_limit_stops():
     fit = FixedFit(lambda condition: 0.1999)
     chosen, stop = sweep.next_points(start_rows(), PIN, fit)
     assert chosen == []
-    assert stop == Stop("deviation", 20, pytest.approx(0.1999))
-    assert "below 0.2 after 20 attempts" in stop.text()
+    assert stop == Stop("deviation", len(sweep.start_conditions()), pytest.approx(0.1999))
+    assert "below 0.2 after 24 attempts" in stop.text()
 
 
 def test_deviation_just_past_the_limit_samples_a_full_batch():
@@ -135,24 +148,26 @@ def test_pin_with_39_attempts_gets_exactly_one_more_point():
     rows = start_rows()
     start = set(sweep.start_conditions())
     extra = [condition for condition in sweep.candidate_grid() if condition not in start]
-    rows += [stub_engine.row(PIN, condition, "sampled") for condition in extra[:18]]
-    rows.append(stub_engine.row(PIN, extra[18], "sampled", "failed", "measurement: stub"))
+    more = sweep.ATTEMPT_LIMIT - len(start) - 1
+    rows += [stub_engine.row(PIN, condition, "sampled") for condition in extra[:more - 1]]
+    rows.append(stub_engine.row(PIN, extra[more - 1], "sampled", "failed", "measurement: stub"))
     # hold-out rows and another pin's rows are no attempts
-    rows += [stub_engine.row(PIN, condition, "holdout") for condition in extra[19:22]]
+    rows += [stub_engine.row(PIN, condition, "holdout") for condition in extra[more:more + 3]]
     rows += start_rows(("OE_N",))
     assert len(sweep.sampling_rows(rows, PIN)) == 39
 
     chosen, stop = sweep.next_points(rows, PIN, FixedFit(lambda condition: 1.0))
     assert stop is None
     assert len(chosen) == 1
-    assert chosen[0] not in set(extra[:19]) | start
+    assert chosen[0] not in set(extra[:more]) | start
 
 
 def test_pin_with_40_attempts_stops_without_a_fit():
     rows = start_rows()
     start = set(sweep.start_conditions())
     extra = [condition for condition in sweep.candidate_grid() if condition not in start]
-    rows += [stub_engine.row(PIN, condition, "sampled") for condition in extra[:20]]
+    rows += [stub_engine.row(PIN, condition, "sampled")
+             for condition in extra[:sweep.ATTEMPT_LIMIT - len(start)]]
     chosen, stop = sweep.next_points(rows, PIN, no_fit)
     assert chosen == []
     assert stop == Stop("attempts", 40)
@@ -162,7 +177,7 @@ def test_pin_with_40_attempts_stops_without_a_fit():
 # FAILED CANDIDATE
 
 def test_failed_candidate_leaves_the_grid_and_counts_as_an_attempt(monkeypatch):
-    monkeypatch.setattr(sweep, "ATTEMPT_LIMIT", 26)
+    monkeypatch.setattr(sweep, "ATTEMPT_LIMIT", len(sweep.start_conditions()) + 6)
     bad = Condition(0.1, 1.8, 25.0)
     fit = FixedFit(lambda condition: 2.0 if condition == bad else 1.0)
     runs = []
@@ -181,9 +196,9 @@ def test_failed_candidate_leaves_the_grid_and_counts_as_an_attempt(monkeypatch):
     assert all(bad not in offered for offered in fit.offered[1:])
 
     attempts = sweep.sampling_rows(rows, PIN)
-    assert len(attempts) == 26
+    assert len(attempts) == sweep.ATTEMPT_LIMIT
     assert [row["status"] for row in attempts].count("failed") == 1
-    assert stops == {PIN: Stop("attempts", 26)}
+    assert stops == {PIN: Stop("attempts", sweep.ATTEMPT_LIMIT)}
 
 
 # WORKERS AND RESUME
@@ -213,7 +228,7 @@ def worker_measure(jobs, root, batches):
 
 @pytest.fixture
 def small_sampling(monkeypatch):
-    monkeypatch.setattr(sweep, "ATTEMPT_LIMIT", 24)
+    monkeypatch.setattr(sweep, "ATTEMPT_LIMIT", len(sweep.start_conditions()) + 4)
     monkeypatch.setattr(sweep, "BATCH", 2)
     monkeypatch.setattr(sweep, "DEVIATION_LIMIT", LOW_LIMIT)
     monkeypatch.setattr(surrogate, "FIGURES", CHEAP_FIGURES)
@@ -226,7 +241,7 @@ def test_same_choices_with_one_and_three_workers(small_sampling, tmp_path):
         measure = worker_measure(jobs, tmp_path / f"jobs{jobs}", batches)
         rows, stops = sweep.sample(start_rows(TWO_PINS), measure, surrogate.fit_pin, TWO_PINS)
         chosen[jobs] = batches
-        assert stops == {pin: Stop("attempts", 24) for pin in TWO_PINS}
+        assert stops == {pin: Stop("attempts", sweep.ATTEMPT_LIMIT) for pin in TWO_PINS}
     assert len(chosen[1]) == 2
     assert chosen[1] == chosen[3]
 
