@@ -721,13 +721,24 @@ built.
        enters the ramp window, and a stationary kernel fitted to 40 runs spread over the box
        smooths the step into a bump.
      - high
-     - Not fixed. The issue's sampling rule (the largest relative deviation) and its limit
-       of 40 attempts per pin and process are the specification's, and the surrogate
-       within them does not follow the step. The corner stays on the pending list with its
-       measured error. Under measure-7 the plane's 30 runs put the surrogate 1.40 to 1.52
-       of the bound above them at 1.1 ns from 1.35 to 1.45 V, and 1.24 to 1.45 below them
-       at 1.5 ns from 1.45 to 1.6 V.
-     - ``samplecap report --plane INP_DIS`` (``doc/plane_tt_INP_DIS.rst``)
+     - Under measure-7 the plane's 30 runs put that surrogate 1.40 to 1.52 of the bound
+       above them at 1.1 ns from 1.35 to 1.45 V, and 1.24 to 1.45 below them at 1.5 ns from
+       1.45 to 1.6 V. Its 40 runs held none within 25 C of the corner's 25 C above 0.3 ns
+       and below 1.5 V: the sampler had spent 17 of INP_DIS's 20 further points at -40 or
+       100 C, where its deviation was largest. Fix: every pin's start points also hold both ends of the
+       index (0.01 and 1.5 ns) at the VCCD and temperature of each written corner of the
+       process, 4 more for tt, within the same limit of 40 attempts; the sampling rule and
+       its limits are unchanged. This departs from the architecture's start set (the box's
+       corners and the Latin hypercube). The rebuilt table (911 runs, 95 of them new) puts
+       tt_025C_1v40's worst Liberty hold-out point at 0.64 of the bound (DM[0], 3.22
+       percent), INP_DIS at 0.63 and HLD_OVR at 0.57, and the plane's runs within 0.80 of
+       the bound in C2 rise. The corner is written and judged by signoff. These hold-out
+       points and the plane's runs had shown the miss before the start set was changed, so
+       they judged the change after finding the fault, and are not unseen for it.
+     - ``tests/test_sweep.py`` (the 24 start points, the corner ends on the grid, a process
+       without corners), ``tests/test_build_checks.py`` (a table whose corner start
+       transitions differ or are missing fails the CI build), ``samplecap check unseen``,
+       ``samplecap report --plane INP_DIS`` (``doc/plane_tt_INP_DIS.rst``)
    * - (repairs build) Under the limit of 200 gmin and source steps, the operating point with
        PAD held at 0 V failed a start point that had passed before (0.07487 ns, 1.573 V,
        7.7 C), still at a gmin of 4.96e-3 S, and without the limit it had not ended after 40
