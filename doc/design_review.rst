@@ -569,10 +569,11 @@ each with the case that showed it.
        1.1053 ns in C2 rise (8.6248 fF against 8.1163 fF, 6.26 percent, 1.25 of the bound).
        INP_DIS stopped sampling at its limit of 40 attempts.
      - high
-     - The corner is left out of the written library and stands on the pending list with its
+     - The corner was left out of the written library and stood on the pending list with its
        error. The build and the CI build leave out a missing corner only where the list names
-       it, and fail on a listed corner that no longer misses.
-     - ``samplecap build --ci`` in CI, ``signoff/pending`` row ``gpiov2:liberty:tt_025C_1v40/present``
+       it, and fail on a listed corner that no longer misses. The corner start points
+       (the row "(surrogate issue)" below) closed the miss, and the row was removed.
+     - ``samplecap build --ci`` in CI
    * - (sweep build) The PAD hold-out run at 0.01483 ns, 1.717 V and -7.6 C did not return.
        Run again, its transient's operating point was in dynamic gmin stepping, which had
        shrunk its step to a factor of 1.0068 at a gmin of 1.4e-6 S, 0.5 s per step, with about
@@ -803,3 +804,25 @@ built.
        set (6 and 2 cores side by side), took 3018 s and 4082 s, with the alteration check at
        590 s and 1218 s beside signoff.
      - ``doc/ci_times.rst`` (both runs of 8a791d5)
+   * - (corner-ends build) Writing tt_025C_1v40 doubles signoff's logic and arcs runs, and
+       the last CI ran its 859 s of unit tests before everything else: 3018 s on 6 cores for
+       one corner left too little room under 60 minutes for a second.
+     - high
+     - The test command of the README runs beside the CI build, the checks and signoff from
+       the start, and prints its lines and stage time when it has ended. ``scripts/venv``
+       installs again only when ``pyproject.toml`` changes, so the tests' call of it leaves
+       the venv that the other stages use as it stands. CI of 201b766, with both corners
+       written, took 1953 s under ``taskset -c 2-7`` and 3535 s under ``taskset -c 0,1``, run
+       side by side on clean clones; signoff took 1422 s and 2463 s, the unit tests 1152 s
+       and 2220 s beside it.
+     - ``doc/ci_times.rst`` (both runs of 201b766)
+   * - (corner-ends build) signoff's float test of PAD fails at tt_025C_1v40 as at
+       tt_025C_1v80: PAD reaches 0.270 and 0.257 V at 10.8 ns, because its 1.94 pF (the
+       surrogate's C_static_low at 0.1 ns, 1941.1 fF) and the test's 34.1 kOhm pull give a
+       time constant of 66 ns. The pull waveforms of signoff's logic decks are the same at
+       both corners.
+     - medium
+     - The item stands in ``signoff/pending`` under a 'tool:' row of its own, and ``samplecap
+       check pad-deck --corner tt_025C_1v40`` stands in: PAD draws 2.86e-10 A at VDDIO/2 with
+       the driver off at VCCD 1.4 V.
+     - ``.ci/run`` (stage "check pad-deck tt_025C_1v40"), ``signoff/pending``

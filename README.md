@@ -109,7 +109,7 @@ Before the start points gained the corners' index ends, the Liberty of tt_025C_1
 
 The views table `char/tt_025C_1v80.csv` comes from `samplecap build --views --corner tt_025C_1v80 --jobs 8` of measure-7 (7253 s on 8 workers; the 80 runs of the base index and 5 interval middles were taken from the cache of an earlier part, and the 140 hold-out rows from the sweep build's Liberty hold-out runs at tt_025C_1v80, which have the same decks). The extracted view's 368 runs and the devices view's 120 passed. Of the schematic view's 120 runs, 99 failed with "source stepping failed" at 2.9491 percent of the supplies under measure-7's operating-point order, so only DM[1], ENABLE_H, PAD and ENABLE_INP_H keep a schematic column; the pending list holds `samplecap:schematic-view`. Per-pin figures of the views are in `doc/results_tt_025C_1v80.rst` (from `samplecap report`): each pin's load split into its static values, the Miller part over the whole edge and within the ramp, and the charge after the ramp, as `doc/method.rst` defines them, and each pin's views with the wiring share. Wiring is 30 to 91 percent of a pin's C_rise at 0.1 ns, and PAD's junctions make its devices view 70 percent larger than its schematic.
 
-The kit finding (`doc/kit_finding.rst`, `samplecap check kit` on this table) is a median absolute error of 13.3 percent against the kit's pad Liberty. The maximum time step of 40 ps stays within 0.138 percent of the 2.5 ps result on every entry of the time-step table (`doc/step_table.rst`, 30 runs of measure-5, whose decks differ from measure-7's in the options line only). CI's stage times are in `doc/ci_times.rst`: 3018 s under `taskset -c 2-7` and 4082 s under `taskset -c 0,1`, both of commit 8a791d5, in clean clones with an empty HOME, run side by side. Both exited with 0 and ended with SIGNOFF OPEN (liberty open on the three corners without a lib, logic open on PAD under its 'tool:' row). The alteration check runs beside signoff, so its stage time overlaps signoff's.
+The kit finding (`doc/kit_finding.rst`, `samplecap check kit` on this table) is a median absolute error of 13.3 percent against the kit's pad Liberty. The maximum time step of 40 ps stays within 0.138 percent of the 2.5 ps result on every entry of the time-step table (`doc/step_table.rst`, 30 runs of measure-5, whose decks differ from measure-7's in the options line only). CI's stage times are in `doc/ci_times.rst`: 1953 s under `taskset -c 2-7` and 3535 s under `taskset -c 0,1`, both of commit 201b766, in clean clones with an empty HOME, run side by side. Both exited with 0 and ended with SIGNOFF OPEN (liberty open on the two corners without a lib, ss_100C_1v40 and ff_n40C_1v95; logic open on PAD at both written corners under their 'tool:' rows). The unit tests run beside the build and signoff, and the alteration check beside signoff, so their stage times overlap the others'.
 
 ## Layout
 
