@@ -726,10 +726,10 @@ built.
        above them at 1.1 ns from 1.35 to 1.45 V, and 1.24 to 1.45 below them at 1.5 ns from
        1.45 to 1.6 V. Its 40 runs held none within 25 C of the corner's 25 C above 0.3 ns
        and below 1.5 V: the sampler had spent 17 of INP_DIS's 20 further points at -40 or
-       100 C, where its deviation was largest. Fix: every pin's start points also hold both ends of the
-       index (0.01 and 1.5 ns) at the VCCD and temperature of each written corner of the
-       process, 4 more for tt, within the same limit of 40 attempts; the sampling rule and
-       its limits are unchanged. This departs from the architecture's start set (the box's
+       100 C, where its deviation was largest. Fix: every pin's start points also hold both
+       ends of the index (0.01 and 1.5 ns) at the VCCD and temperature of each written corner
+       of the process, 4 more for tt, within the same limit of 40 attempts; the sampling rule
+       and its limits are unchanged. This departs from the architecture's start set (the box's
        corners and the Latin hypercube). The rebuilt table (911 runs, 95 of them new) puts
        tt_025C_1v40's worst Liberty hold-out point at 0.64 of the bound (DM[0], 3.22
        percent), INP_DIS at 0.63 and HLD_OVR at 0.57, and the plane's runs within 0.80 of
@@ -804,9 +804,10 @@ built.
        set (6 and 2 cores side by side), took 3018 s and 4082 s, with the alteration check at
        590 s and 1218 s beside signoff.
      - ``doc/ci_times.rst`` (both runs of 8a791d5)
-   * - (corner-ends build) Writing tt_025C_1v40 doubles signoff's logic and arcs runs, and
-       the last CI ran its 859 s of unit tests before everything else: 3018 s on 6 cores for
-       one corner left too little room under 60 minutes for a second.
+   * - (corner-ends build) Writing tt_025C_1v40 doubles signoff's logic and arcs runs, while
+       the last CI ran its 859 s of unit tests before everything else and took 3018 s on 6
+       cores with one corner written. How long a second corner would add was not measured
+       before the change.
      - high
      - The test command of the README runs beside the CI build, the checks and signoff from
        the start, and prints its lines and stage time when it has ended. ``scripts/venv``

@@ -227,14 +227,14 @@ static values and both whole-edge values. The Miller parts and the charge after 
 follow from them.
 
 Sampling starts from the 8 corners of the box, a Latin hypercube of 12 points (seed 7) and
-both ends of the index (0.01 and 1.5 ns) at the VCCD and temperature of each written corner
-of the process, the same 24 points for every pin. Each round then gives every pin up to 3 points of a fixed grid of
-350 candidates, chosen one after the other by the largest predictive deviation relative to
-the bound (5 percent or 0.1 fF), each with the points chosen before it added to the fit.
-A pin stops when the largest relative deviation on the grid is below 0.2, or after 40
-attempts. A failed run is an attempt, and its candidate leaves the grid. The full build
-can be stopped and started again, because every finished run is in the cache and the
-choices read only the table.
+both ends of the index (0.01 and 1.5 ns) at the VCCD and temperature of each written
+corner of the process, the same 24 points for every pin. Each round then gives every pin
+up to 3 points of a fixed grid of 350 candidates, chosen one after the other by the
+largest predictive deviation relative to the bound (5 percent or 0.1 fF), each with the
+points chosen before it added to the fit. A pin stops when the largest relative deviation
+on the grid is below 0.2, or after 40 attempts. A failed run is an attempt, and its
+candidate leaves the grid. The full build can be stopped and started again, because every
+finished run is in the cache and the choices read only the table.
 
 Liberty attributes
 ------------------

@@ -691,9 +691,9 @@ def process_build(context, generator, out=sys.stdout, fresh=False):
     if context.view != netlist.LIBERTY_VIEW:
         raise BuildFailed(f"the process build measures the {netlist.LIBERTY_VIEW} view")
     held = holdout_specs(process)
-    per_pin = len(sweep.start_conditions(process))
-    start = [(pin, condition, None) for condition in sweep.start_conditions(process)
-             for pin in pins.DRIVEN]
+    start_points = sweep.start_conditions(process)
+    per_pin = len(start_points)
+    start = [(pin, condition, None) for condition in start_points for pin in pins.DRIVEN]
     corner_names = [corner.name for corner in corners.process_corners(process)]
     committed = {} if fresh else committed_runs(context, process, out)
 
@@ -804,7 +804,7 @@ def ci_process_build(context, generator, out=sys.stdout):
         print(f"liberty, staged: {path}", file=out, flush=True)
 
     stages.start("CI sample")
-    reproduced = checks.reproduction_rows(rows)
+    reproduced = checks.reproduction_rows(rows, process)
     fresh = checks.fresh_holdout_points(context)
     points = checks.reproduction_points(context, reproduced) + [point for _, point in fresh]
     print(f"samplecap: CI sample of {len(points)} runs: {len(reproduced)} reproduction rows and "

@@ -512,9 +512,9 @@ def check_values(context):
 
 # REPRODUCTION
 
-def reproduction_rows(rows):
+def reproduction_rows(rows, process):
     """The table rows of the fixed reproduction sample; a row that is missing or failed fails."""
-    start = sweep.start_conditions()
+    start = sweep.start_conditions(process)
     chosen = []
     for pin, number in REPRODUCTION_SAMPLE:
         condition = start[number]
@@ -566,7 +566,7 @@ def report_reproduction(rows, outcomes):
 
 def check_reproduce(context):
     _, rows = sweep_table(context.corner.process)
-    chosen = reproduction_rows(rows)
+    chosen = reproduction_rows(rows, context.corner.process)
     outcomes, _ = context.run(reproduction_points(context, chosen), use_cache=False,
                               stage="reproduce")
     report_reproduction(chosen, outcomes)

@@ -88,7 +88,7 @@ def latin_hypercube(count, seed=START_SEED):
     return [from_unit(unit) for unit in zip(*columns)]
 
 
-def corner_ends(process="tt"):
+def corner_ends(process):
     """Both ends of the transition index at the VCCD and temperature of every written corner of
     the process. A Liberty table is read on these planes, and a surrogate fitted only to the box's
     corners and the Latin hypercube may have no run near them at slow transitions."""
@@ -96,7 +96,7 @@ def corner_ends(process="tt"):
             for tr in CORNER_ENDS]
 
 
-def start_conditions(process="tt"):
+def start_conditions(process):
     """The same start points for every pin: the box's corners, the Latin hypercube, then the ends
     of the index at each written corner of the process."""
     return box_corners() + latin_hypercube(START_INTERIOR) + corner_ends(process)

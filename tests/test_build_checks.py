@@ -310,7 +310,7 @@ def liberty_point(pin, corner, interval):
 
 def sample_condition(pin):
     """The start point that the reproduction sample reruns for a pin."""
-    return sweep.start_conditions()[dict(checks.REPRODUCTION_SAMPLE)[pin]]
+    return sweep.start_conditions(PROCESS)[dict(checks.REPRODUCTION_SAMPLE)[pin]]
 
 
 def sweep_text_row(pin, condition, role, status="ok", curves=rise_fall, **changed):
@@ -330,7 +330,7 @@ def sweep_rows(changes=None, failed=(), dropped=(), curves=rise_fall, extra=()):
     """Text rows of the sweep table: every listed hold-out point of the process, then the start
     points of every pin; changes maps (pin, condition) to changed figures."""
     specs = [(pin, condition, "holdout") for pin, condition in surrogate_points() + liberty_points()]
-    specs += [(pin, condition, "start") for condition in sweep.start_conditions()
+    specs += [(pin, condition, "start") for condition in sweep.start_conditions(PROCESS)
               for pin in pins.DRIVEN]
     return [sweep_text_row(pin, condition, role, "failed" if (pin, condition) in failed else "ok",
                            curves, **(changes or {}).get((pin, condition), {}))
@@ -684,7 +684,7 @@ def test_reproduce_fails_before_any_run_on_a_missing_or_failed_sample_row(tmp_pa
 
 
 def test_reproduction_limit_just_inside_and_past():
-    rows = checks.reproduction_rows(parsed(sweep_rows()))
+    rows = checks.reproduction_rows(parsed(sweep_rows()), PROCESS)
     assert [entry["pin"] for entry in rows] == [pin for pin, _ in checks.REPRODUCTION_SAMPLE]
 
     def reruns(factor=1.0):
@@ -1078,7 +1078,7 @@ def test_process_build_writes_the_table_models_and_every_corner_liberty(tmp_path
     assert f"samplecap: plan for process {PROCESS} on 2 workers, corners {', '.join(CORNER_NAMES)}" \
         in plan
     assert f"samplecap: plan: hold-out {len(surrogate_points()) + len(liberty_points())} runs, " \
-           f"start {len(sweep.start_conditions()) * len(pins.DRIVEN)} runs" in plan
+           f"start {len(sweep.start_conditions(PROCESS)) * len(pins.DRIVEN)} runs" in plan
     assert context.stages == ["start", "hold-out"]
 
     assert path == build.sweep_table_path(PROCESS)
@@ -1091,10 +1091,10 @@ def test_process_build_writes_the_table_models_and_every_corner_liberty(tmp_path
     for pin in pins.DRIVEN:
         reason, attempts, failed, deviation = header[f"sampling_{pin}"].split()
         assert (reason, attempts, failed, float(deviation)) == \
-            ("deviation", str(len(sweep.start_conditions())), "0", 0.0)
+            ("deviation", str(len(sweep.start_conditions(PROCESS))), "0", 0.0)
     roles = [entry["role"] for entry in rows]
     assert roles.count("holdout") == len(surrogate_points()) + len(liberty_points())
-    assert roles.count("start") == len(sweep.start_conditions()) * len(pins.DRIVEN)
+    assert roles.count("start") == len(sweep.start_conditions(PROCESS)) * len(pins.DRIVEN)
     assert len(roles) == len(rows)
 
     # the hyperparameters are committed beside the table
@@ -1425,7 +1425,7 @@ def test_a_build_takes_the_runs_of_a_committed_table_made_by_the_current_sources
     with open(build.record_path(PROCESS)) as handle:
         record = handle.read().splitlines()
     assert record[1] == f"jobs = {again.jobs}"
-    start = len(sweep.start_conditions()) * len(pins.DRIVEN)
+    start = len(sweep.start_conditions(PROCESS)) * len(pins.DRIVEN)
     assert f"stage start points = 0 s, 0 runs measured, {start} taken from the committed table, " \
            f"0 from the cache" in record
 
@@ -1475,7 +1475,7 @@ def test_a_context_takes_a_committed_run_by_its_deck_key_before_the_cache(tmp_pa
     monkeypatch.setattr(build.runner, "run_points",
                         lambda *args, **kwargs: pytest.fail("a committed run was measured"))
     context = build.Context(CORNER.name, 1, str(tmp_path / "build"), False)
-    point = context.sweep_point("OUT", sweep.start_conditions()[0])
+    point = context.sweep_point("OUT", sweep.start_conditions(PROCESS)[0])
     key = context.key(point)[0]
     taken = Outcome(True, {"c_rise": 1.0})
     outcomes, keys = context.run([point], committed={key[:table.DECK_KEY_DIGITS]: taken})
@@ -1546,7 +1546,7 @@ def test_checks_and_ci_build_fail_clearly_without_the_committed_models(tmp_path,
         with open(path, "w") as handle:
             handle.write('{"process": "tt", ')
     elif case == "other rows":
-        condition = sweep.start_conditions()[0]
+        condition = sweep.start_conditions(PROCESS)[0]
         other = parsed(sweep_rows(changes={("OUT", condition): {"c_rise": 1.0}}))
         surrogate.save_models(fake_models(), other, path, PROCESS)
     elif case == "other scikit-learn":

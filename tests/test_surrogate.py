@@ -42,7 +42,7 @@ def row(pin, condition, role, status="ok"):
 def table_rows():
     rows = []
     for pin in TWO_PINS:
-        rows += [row(pin, condition, "start") for condition in sweep.start_conditions()]
+        rows += [row(pin, condition, "start") for condition in sweep.start_conditions("tt")]
         rows += [row(pin, condition, "sampled")
                  for condition in sweep.latin_hypercube(EXTRA_POINTS, seed=EXTRA_SEED)]
         rows.append(row(pin, Condition(0.1, 1.8, 25.0), "sampled", status="failed"))
@@ -93,7 +93,7 @@ def test_prediction_off_the_grid_is_within_tolerance(fitted, condition):
 def test_deviation_is_smaller_at_a_training_point_than_far_from_it(fitted):
     _, models = fitted
     model = models["OUT"]
-    trained = sweep.start_conditions()[10]
+    trained = sweep.start_conditions("tt")[10]
     assert model.deviation([trained])[0] < model.deviation(sweep.candidate_grid()).max()
 
 
@@ -112,7 +112,7 @@ def test_added_point_lowers_the_deviation_at_that_point(fitted):
 def test_training_rows_hold_only_ok_start_and_sampled_rows_in_a_fixed_order(fitted):
     rows, _ = fitted
     chosen = surrogate.training_rows(rows, "OUT")
-    assert len(chosen) == len(sweep.start_conditions()) + EXTRA_POINTS
+    assert len(chosen) == len(sweep.start_conditions("tt")) + EXTRA_POINTS
     assert all(row["status"] == "ok" and row["role"] in ("start", "sampled") for row in chosen)
     shuffled = list(rows)
     random.Random(5).shuffle(shuffled)
@@ -131,15 +131,15 @@ def test_changed_holdout_row_leaves_every_model_unchanged(fitted):
 
 def test_fit_needs_four_ok_runs(monkeypatch):
     monkeypatch.setattr(surrogate, "FIGURES", ("c_rise",))
-    rows = [row("OUT", condition, "start") for condition in sweep.start_conditions()[:4]]
-    rows.append(row("OUT", sweep.start_conditions()[4], "start", status="failed"))
+    rows = [row("OUT", condition, "start") for condition in sweep.start_conditions("tt")[:4]]
+    rows.append(row("OUT", sweep.start_conditions("tt")[4], "start", status="failed"))
     surrogate.fit_pin(rows, "OUT")
     with pytest.raises(SurrogateError, match="3 ok runs, at least 4"):
         surrogate.fit_pin(rows[1:], "OUT")
 
 
 def test_non_finite_training_value_fails():
-    units = [sweep.to_unit(condition) for condition in sweep.start_conditions()[:4]]
+    units = [sweep.to_unit(condition) for condition in sweep.start_conditions("tt")[:4]]
     with pytest.raises(SurrogateError, match="not finite"):
         surrogate.FigureModel(units, [1.0, 2.0, math.nan, 3.0])
 

@@ -17,7 +17,7 @@ CORNER_NAMES = ("tt_025C_1v80", "tt_025C_1v40")
 CORNER = "tt_025C_1v40"            # the corner that planted Liberty errors go to
 INDEX = list(holdout.BASE_INDEX)
 COMMAND = "samplecap report --corner tt_025C_1v80 --surrogate"
-START = len(sweep.start_conditions())   # start points of every pin
+START = len(sweep.start_conditions(PROCESS))   # start points of every pin
 # fixed hyperparameters (log variance, three log length scales, log noise), so that no fit
 # optimises and the module's models take well under a second
 THETA = [0.0, 0.0, 0.0, 0.0, math.log(1e-8)]
@@ -80,7 +80,7 @@ def text_rows(planted=(), failed=(), skipped=()):
              for row in holdout.load_holdout(kind="surrogate") if row["process"] == PROCESS]
     specs += [(row["pin"], sweep.corner_condition(row["corner"], row["tr_ns"]), "holdout")
               for row in holdout.load_holdout(kind="liberty")]
-    specs += [(pin, condition, "start") for condition in sweep.start_conditions()
+    specs += [(pin, condition, "start") for condition in sweep.start_conditions(PROCESS)
               for pin in pins.DRIVEN]
     specs += [(SAMPLED_PIN, condition, "sampled") for condition in SAMPLED]
     return [text_row(pin, condition, role, planted.get((pin, condition)),

@@ -15,7 +15,7 @@ LOW_LIMIT = 0.02                        # keeps the stub's pins sampling until t
 
 def start_rows(pin_names=(PIN,)):
     return [stub_engine.row(pin, condition, "start")
-            for condition in sweep.start_conditions() for pin in pin_names]
+            for condition in sweep.start_conditions("tt") for pin in pin_names]
 
 
 class FixedModel:
@@ -48,7 +48,7 @@ def no_fit(rows, pin):
 # BOX AND START POINTS
 
 def test_start_conditions_are_24_points_with_every_box_corner_and_corner_end():
-    start = sweep.start_conditions()
+    start = sweep.start_conditions("tt")
     assert len(start) == 24
     assert len(set(start)) == 24
     assert set(sweep.box_corners()) <= set(start)
@@ -69,11 +69,11 @@ def test_corner_ends_are_candidates_so_sampling_never_picks_them_again():
 
 
 def test_start_conditions_are_the_same_on_every_call():
-    assert sweep.start_conditions() == sweep.start_conditions()
+    assert sweep.start_conditions("tt") == sweep.start_conditions("tt")
 
 
 def test_latin_hypercube_points_lie_in_the_box_one_per_stratum_in_each_axis():
-    interior = sweep.start_conditions()[8:20]
+    interior = sweep.start_conditions("tt")[8:20]
     assert len(interior) == sweep.START_INTERIOR
     units = np.array([sweep.to_unit(condition) for condition in interior])
     assert all(sweep.in_box(condition) for condition in interior)
@@ -121,7 +121,7 @@ def test_deviation_just_below_the_limit_stops():
     fit = FixedFit(lambda condition: 0.1999)
     chosen, stop = sweep.next_points(start_rows(), PIN, fit)
     assert chosen == []
-    assert stop == Stop("deviation", len(sweep.start_conditions()), pytest.approx(0.1999))
+    assert stop == Stop("deviation", len(sweep.start_conditions("tt")), pytest.approx(0.1999))
     assert "below 0.2 after 24 attempts" in stop.text()
 
 
@@ -146,7 +146,7 @@ def test_greatest_deviation_is_chosen_first_in_both_orders():
 
 def test_pin_with_39_attempts_gets_exactly_one_more_point():
     rows = start_rows()
-    start = set(sweep.start_conditions())
+    start = set(sweep.start_conditions("tt"))
     extra = [condition for condition in sweep.candidate_grid() if condition not in start]
     more = sweep.ATTEMPT_LIMIT - len(start) - 1
     rows += [stub_engine.row(PIN, condition, "sampled") for condition in extra[:more - 1]]
@@ -164,7 +164,7 @@ def test_pin_with_39_attempts_gets_exactly_one_more_point():
 
 def test_pin_with_40_attempts_stops_without_a_fit():
     rows = start_rows()
-    start = set(sweep.start_conditions())
+    start = set(sweep.start_conditions("tt"))
     extra = [condition for condition in sweep.candidate_grid() if condition not in start]
     rows += [stub_engine.row(PIN, condition, "sampled")
              for condition in extra[:sweep.ATTEMPT_LIMIT - len(start)]]
@@ -177,7 +177,7 @@ def test_pin_with_40_attempts_stops_without_a_fit():
 # FAILED CANDIDATE
 
 def test_failed_candidate_leaves_the_grid_and_counts_as_an_attempt(monkeypatch):
-    monkeypatch.setattr(sweep, "ATTEMPT_LIMIT", len(sweep.start_conditions()) + 6)
+    monkeypatch.setattr(sweep, "ATTEMPT_LIMIT", len(sweep.start_conditions("tt")) + 6)
     bad = Condition(0.1, 1.8, 25.0)
     fit = FixedFit(lambda condition: 2.0 if condition == bad else 1.0)
     runs = []
@@ -228,7 +228,7 @@ def worker_measure(jobs, root, batches):
 
 @pytest.fixture
 def small_sampling(monkeypatch):
-    monkeypatch.setattr(sweep, "ATTEMPT_LIMIT", len(sweep.start_conditions()) + 4)
+    monkeypatch.setattr(sweep, "ATTEMPT_LIMIT", len(sweep.start_conditions("tt")) + 4)
     monkeypatch.setattr(sweep, "BATCH", 2)
     monkeypatch.setattr(sweep, "DEVIATION_LIMIT", LOW_LIMIT)
     monkeypatch.setattr(surrogate, "FIGURES", CHEAP_FIGURES)
