@@ -24,7 +24,7 @@ def command_steps(arguments):
 
 
 def command_holdout(arguments):
-    text = holdout.render(holdout.draw(list(corners.CORNERS)))
+    text = holdout.render(holdout.draw())
     with open(holdout.HOLDOUT_FILE, "w") as handle:
         handle.write(text)
     print(f"wrote {holdout.HOLDOUT_FILE}")

@@ -17,7 +17,11 @@ class Corner:
 CORNERS = {
     "tt_025C_1v80": Corner("tt_025C_1v80", "tt", 1.80, 3.30, 25.0),
     "tt_025C_1v40": Corner("tt_025C_1v40", "tt", 1.40, 3.30, 25.0),
+    "ss_100C_1v40": Corner("ss_100C_1v40", "ss", 1.40, 3.30, 100.0),
+    "ff_n40C_1v95": Corner("ff_n40C_1v95", "ff", 1.95, 3.30, -40.0),
 }
+# tt first: the ss and ff surrogates are built on its
+PROCESSES = ("tt", "ss", "ff")
 
 
 def process_corners(process):

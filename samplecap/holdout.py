@@ -16,7 +16,7 @@ BASE_INDEX = (0.01, 0.03, 0.1, 0.3, 0.6, 1.0, 1.5)
 RELEASE_INDEX = (0.01, 0.03, 0.1, 0.1732, 0.3, 0.6, 1.0, 1.5)
 MARGIN_SHARE = 0.1  # of the interval's log width, off its ends and the middle refinement adds
 SURROGATE_PER_PIN = 2
-PROCESSES = ("tt",)
+PROCESSES = corners.PROCESSES
 HOLDOUT_FILE = os.path.join(ROOT, "tests", "cases", "holdout.toml")
 
 
@@ -73,11 +73,16 @@ def draw_liberty(generator, corner_names, index=RELEASE_INDEX):
     return rows
 
 
-def draw(corner_names, seed=SEED, processes=PROCESSES):
-    """Both kinds of hold-out point from one generator: surrogate points, then Liberty points."""
+def draw(seed=SEED, processes=PROCESSES):
+    """Both kinds of hold-out point from one generator, process by process in the given order:
+    its surrogate points, then the Liberty points of its corners. A process added at the end
+    leaves the points of the others as they were drawn."""
     generator = np.random.default_rng(seed)
-    surrogate = draw_surrogate(generator, processes)
-    return surrogate, draw_liberty(generator, corner_names)
+    surrogate, liberty = [], []
+    for process in processes:
+        surrogate += draw_surrogate(generator, (process,))
+        liberty += draw_liberty(generator, [corner.name for corner in corners.process_corners(process)])
+    return surrogate, liberty
 
 
 def render(drawn, seed=SEED):

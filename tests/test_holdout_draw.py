@@ -14,7 +14,7 @@ LIBERTY_ROW = ['[[liberty]]', 'corner = "tt_025C_1v80"', 'pin = "OUT"', 'tr_ns =
 
 @pytest.fixture(scope="module")
 def drawn():
-    return holdout.draw(CORNER_NAMES)
+    return holdout.draw()
 
 
 def write(tmp_path, surrogate_row=SURROGATE_ROW, liberty_row=LIBERTY_ROW, extra=()):
@@ -44,19 +44,28 @@ def margin_edges(low, high):
 # DRAW
 
 def test_draw_is_reproducible(drawn):
-    assert holdout.draw(CORNER_NAMES) == drawn
+    assert holdout.draw() == drawn
 
 
 def test_another_seed_draws_other_points(drawn):
-    assert holdout.draw(CORNER_NAMES, seed=holdout.SEED + 1) != drawn
+    assert holdout.draw(seed=holdout.SEED + 1) != drawn
+
+
+def test_later_processes_leave_the_tt_points_as_drawn(drawn):
+    surrogate, liberty = holdout.draw(processes=("tt",))
+    assert [row for row in drawn[0] if row["process"] == "tt"] == surrogate
+    tt_corners = {corner.name for corner in corners.process_corners("tt")}
+    assert [row for row in drawn[1] if row["corner"] in tt_corners] == liberty
+    assert {row["process"] for row in drawn[0]} == {"tt", "ss", "ff"}
 
 
 def test_surrogate_points_lie_in_the_box_off_the_grid(drawn):
     surrogate, _ = drawn
     grid = set(sweep.candidate_grid())
     for pin in pins.DRIVEN:
-        rows = [row for row in surrogate if row["pin"] == pin and row["process"] == "tt"]
-        assert len(rows) >= 2, pin
+        for process in corners.PROCESSES:
+            rows = [row for row in surrogate if row["pin"] == pin and row["process"] == process]
+            assert len(rows) >= 2, (process, pin)
     for row in surrogate:
         condition = sweep.Condition(row["tr_ns"], row["vccd"], row["temp"])
         assert sweep.in_box(condition), row
@@ -72,7 +81,7 @@ def test_liberty_points_cover_every_interval_of_the_release_index(drawn):
         for pin in pins.DRIVEN:
             rows = [row for row in liberty if row["corner"] == corner and row["pin"] == pin]
             assert [row["interval"] for row in rows] == list(intervals), (corner, pin)
-    assert len(liberty) == len(intervals) * len(CORNER_NAMES) * len(pins.DRIVEN) == 280
+    assert len(liberty) == len(intervals) * len(CORNER_NAMES) * len(pins.DRIVEN) == 560
     for row in liberty:
         low, high = intervals[row["interval"]]
         assert low < row["tr_ns"] < high, row
