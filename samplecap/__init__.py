@@ -1,2 +1,2 @@
 # changes whenever measure.py changes a figure's meaning; part of every cache key
-MEASUREMENT_VERSION = "measure-7"
+MEASUREMENT_VERSION = "measure-8"

@@ -1,4 +1,3 @@
-import hashlib
 import os
 import string
 from dataclasses import dataclass
@@ -9,13 +8,13 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TEMPLATE = os.path.join(ROOT, "decks", "pin_cap.sp")
 
 # shipped simulation settings; doc/step_table.rst gives the run that chose them
-TMAX_PS = 40.0
-RELTOL = "1e-3"
+TMAX_PS = 40.0                     # ps, largest time step
+RELTOL = "1e-3"                    # ngspice's own default, written out
 
 # waveform timing in seconds
-STEP_DV = 0.02
-T_START = 200e-12
-T_EDGE = 20e-12
+STEP_DV = 0.02                     # V, the static step at each rail
+T_START = 200e-12                  # s, before the first edge
+T_EDGE = 20e-12                    # s, each edge of the static step
 # PAD's ESD resistors and its large capacitance make its 20 mV step settle slowly, so it
 # holds longer
 T_HOLD = {"core": 300e-12, "hv": 300e-12, "pad": 2.5e-9}
@@ -30,16 +29,16 @@ T_HOLD = {"core": 300e-12, "hv": 300e-12, "pad": 2.5e-9}
 # ANALOG_EN's current still moved 35 nA (-40 C) and 62 nA (100 C) in the last ns of a 10 ns
 # interval at 1.5 ns and 1.35 V, against about 24 nA allowed, and settled within 40 ns.
 T_SETTLE = {"OUT": 40e-9, "ANALOG_EN": 40e-9}
-T_SETTLE_OTHER = 10e-9
+T_SETTLE_OTHER = 10e-9             # s, settle interval of every other pin
 
 
 def settle_time(pin):
     return T_SETTLE.get(pin, T_SETTLE_OTHER)
 
 
-C_LOAD_OPERATING = 5e-12
-R_PAD_OFF = 1e12
-R_PAD_DRIVE = 1e-3
+C_LOAD_OPERATING = 5e-12           # F, PAD load in the operating state
+R_PAD_OFF = 1e12                   # Ohm, PAD source cut off outside the PAD class
+R_PAD_DRIVE = 1e-3                 # Ohm, PAD source in the PAD class
 
 
 @dataclass(frozen=True)
@@ -213,14 +212,3 @@ def render(point, netlist, models, template=TEMPLATE):
         "tmax": format_number(point.tmax_ps * 1e-12),
     }
     return string.Template(text).substitute(substitutions)
-
-
-def deck_hash(text, included_paths, extra):
-    digest = hashlib.sha256()
-    digest.update(text.encode())
-    for path in included_paths:
-        with open(path, "rb") as handle:
-            digest.update(handle.read())
-    for item in extra:
-        digest.update(str(item).encode())
-    return digest.hexdigest()

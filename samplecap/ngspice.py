@@ -37,6 +37,8 @@ CONTROLLED_EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ct
 # ngspice prints these for a run that cannot be trusted. A failed gmin stepping is not among
 # them, because ngspice goes on to true gmin and source stepping and reports an error only when
 # every method fails (the extracted pad's DC point with PAD at mid-rail needs true gmin stepping).
+# A failed source stepping is one only where ngspice's last method, the transient operating
+# point, does not follow it with success: PAD at 100 C and 1.40 V on the ss models needs it.
 ERROR_PATTERNS = (
     re.compile(r"^\s*(stderr\s+)?error", re.IGNORECASE),
     re.compile(r"timestep too small", re.IGNORECASE),
@@ -53,6 +55,9 @@ ERROR_PATTERNS = (
 # gmin stepping can shrink its step to a factor of 1.00005), and nothing breaks one off. The
 # steps are counted from the lines that ngspice prints under ngdebug, and each analysis runs in a
 # thread of its own, which is left running when the count reaches the limit.
+RECOVERABLE = re.compile(r"source stepping failed", re.IGNORECASE)
+RECOVERED = re.compile(r"transient op finished successfully", re.IGNORECASE)
+TRANSIENT_OP_END = re.compile(r"transient op (finished|failed)|received command", re.IGNORECASE)
 STEP_LIMIT = 200                # gmin and source steps in one analysis
 STEP_LINE = re.compile(r"Trying gmin =|Supplies reduced to")
 METHOD_LINE = re.compile(r"Starting .*stepping|Transient op started")
@@ -184,11 +189,7 @@ class Ngspice:
             raise NgspiceError(f"ngspice refused command {text!r}")
 
     def errors(self, since=0):
-        found = []
-        for line in self.output[since:]:
-            if any(p.search(line) for p in ERROR_PATTERNS):
-                found.append(line.strip())
-        return found
+        return error_lines(self.output[since:])
 
     def load(self, deck_text):
         """Load a circuit from deck text. Raises NgspiceError with ngspice's words."""
@@ -246,3 +247,25 @@ class Ngspice:
 
     def destroy_plots(self):
         self.command("destroy all")
+
+
+def recovered(lines, number):
+    """Whether the transient operating point that ngspice starts after the failure on line number
+    ends in success."""
+    for line in lines[number + 1:]:
+        if TRANSIENT_OP_END.search(line):
+            return bool(RECOVERED.search(line))
+    return False
+
+
+def error_lines(lines):
+    """The lines of ngspice's output that make a run untrustworthy."""
+    found = []
+    for number, line in enumerate(lines):
+        if not any(pattern.search(line) for pattern in ERROR_PATTERNS):
+            continue
+        if RECOVERABLE.search(line) and recovered(lines, number):
+            continue
+        found.append(line.strip())
+    return found
+

@@ -74,3 +74,32 @@ def test_transient_at_its_time_point_limit_fails_with_ngspice_words():
     time = spice.vector("time")
     assert len(time) == points and time[-1] == pytest.approx(line.stop)
     assert np.all(np.diff(time) > 0)
+
+
+# A FAILED SOURCE STEPPING AND NGSPICE'S TRANSIENT OPERATING POINT
+
+SOURCE_FAILED = "stderr Supplies reduced to   9.3628% Warning: source stepping failed"
+
+
+@pytest.mark.parametrize("after, kept", [
+    (["stderr Note: Transient op started", "stderr Note: Transient op finished successfully"], 0),
+    (["stderr Note: Transient op started",
+      "stderr Error: Transient op failed, timestep too small"], 2),
+    (["stderr Note: Transient op started"], 1),
+    ([], 1),
+    (["stdout ngSpiceCommand: received command 'op'",
+      "stderr Note: Transient op finished successfully"], 1),
+])
+def test_failed_source_stepping_is_an_error_unless_the_transient_op_succeeds(after, kept):
+    from samplecap.ngspice import error_lines
+    found = error_lines(["stderr Note: Starting source stepping", SOURCE_FAILED] + after)
+    assert len(found) == kept
+    if kept:
+        assert found[0] == SOURCE_FAILED
+
+
+def test_a_later_success_does_not_clear_another_error():
+    from samplecap.ngspice import error_lines
+    lines = ["stderr Error: timestep too small", SOURCE_FAILED,
+             "stderr Note: Transient op finished successfully"]
+    assert error_lines(lines) == ["stderr Error: timestep too small"]
