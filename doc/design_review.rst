@@ -336,11 +336,11 @@ Findings of our own runs
        ``samplecap check pad-deck`` stands in for the float.
      - ``signoff/pending``
    * - Our capacitances lie far below the kit's pad Liberty (``samplecap check kit`` writes
-       the median over 20 pins to ``doc/kit_finding.rst``).
+       the median over 20 pins to ``doc/kit_finding_tt_025C_1v80.rst``).
      - finding
      - Not a gate. The kit's SPICE netlist, which we simulate, holds no capacitor
        elements, so our figures carry no wiring capacitance.
-     - ``doc/kit_finding.rst``
+     - ``doc/kit_finding_tt_025C_1v80.rst``
    * - The flat extraction holds 224 metal and local-interconnect pieces, all below
        0.3 Ohm, and with them the netlist was too stiff to simulate.
      - high

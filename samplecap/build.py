@@ -11,7 +11,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import MEASUREMENT_VERSION, bound, cache, corners, deck, holdout, kit, liberty, netlist, pins
-from . import runner, sweep, table
+from . import runner, surrogate, sweep, table
 from .errors import ProjectError
 from .ngspice import Ngspice
 
@@ -477,6 +477,13 @@ def run_specs(context, specs, role, stage, committed=None):
     return rows
 
 
+def index_base(process):
+    """The index that a process's refinement starts from: the base index for tt, whose
+    refinement makes the release index, and the release index for a process modelled on tt,
+    whose corners are written on the same index."""
+    return holdout.BASE_INDEX if process == corners.BASE_PROCESS else holdout.RELEASE_INDEX
+
+
 def refine_index(models, corner_list, base=holdout.BASE_INDEX):
     """The base index, with the middle of every interval added where linear interpolation
     between its ends misses a surrogate by more than REFINE_SHARE of the bound, at any corner,
@@ -598,26 +605,42 @@ def sweep_hashes(context):
                                            if not key.startswith("netlist_sha256_")}}
 
 
-def stop_header(stops, rows):
-    """One header entry per pin: its attempts, failures and why sampling stopped."""
+def stop_header(stops, rows, models=None):
+    """One header entry per pin: its attempts, failures and why sampling stopped, and for a
+    process modelled on tt the pin's model and its difference model's leave-one-out error."""
     header = {}
     for pin, stop in stops.items():
         failed = [row for row in sweep.sampling_rows(rows, pin) if row["status"] != "ok"]
         header[f"sampling_{pin}"] = f"{stop.reason} {stop.attempts} {len(failed)} " \
             f"{'' if stop.deviation is None else repr(stop.deviation)}".rstrip()
+    for pin, model in (models or {}).items():
+        if hasattr(model, "left_out"):
+            header[f"model_{pin}"] = f"{model.kind} {model.left_out[0]!r}"
     return header
 
 
 TABLE_RULES = (("attempt_limit", sweep.ATTEMPT_LIMIT), ("deviation_limit", sweep.DEVIATION_LIMIT),
                ("batch", sweep.BATCH), ("start_seed", sweep.START_SEED),
+               ("start_interior", sweep.START_INTERIOR),
                ("corner_ends", " ".join(f"{tr:g}" for tr in sweep.CORNER_ENDS)),
                ("holdout_seed", holdout.SEED))
+# a process modelled on tt starts from fewer points and falls back by leave-one-out error
+DIFFERENCE_RULES = (("attempt_limit", sweep.ATTEMPT_LIMIT),
+                    ("deviation_limit", sweep.DEVIATION_LIMIT), ("batch", sweep.BATCH),
+                    ("start_seed", sweep.START_SEED), ("start_interior", sweep.DIFFERENCE_INTERIOR),
+                    ("corner_ends", "none"), ("holdout_seed", holdout.SEED),
+                    ("base_process", corners.BASE_PROCESS),
+                    ("loo_limit", surrogate.LOO_LIMIT))
 
 
-def rule_problems(header):
+def table_rules(process):
+    return TABLE_RULES if process == corners.BASE_PROCESS else DIFFERENCE_RULES
+
+
+def rule_problems(header, process=corners.BASE_PROCESS):
     """The sampler's limits, batch and seeds that the table header records, against the code's."""
     problems = []
-    for name, value in TABLE_RULES:
+    for name, value in table_rules(process):
         written = header.get(name)
         try:
             same = written is not None and type(value)(written) == value
@@ -638,7 +661,7 @@ def unchecked_text(unchecked):
 
 def index_problems(header, models, process):
     """The table's index and unchecked intervals against the refinement of the given models."""
-    index, unchecked = refine_index(models, corners.process_corners(process))
+    index, unchecked = refine_index(models, corners.process_corners(process), index_base(process))
     problems = []
     if header.get("index") != index_text(index):
         problems.append(f"index (table {header.get('index')}, refinement {index_text(index)})")
@@ -655,6 +678,57 @@ def row_outcome(row):
         current = float(row["driver_off_current"]) if row["driver_off_current"] else None
         return runner.Outcome(True, figures, driver_off_current=current)
     return runner.Outcome(False, message=row["message"])
+
+
+def base_hashes(process, root=ROOT):
+    """For a process modelled on tt, the hashes of the tt table and hyperparameters that its
+    surrogates stand on, so that a tt rebuild fails its hash check; none for tt."""
+    if process == corners.BASE_PROCESS:
+        return {}
+    paths = {"base_table_sha256": sweep_table_path(corners.BASE_PROCESS, root),
+             "base_models_sha256": models_path(corners.BASE_PROCESS, root)}
+    missing = [path for path in paths.values() if not os.path.exists(path)]
+    if missing:
+        raise BuildFailed(f"process {process} is modelled on the {corners.BASE_PROCESS} "
+                          f"surrogates, but {', '.join(missing)} is missing")
+    return {name: file_hash([path]) for name, path in paths.items()}
+
+
+def base_models(context, process):
+    """The frozen tt surrogates that a process modelled on tt stands on, from the committed tt
+    table and hyperparameters, which must come from the current netlist, decks and measurement
+    code; None for tt."""
+    return load_base(process, sweep_hashes(context))
+
+
+def load_base(process, current=None):
+    """The committed tt surrogates for a process modelled on tt, and None for tt; where the
+    current source hashes are given, the tt table must have been made by them."""
+    if process == corners.BASE_PROCESS:
+        return None
+    base = corners.BASE_PROCESS
+    try:
+        header, rows = table.read_sweep_table(sweep_table_path(base))
+    except table.TableError as error:
+        raise BuildFailed(f"the {base} surrogates are not read: {error}") from None
+    differ = hash_problems(header, current) if current is not None else []
+    if differ:
+        raise BuildFailed(f"the {base} table was made by other sources ({', '.join(differ)}), so "
+                          f"process {process} cannot stand on it: build {base} first")
+    try:
+        return surrogate.load_models(models_path(base), rows, base)
+    except surrogate.SurrogateError as error:
+        raise BuildFailed(f"the {base} surrogates are not loaded: {error}") from None
+
+
+def release_problems(index, unchecked):
+    """Every process writes its corners on the release index, whose intervals the Liberty
+    hold-out points cover."""
+    if tuple(index) == holdout.RELEASE_INDEX and not unchecked:
+        return []
+    return [f"the refined index {index_text(index)} with unchecked intervals "
+            f"{unchecked_text(unchecked)} is not the release index "
+            f"{index_text(holdout.RELEASE_INDEX)}"]
 
 
 def committed_runs(context, process, out):
@@ -683,13 +757,15 @@ def process_build(context, generator, out=sys.stdout, fresh=False):
     then the table, the fitted models and the Liberty of every corner of the process; fails
     when a surrogate or a Liberty file misses a hold-out point. The runs of a committed table
     made by the current sources are taken as they stand unless fresh is set."""
-    from . import checks, surrogate
+    from . import checks
 
     process = context.corner.process
     stages = Stages(out, context)
     started = time.monotonic()
     if context.view != netlist.LIBERTY_VIEW:
         raise BuildFailed(f"the process build measures the {netlist.LIBERTY_VIEW} view")
+    base = base_models(context, process)
+    fit = surrogate.process_fit(process, base)
     held = holdout_specs(process)
     start_points = sweep.start_conditions(process)
     per_pin = len(start_points)
@@ -716,30 +792,40 @@ def process_build(context, generator, out=sys.stdout, fresh=False):
         specs = [(pin, condition, None) for pin, condition in batch]
         return run_specs(context, specs, "sampled", f"sampling round {round_number}", committed)
 
-    rows, stops = sweep.sample(rows, measure_batch, surrogate.fit_pin, pins.DRIVEN, out=out)
+    rows, stops = sweep.sample(rows, measure_batch, fit, pins.DRIVEN, out=out)
 
     # no fit, index refinement or sampling step reads these rows
     stages.start("hold-out points")
     rows += run_specs(context, held, "holdout", "hold-out", committed)
 
     stages.start("fit and index")
-    models = surrogate.fit_all(rows)
-    index, unchecked = refine_index(models, corners.process_corners(process))
+    models = {pin: fit(rows, pin) for pin in pins.DRIVEN}
+    index, unchecked = refine_index(models, corners.process_corners(process), index_base(process))
     print(f"samplecap: index {index_text(index)} ns", file=out, flush=True)
+    for pin, model in models.items():
+        if hasattr(model, "left_out"):
+            share, figure, condition = model.left_out
+            print(f"samplecap: {pin}: {model.kind} model, the difference model's worst "
+                  f"leave-one-out error {share:.3f} of the bound ({figure} at {condition.label()})",
+                  file=out, flush=True)
 
     stages.start("table, models and Liberty")
     header = sweep_hashes(context)
+    header.update(base_hashes(process))
     header.update({
         "process": process, "corners": " ".join(corner_names),
         "index": index_text(index), "unchecked_intervals": unchecked_text(unchecked),
-        **{name: value for name, value in TABLE_RULES},
+        **{name: value for name, value in table_rules(process)},
     })
-    header.update(stop_header(stops, rows))
+    header.update(stop_header(stops, rows, models))
     header.update(note_header({context.view: context.netlist_summary}))
     path = sweep_table_path(process)
     table.write_table(path, header, [row["text"] for row in rows], table.SWEEP_COLUMNS)
     parsed = table.read_sweep_table(path)[1]
     surrogate.save_models(models, parsed, models_path(process), process)
+    differ = release_problems(index, unchecked)
+    if differ:
+        raise BuildFailed(f"{path} is written, but its corners cannot be: " + ", ".join(differ))
     staged = write_corner_libraries(models, process, index, context.build_dir, generator)
     stages.end()
     write_record(process, context.jobs, stages, generator)
@@ -760,7 +846,7 @@ def ci_process_build(context, generator, out=sys.stdout):
     sample (reproduction rows and fresh Liberty hold-out points) runs in one pool; the surrogates
     and the Liberty are compared with every stored hold-out row and the fresh runs, and only the
     corners that pass reach build/lib."""
-    from . import checks, surrogate
+    from . import checks
 
     process = context.corner.process
     stages = Stages(out, context)
@@ -768,7 +854,7 @@ def ci_process_build(context, generator, out=sys.stdout):
 
     stages.start("table hashes")
     header, rows = checks.sweep_table(process)
-    differ = hash_problems(header, sweep_hashes(context))
+    differ = hash_problems(header, {**sweep_hashes(context), **base_hashes(process)})
     for corner in corners.process_corners(process):
         views = table_path(corner.name)
         if os.path.exists(views):
@@ -780,19 +866,20 @@ def ci_process_build(context, generator, out=sys.stdout):
           f"netlist, decks and measurement code", file=out, flush=True)
 
     stages.start("table rules")
-    differ = rule_problems(header)
+    differ = rule_problems(header, process)
     if differ:
         raise BuildFailed("the table's sampling rules differ from the sampler's: "
                           + ", ".join(differ))
 
     stages.start("posteriors")
+    base = base_models(context, process)
     try:
-        models = surrogate.load_models(models_path(process), rows, process)
+        models = surrogate.load_models(models_path(process), rows, process, base=base)
     except surrogate.SurrogateError as error:
         raise BuildFailed(f"surrogates not loaded: {error}") from None
 
     stages.start("index")
-    differ = index_problems(header, models, process)
+    differ = index_problems(header, models, process) + release_problems(table.index_of(header), [])
     if differ:
         raise BuildFailed("the table's index is not the refinement of its models: "
                           + ", ".join(differ))

@@ -41,17 +41,20 @@ def command_build(arguments):
     if arguments.ci and arguments.fresh:
         print("--fresh does not go with --ci, which reruns only its fixed sample", file=sys.stderr)
         return 2
-    # the process's first corner names the models; every corner of the process is written
-    corner_name = corners.process_corners(arguments.process)[0].name
-    context = build.Context(corner_name, arguments.jobs)
-    generator = f"samplecap build --process {arguments.process}"
-    if arguments.ci:
-        build.ci_process_build(context, generator)
-        return 0
-    table_path, libraries = build.process_build(context, generator, fresh=arguments.fresh)
-    print(f"table: {table_path}")
-    for corner_name, path in libraries.items():
-        print(f"liberty: {path}")
+    # tt first, because ss and ff stand on its surrogates
+    processes = corners.PROCESSES if arguments.process == "all" else (arguments.process,)
+    for process in processes:
+        # the process's first corner names the models; every corner of the process is written
+        corner_name = corners.process_corners(process)[0].name
+        context = build.Context(corner_name, arguments.jobs)
+        generator = f"samplecap build --process {process}"
+        if arguments.ci:
+            build.ci_process_build(context, generator)
+            continue
+        table_path, libraries = build.process_build(context, generator, fresh=arguments.fresh)
+        print(f"table: {table_path}")
+        for corner_name, path in libraries.items():
+            print(f"liberty: {path}")
     print(f"build took {time.monotonic() - started:.0f} s")
     return 0
 
@@ -114,6 +117,12 @@ def command_check(arguments):
     return checks.run_check(arguments.name, context, **options)
 
 
+def command_delays(arguments):
+    from . import delays
+    command = "samplecap delays " + " ".join(f"--corner {name}" for name in arguments.corner)
+    return delays.main(arguments.corner, command)
+
+
 def main(argv=None):
     try:
         return dispatch(argv)
@@ -140,8 +149,8 @@ def dispatch(argv=None):
 
     sub = add("build", command_build, "characterise the pad pins over the sweep box and write "
               "the Liberty of every corner of the process")
-    sub.add_argument("--process", default="tt", choices=sorted({corner.process for corner
-                                                               in corners.CORNERS.values()}))
+    sub.add_argument("--process", default="all", choices=["all", *corners.PROCESSES],
+                     help="one process, or all of them with tt first (the default)")
     sub.add_argument("--ci", action="store_true",
                      help="check the committed table, rerun its fixed sample, refit the surrogates "
                           "and write the Liberty from them")
@@ -172,6 +181,10 @@ def dispatch(argv=None):
                                       "alter"])
     sub.add_argument("--fresh", action="store_true",
                      help="unseen: also rerun a fixed subset of the hold-out points afresh")
+    sub = commands.add_parser("delays", help="measure OUT to PAD and INP_DIS to IN on the pad, "
+                              "two corners at a time, and write doc/pad_delays.rst")
+    sub.add_argument("--corner", action="append", required=True, choices=sorted(corners.CORNERS))
+    sub.set_defaults(function=command_delays)
     arguments = parser.parse_args(argv)
     return arguments.function(arguments)
 

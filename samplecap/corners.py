@@ -20,8 +20,9 @@ CORNERS = {
     "ss_100C_1v40": Corner("ss_100C_1v40", "ss", 1.40, 3.30, 100.0),
     "ff_n40C_1v95": Corner("ff_n40C_1v95", "ff", 1.95, 3.30, -40.0),
 }
-# tt first: the ss and ff surrogates are built on its
+# tt first: the ss and ff surrogates are its prediction plus a difference
 PROCESSES = ("tt", "ss", "ff")
+BASE_PROCESS = "tt"
 
 
 def process_corners(process):

@@ -9,8 +9,10 @@ from .liberty_reader import LibertyError, read_library
 KIT = "sky130A"
 DEFAULT_PDK_ROOT = "/opt/pdk"
 
-# our corner to the kit's Liberty corner of the pad cell
-KIT_CORNERS = {"tt_025C_1v80": "tt_tt_025C_1v80_3v30"}
+# our corner to the kit's Liberty corner of the pad cell, and that file's VDDIO in V
+KIT_CORNERS = {"tt_025C_1v80": "tt_tt_025C_1v80_3v30", "ss_100C_1v40": "ss_ss_100C_1v40_1v65",
+               "ff_n40C_1v95": "ff_ff_n40C_1v95_5v50"}
+KIT_VDDIO = {"tt_025C_1v80": 3.3, "ss_100C_1v40": 1.65, "ff_n40C_1v95": 5.5}
 
 
 class KitError(ProjectError):
@@ -80,6 +82,19 @@ def kit_pin_capacitances(path, cell=pin_table.CELL):
         if any(isinstance(value, float) for value in figures):
             capacitances[name] = tuple(value if isinstance(value, float) else None for value in figures)
     return capacitances
+
+
+def compared_pins(corner_name):
+    """The pins compared with the kit's Liberty at a corner: every measured pin where the kit's
+    VDDIO is ours, and only the core-class pins where it is not, because the hv pins and PAD
+    swing to VDDIO."""
+    from .corners import corner
+    if corner_name not in KIT_VDDIO:
+        raise KitError(f"no kit Liberty is known for corner {corner_name}; known: "
+                       f"{', '.join(KIT_VDDIO)}")
+    if KIT_VDDIO[corner_name] == corner(corner_name).vddio:
+        return list(pin_table.DRIVEN)
+    return [pin.name for pin in pin_table.PINS if pin.pin_class == "core"]
 
 
 def kit_finding(ours, kit):

@@ -14,7 +14,8 @@ VDDIO = 3.3                        # V, held
 # START POINTS AND ACTIVE SAMPLING
 START_SEED = 7
 START_INTERIOR = 12                # Latin hypercube points beside the 8 corners of the box
-CORNER_ENDS = TR_RANGE             # transitions run at every written corner of the process
+DIFFERENCE_INTERIOR = 4            # the same for a process modelled as a difference from tt
+CORNER_ENDS = TR_RANGE             # transitions run at every written tt corner
 ATTEMPT_LIMIT = 40                 # runs per pin and process, start points and failures included
 DEVIATION_LIMIT = 0.2              # largest predictive deviation, as a share of the pin class bound
 BATCH = 3                          # further points per pin and round
@@ -97,9 +98,15 @@ def corner_ends(process):
 
 
 def start_conditions(process):
-    """The same start points for every pin: the box's corners, the Latin hypercube, then the ends
-    of the index at each written corner of the process."""
-    return box_corners() + latin_hypercube(START_INTERIOR) + corner_ends(process)
+    """The same start points for every pin of a process. For tt the box's corners, the Latin
+    hypercube, then the ends of the index at each written corner; for a process modelled as a
+    difference from tt, whose surrogate already covers those planes, the box's corners and a
+    smaller Latin hypercube."""
+    if process not in corners.PROCESSES:
+        raise SweepError(f"unknown process {process}")
+    if process == corners.BASE_PROCESS:
+        return box_corners() + latin_hypercube(START_INTERIOR) + corner_ends(process)
+    return box_corners() + latin_hypercube(DIFFERENCE_INTERIOR)
 
 
 def candidate_grid():
@@ -156,7 +163,9 @@ def next_points(rows, pin, fit):
     model = fit(rows, pin)
     shares = model.deviation(candidates)
     worst = float(np.max(shares))
-    if worst < DEVIATION_LIMIT:
+    # a fallback model samples on to the attempt limit, whatever its deviation
+    to_limit = getattr(model, "to_limit", False)
+    if worst < DEVIATION_LIMIT and not to_limit:
         return [], Stop("deviation", len(attempts), worst)
     chosen, taken = [], set()
     for _ in range(min(BATCH, ATTEMPT_LIMIT - len(attempts))):
@@ -165,7 +174,7 @@ def next_points(rows, pin, fit):
         shares = np.where([number in taken for number in range(len(candidates))], -1.0, shares)
         pick = int(np.argmax(shares))
         # the batch so far already brings every candidate below the limit
-        if chosen and shares[pick] < DEVIATION_LIMIT:
+        if chosen and shares[pick] < DEVIATION_LIMIT and not to_limit:
             break
         chosen.append(candidates[pick])
         taken.add(pick)

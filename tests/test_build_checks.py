@@ -40,6 +40,13 @@ def stored(value):
     return float(f"{value:.{table.DIGITS}g}")
 
 
+@pytest.fixture(autouse=True)
+def release_index(monkeypatch):
+    """The figures of these tests are linear between the points of INDEX, so its refinement adds
+    no middle and INDEX is their release index."""
+    monkeypatch.setattr(holdout, "RELEASE_INDEX", INDEX)
+
+
 # FIGURES OF THE TESTS
 
 def scale_at(condition):
@@ -103,10 +110,11 @@ def fake_models(**options):
 def use_models(monkeypatch, models=None):
     """Checks and builds take these models instead of loading or fitting them."""
     models = models or fake_models()
-    monkeypatch.setattr(checks, "fitted_models", lambda context, rows: models)
+    monkeypatch.setattr(checks, "fitted_models", lambda context, rows, process=None: models)
     monkeypatch.setattr(surrogate, "fit_all", lambda rows, pin_names=pins.DRIVEN: models)
+    monkeypatch.setattr(surrogate, "fit_pin", lambda rows, pin, thetas=None: models[pin])
     monkeypatch.setattr(surrogate, "load_models",
-                        lambda path, rows, process, pin_names=pins.DRIVEN: models)
+                        lambda path, rows, process, pin_names=pins.DRIVEN, base=None: models)
     return models
 
 
@@ -310,7 +318,7 @@ def liberty_point(pin, corner, interval):
 
 def sample_condition(pin):
     """The start point that the reproduction sample reruns for a pin."""
-    return sweep.start_conditions(PROCESS)[dict(checks.REPRODUCTION_SAMPLE)[pin]]
+    return sweep.start_conditions(PROCESS)[dict(checks.REPRODUCTION_SAMPLE[PROCESS])[pin]]
 
 
 def sweep_text_row(pin, condition, role, status="ok", curves=rise_fall, **changed):
@@ -607,13 +615,13 @@ def test_ci_build_fails_on_a_failed_fresh_run(tmp_path, monkeypatch, capsys):
 
 
 def test_ci_build_fails_on_a_failed_reproduction_row_before_any_run(tmp_path, monkeypatch):
-    condition = sample_condition("PAD")
-    write_sweep(rows=sweep_rows(failed={("PAD", condition)}))
+    condition = sample_condition("OUT")
+    write_sweep(rows=sweep_rows(failed={("OUT", condition)}))
     use_models(monkeypatch)
     context = FakeContext(tmp_path, outcomes=world_outcome)
     with pytest.raises(ProjectError) as failure:
         build.ci_process_build(context, "test", out=io.StringIO())
-    assert str(failure.value) == (f"reproduction missed: PAD at {condition.label()} failed in the "
+    assert str(failure.value) == (f"reproduction missed: OUT at {condition.label()} failed in the "
                                   f"table: {FAILURE}")
     assert context.stages == []
 
@@ -665,27 +673,32 @@ def test_reproduce_reruns_the_sample_rows_afresh_at_their_conditions(tmp_path, c
     checks.check_reproduce(context)
     assert context.stages == ["reproduce"] and context.use_cache == [False]
     assert [(point.pin, Condition(point.tr_ns, point.vccd, point.temp)) for point in context.points] \
-        == [(pin, sample_condition(pin)) for pin, _ in checks.REPRODUCTION_SAMPLE]
+        == [(pin, sample_condition(pin)) for pin, _ in checks.REPRODUCTION_SAMPLE[PROCESS]]
     out = capsys.readouterr().out
     assert len([line for line in out.splitlines() if " rerun " in line]) \
-        == len(checks.REPRODUCTION_SAMPLE) * len(liberty.CURVES)
+        == len(checks.REPRODUCTION_SAMPLE[PROCESS]) * len(liberty.CURVES)
     assert "reproduction check passed" in out
 
 
 @pytest.mark.parametrize("case", ["missing", "failed"])
 def test_reproduce_fails_before_any_run_on_a_missing_or_failed_sample_row(tmp_path, case):
-    condition = sample_condition("DM[0]")
-    change = {"dropped" if case == "missing" else "failed": {("DM[0]", condition)}}
+    condition = sample_condition("OUT")
+    change = {"dropped" if case == "missing" else "failed": {("OUT", condition)}}
     write_sweep(rows=sweep_rows(**change))
     with pytest.raises(checks.CheckFailed) as failure:
         checks.check_reproduce(FakeContext(tmp_path))
     expected = {"missing": "is not in the table", "failed": f"failed in the table: {FAILURE}"}[case]
-    assert str(failure.value) == f"reproduction missed: DM[0] at {condition.label()} {expected}"
+    assert str(failure.value) == f"reproduction missed: OUT at {condition.label()} {expected}"
 
 
 def test_reproduction_limit_just_inside_and_past():
-    rows = checks.reproduction_rows(parsed(sweep_rows()), PROCESS)
-    assert [entry["pin"] for entry in rows] == [pin for pin, _ in checks.REPRODUCTION_SAMPLE]
+    table_rows = parsed(sweep_rows())
+    rows = checks.reproduction_rows(table_rows, PROCESS)
+    assert [entry["pin"] for entry in rows] == [pin for pin, _ in
+                                                checks.REPRODUCTION_SAMPLE[PROCESS]]
+    # two more start rows, so that one row misses while the others pass
+    rows += [next(entry for entry in table_rows if entry["role"] == "start" and entry["pin"] == pin)
+             for pin in ("DM[0]", "ENABLE_H")]
 
     def reruns(factor=1.0):
         return [Outcome(True, {name: entry[name] * factor for name in liberty.CURVES})
@@ -693,7 +706,7 @@ def test_reproduction_limit_just_inside_and_past():
     for factor in (1.0049, 0.9951):
         problems, lines = checks.reproduction_problems(rows, reruns(factor))
         assert not problems and len(lines) == len(rows) * len(liberty.CURVES)
-    label = f"{rows[2]['pin']} at {sample_condition(rows[2]['pin']).label()}"
+    label = f"{rows[2]['pin']} at {sweep.condition_of(rows[2]).label()}"
     for factor in (1.0051, 0.9949):
         outcomes = reruns()
         outcomes[2].figures["c2_fall"] *= factor
@@ -702,7 +715,7 @@ def test_reproduction_limit_just_inside_and_past():
     outcomes = reruns()
     outcomes[1] = Outcome(False, message=FAILURE)
     problems, _ = checks.reproduction_problems(rows, outcomes)
-    assert problems == [f"{rows[1]['pin']} at {sample_condition(rows[1]['pin']).label()}: "
+    assert problems == [f"{rows[1]['pin']} at {sweep.condition_of(rows[1]).label()}: "
                         f"run failed: {FAILURE}"]
     zero = [dict(rows[0], c1_rise=0.0)] + rows[1:]
     problems, _ = checks.reproduction_problems(zero, reruns())
@@ -816,11 +829,25 @@ def test_unseen_check_fails_when_a_holdout_point_is_missing(tmp_path, monkeypatc
 
 
 def fresh_points():
-    """(corner name, pin, condition) of the fixed fresh hold-out points."""
+    """(corner name, pin, condition) of the fixed fresh hold-out points of the process."""
     found = []
     for corner_name, pin, interval in checks.FRESH_HOLDOUT:
-        found.append((corner_name, pin, liberty_point(pin, corners.corner(corner_name), interval)))
+        if corner_name in CORNER_NAMES:
+            found.append((corner_name, pin,
+                          liberty_point(pin, corners.corner(corner_name), interval)))
     return found
+
+
+def test_the_ci_sample_is_three_runs_a_process_and_nine_in_all():
+    for process in corners.PROCESSES:
+        names = {corner.name for corner in corners.process_corners(process)}
+        fresh = [entry for entry in checks.FRESH_HOLDOUT if entry[0] in names]
+        sampled = [pin for pin, _ in checks.REPRODUCTION_SAMPLE[process]] \
+            + [pin for _, pin, _ in fresh]
+        assert len(sampled) == 3, process
+        assert {pins.PIN_BY_NAME[pin].pin_class for pin in sampled} == {"core", "hv", "pad"}
+    assert set(checks.REPRODUCTION_SAMPLE) == set(corners.PROCESSES)
+    assert {entry[0] for entry in checks.FRESH_HOLDOUT} == set(corners.CORNERS)
 
 
 def test_unseen_fresh_reruns_the_fixed_subset_afresh(tmp_path, monkeypatch, capsys):
@@ -1270,9 +1297,11 @@ def test_ci_build_recomputes_the_posteriors_writes_every_corner_and_runs_the_ci_
         tmp_path, monkeypatch, capsys):
     models = use_models(monkeypatch)
     loaded = []
-    monkeypatch.setattr(surrogate, "load_models", lambda path, rows, process, pin_names=None:
+    monkeypatch.setattr(surrogate, "load_models",
+                        lambda path, rows, process, pin_names=None, base=None:
                         loaded.append(path) or models)
     monkeypatch.setattr(surrogate, "fit_all", lambda *args, **kwargs: pytest.fail("optimised"))
+    monkeypatch.setattr(surrogate, "fit_pin", lambda *args, **kwargs: pytest.fail("optimised"))
     write_sweep()
     context = FakeContext(tmp_path, outcomes=world_outcome)
     out = io.StringIO()
@@ -1284,14 +1313,14 @@ def test_ci_build_recomputes_the_posteriors_writes_every_corner_and_runs_the_ci_
 
     # one pool of the reproduction rows and the fresh points, never from the cache
     assert context.stages == ["CI sample"] and context.use_cache == [False]
-    sample = len(checks.REPRODUCTION_SAMPLE)
+    sample = len(checks.REPRODUCTION_SAMPLE[PROCESS])
     assert [(point.pin, Condition(point.tr_ns, point.vccd, point.temp))
             for point in context.points[:sample]] \
-        == [(pin, sample_condition(pin)) for pin, _ in checks.REPRODUCTION_SAMPLE]
+        == [(pin, sample_condition(pin)) for pin, _ in checks.REPRODUCTION_SAMPLE[PROCESS]]
     assert [(point.label, point.pin, Condition(point.tr_ns, point.vccd, point.temp))
             for point in context.points[sample:]] == fresh_points()
-    assert f"CI sample of {sample + len(checks.FRESH_HOLDOUT)} runs: {sample} reproduction rows " \
-           f"and {len(checks.FRESH_HOLDOUT)} fresh Liberty hold-out points" in out.getvalue()
+    assert f"CI sample of {sample + len(fresh_points())} runs: {sample} reproduction rows " \
+           f"and {len(fresh_points())} fresh Liberty hold-out points" in out.getvalue()
     printed = capsys.readouterr().out
     assert "reproduction check passed" in printed and "unseen-point check passed" in printed
 
@@ -1303,7 +1332,7 @@ def test_ci_build_names_a_reproduction_miss_and_a_fresh_miss(tmp_path, monkeypat
 
     def outcome(point):
         result = world_outcome(point)
-        if (point.label, point.pin) == (f"{PROCESS} sweep", "ENABLE_H"):
+        if (point.label, point.pin) == (f"{PROCESS} sweep", "OUT"):
             result.figures["c1_fall"] *= 1.006
         if (point.label, point.pin) == (corner_name, pin):
             result.figures["c2_rise"] *= 1.06
@@ -1312,7 +1341,7 @@ def test_ci_build_names_a_reproduction_miss_and_a_fresh_miss(tmp_path, monkeypat
     with pytest.raises(build.BuildFailed) as failure:
         build.ci_process_build(context, "test", out=io.StringIO())
     text = str(failure.value)
-    assert f"reproduction missed:\n  ENABLE_H at {sample_condition('ENABLE_H').label()} c1_fall: " \
+    assert f"reproduction missed:\n  OUT at {sample_condition('OUT').label()} c1_fall: " \
            f"rerun" in text
     assert f"unseen-point check missed:\n  {corner_name}: {pin} at {condition.tr_ns:g} ns (fresh): " \
            f"c2_rise measured" in text
@@ -1889,7 +1918,7 @@ def test_kit_page_names_the_liberty_the_view_and_the_runs(tmp_path, monkeypatch,
     monkeypatch.setattr(checks.kit, "kit_liberty_path",
                         lambda corner: os.path.join(CASES, "liberty_kit_small.lib"))
     checks.check_kit(FakeContext(tmp_path))
-    page = (tmp_path / "doc" / "kit_finding.rst").read_text()
+    page = (tmp_path / "doc" / "kit_finding_tt_025C_1v80.rst").read_text()
     joined = " ".join(page.split())
     assert f"is taken from the Liberty of {CORNER.name}, written from the surrogates fitted to the " \
            "runs of the extracted view of the pad recorded in ``char/tt.csv``" in joined
@@ -1954,17 +1983,19 @@ def test_build_command_chooses_the_flow(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(build, "ci_process_build", lambda context, generator: called.append(("ci", generator)))
     monkeypatch.setattr(build, "views_build", views_build)
 
+    first = [corners.process_corners(process)[0].name for process in corners.PROCESSES]
     assert cli.main(["build"]) == 0
     assert cli.main(["build", "--ci", "--process", "tt"]) == 0
     assert cli.main(["build", "--views", "--corner", LOW.name]) == 0
-    assert cli.main(["build", "--fresh"]) == 0
-    assert made == [CORNER.name, CORNER.name, LOW.name, CORNER.name]
-    assert called == [("process", "samplecap build --process tt", False),
+    assert cli.main(["build", "--fresh", "--process", "ss"]) == 0
+    assert made == first + [CORNER.name, LOW.name, "ss_100C_1v40"]
+    assert called == [("process", f"samplecap build --process {process}", False)
+                      for process in corners.PROCESSES] + [
                       ("ci", "samplecap build --process tt"), ("views", LOW.name),
-                      ("process", "samplecap build --process tt", True)]
+                      ("process", "samplecap build --process ss", True)]
     assert cli.main(["build", "--ci", "--fresh"]) == 2
     assert cli.main(["build", "--views", "--fresh"]) == 2
-    assert len(called) == 4 and len(made) == 4
+    assert len(called) == 6 and len(made) == 6
     out = capsys.readouterr().out
     assert all(f"liberty: {name}.lib" in out for name in CORNER_NAMES)
     assert "table: views.csv" in out

@@ -177,7 +177,7 @@ def test_check_kit_with_kit_liberty(fitted_project, tmp_path, kept):
     and leaves the finding page as it was."""
     project = fitted_project
     path = fake_pdk(tmp_path / "pdk", kit_liberty(kept))
-    finding = project / "doc" / "kit_finding.rst"
+    finding = project / "doc" / "kit_finding_tt_025C_1v80.rst"
     before = finding.read_bytes() if finding.exists() else None
 
     result = samplecap("check", "kit", "--corner", CORNER, cwd=project, pdk_root=tmp_path / "pdk")

@@ -367,7 +367,7 @@ def test_out_input_length_doubles_only_outs_input_stage(length_fault):
 
 def reproduction_condition(pin):
     """The start point at which check reproduce reruns a pin."""
-    return sweep.start_conditions(PROCESS)[dict(checks.REPRODUCTION_SAMPLE)[pin]]
+    return sweep.start_conditions(PROCESS)[dict(checks.REPRODUCTION_SAMPLE[PROCESS])[pin]]
 
 
 def test_out_input_length_is_caught(length_fault):

@@ -92,3 +92,31 @@ def test_real_kit_liberty():
     assert sorted(finding["errors"]) == sorted(capacitances)
     assert finding["median_abs_error"] == pytest.approx(0.1, rel=1e-12)
     assert finding["uncompared"] == []
+
+
+# CORNERS AT WHICH THE KIT SHIPS PAD LIBERTY
+
+def test_every_pin_is_compared_where_the_kit_vddio_is_ours():
+    assert kit.compared_pins("tt_025C_1v80") == list(pins.DRIVEN)
+
+
+@pytest.mark.parametrize("corner", ["ss_100C_1v40", "ff_n40C_1v95"])
+def test_only_core_pins_are_compared_where_the_kit_vddio_differs(corner):
+    compared = kit.compared_pins(corner)
+    assert compared == [pin.name for pin in pins.PINS if pin.pin_class == "core"]
+    assert "PAD" not in compared and "ENABLE_H" not in compared and "OUT" in compared
+    assert kit.KIT_VDDIO[corner] != 3.3
+
+
+def test_a_corner_without_kit_liberty_has_no_compared_pins():
+    with pytest.raises(kit.KitError, match="no kit Liberty is known for corner tt_025C_1v40"):
+        kit.compared_pins("tt_025C_1v40")
+
+
+@pytest.mark.parametrize("corner", ["ss_100C_1v40", "ff_n40C_1v95"])
+def test_kit_files_of_the_slow_and_fast_corners_hold_every_core_pin(corner):
+    path = kit.kit_liberty_path(corner)
+    vddio = f"{kit.KIT_VDDIO[corner]:.2f}".replace(".", "v")
+    assert path.endswith(f"_{vddio}.lib")
+    capacitances = kit.kit_pin_capacitances(path)
+    assert all(capacitances[pin][0] > 0 for pin in kit.compared_pins(corner))

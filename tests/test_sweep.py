@@ -61,7 +61,8 @@ def test_start_conditions_are_24_points_with_every_box_corner_and_corner_end():
 
 def test_corner_ends_of_a_process_without_corners_are_none():
     assert sweep.corner_ends("nokit") == []
-    assert len(sweep.start_conditions("nokit")) == 20
+    with pytest.raises(sweep.SweepError, match="unknown process nokit"):
+        sweep.start_conditions("nokit")
 
 
 def test_corner_ends_are_candidates_so_sampling_never_picks_them_again():
