@@ -422,10 +422,151 @@ def spoken(values, unit):
     return f"{', '.join(texts[:-1])} and {texts[-1]} {unit}" if len(texts) > 1 else f"{texts[0]} {unit}"
 
 
-def surrogate_text(process, header, rows, models, libraries, command):
+def spoken_names(names):
+    return f"{', '.join(names[:-1])} and {names[-1]}" if len(names) > 1 else names[0]
+
+
+# PROCESSES MODELLED ON TT
+
+MODEL_KINDS = ("difference", "plain")
+# The header's leave-one-out error and the loaded model's must agree to this share of the bound.
+# The posterior recomputed from the stored hyperparameters differs from the build's in the last
+# digits only.
+SHARE_AGREEMENT = 1e-3
+
+
+def model_entries(header, models, pin_names):
+    """Each pin's model kind and its difference model's worst leave-one-out error, as (kind,
+    share of the bound, figure), from the loaded models. The pin's model_ header entry must give
+    the same kind and error, and a kind that its error gives."""
+    from . import surrogate
+    found = {}
+    for pin in pin_names:
+        name = f"model_{pin}"
+        value = header_entry(header, name)
+        fields = value.split()
+        garbled = ReportError(f"the sweep table's header gives {name} = {value!r}, not a kind "
+                              f"({' or '.join(MODEL_KINDS)}) and a leave-one-out error")
+        if len(fields) != 2 or fields[0] not in MODEL_KINDS:
+            raise garbled
+        try:
+            kind, share = fields[0], float(fields[1])
+        except ValueError:
+            raise garbled from None
+        if not (math.isfinite(share) and share >= 0):
+            raise garbled
+        if (kind == "difference") != (share <= surrogate.LOO_LIMIT):
+            raise ReportError(f"the sweep table's header gives {name} = {value!r}, but an error of "
+                              f"{share:g} of the bound against the limit "
+                              f"{surrogate.LOO_LIMIT:g} does not make a {kind} model")
+
+        # against the loaded model
+        model = models[pin]
+        left_out = getattr(model, "left_out", None)
+        loaded = getattr(model, "kind", None) if left_out is not None else None
+        if loaded != kind:
+            raise ReportError(f"the sweep table's header gives {name} = {value!r}, but the loaded "
+                              f"model of {pin} is "
+                              + (f"a {loaded} model" if loaded is not None
+                                 else f"not modelled on {corners.BASE_PROCESS}"))
+        if not abs(left_out[0] - share) <= SHARE_AGREEMENT:
+            raise ReportError(f"the sweep table's header gives {name} = {value!r}, but the loaded "
+                              f"difference model of {pin} has a leave-one-out error of "
+                              f"{left_out[0]:g} of the bound")
+        found[pin] = (kind, left_out[0], left_out[1])
+    return found
+
+
+def ratio(count, whole):
+    return f"{count / whole:.3f}"
+
+
+def runs_against_base(process, rows, base_rows, index, pin_names):
+    """The start and sampled runs of each pin and of all pins against those of the tt table and
+    a full grid of the box, and the hold-out runs of both tables apart; every ratio is taken
+    from the tables."""
+    base = corners.BASE_PROCESS
+    per_pin = sweep.full_grid_size(index)
+    grid = len(pin_names) * per_pin
+
+    # start and sampled runs
+    counts = {}
+    for pin in pin_names:
+        own = sweep.sampling_rows(rows, pin)
+        theirs = sweep.sampling_rows(base_rows, pin)
+        if not theirs:
+            raise ReportError(f"the {base} sweep table holds no start or sampled run of {pin}")
+        counts[pin] = [sum(1 for row in found if row["role"] == role)
+                       for found in (own, theirs) for role in ("start", "sampled")]
+    body = []
+    for pin, (start, sampled, base_start, base_sampled) in counts.items():
+        body.append([pin, str(start), str(sampled), str(base_start), str(base_sampled),
+                     ratio(start + sampled, base_start + base_sampled),
+                     ratio(start + sampled, per_pin)])
+    start, sampled, base_start, base_sampled = (sum(column) for column in zip(*counts.values()))
+    body.append(["all pins", str(start), str(sampled), str(base_start), str(base_sampled),
+                 ratio(start + sampled, base_start + base_sampled), ratio(start + sampled, grid)])
+
+    title = f"Runs against {base} and a full grid"
+    lines = [title, "-" * len(title), ""]
+    lines += paragraph(
+        f"A full grid of the same box runs each of the {len(index)} index transitions at VCCD "
+        f"{spoken(sweep.FULL_GRID_VCCD, 'V')} and at {spoken(sweep.FULL_GRID_TEMP, 'C')}, which "
+        f"makes {per_pin} runs for each pin and {grid} runs for the {len(pin_names)} pins. The "
+        f"runs of a pin are its start and sampled runs, failed ones included, as "
+        f"``char/{process}.csv`` and ``char/{base}.csv`` hold them. Each ratio divides the runs of "
+        f"process {process} by those of {base} or by those of the full grid.")
+    lines += list_table(["pin", f"{process} start", f"{process} sampled", f"{base} start",
+                         f"{base} sampled", f"{process} against {base}",
+                         f"{process} against the full grid"], body)
+
+    # hold-out runs
+    held, base_held = (sum(1 for row in found if row["role"] == "holdout")
+                       for found in (rows, base_rows))
+    if not base_held:
+        raise ReportError(f"the {base} sweep table holds no hold-out run")
+    lines += paragraph("The hold-out runs only judge the models, so they are counted apart.")
+    lines += list_table(["runs", process, base, f"{process} against {base}",
+                         f"{process} against the full grid"],
+                        [["hold-out", str(held), str(base_held), ratio(held, base_held),
+                          ratio(held, grid)],
+                         ["start, sampled and hold-out", str(len(rows)), str(len(base_rows)),
+                          ratio(len(rows), len(base_rows)), ratio(len(rows), grid)]])
+    return lines
+
+
+def base_table(process, header):
+    """The rows of the tt sweep table that a process modelled on tt stands on, whose sha256 and
+    that of the tt hyperparameters must be those the process's header records; none for tt."""
+    base = corners.BASE_PROCESS
+    if process == base:
+        return None
+    try:
+        current = build.base_hashes(process)
+    except build.BuildFailed as error:
+        raise ReportError(str(error)) from None
+    for name, digest in current.items():
+        if header_entry(header, name) != digest:
+            raise ReportError(f"the sweep table's header gives {name} = {header[name]}, but the "
+                              f"committed {base} file has {digest}, so process {process} stands "
+                              f"on another {base} build than the committed one. Build process "
+                              f"{process} again.")
+    try:
+        base_header, rows = checks.sweep_table(base)
+    except checks.CheckFailed as error:
+        raise ReportError(f"the {base} sweep table is not read: {error}") from None
+    if base_header.get("process") != base:
+        raise ReportError(f"the {base} sweep table is of process {base_header.get('process')}")
+    return rows
+
+
+def surrogate_text(process, header, rows, models, libraries, command, base_rows=None):
     """The surrogate page of a process from its sweep table, fitted models and the Liberty of each
-    corner as read back."""
+    corner as read back; a process modelled on tt also needs the rows of the tt table."""
+    from . import surrogate
     pin_names = pins.DRIVEN
+    base = corners.BASE_PROCESS
+    on_base = process != base
     if header.get("process") != process:
         raise ReportError(f"the sweep table is of process {header.get('process')}, not {process}")
     strangers = sorted({row["pin"] for row in rows} - set(pin_names))
@@ -445,6 +586,22 @@ def surrogate_text(process, header, rows, models, libraries, command):
     version, ngspice = header_entry(header, "measurement_version"), header_entry(header, "ngspice")
     netlist_hash = header_entry(header, table.netlist_hash_name(view))
 
+    if on_base:
+        if base_rows is None:
+            raise ReportError(f"process {process} is modelled on {base}, whose sweep table was "
+                              f"not given")
+        if header_entry(header, "base_process") != base:
+            raise ReportError(f"the sweep table's header gives base_process = "
+                              f"{header['base_process']}, not {base}")
+        if header_number(header, "loo_limit") != surrogate.LOO_LIMIT:
+            raise ReportError(f"the sweep table's header gives loo_limit = {header['loo_limit']}, "
+                              f"but the models fall back at {surrogate.LOO_LIMIT:g}")
+        differ = build.release_problems(index, intervals)
+        if differ:
+            raise ReportError(f"process {process} writes its corners on the release index only, "
+                              f"but {differ[0]}")
+        kinds = model_entries(header, models, pin_names)
+
     stops = {pin: stop_text(header, rows, pin) for pin in pin_names}
     by_surrogate = surrogate_errors(models, rows, process, pin_names)
     by_corner = {name: liberty_errors(libraries[name], rows, name, pin_names)
@@ -452,21 +609,50 @@ def surrogate_text(process, header, rows, models, libraries, command):
 
     title = f"Surrogates of process {process}"
     lines = [title, "=" * len(title), ""]
-    lines += paragraph(
-        f"The Liberty of every corner of process {process} is written from surrogates, one "
-        "Gaussian process for each pin and figure over the log transition, VCCD and temperature. "
-        f"They are fitted to the start and sampled runs of the sweep table ``char/{process}.csv``, "
-        f"whose runs were made with measurement version {version}, {ngspice} and the {view} "
-        f"netlist of sha256 ``{netlist_hash}``. This page is generated by ``{command}`` from that "
-        "table, the fitted models and the Liberty of each corner as read back, and is not edited.")
+    source = (f"whose runs were made with measurement version {version}, {ngspice} and the {view} "
+              f"netlist of sha256 ``{netlist_hash}``. This page is generated by ``{command}`` from "
+              "that table, the fitted models and the Liberty of each corner as read back, and is "
+              "not edited.")
+    if not on_base:
+        lines += paragraph(
+            f"The Liberty of every corner of process {process} is written from surrogates, one "
+            "Gaussian process for each pin and figure over the log transition, VCCD and "
+            "temperature. They are fitted to the start and sampled runs of the sweep table "
+            f"``char/{process}.csv``, {source}")
+    else:
+        attempts = header_number(header, "attempt_limit")
+        base_hashes = [header_entry(header, name)
+                       for name in ("base_table_sha256", "base_models_sha256")]
+        lines += paragraph(
+            f"The Liberty of every corner of process {process} is written from surrogates "
+            f"modelled on process {base}. Each pin and figure is the prediction of the {base} "
+            f"surrogate, held as it stands, plus a Gaussian process on the difference of the "
+            f"{process} runs from it, over the same box of log transition, VCCD and temperature "
+            "and with the same kernel, an anisotropic RBF plus white noise on normalised targets. "
+            f"The {base} surrogates are recomputed from the {base} sweep table ``char/{base}.csv`` "
+            f"of sha256 ``{base_hashes[0]}`` and its hyperparameters "
+            f"``char/{base}.json`` of sha256 ``{base_hashes[1]}``, as the header of "
+            f"``char/{process}.csv`` records them, and this page was generated from those files.")
+        lines += paragraph(
+            "Where the worst leave-one-out error of a pin's difference model, over its figures and "
+            f"training runs, passes {surrogate.LOO_LIMIT:g} of the bound, the pin is modelled "
+            f"instead as a plain Gaussian process of the {process} runs alone, and its sampling "
+            f"goes on to the attempt limit of {attempts:g} runs.")
+        lines += paragraph(
+            f"The models are fitted to the start and sampled runs of the sweep table "
+            f"``char/{process}.csv``, {source}")
 
     # pins
     body = []
     for pin in pin_names:
         tried = sweep.sampling_rows(rows, pin)
         failed = sum(1 for row in tried if row["status"] != "ok")
-        body.append([pin, pins.PIN_BY_NAME[pin].pin_class, str(len(tried)), str(failed), stops[pin],
-                     by_surrogate[pin].cell()] + [by_corner[name][pin].cell() for name in corner_names])
+        cells = [pin, pins.PIN_BY_NAME[pin].pin_class]
+        if on_base:
+            kind, share, figure = kinds[pin]
+            cells += [kind, f"{share:.2f} ({figure})"]
+        body.append(cells + [str(len(tried)), str(failed), stops[pin], by_surrogate[pin].cell()]
+                    + [by_corner[name][pin].cell() for name in corner_names])
     lines += ["Pins", "----", ""]
     lines += paragraph(
         "Runs are the start and sampled runs of a pin, failed ones included. An error is the worst "
@@ -476,8 +662,29 @@ def surrogate_text(process, header, rows, models, libraries, command):
         "a corner takes C_rise, C_fall and the C1 and C2 tables at the Liberty hold-out points of "
         "that corner, interpolated linearly in the Liberty as read back. A cell also counts the "
         "hold-out runs that failed, which are listed below.")
-    lines += list_table(["pin", "class", "runs", "failed", "why sampling stopped", "surrogate"]
+    headings = ["pin", "class"]
+    if on_base:
+        lines += paragraph(
+            f"A pin's model is difference where it is the {base} prediction plus a Gaussian "
+            f"process on the difference, and plain where it is a Gaussian process of the "
+            f"{process} runs alone. The next column gives the difference model's worst "
+            "leave-one-out error over its figures and training runs, as a share of the bound at "
+            "the measured value, with its figure in brackets. A plain pin has it too, because it "
+            "is the reason for the fallback.")
+        headings += ["model", "difference model leave-one-out"]
+    lines += list_table(headings + ["runs", "failed", "why sampling stopped", "surrogate"]
                         + [f"Liberty {name}" for name in corner_names], body)
+    if on_base:
+        plain = [pin for pin in pin_names if kinds[pin][0] == "plain"]
+        if plain:
+            errors = ("the leave-one-out error of its difference model" if len(plain) == 1
+                      else "the leave-one-out errors of their difference models")
+            lines += paragraph(f"{spoken_names(plain)} needed a plain model, because {errors} "
+                               f"passed {surrogate.LOO_LIMIT:g} of the bound.")
+        else:
+            lines += paragraph(f"No pin needed a plain model. The leave-one-out error of every "
+                               f"difference model lies within {surrogate.LOO_LIMIT:g} of the "
+                               "bound.")
     left_out = sorted(build.listed_corners() & set(corner_names))
     if left_out:
         lines += paragraph(
@@ -515,25 +722,30 @@ def surrogate_text(process, header, rows, models, libraries, command):
         lines += paragraph("Every compared hold-out point lies within the bound.")
 
     # runs against a full grid
-    per_pin = sweep.full_grid_size(index)
-    grid = len(pin_names) * per_pin
-    attempts = sum(len(sweep.sampling_rows(rows, pin)) for pin in pin_names)
-    lines += ["Runs against a full grid", "------------------------", ""]
-    lines += paragraph(
-        f"A full grid runs each of the {len(index)} index transitions at VCCD "
-        f"{spoken(sweep.FULL_GRID_VCCD, 'V')} and at {spoken(sweep.FULL_GRID_TEMP, 'C')}, which "
-        f"makes {per_pin} runs for each pin and {grid} runs for the {len(pin_names)} pins.")
-    lines += list_table(["runs of the sweep", "runs", "share of the full grid"],
-                        [["start and sampled", str(attempts), f"{attempts / grid:.3f}"],
-                         ["start, sampled and hold-out", str(len(rows)), f"{len(rows) / grid:.3f}"]])
+    if on_base:
+        lines += runs_against_base(process, rows, base_rows, index, pin_names)
+    else:
+        per_pin = sweep.full_grid_size(index)
+        grid = len(pin_names) * per_pin
+        attempts = sum(len(sweep.sampling_rows(rows, pin)) for pin in pin_names)
+        lines += ["Runs against a full grid", "------------------------", ""]
+        lines += paragraph(
+            f"A full grid runs each of the {len(index)} index transitions at VCCD "
+            f"{spoken(sweep.FULL_GRID_VCCD, 'V')} and at {spoken(sweep.FULL_GRID_TEMP, 'C')}, "
+            f"which makes {per_pin} runs for each pin and {grid} runs for the {len(pin_names)} "
+            "pins.")
+        lines += list_table(["runs of the sweep", "runs", "share of the full grid"],
+                            [["start and sampled", str(attempts), f"{attempts / grid:.3f}"],
+                             ["start, sampled and hold-out", str(len(rows)),
+                              f"{len(rows) / grid:.3f}"]])
 
     # failed runs
     failures = [row for row in rows if row["status"] != "ok"]
     lines += ["Failed runs", "-----------", ""]
     if failures:
-        counted = "1 run failed. It enters" if len(failures) == 1 else \
-            f"{len(failures)} runs failed. None of them enters"
-        lines += paragraph(f"{counted} no fit and no comparison.")
+        lines += paragraph("1 run failed. It enters no fit and no comparison." if len(failures) == 1
+                           else f"{len(failures)} runs failed. None of them enters a fit or a "
+                                "comparison.")
         lines += list_table(["pin", "conditions", "role", "message"],
                             [[row["pin"], sweep.condition_of(row).label(), row["role"],
                               row["message"] or "no message"] for row in failures])
@@ -542,24 +754,35 @@ def surrogate_text(process, header, rows, models, libraries, command):
 
     # index of the release
     lines += ["Transition index", "----------------", ""]
-    if intervals:
-        ending = (f"After the last round it still misses in "
-                  f"{', '.join(f'{left:g} to {right:g} ns' for left, right in intervals)}.")
+    if on_base:
+        lines += paragraph(
+            f"The Liberty of every corner uses the transitions {spoken(index, 'ns')}, the release "
+            "index, in whose intervals the Liberty hold-out points lie. The refinement of process "
+            f"{process} starts from the release index rather than from the base index, and adds "
+            "the middle of an interval wherever linear interpolation between its ends misses a "
+            f"surrogate by more than {build.REFINE_SHARE:g} of the bound at a corner. It added no "
+            f"middle, and the build writes the corners of process {process} only where it adds "
+            "none.")
     else:
-        ending = "After the last round no interval misses."
-    lines += paragraph(
-        f"The Liberty of every corner uses the transitions {spoken(index, 'ns')}. The index is the "
-        "base index with the middle of an interval added wherever linear interpolation between "
-        f"its ends misses a surrogate by more than {build.REFINE_SHARE:g} of the bound at a corner, "
-        f"in at most {build.INDEX_REFINE_ROUNDS} rounds. {ending}")
+        if intervals:
+            ending = (f"After the last round it still misses in "
+                      f"{', '.join(f'{left:g} to {right:g} ns' for left, right in intervals)}.")
+        else:
+            ending = "After the last round no interval misses."
+        lines += paragraph(
+            f"The Liberty of every corner uses the transitions {spoken(index, 'ns')}. The index is "
+            "the base index with the middle of an interval added wherever linear interpolation "
+            f"between its ends misses a surrogate by more than {build.REFINE_SHARE:g} of the bound "
+            f"at a corner, in at most {build.INDEX_REFINE_ROUNDS} rounds. {ending}")
     return "\n".join(lines)
 
 
 def fitted_models(process, rows, build_dir):
     from . import surrogate
     try:
-        return surrogate.load_models(build.models_path(process), rows, process, pins.DRIVEN)
-    except surrogate.SurrogateError as error:
+        return surrogate.load_models(build.models_path(process), rows, process, pins.DRIVEN,
+                                     base=build.load_base(process))
+    except (surrogate.SurrogateError, build.BuildFailed) as error:
         raise ReportError(f"surrogates not loaded: {error}. {FIT_FIRST}") from None
 
 
@@ -624,17 +847,27 @@ def optima_entries(rows, models, process, pin_names):
     points = holdout_conditions(process, pin_names)
     entries = []
     for pin in pin_names:
-        units = np.array([sweep.to_unit(condition) for condition, _ in points[pin]])
+        model = models[pin]
+        conditions = [condition for condition, _ in points[pin]]
+        units = np.array([sweep.to_unit(condition) for condition in conditions])
+        # A difference model's likelihood is that of its targets, the runs less the tt
+        # prediction, and its predictions are differences, which the tt prediction completes.
+        base = model.base if getattr(model, "kind", None) == "difference" else None
         for curve in build.LIBERTY_CURVES:
-            committed = models[pin].figures[curve]
+            committed = model.figures[curve]
             likelihood = float(committed.regressor.log_marginal_likelihood_value_)
             values = committed.predict(units)[0]
-            for other_likelihood, other in surrogate.optima(rows, pin, curve):
+            if base is not None:
+                offset = base.predict(conditions, curve)[0]
+                values = offset + values
+            for other_likelihood, other in surrogate.optima(rows, pin, curve, base=base):
                 if (np.allclose(other.regressor.kernel_.theta, committed.regressor.kernel_.theta,
                                 atol=surrogate.OPTIMA_SAME)
                         or likelihood - other_likelihood > surrogate.OPTIMA_GAP):
                     continue
                 moved = other.predict(units)[0]
+                if base is not None:
+                    moved = offset + moved
                 shares = np.abs(moved - values) / np.maximum(
                     bound.BOUND_FRACTION * np.abs(values), bound.BOUND_FF)
                 worst = int(np.argmax(shares))
@@ -644,7 +877,7 @@ def optima_entries(rows, models, process, pin_names):
     return entries
 
 
-def optima_text(entries):
+def optima_text(entries, process=corners.BASE_PROCESS):
     from . import surrogate
     lines = ["Other optima of the likelihood", "-" * 30, ""]
     lines += paragraph(
@@ -656,6 +889,13 @@ def optima_text(entries):
         f"lies within {surrogate.OPTIMA_GAP:g} of the committed model's is listed with the "
         "largest difference between its predictions and the committed model's at the pin's "
         "hold-out points, in percent of the committed value and as a share of the bound.")
+    if process != corners.BASE_PROCESS:
+        base = corners.BASE_PROCESS
+        lines += paragraph(
+            f"For a pin modelled as a difference from {base}, the likelihood is that of the "
+            f"difference model, whose targets are the {process} runs less the {base} prediction, "
+            f"and the predictions compared are the {base} prediction plus each optimum's "
+            f"difference. For a plain pin it is the likelihood of the {process} runs themselves.")
     if not entries:
         return lines + paragraph("No curve has such an optimum.")
     return lines + list_table(
@@ -695,11 +935,12 @@ def record_text(process):
 
 def write_surrogate(process, command, build_dir, doc_dir=None):
     header, rows = checks.sweep_table(process)
+    base_rows = base_table(process, header)
     models = fitted_models(process, rows, build_dir)
     libraries = read_libraries(process, header, models, build_dir)
-    text = surrogate_text(process, header, rows, models, libraries, command)
-    for section in (record_text(process),
-                    optima_text(optima_entries(rows, models, process, pins.DRIVEN))):
+    text = surrogate_text(process, header, rows, models, libraries, command, base_rows)
+    entries = optima_entries(rows, models, process, pins.DRIVEN)
+    for section in (record_text(process), optima_text(entries, process)):
         text = text.rstrip("\n") + "\n\n" + "\n".join(section).rstrip("\n") + "\n"
     path = os.path.join(doc_dir or os.path.join(build.ROOT, "doc"), f"surrogate_{process}.rst")
     with open(path, "w") as handle:

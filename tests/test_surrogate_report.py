@@ -70,17 +70,18 @@ def text_row(pin, condition, role, planted=None, failed=None):
     return {name: str(text) for name, text in entry.items()}
 
 
-def text_rows(planted=(), failed=(), skipped=()):
-    """Every listed hold-out point, the start points of every pin and two sampled points of
-    SAMPLED_PIN, the second failed; planted maps (pin, condition) to figure values."""
+def text_rows(planted=(), failed=(), skipped=(), process=PROCESS):
+    """Every listed hold-out point of the process and every Liberty hold-out point, the start
+    points of every pin and two sampled points of SAMPLED_PIN, the second failed; planted maps
+    (pin, condition) to figure values."""
     planted = dict(planted)
     failed = {(SAMPLED_PIN, SAMPLED[1]): FAILED_SAMPLED,
               ("PAD", liberty_point("PAD", CORNER, "0.01-0.03")): FAILED_HOLDOUT, **dict(failed)}
     specs = [(row["pin"], sweep.Condition(row["tr_ns"], row["vccd"], row["temp"]), "holdout")
-             for row in holdout.load_holdout(kind="surrogate") if row["process"] == PROCESS]
+             for row in holdout.load_holdout(kind="surrogate") if row["process"] == process]
     specs += [(row["pin"], sweep.corner_condition(row["corner"], row["tr_ns"]), "holdout")
               for row in holdout.load_holdout(kind="liberty")]
-    specs += [(pin, condition, "start") for condition in sweep.start_conditions(PROCESS)
+    specs += [(pin, condition, "start") for condition in sweep.start_conditions(process)
               for pin in pins.DRIVEN]
     specs += [(SAMPLED_PIN, condition, "sampled") for condition in SAMPLED]
     return [text_row(pin, condition, role, planted.get((pin, condition)),
@@ -271,6 +272,7 @@ def test_failed_runs_are_listed_and_counted(fitted):
     assert [(row["pin"], row["role"], row["message"]) for row in failed] == [
         ("PAD", "holdout", FAILED_HOLDOUT), (SAMPLED_PIN, "sampled", FAILED_SAMPLED)]
     assert failed[1]["conditions"] == SAMPLED[1].label()
+    assert "2 runs failed. None of them enters a fit or a comparison." in " ".join(text.split())
     pad = by_first(text, "class")["PAD"]
     assert pad[f"Liberty {CORNER}"].endswith(", 1 failed")
     assert not pad["Liberty tt_025C_1v80"].endswith("failed")
@@ -410,7 +412,8 @@ def test_optima_entries_compare_another_optimum_with_the_committed_model(fitted,
             factor[1] = 1.02
             return values * factor, np.zeros(len(found))
 
-    def optima(rows, pin, figure):
+    def optima(rows, pin, figure, base=None):
+        assert base is None
         if (pin, figure) != ("OUT", "c1_rise"):
             return []
         return [(likelihood - 2.9, Shifted()), (likelihood - 3.1, Shifted())]
@@ -591,3 +594,396 @@ def test_a_missing_or_garbled_record_fails(table_file, tmp_path, text):
         path.write_text(text)
     with pytest.raises(report.ReportError):
         report.record_text(PROCESS)
+
+
+# A PROCESS MODELLED ON TT
+
+ON_TT = "ss"
+ON_TT_CORNER = "ss_100C_1v40"
+ON_TT_COMMAND = f"samplecap report --corner {ON_TT_CORNER} --surrogate"
+ON_TT_START = len(sweep.start_conditions(ON_TT))
+RELEASE = list(holdout.RELEASE_INDEX)
+PLAIN_PIN = "PAD"
+# each pin's difference model's worst leave-one-out error, as a share of the bound
+LEFT_OUT = {pin: 0.1 + 0.01 * number for number, pin in enumerate(pins.DRIVEN)}
+LEFT_OUT[PLAIN_PIN] = 0.7321
+LEFT_OUT_AT = sweep.Condition(0.1, 1.6, 60.0)
+BASE_TABLE_SHA = "d" * 64
+BASE_MODELS_SHA = "e" * 64
+
+
+class OnTt:
+    """A model of a process on tt with a given kind and leave-one-out error, which predicts as
+    the tt model it holds."""
+
+    def __init__(self, model, kind, share):
+        self.model, self.kind, self.figures = model, kind, model.figures
+        self.left_out = (share, "c2_rise", LEFT_OUT_AT)
+
+    def predict(self, conditions, figure):
+        return self.model.predict(conditions, figure)
+
+
+def kind_of(share):
+    return "difference" if share <= surrogate.LOO_LIMIT else "plain"
+
+
+def on_tt_header(**changes):
+    """The header that the build writes for a process modelled on tt."""
+    entries = header(process=ON_TT, corners=ON_TT_CORNER,
+                     index=" ".join(f"{tr:g}" for tr in RELEASE), unchecked_intervals="none",
+                     attempt_limit=str(sweep.ATTEMPT_LIMIT), start_interior="4",
+                     corner_ends="none", base_process="tt", loo_limit="0.5",
+                     base_table_sha256=BASE_TABLE_SHA, base_models_sha256=BASE_MODELS_SHA)
+    for pin in pins.DRIVEN:
+        entries[f"sampling_{pin}"] = f"deviation {ON_TT_START} 0 0.1834"
+        entries[f"model_{pin}"] = f"{kind_of(LEFT_OUT[pin])} {LEFT_OUT[pin]!r}"
+    entries[f"sampling_{SAMPLED_PIN}"] = f"attempts {ON_TT_START + 2} 1"
+    entries.update(changes)
+    return {name: text for name, text in entries.items() if text is not None}
+
+
+def on_tt_models(fitted, shares=None):
+    shares = {**LEFT_OUT, **(shares or {})}
+    return {pin: OnTt(fitted.models[pin], kind_of(shares[pin]), shares[pin])
+            for pin in pins.DRIVEN}
+
+
+@pytest.fixture(scope="module")
+def on_tt(fitted, tmp_path_factory):
+    """Models of the process on tt that predict as the tt models, the Liberty of its corner
+    written from them on the release index and read back, and the rows of its table and of
+    tt's."""
+    models = on_tt_models(fitted)
+    folder = str(tmp_path_factory.mktemp("on_tt"))
+    paths = build.write_corner_libraries(models, ON_TT, RELEASE, folder, "test_surrogate_report")
+    return SimpleNamespace(models=models,
+                           libraries={name: read_library(path) for name, path in paths.items()},
+                           rows=parsed(text_rows(process=ON_TT)), base_rows=parsed(text_rows()))
+
+
+def on_tt_page(on_tt, models=None, **changes):
+    return report.surrogate_text(ON_TT, on_tt_header(**changes), on_tt.rows,
+                                 models or on_tt.models, on_tt.libraries, ON_TT_COMMAND,
+                                 on_tt.base_rows)
+
+
+def test_pins_of_a_process_on_tt_give_their_model_and_leave_one_out_error(on_tt):
+    text = on_tt_page(on_tt)
+    found = by_first(text, "class")
+    assert list(found) == list(pins.DRIVEN)
+    assert (found[PLAIN_PIN]["model"], found[PLAIN_PIN]["difference model leave-one-out"]) == \
+        ("plain", "0.73 (c2_rise)")
+    assert (found["OUT"]["model"], found["OUT"]["difference model leave-one-out"]) == \
+        ("difference", "0.10 (c2_rise)")
+    assert (found[SAMPLED_PIN]["runs"], found[SAMPLED_PIN]["failed"]) == (str(ON_TT_START + 2), "1")
+    assert found["DM[0]"]["why sampling stopped"] == "deviation 0.1834 below 0.2"
+    assert found["DM[0]"]["surrogate"] and found["DM[0]"][f"Liberty {ON_TT_CORNER}"]
+    assert (f"{PLAIN_PIN} needed a plain model, because the leave-one-out error of its "
+            "difference model passed 0.5 of the bound.") in " ".join(text.split())
+
+
+@pytest.mark.parametrize("shares, sentence", [
+    ({PLAIN_PIN: 0.3}, "No pin needed a plain model."),
+    ({"OUT": 0.61}, "OUT and PAD needed a plain model, because the leave-one-out errors of their "
+                    "difference models passed 0.5 of the bound."),
+])
+def test_page_names_the_pins_that_needed_a_plain_model(fitted, on_tt, shares, sentence):
+    models = on_tt_models(fitted, shares)
+    changes = {f"model_{pin}": f"{kind_of(share)} {share!r}" for pin, share in shares.items()}
+    text = " ".join(on_tt_page(on_tt, models, **changes).split())
+    assert sentence in text
+
+
+def test_tt_page_keeps_its_columns_and_sections(fitted):
+    text = page(fitted)
+    assert "model" not in next(iter(by_first(text, "class").values()))
+    assert "Runs against a full grid" in text and "Runs against tt" not in text
+    assert "needed a plain model" not in text
+
+
+def test_intro_of_a_process_on_tt_names_the_model_and_its_base(on_tt):
+    text = " ".join(on_tt_page(on_tt).split())
+    assert ("the prediction of the tt surrogate, held as it stands, plus a Gaussian process on "
+            "the difference of the ss runs from it, over the same box") in text
+    assert "with the same kernel" in text
+    assert f"``char/tt.csv`` of sha256 ``{BASE_TABLE_SHA}``" in text
+    assert f"``char/tt.json`` of sha256 ``{BASE_MODELS_SHA}``" in text
+    assert ("passes 0.5 of the bound, the pin is modelled instead as a plain Gaussian process of "
+            "the ss runs alone, and its sampling goes on to the attempt limit of 40 runs") in text
+    assert f"generated by ``{ON_TT_COMMAND}``" in text
+
+
+@pytest.mark.parametrize("changes, shares, words", [
+    ({"model_OUT": "plain 0.7"}, {}, "loaded model of OUT is a difference model"),
+    ({}, {PLAIN_PIN: 0.3}, f"loaded model of {PLAIN_PIN} is a difference model"),
+    ({"model_OUT": "difference 0.2"}, {}, "has a leave-one-out error of 0.1 "),
+    ({"model_OUT": "difference 0.7"}, {}, "does not make a difference model"),
+    ({"model_PAD": "plain 0.3"}, {}, "does not make a plain model"),
+], ids=["header plain", "model difference", "other error", "kind past the limit",
+        "kind within the limit"])
+def test_a_model_that_disagrees_with_the_header_fails(fitted, on_tt, changes, shares, words):
+    with pytest.raises(report.ReportError, match=words):
+        on_tt_page(on_tt, on_tt_models(fitted, shares), **changes)
+
+
+def test_a_model_not_modelled_on_tt_fails(fitted, on_tt):
+    models = dict(on_tt.models)
+    models["OUT"] = fitted.models["OUT"]
+    with pytest.raises(report.ReportError, match="loaded model of OUT is not modelled on tt"):
+        on_tt_page(on_tt, models)
+
+
+@pytest.mark.parametrize("changes, words", [
+    ({"model_OUT": None}, "header has no model_OUT"),
+    ({"model_OUT": "difference"}, "not a kind"),
+    ({"model_OUT": "difference 0.1 0.2"}, "not a kind"),
+    ({"model_OUT": "fallback 0.1"}, "not a kind"),
+    ({"model_OUT": "difference low"}, "not a kind"),
+    ({"model_OUT": "difference nan"}, "not a kind"),
+    ({"model_OUT": "difference -0.1"}, "not a kind"),
+    ({"model_PAD": "plain inf"}, "not a kind"),
+    ({"base_process": None}, "header has no base_process"),
+    ({"base_process": "ff"}, "base_process = ff"),
+    ({"loo_limit": "0.4"}, "loo_limit = 0.4"),
+    ({"loo_limit": None}, "header has no loo_limit"),
+    ({"base_table_sha256": None}, "header has no base_table_sha256"),
+    ({"attempt_limit": "forty"}, "attempt_limit = 'forty'"),
+    ({"index": " ".join(f"{tr:g}" for tr in INDEX)}, "release index"),
+    ({"unchecked_intervals": "1-1.5"}, "release index"),
+])
+def test_a_missing_or_garbled_entry_of_a_process_on_tt_fails(on_tt, changes, words):
+    with pytest.raises(report.ReportError, match=words):
+        on_tt_page(on_tt, **changes)
+
+
+def test_page_of_a_process_on_tt_sets_its_runs_against_tt(on_tt):
+    # OUT: 12 start and 2 sampled runs against tt's 24 and 2, 14 / 26 = 0.538, and 14 of the
+    # 8 * 5 * 5 = 200 runs of a full grid on the release index, 0.070
+    found = by_first(on_tt_page(on_tt), "ss start")
+    assert [found["OUT"][name] for name in ("ss start", "ss sampled", "tt start", "tt sampled",
+                                            "ss against tt", "ss against the full grid")] == \
+        ["12", "2", "24", "2", "0.538", "0.070"]
+    assert [found["all pins"][name] for name in ("ss start", "ss sampled", "tt start",
+                                                 "tt sampled")] == ["240", "2", "480", "2"]
+
+
+def runs(pin, roles):
+    """Small table rows: the count of runs of each role, the last sampled one failed."""
+    rows = []
+    for role, count in roles.items():
+        rows += [{"pin": pin, "role": role, "status": "ok"} for _ in range(count)]
+    if roles.get("sampled"):
+        rows[-1 - roles.get("holdout", 0)]["status"] = "failed"
+    return rows
+
+
+def test_runs_against_tt_by_hand():
+    rows = runs("OUT", {"start": 12, "sampled": 5, "holdout": 9}) \
+        + runs("OE_N", {"start": 12, "sampled": 1, "holdout": 9})
+    base_rows = runs("OUT", {"start": 24, "sampled": 16, "holdout": 15}) \
+        + runs("OE_N", {"start": 24, "sampled": 6, "holdout": 15})
+    text = "\n".join(report.runs_against_base("ss", rows, base_rows, RELEASE, ("OUT", "OE_N")))
+    assert text.startswith("Runs against tt and a full grid\n")
+    assert "makes 200 runs for each pin and 400 runs for the 2 pins" in " ".join(text.split())
+    found = by_first(text, "ss start")
+    # OUT 17 / 40 and 17 / 200, OE_N 13 / 30 and 13 / 200, both 30 / 70 and 30 / 400
+    assert [[entry[name] for name in ("ss start", "ss sampled", "tt start", "tt sampled",
+                                      "ss against tt", "ss against the full grid")]
+            for entry in found.values()] == [
+        ["12", "5", "24", "16", "0.425", "0.085"],
+        ["12", "1", "24", "6", "0.433", "0.065"],
+        ["24", "6", "48", "22", "0.429", "0.075"]]
+    assert list(found) == ["OUT", "OE_N", "all pins"]
+    # hold-out 18 / 30 and 18 / 400, every run 48 / 100 and 48 / 400
+    held = by_first(text, "ss")
+    assert [held["hold-out"][name] for name in ("ss", "tt", "ss against tt",
+                                                "ss against the full grid")] == \
+        ["18", "30", "0.600", "0.045"]
+    assert [held["start, sampled and hold-out"][name] for name in (
+        "ss", "tt", "ss against tt", "ss against the full grid")] == ["48", "100", "0.480", "0.120"]
+
+
+def test_runs_against_tt_without_a_pin_or_hold_out_runs_of_tt_fail():
+    rows = runs("OUT", {"start": 12, "holdout": 9}) + runs("OE_N", {"start": 12, "holdout": 9})
+    with pytest.raises(report.ReportError, match="holds no start or sampled run of OE_N"):
+        report.runs_against_base("ss", rows, runs("OUT", {"start": 24, "holdout": 16}), RELEASE,
+                                 ("OUT", "OE_N"))
+    with pytest.raises(report.ReportError, match="holds no hold-out run"):
+        report.runs_against_base("ss", rows, runs("OUT", {"start": 24})
+                                 + runs("OE_N", {"start": 24}), RELEASE, ("OUT", "OE_N"))
+
+
+@pytest.fixture
+def on_tt_files(tmp_path, monkeypatch, on_tt):
+    """The process's table and record and the tt table and hyperparameters in a folder of their
+    own; the header records the sha256 of both tt files."""
+    folder = tmp_path / "char"
+    monkeypatch.setattr(build, "sweep_table_path",
+                        lambda process, root=None: str(folder / f"{process}.csv"))
+    monkeypatch.setattr(build, "models_path",
+                        lambda process, root=None: str(folder / f"{process}.json"))
+    monkeypatch.setattr(build, "record_path",
+                        lambda process, root=None: str(folder / f"{process}_build.txt"))
+    table.write_table(build.sweep_table_path("tt"), header(), text_rows(), table.SWEEP_COLUMNS)
+    (folder / "tt.json").write_text("{}\n")
+    (folder / f"{ON_TT}_build.txt").write_text(RECORD)
+    hashes = {name: build.file_hash([path]) for name, path in (
+        ("base_table_sha256", build.sweep_table_path("tt")),
+        ("base_models_sha256", build.models_path("tt")))}
+    table.write_table(build.sweep_table_path(ON_TT), on_tt_header(**hashes),
+                      text_rows(process=ON_TT), table.SWEEP_COLUMNS)
+    monkeypatch.setattr(report, "fitted_models", lambda process, rows, build_dir: on_tt.models)
+    monkeypatch.setattr(report, "read_libraries",
+                        lambda process, header, models, build_dir: on_tt.libraries)
+    monkeypatch.setattr(report, "optima_entries", lambda *arguments: [])
+    return folder
+
+
+def test_write_surrogate_of_a_process_on_tt_reads_the_tt_table(on_tt_files, tmp_path):
+    path = report.write_surrogate(ON_TT, ON_TT_COMMAND, str(tmp_path / "build"),
+                                  doc_dir=str(tmp_path))
+    text = open(path).read()
+    assert path == str(tmp_path / f"surrogate_{ON_TT}.rst")
+    assert by_first(text, "ss start")["OUT"]["tt start"] == "24"
+    assert "the ss runs less the tt prediction" in " ".join(text.split())
+
+
+@pytest.mark.parametrize("changed", ["tt.csv", "tt.json"])
+def test_a_tt_file_other_than_the_header_records_fails(on_tt_files, tmp_path, changed):
+    path = on_tt_files / changed
+    path.write_text(path.read_text() + "\n")
+    with pytest.raises(report.ReportError, match="stands on another tt build"):
+        report.write_surrogate(ON_TT, ON_TT_COMMAND, str(tmp_path / "build"),
+                               doc_dir=str(tmp_path))
+    assert not os.path.exists(tmp_path / f"surrogate_{ON_TT}.rst")
+
+
+def test_a_missing_tt_table_fails(on_tt_files, tmp_path):
+    (on_tt_files / "tt.csv").unlink()
+    with pytest.raises(report.ReportError, match="missing"):
+        report.write_surrogate(ON_TT, ON_TT_COMMAND, str(tmp_path / "build"),
+                               doc_dir=str(tmp_path))
+
+
+# OPTIMA OF A DIFFERENCE PIN
+
+TWO_PINS = ("OUT", "OE_N")
+# three figures keep each fit short; every figure is fitted by the same code
+THREE_FIGURES = ("c_rise", "c_static_low", "c_whole_fall")
+DIFFERENCE_PIN, FALLBACK_PIN = TWO_PINS
+
+
+def tt_value(pin, figure, condition):
+    x = math.log(condition.tr_ns / 0.01)
+    offset = 0.3 * THREE_FIGURES.index(figure) + 0.5 * TWO_PINS.index(pin)
+    return (4.0 + offset + 0.3 * x * (condition.vccd - 1.1) + 0.004 * condition.temp
+            + 0.002 * condition.temp * x)
+
+
+def ss_value(pin, figure, condition):
+    """A few percent above tt, more so when hot and at low VCCD."""
+    return (tt_value(pin, figure, condition) * (1.04 + 0.0002 * condition.temp)
+            + 0.05 * (1.95 - condition.vccd))
+
+
+def figure_rows(process, value, extra=()):
+    rows = []
+    for pin in TWO_PINS:
+        for role, conditions in (("start", sweep.start_conditions(process)), ("sampled", extra)):
+            for condition in conditions:
+                rows.append({"pin": pin, "role": role, "status": "ok", "tr_ns": condition.tr_ns,
+                             "vccd": condition.vccd, "temp": condition.temp,
+                             **{figure: value(pin, figure, condition)
+                                for figure in THREE_FIGURES}})
+    return rows
+
+
+@pytest.fixture(scope="module")
+def two_pins():
+    """The tt models of two pins and three figures, and the ss models on them: a difference
+    model and a plain one, all with the fixed hyperparameters."""
+    thetas = {figure: THETA for figure in THREE_FIGURES}
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(surrogate, "FIGURES", THREE_FIGURES)
+        base_rows = figure_rows("tt", tt_value, sweep.latin_hypercube(6, seed=3))
+        base = {pin: surrogate.fit_pin(base_rows, pin, thetas) for pin in TWO_PINS}
+        rows = figure_rows(ON_TT, ss_value)
+        models = {}
+        for pin in TWO_PINS:
+            chosen = surrogate.training_rows(rows, pin)
+            conditions = [surrogate.condition_of(row) for row in chosen]
+            values = {figure: [row[figure] for row in chosen] for figure in THREE_FIGURES}
+            difference = surrogate.DifferenceModel(pin, base[pin], conditions, values, thetas)
+            difference.left_out = difference.leave_one_out()
+            models[pin] = difference
+        plain = surrogate.PinModel(FALLBACK_PIN, models[FALLBACK_PIN].conditions,
+                                   models[FALLBACK_PIN].values, thetas)
+        plain.to_limit, plain.left_out = True, models[FALLBACK_PIN].left_out
+        plain.difference = models[FALLBACK_PIN]
+        models[FALLBACK_PIN] = plain
+    return SimpleNamespace(base=base, rows=rows, models=models)
+
+
+def test_optima_of_a_difference_pin_are_taken_on_the_differences(two_pins):
+    model = two_pins.models[DIFFERENCE_PIN]
+    found = surrogate.optima(two_pins.rows, DIFFERENCE_PIN, "c_rise", starts=2,
+                             base=two_pins.base[DIFFERENCE_PIN])
+
+    # the same optima as those of a table that holds the differences themselves
+    differences = dict(zip(model.conditions, model.differences["c_rise"]))
+    rows = [dict(row, c_rise=differences[surrogate.condition_of(row)])
+            if row["pin"] == DIFFERENCE_PIN else row for row in two_pins.rows]
+    same = surrogate.optima(rows, DIFFERENCE_PIN, "c_rise", starts=2)
+    assert [likelihood for likelihood, _ in found] == [likelihood for likelihood, _ in same]
+    for (_, first), (_, second) in zip(found, same):
+        assert np.array_equal(first.regressor.kernel_.theta, second.regressor.kernel_.theta)
+    assert found[0][1].mean == pytest.approx(float(np.mean(model.differences["c_rise"])))
+
+    # and not those of the values
+    values = surrogate.optima(two_pins.rows, DIFFERENCE_PIN, "c_rise", starts=2)
+    assert values[0][0] != pytest.approx(found[0][0])
+
+
+def test_optima_entries_take_a_difference_pin_on_its_differences(two_pins, monkeypatch):
+    monkeypatch.setattr(build, "LIBERTY_CURVES", ("c_rise",))
+    shift = 0.05                   # fF of every other optimum's difference above the committed one
+    model = two_pins.models[DIFFERENCE_PIN]
+    called = {}
+
+    class Shifted:
+        """An optimum whose difference lies shift above the committed model's everywhere."""
+
+        def __init__(self, committed):
+            self.committed = committed
+            self.regressor = SimpleNamespace(kernel_=SimpleNamespace(
+                theta=committed.regressor.kernel_.theta + 1.0))
+
+        def predict(self, units):
+            mean, std = self.committed.predict(units)
+            return mean + shift, std
+
+    def optima(rows, pin, figure, base=None):
+        called[pin] = base
+        committed = two_pins.models[pin].figures[figure]
+        likelihood = float(committed.regressor.log_marginal_likelihood_value_)
+        return [(likelihood - 1.0, Shifted(committed))]
+    monkeypatch.setattr(surrogate, "optima", optima)
+    entries = report.optima_entries(two_pins.rows, two_pins.models, ON_TT, TWO_PINS)
+    assert called == {DIFFERENCE_PIN: two_pins.base[DIFFERENCE_PIN], FALLBACK_PIN: None}
+
+    # the committed likelihood is the difference model's, and the error is taken against the
+    # tt prediction plus the difference, not against the difference alone
+    points = report.holdout_conditions(ON_TT, (DIFFERENCE_PIN,))[DIFFERENCE_PIN]
+    conditions = [condition for condition, _ in points]
+    totals = model.predict(conditions, "c_rise")[0]
+    shares = shift / np.maximum(0.05 * np.abs(totals), 0.1)
+    worst = int(np.argmax(shares))
+    pin, curve, first, second, percent, share, where = entries[0]
+    assert (pin, curve) == (DIFFERENCE_PIN, "c_rise")
+    assert first == pytest.approx(float(
+        model.difference.figures["c_rise"].regressor.log_marginal_likelihood_value_))
+    assert share == pytest.approx(float(shares[worst]))
+    assert percent == pytest.approx(100 * shift / abs(totals[worst]))
+    assert percent < 2.0 and where == points[worst][1]
+    assert entries[1][0] == FALLBACK_PIN
