@@ -57,7 +57,9 @@ class Context:
         self.hashes = table_hashes(self)
         self.cache = cache.Cache(os.path.join(self.build_dir, "cache", "results.sqlite"))
         self.tally = Tally()
-        self.run_root = os.path.join(self.build_dir, "runs")
+        # a folder of its own for each process and view, so that builds of two processes, or a
+        # process build and the views build, can run at once with one run folder a worker
+        self.run_root = os.path.join(self.build_dir, "runs", f"{self.corner.process}-{self.view}")
 
     def point(self, pin, tr_ns, state=None, tmax_ps=deck.TMAX_PS, vccd=None):
         corner = self.corner

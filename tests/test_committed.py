@@ -1,18 +1,30 @@
 import os
 
-from samplecap import build, surrogate, table
+import pytest
+
+from samplecap import build, corners, surrogate, table
 
 
-def test_committed_hyperparameters_write_the_committed_liberty(tmp_path):
-    """Every posterior recomputed from the committed table and hyperparameters writes the
-    committed Liberty of every released corner, to the writer's printed digits."""
-    header, rows = table.read_sweep_table(build.sweep_table_path("tt"))
-    models = surrogate.load_models(build.models_path("tt"), rows, "tt")
-    staged = build.write_corner_libraries(models, "tt", table.index_of(header), str(tmp_path),
-                                          "samplecap build --process tt",
+@pytest.mark.parametrize("process", corners.PROCESSES)
+def test_committed_hyperparameters_write_the_committed_liberty(tmp_path, process):
+    """Every posterior recomputed from the committed table and hyperparameters, on the committed
+    tt surrogates for ss and ff, writes the committed Liberty of every released corner, to the
+    writer's printed digits."""
+    header, rows = table.read_sweep_table(build.sweep_table_path(process))
+    models = surrogate.load_models(build.models_path(process), rows, process,
+                                   base=build.load_base(process))
+    staged = build.write_corner_libraries(models, process, table.index_of(header), str(tmp_path),
+                                          f"samplecap build --process {process}",
                                           leave_out=build.listed_corners())
     assert staged
     for name, path in staged.items():
         committed = os.path.join(build.ROOT, "liberty", name, "samplecap_gpiov2.lib")
         with open(path) as written, open(committed) as kept:
             assert written.read() == kept.read(), name
+
+
+@pytest.mark.parametrize("process", corners.PROCESSES[1:])
+def test_committed_tables_of_ss_and_ff_stand_on_the_committed_tt_build(process):
+    header = table.read_header(build.sweep_table_path(process))
+    for name, digest in build.base_hashes(process).items():
+        assert header[name] == digest, name
