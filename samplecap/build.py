@@ -630,7 +630,8 @@ TABLE_RULES = (("attempt_limit", sweep.ATTEMPT_LIMIT), ("deviation_limit", sweep
 DIFFERENCE_RULES = (("attempt_limit", sweep.ATTEMPT_LIMIT),
                     ("deviation_limit", sweep.DEVIATION_LIMIT), ("batch", sweep.BATCH),
                     ("start_seed", sweep.START_SEED), ("start_interior", sweep.DIFFERENCE_INTERIOR),
-                    ("corner_ends", "none"), ("holdout_seed", holdout.SEED),
+                    ("corner_ends", " ".join(f"{tr:g}" for tr in sweep.CORNER_ENDS)),
+                    ("holdout_seed", holdout.SEED),
                     ("base_process", corners.BASE_PROCESS),
                     ("loo_limit", surrogate.LOO_LIMIT))
 

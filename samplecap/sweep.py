@@ -98,15 +98,14 @@ def corner_ends(process):
 
 
 def start_conditions(process):
-    """The same start points for every pin of a process. For tt the box's corners, the Latin
-    hypercube, then the ends of the index at each written corner; for a process modelled as a
-    difference from tt, whose surrogate already covers those planes, the box's corners and a
-    smaller Latin hypercube."""
+    """The same start points for every pin of a process: the box's corners, a Latin hypercube
+    (smaller for a process modelled as a difference from tt), then the ends of the index at
+    each written corner of the process that the box's corners do not already hold."""
     if process not in corners.PROCESSES:
         raise SweepError(f"unknown process {process}")
-    if process == corners.BASE_PROCESS:
-        return box_corners() + latin_hypercube(START_INTERIOR) + corner_ends(process)
-    return box_corners() + latin_hypercube(DIFFERENCE_INTERIOR)
+    interior = START_INTERIOR if process == corners.BASE_PROCESS else DIFFERENCE_INTERIOR
+    found = box_corners() + latin_hypercube(interior)
+    return found + [condition for condition in corner_ends(process) if condition not in found]
 
 
 def candidate_grid():

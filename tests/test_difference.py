@@ -81,11 +81,14 @@ def rough(base):
 
 # START POINTS
 
-def test_a_process_on_tt_starts_from_the_box_corners_and_four_hypercube_points():
+def test_a_process_on_tt_starts_from_the_box_corners_four_hypercube_points_and_its_corner():
     start = sweep.start_conditions("ss")
-    assert start == sweep.box_corners() + sweep.latin_hypercube(4, seed=sweep.START_SEED)
-    assert sweep.start_conditions("ff") == start
-    assert len(set(start)) == 12
+    assert start[:12] == sweep.box_corners() + sweep.latin_hypercube(4, seed=sweep.START_SEED)
+    assert start[12:] == [Condition(0.01, 1.4, 100.0), Condition(1.5, 1.4, 100.0)]
+    # the ends of the index at ff_n40C_1v95 are corners of the box, so they are not run twice
+    assert sweep.start_conditions("ff") == start[:12]
+    assert set(sweep.corner_ends("ff")) <= set(sweep.box_corners())
+    assert len(set(start)) == 14
     assert len(sweep.start_conditions("tt")) == 24
 
 
@@ -196,7 +199,7 @@ class Flat:
 
 @pytest.mark.parametrize("to_limit, chosen", [(False, 0), (True, 3)])
 def test_a_fallback_model_samples_on_below_the_deviation_limit(to_limit, chosen):
-    rows = [row("OUT", condition, "start", tt_value) for condition in sweep.start_conditions("ss")]
+    rows = [row("OUT", condition, "start", tt_value) for condition in sweep.start_conditions("ff")]
     points, stop = sweep.next_points(rows, "OUT", lambda rows, pin: Flat(to_limit))
     assert len(points) == chosen
     assert (stop is None) == to_limit
@@ -206,7 +209,7 @@ def test_a_fallback_model_samples_on_below_the_deviation_limit(to_limit, chosen)
 
 def test_a_fallback_model_stops_at_the_attempt_limit():
     extra = [condition for condition in sweep.candidate_grid()][:sweep.ATTEMPT_LIMIT - 12]
-    rows = rows_of("ss", tt_value, extra)
+    rows = rows_of("ff", tt_value, extra)
     points, stop = sweep.next_points(rows, "OUT", lambda rows, pin: Flat(True))
     assert points == [] and stop.reason == "attempts"
 
