@@ -480,10 +480,10 @@ def run_specs(context, specs, role, stage, committed=None):
 
 
 def index_base(process):
-    """The index that a process's refinement starts from: the base index for tt, whose
-    refinement makes the release index, and the release index for a process modelled on tt,
-    whose corners are written on the same index."""
-    return holdout.BASE_INDEX if process == corners.BASE_PROCESS else holdout.RELEASE_INDEX
+    """The index that a process's refinement starts from: the base index for tt, and tt's
+    refined index for a process modelled on tt. The release index, on which every corner is
+    written, is the union of the three refinements."""
+    return holdout.BASE_INDEX if process == corners.BASE_PROCESS else holdout.TT_INDEX
 
 
 def refine_index(models, corner_list, base=holdout.BASE_INDEX):
@@ -726,11 +726,12 @@ def load_base(process, current=None):
 
 def release_problems(index, unchecked):
     """Every process writes its corners on the release index, whose intervals the Liberty
-    hold-out points cover."""
-    if tuple(index) == holdout.RELEASE_INDEX and not unchecked:
+    hold-out points cover, so its refinement must add no entry that the release index lacks and
+    leave no interval unchecked."""
+    if set(index) <= set(holdout.RELEASE_INDEX) and not unchecked:
         return []
     return [f"the refined index {index_text(index)} with unchecked intervals "
-            f"{unchecked_text(unchecked)} is not the release index "
+            f"{unchecked_text(unchecked)} is not within the release index "
             f"{index_text(holdout.RELEASE_INDEX)}"]
 
 
@@ -829,7 +830,8 @@ def process_build(context, generator, out=sys.stdout, fresh=False):
     differ = release_problems(index, unchecked)
     if differ:
         raise BuildFailed(f"{path} is written, but its corners cannot be: " + ", ".join(differ))
-    staged = write_corner_libraries(models, process, index, context.build_dir, generator)
+    staged = write_corner_libraries(models, process, holdout.RELEASE_INDEX, context.build_dir,
+                                    generator)
     stages.end()
     write_record(process, context.jobs, stages, generator)
 
@@ -888,7 +890,7 @@ def ci_process_build(context, generator, out=sys.stdout):
                           + ", ".join(differ))
 
     stages.start("Liberty")
-    staged = write_corner_libraries(models, process, table.index_of(header), context.build_dir,
+    staged = write_corner_libraries(models, process, holdout.RELEASE_INDEX, context.build_dir,
                                     generator)
     for corner_name, path in staged.items():
         print(f"liberty, staged: {path}", file=out, flush=True)

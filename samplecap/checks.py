@@ -58,13 +58,13 @@ def fitted_models(context, rows, process=None):
 
 def written_libraries(context, header, models, leave_out=None, process=None):
     """The Liberty of every corner of the process but those the pending list leaves out, written
-    afresh from the surrogates on the table's index by the current writer to the staging folder,
+    afresh from the surrogates on the release index by the current writer to the staging folder,
     then read back with every measured pin's figures."""
     leave_out = build.listed_corners() if leave_out is None else leave_out
     process = process or context.corner.process
     generator = f"samplecap build --process {process}"
     try:
-        paths = build.write_corner_libraries(models, process, table.index_of(header),
+        paths = build.write_corner_libraries(models, process, holdout.RELEASE_INDEX,
                                              context.build_dir, generator, leave_out)
         parsed = {name: read_library(path) for name, path in paths.items()}
     except ProjectError as error:
@@ -503,9 +503,9 @@ def check_values(context):
     header, rows = sweep_table(context.corner.process)
     models = fitted_models(context, rows)
     paths, parsed = written_libraries(context, header, models)
-    index = table.index_of(header)
+    index = holdout.RELEASE_INDEX
     if liberty.TYPICAL_TRANSITION not in index:
-        raise CheckFailed(f"the table's index lacks the typical transition {liberty.TYPICAL_TRANSITION} ns")
+        raise CheckFailed(f"the release index lacks the typical transition {liberty.TYPICAL_TRANSITION} ns")
     problems, compared = [], 0
     for corner_name, library in parsed.items():
         for pin in pins.DRIVEN:
@@ -589,7 +589,8 @@ def check_pad_deck(context):
     text = deck.render(point, context.netlist, context.models)
     folder = os.path.join(context.build_dir, "decks")
     os.makedirs(folder, exist_ok=True)
-    path = os.path.join(folder, "pad_driver_off.sp")
+    # one file a corner, so that checks at two corners beside each other keep their own decks
+    path = os.path.join(folder, f"pad_driver_off_{context.corner.name}.sp")
     with open(path, "w") as handle:
         handle.write(text)
     progress = Progress("pad-deck", 1, context.progress)

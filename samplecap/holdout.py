@@ -11,9 +11,13 @@ from .errors import ProjectError
 SEED = 11
 # transition index of every corner of the release before any refinement
 BASE_INDEX = (0.01, 0.03, 0.1, 0.3, 0.6, 1.0, 1.5)
-# index of this release as the tt sweep table's header records it, BASE_INDEX and the middle 0.1732
-# that refinement added
-RELEASE_INDEX = (0.01, 0.03, 0.1, 0.1732, 0.3, 0.6, 1.0, 1.5)
+# tt's refinement of BASE_INDEX as the tt sweep table's header records it (the middle 0.1732
+# added); the refinement of ss and ff starts from it, and the first draw of Liberty points lies
+# in its intervals
+TT_INDEX = (0.01, 0.03, 0.1, 0.1732, 0.3, 0.6, 1.0, 1.5)
+# index of this release, on which every corner is written: the union of the three processes'
+# refinements as their sweep tables' headers record them (ff_n40C_1v95 added the middle 0.4243)
+RELEASE_INDEX = (0.01, 0.03, 0.1, 0.1732, 0.3, 0.4243, 0.6, 1.0, 1.5)
 MARGIN_SHARE = 0.1  # of the interval's log width, off its ends and the middle refinement adds
 SURROGATE_PER_PIN = 2
 PROCESSES = corners.PROCESSES
@@ -41,6 +45,10 @@ def draw_surrogate(generator, processes=PROCESSES):
     return rows
 
 
+def index_text(index):
+    return " ".join(f"{tr:g}" for tr in index)
+
+
 def interval_name(low, high):
     return f"{low:g}-{high:g}"
 
@@ -48,6 +56,11 @@ def interval_name(low, high):
 def intervals(index=RELEASE_INDEX):
     """The ends of every interval of the index by name, in order."""
     return {interval_name(low, high): (low, high) for low, high in zip(index, index[1:])}
+
+
+# the intervals that a Liberty point may name: those of tt's index, on which the first draw
+# lies, and those of the release index, on which the split points lie
+NAMED_INTERVALS = {**intervals(TT_INDEX), **intervals(RELEASE_INDEX)}
 
 
 def clear_of_margins(tr_ns, low, high):
@@ -58,7 +71,7 @@ def clear_of_margins(tr_ns, low, high):
     return all(abs(math.log(tr_ns / mark)) > margin for mark in (low, high, middle))
 
 
-def draw_liberty(generator, corner_names, index=RELEASE_INDEX):
+def draw_liberty(generator, corner_names, index=TT_INDEX):
     """One off-index transition per pin, corner and interval of the index, clear of the margins."""
     rows = []
     for corner in corner_names:
@@ -73,26 +86,48 @@ def draw_liberty(generator, corner_names, index=RELEASE_INDEX):
     return rows
 
 
+def draw_split(generator, liberty, index=RELEASE_INDEX):
+    """One more point per pin and corner in every interval of the index that holds none of the
+    given rows' transitions: where the release index splits an interval of the index that the
+    points were drawn on, the part that lacks a point gains one, clear of its margins."""
+    rows = []
+    for corner in dict.fromkeys(row["corner"] for row in liberty):
+        for pin in pins.DRIVEN:
+            drawn = [row["tr_ns"] for row in liberty if row["corner"] == corner and row["pin"] == pin]
+            for interval, (low, high) in intervals(index).items():
+                if any(low < tr_ns < high for tr_ns in drawn):
+                    continue
+                while True:
+                    value = round(float(np.exp(generator.uniform(math.log(low), math.log(high)))), 4)
+                    if clear_of_margins(value, low, high):
+                        break
+                rows.append({"corner": corner, "pin": pin, "tr_ns": value, "interval": interval})
+    return rows
+
+
 def draw(seed=SEED, processes=PROCESSES):
     """Both kinds of hold-out point from one generator, process by process in the given order:
-    its surrogate points, then the Liberty points of its corners. A process added at the end
-    leaves the points of the others as they were drawn."""
+    its surrogate points, then the Liberty points of its corners on tt's index. A process added
+    at the end leaves the points of the others as they were drawn. The points that the release
+    index's split intervals need follow all the others, so they leave those as drawn too."""
     generator = np.random.default_rng(seed)
     surrogate, liberty = [], []
     for process in processes:
         surrogate += draw_surrogate(generator, (process,))
         liberty += draw_liberty(generator, [corner.name for corner in corners.process_corners(process)])
-    return surrogate, liberty
+    return surrogate, liberty + draw_split(generator, liberty)
 
 
 def render(drawn, seed=SEED):
     surrogate, liberty = drawn
     lines = [f"# Hold-out points, written by samplecap holdout (numpy default_rng, seed {seed}).",
              "# Surrogate points lie anywhere in the sweep box, off the candidate grid. Liberty",
-             "# points lie at each written corner, one per pin in every interval of the release",
-             f"# transition index, each more than {MARGIN_SHARE:g} of its interval's log width away from",
-             "# the interval's ends and log middle. No fit, index refinement or sampling step reads",
-             "# them.", ""]
+             "# points lie at each written corner, one per pin in every interval of tt's index",
+             f"# ({index_text(TT_INDEX)} ns), and then one per pin and corner in each",
+             f"# interval of the release index ({index_text(RELEASE_INDEX)} ns) that",
+             f"# holds none, each more than {MARGIN_SHARE:g} of its interval's log width away from the",
+             "# interval's ends and log middle. No fit, index refinement or sampling step reads them.",
+             ""]
     for row in surrogate:
         lines += ["[[surrogate]]", f'process = "{row["process"]}"', f'pin = "{row["pin"]}"',
                   f'tr_ns = {row["tr_ns"]}', f'vccd = {row["vccd"]}', f'temp = {row["temp"]}', ""]
@@ -129,7 +164,7 @@ def load_holdout(path=HOLDOUT_FILE, kind="liberty"):
         if kind == "liberty":
             if row["corner"] not in corners.CORNERS:
                 raise HoldoutError(f"{path}: unknown corner in {row}")
-            ends = intervals().get(row["interval"]) if isinstance(row["interval"], str) else None
+            ends = NAMED_INTERVALS.get(row["interval"]) if isinstance(row["interval"], str) else None
             if ends is None:
                 raise HoldoutError(f"{path}: bad interval in {row}")
             if not ends[0] < row["tr_ns"] < ends[1]:

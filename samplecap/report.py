@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import bound, build, checks, corners, netlist, pins, sweep, table
+from . import bound, build, checks, corners, holdout, netlist, pins, sweep, table
 from .errors import ProjectError
 from .liberty_reader import LibertyError, read_library
 
@@ -754,26 +754,24 @@ def surrogate_text(process, header, rows, models, libraries, command, base_rows=
 
     # index of the release
     lines += ["Transition index", "----------------", ""]
-    if on_base:
-        lines += paragraph(
-            f"The Liberty of every corner uses the transitions {spoken(index, 'ns')}, the release "
-            "index, in whose intervals the Liberty hold-out points lie. The refinement of process "
-            f"{process} starts from the release index rather than from the base index, and adds "
-            "the middle of an interval wherever linear interpolation between its ends misses a "
-            f"surrogate by more than {build.REFINE_SHARE:g} of the bound at a corner. It added no "
-            f"middle, and the build writes the corners of process {process} only where it adds "
-            "none.")
+    if intervals:
+        ending = (f"After the last round it still misses in "
+                  f"{', '.join(f'{left:g} to {right:g} ns' for left, right in intervals)}.")
     else:
-        if intervals:
-            ending = (f"After the last round it still misses in "
-                      f"{', '.join(f'{left:g} to {right:g} ns' for left, right in intervals)}.")
-        else:
-            ending = "After the last round no interval misses."
-        lines += paragraph(
-            f"The Liberty of every corner uses the transitions {spoken(index, 'ns')}. The index is "
-            "the base index with the middle of an interval added wherever linear interpolation "
-            f"between its ends misses a surrogate by more than {build.REFINE_SHARE:g} of the bound "
-            f"at a corner, in at most {build.INDEX_REFINE_ROUNDS} rounds. {ending}")
+        ending = "After the last round no interval misses."
+    start = (f"{base}'s index, {spoken(build.index_base(process), 'ns')}" if on_base
+             else f"the base index, {spoken(build.index_base(process), 'ns')}")
+    added = sorted(set(index) - set(build.index_base(process)))
+    gave = (f"adds {spoken(added, 'ns')}" if added else "adds nothing")
+    lines += paragraph(
+        f"The Liberty of every corner uses the transitions "
+        f"{spoken(list(holdout.RELEASE_INDEX), 'ns')}, the release index, in whose intervals the "
+        "Liberty hold-out points lie. It is the union of the refinements of the three processes. "
+        "Each adds the middle of an interval wherever linear interpolation between its ends "
+        f"misses a surrogate by more than {build.REFINE_SHARE:g} of the bound at one of the "
+        f"process's corners, in at most {build.INDEX_REFINE_ROUNDS} rounds. The refinement of "
+        f"process {process} starts from {start}, and {gave}. {ending} The build writes the "
+        f"corners of a process only where its refinement lies within the release index.")
     return "\n".join(lines)
 
 
@@ -788,13 +786,13 @@ def fitted_models(process, rows, build_dir):
 
 def read_libraries(process, header, models, build_dir):
     """The Liberty of every corner of the table, read back; each must hold the fitted models on
-    the table's index, printed to the writer's digits."""
+    the release index, printed to the writer's digits."""
     names = header_entry(header, "corners").split()
     expected = [corner.name for corner in corners.process_corners(process)]
     if sorted(names) != sorted(expected):
         raise ReportError(f"the sweep table names the corners {', '.join(names)}, process "
                           f"{process} has {', '.join(expected)}")
-    index = table_index(header)
+    index = holdout.RELEASE_INDEX
     libraries = {}
     left_out = build.listed_corners()
     for name in names:
@@ -817,7 +815,7 @@ def read_libraries(process, header, models, build_dir):
             except ValueError as error:
                 problems.append(f"{pin}: {error}")
         if problems:
-            raise ReportError(f"{path} does not hold the fitted models on the table's index "
+            raise ReportError(f"{path} does not hold the fitted models on the release index "
                               f"({len(problems)} differences, the first {problems[0]}). {FIT_FIRST}")
         libraries[name] = parsed
     return libraries

@@ -1080,7 +1080,9 @@ def test_value_check_compares_every_corner_with_the_surrogates(tmp_path, monkeyp
 
 def test_value_check_fails_without_the_typical_transition(tmp_path, monkeypatch):
     use_models(monkeypatch)
-    write_sweep(header=sweep_header(index=" ".join(f"{tr:g}" for tr in INDEX if tr != 0.1)))
+    write_sweep()
+    # the Liberty is written on the release index, so a release index without 0.1 ns
+    monkeypatch.setattr(holdout, "RELEASE_INDEX", tuple(tr for tr in INDEX if tr != 0.1))
     with pytest.raises(checks.CheckFailed, match="typical transition 0.1 ns"):
         checks.check_values(FakeContext(tmp_path))
 
@@ -1709,6 +1711,10 @@ def test_pad_deck_prints_progress_before_and_after_its_run(tmp_path, monkeypatch
     assert len(progress) == 2 and progress[0].startswith("samplecap: pad-deck: run 1/1: PAD")
     assert re.fullmatch(r"samplecap: pad-deck: 1/1 runs, 0 failed, \d+ s", progress[1])
     assert "driver off: PAD draws 2e-12 A" in captured.out
+    # the deck is kept under the corner's name, so two corners checked beside each other keep
+    # their own files
+    path = tmp_path / "build" / "decks" / f"pad_driver_off_{CORNER.name}.sp"
+    assert path.read_text() == "* PAD deck\n.end\n" and str(path) in captured.out
 
 
 # NETLIST VIEWS

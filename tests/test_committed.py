@@ -2,7 +2,7 @@ import os
 
 import pytest
 
-from samplecap import build, corners, surrogate, table
+from samplecap import build, corners, holdout, surrogate, table
 
 
 @pytest.mark.parametrize("process", corners.PROCESSES)
@@ -13,7 +13,7 @@ def test_committed_hyperparameters_write_the_committed_liberty(tmp_path, process
     header, rows = table.read_sweep_table(build.sweep_table_path(process))
     models = surrogate.load_models(build.models_path(process), rows, process,
                                    base=build.load_base(process))
-    staged = build.write_corner_libraries(models, process, table.index_of(header), str(tmp_path),
+    staged = build.write_corner_libraries(models, process, holdout.RELEASE_INDEX, str(tmp_path),
                                           f"samplecap build --process {process}",
                                           leave_out=build.listed_corners())
     assert staged

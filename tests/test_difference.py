@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 from sklearn.gaussian_process import GaussianProcessRegressor
 
-from samplecap import bound, build, corners, surrogate, sweep
+from samplecap import bound, build, corners, holdout, surrogate, sweep
 from samplecap.surrogate import SurrogateError
 from samplecap.sweep import Condition
 
@@ -307,13 +307,25 @@ def test_base_hashes_follow_the_tt_table_and_models(tmp_path):
     assert second["base_models_sha256"] == first["base_models_sha256"]
 
 
-def test_only_the_release_index_is_written():
+def test_a_refinement_within_the_release_index_is_written():
     assert build.release_problems(list(build.holdout.RELEASE_INDEX), []) == []
-    assert build.release_problems(list(build.holdout.BASE_INDEX), []) != []
-    assert build.release_problems(list(build.holdout.RELEASE_INDEX), [(1.0, 1.5)]) != []
+    # a process's own refinement, such as tt's or the base index, may lack an entry of the
+    # release index, because its corners are written on the release index
+    assert build.release_problems(list(build.holdout.TT_INDEX), []) == []
+    assert build.release_problems(list(build.holdout.BASE_INDEX), []) == []
 
 
-def test_refinement_of_a_process_on_tt_starts_from_the_release_index():
+@pytest.mark.parametrize("index, unchecked", [
+    (sorted(holdout.RELEASE_INDEX + (0.2121,)), []),     # a middle the release index lacks
+    (sorted(holdout.TT_INDEX + (0.7746,)), []),
+    (list(holdout.RELEASE_INDEX), [(1.0, 1.5)]),          # an interval still missing
+    (list(holdout.TT_INDEX), [(0.3, 0.6)])])
+def test_a_refinement_past_the_release_index_is_not_written(index, unchecked):
+    problems = build.release_problems(index, unchecked)
+    assert len(problems) == 1 and "is not within the release index" in problems[0]
+
+
+def test_refinement_of_a_process_on_tt_starts_from_tt_index():
     assert build.index_base("tt") == build.holdout.BASE_INDEX
     for process in corners.PROCESSES[1:]:
-        assert build.index_base(process) == build.holdout.RELEASE_INDEX
+        assert build.index_base(process) == build.holdout.TT_INDEX

@@ -1,5 +1,6 @@
 import math
 
+import numpy as np
 import pytest
 
 from samplecap import build, corners, holdout, pins, sweep, table
@@ -55,7 +56,10 @@ def test_later_processes_leave_the_tt_points_as_drawn(drawn):
     surrogate, liberty = holdout.draw(processes=("tt",))
     assert [row for row in drawn[0] if row["process"] == "tt"] == surrogate
     tt_corners = {corner.name for corner in corners.process_corners("tt")}
-    assert [row for row in drawn[1] if row["corner"] in tt_corners] == liberty
+    # the first draw on tt's index; the split points follow every process's first draw, so
+    # they are drawn from another state of the generator
+    first = len(tt_corners) * len(pins.DRIVEN) * len(holdout.intervals(holdout.TT_INDEX))
+    assert [row for row in drawn[1] if row["corner"] in tt_corners][:first] == liberty[:first]
     assert {row["process"] for row in drawn[0]} == {"tt", "ss", "ff"}
 
 
@@ -74,31 +78,73 @@ def test_surrogate_points_lie_in_the_box_off_the_grid(drawn):
 
 def test_liberty_points_cover_every_interval_of_the_release_index(drawn):
     _, liberty = drawn
-    index = holdout.RELEASE_INDEX
-    intervals = holdout.intervals()
-    assert list(intervals) == [f"{low:g}-{high:g}" for low, high in zip(index, index[1:])]
+    first = holdout.intervals(holdout.TT_INDEX)
+    release = holdout.intervals(holdout.RELEASE_INDEX)
+    assert list(release) == [f"{low:g}-{high:g}" for low, high in
+                             zip(holdout.RELEASE_INDEX, holdout.RELEASE_INDEX[1:])]
+    # the first draw, one point per pin and corner in every interval of tt's index, in order
+    count = len(first) * len(CORNER_NAMES) * len(pins.DRIVEN)
+    assert count == 560
     for corner in CORNER_NAMES:
         for pin in pins.DRIVEN:
-            rows = [row for row in liberty if row["corner"] == corner and row["pin"] == pin]
-            assert [row["interval"] for row in rows] == list(intervals), (corner, pin)
-    assert len(liberty) == len(intervals) * len(CORNER_NAMES) * len(pins.DRIVEN) == 560
+            rows = [row for row in liberty[:count] if row["corner"] == corner and row["pin"] == pin]
+            assert [row["interval"] for row in rows] == list(first), (corner, pin)
+    # then one point per pin and corner in the half of 0.3 to 0.6 ns that holds none
+    assert {row["interval"] for row in liberty[count:]} <= {"0.3-0.4243", "0.4243-0.6"}
+    assert len(liberty) == count + len(CORNER_NAMES) * len(pins.DRIVEN)
+    for corner in CORNER_NAMES:
+        for pin in pins.DRIVEN:
+            transitions = [row["tr_ns"] for row in liberty
+                           if row["corner"] == corner and row["pin"] == pin]
+            assert [sum(low < tr < high for tr in transitions) for low, high in release.values()] \
+                == [1] * len(release), (corner, pin)
     for row in liberty:
-        low, high = intervals[row["interval"]]
+        low, high = {**first, **release}[row["interval"]]
         assert low < row["tr_ns"] < high, row
         assert holdout.clear_of_margins(row["tr_ns"], low, high), row
 
 
-def test_committed_file_covers_every_interval():
+def test_committed_file_covers_every_interval_of_the_release_index():
     liberty = holdout.load_holdout(kind="liberty")
-    covered = {(row["corner"], row["pin"], row["interval"]) for row in liberty}
+    covered = {(row["corner"], row["pin"], interval)
+               for row in liberty for interval, (low, high) in holdout.intervals().items()
+               if low < row["tr_ns"] < high}
     assert covered == {(corner, pin, interval) for corner in CORNER_NAMES for pin in pins.DRIVEN
                        for interval in holdout.intervals()}
 
 
-def test_release_index_is_the_committed_table_index():
-    header, _ = table.read_sweep_table(build.sweep_table_path("tt"))
-    assert tuple(table.index_of(header)) == holdout.RELEASE_INDEX
-    assert set(holdout.BASE_INDEX) < set(holdout.RELEASE_INDEX)
+def split_row(tr_ns):
+    return {"corner": "ff_n40C_1v95", "pin": "OUT", "tr_ns": tr_ns, "interval": "0.3-0.6"}
+
+
+@pytest.mark.parametrize("tr_ns, part", [(0.35, "0.4243-0.6"), (0.5, "0.3-0.4243")],
+                         ids=["lower half held", "upper half held"])
+def test_split_draws_a_point_in_the_part_that_holds_none(tr_ns, part):
+    generator = np.random.default_rng(3)
+    rows = holdout.draw_split(generator, [split_row(tr_ns)],
+                              index=(0.1, 0.3, 0.4243, 0.6))
+    # 0.1 to 0.3 ns holds no point either, so it gains one before the split interval
+    assert [row["interval"] for row in rows if row["pin"] == "OUT"] == ["0.1-0.3", part]
+    for row in rows:
+        low, high = holdout.intervals((0.1, 0.3, 0.4243, 0.6))[row["interval"]]
+        assert low < row["tr_ns"] < high and holdout.clear_of_margins(row["tr_ns"], low, high)
+    assert {row["corner"] for row in rows} == {"ff_n40C_1v95"}
+    # every other pin holds no point, so it gains one in each of the three intervals
+    assert len(rows) == 2 + 3 * (len(pins.DRIVEN) - 1)
+
+
+def test_split_of_an_index_whose_intervals_all_hold_a_point_draws_nothing():
+    rows = [dict(split_row(tr_ns), pin=pin) for pin in pins.DRIVEN for tr_ns in (0.35, 0.5)]
+    assert holdout.draw_split(np.random.default_rng(3), rows, index=(0.3, 0.4243, 0.6)) == []
+
+
+def test_tt_index_is_the_committed_tt_table_index_and_the_release_index_the_union():
+    indexes = {process: tuple(table.index_of(table.read_sweep_table(
+        build.sweep_table_path(process))[0])) for process in corners.PROCESSES}
+    assert indexes["tt"] == holdout.TT_INDEX
+    union = set().union(*indexes.values())
+    assert tuple(sorted(union)) == holdout.RELEASE_INDEX
+    assert set(holdout.BASE_INDEX) < set(holdout.TT_INDEX) < set(holdout.RELEASE_INDEX)
 
 
 def test_rendered_points_load_back(drawn, tmp_path):
@@ -229,20 +275,23 @@ def test_liberty_transition_outside_its_interval_fails(tmp_path, line):
 
 # MARGINS
 
-@pytest.mark.parametrize("interval", list(holdout.intervals()))
+NAMED = {**holdout.intervals(holdout.TT_INDEX), **holdout.intervals(holdout.RELEASE_INDEX)}
+
+
+@pytest.mark.parametrize("interval", list(NAMED))
 def test_point_just_clear_of_a_margin_loads(tmp_path, interval):
-    low, high = holdout.intervals()[interval]
+    low, high = NAMED[interval]
     for edge, side in margin_edges(low, high):
         tr_ns = edge * (1 + side * 1e-6)
         path = write(tmp_path, liberty_row=liberty_row(tr_ns, interval))
         assert holdout.load_holdout(path, kind="liberty")[0]["tr_ns"] == tr_ns
 
 
-@pytest.mark.parametrize("interval", list(holdout.intervals()))
+@pytest.mark.parametrize("interval", list(NAMED))
 @pytest.mark.parametrize("edge_number", range(4), ids=["low end", "below middle", "above middle",
                                                      "high end"])
 def test_point_just_inside_a_margin_fails(tmp_path, interval, edge_number):
-    low, high = holdout.intervals()[interval]
+    low, high = NAMED[interval]
     edge, side = margin_edges(low, high)[edge_number]
     path = write(tmp_path, liberty_row=liberty_row(edge * (1 - side * 1e-6), interval))
     with pytest.raises(HoldoutError, match=f"lies in a margin of the {interval} interval"):
