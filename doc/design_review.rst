@@ -772,7 +772,9 @@ built.
      - Not fixed. A fallback from one order to the other within a run would recover such a
        point, and is measurement code that keys every run. The failed start point is listed
        in the table and on the surrogate page and counts as one of PAD's attempts. All 16
-       hold-out points of PAD passed under measure-7.
+       hold-out points of PAD passed under measure-7. Later passed: under measure-8 the
+       point passes through ngspice's transient operating point (section "Slow and fast
+       corners").
      - ``doc/surrogate_tt.rst`` (failed runs)
    * - (repairs build) Under the operating-point order of measure-7, 99 of the schematic view's
        120 runs at tt_025C_1v80 failed, all with "source stepping failed" at 2.9491 percent of
@@ -785,7 +787,8 @@ built.
        measurement code that keys every run. The schematic view serves the comparison with
        the kit's schematic on the results page only, so no Liberty, gate or check reads it.
        The results page names the pins that lack the view, and the pending list holds
-       ``samplecap:schematic-view``.
+       ``samplecap:schematic-view``. Later passed: under measure-8 all 120 runs pass
+       (section "Slow and fast corners").
      - ``doc/results_tt_025C_1v80.rst`` (pins lacking a view, failed runs),
        ``signoff/pending``
    * - (repairs CI) Two runs of ``.ci/run`` of 400d87b on clean clones with an empty HOME, both
@@ -827,3 +830,129 @@ built.
        check pad-deck --corner tt_025C_1v40`` stands in: PAD draws 2.86e-10 A at VDDIO/2 with
        the driver off at VCCD 1.4 V.
      - ``.ci/run`` (stage "check pad-deck tt_025C_1v40"), ``signoff/pending``
+
+Slow and fast corners
+---------------------
+
+The rows below cover the third review's findings 1, 2 and 5, which the slow and fast corners
+answer, and the faults that the builds of ss and ff found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 8 35 32
+
+   * - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1. A failed hold-out run leaves its interval unjudged. All 17 tt runs of OUT below 0 C
+       above 0.1 ns had failed the whole-edge check, so at ff_n40C_1v95 OUT's hold-out runs
+       could fail and the gate pass on one short-ramp point.
+     - high
+     - A failed hold-out run fails the gate at its corner (rows above). OUT's cold failures
+       were fixed under measure-7. Before the ss and ff builds, OUT and PAD ran at 0.01, 0.3
+       and 1.5 ns at 100 C and 1.40 V on the ss models and at -40 C and 1.95 V on the ff
+       models. OUT passed all six runs, with whole-edge charges within 0.009 percent (ss) and
+       0.003 percent (ff), and PAD passed at ff (0.021 to 0.040 percent). PAD failed all three
+       at ss in its first operating point (next row). The ff build then passed all 180 hold-out
+       runs of the first draw, OUT's among them; one ff start run failed (a row below).
+     - the probe's 12 runs, ``samplecap check unseen``, ``doc/surrogate_ff.rst`` and
+       ``doc/surrogate_ss.rst`` (hold-out runs and failed runs)
+   * - (our runs) Every PAD run at 100 C and 1.40 V on the ss models failed in its first
+       operating point (PAD at mid-rail): gmin stepping failed at its first step and source
+       stepping at 9.36 percent of the supplies, so PAD could not be written at
+       ss_100C_1v40. ngspice then found the point by its transient operating point, but the
+       run treated the failed source stepping as an error.
+     - high
+     - A failed source stepping is no failed run where ngspice's transient operating point
+       follows it with success (measurement version measure-8). The point it gives agrees to
+       six digits with the one that source stepping reaches in ngspice run as a program with
+       its default threads (PAD draws -4.75145e-10 A), and every such run still passes the
+       driver-off, settle and whole-edge checks. The same change passed the tt PAD start
+       point that had failed at 0.34 ns, 1.701 V and -39.3 C and the schematic view's OUT at
+       0.1 ns. The tt table was measured again under measure-8: 911 runs, none failed, the
+       same 111 sampled points, and the same worst hold-out errors to two decimals (0.72,
+       0.52 and 0.64 of the bound). Its figures moved by at most 6.3e-4 of a value (PAD's
+       C_static_low at a tt_025C_1v40 hold-out point), because the measure-7 table was
+       assembled from builds whose workers reached each point by other chains of alteration.
+       The views build at tt_025C_1v80 ran again under measure-8, and all 120 runs of the
+       schematic view passed (99 had failed under measure-7), so the pending row
+       ``samplecap:schematic-view`` was removed.
+     - ``tests/test_limits.py`` (a failed source stepping with a successful, a failed and a
+       missing transient operating point, and a success that follows another error), the
+       method page (section Engine), ``char/tt.csv``
+   * - 2. signoff's logic vectors may be too short at the slow corner. It reads IN at 10.8 ns
+       of a 12 ns vector, and INP_DIS to IN took 7.9 ns at tt_025C_1v40.
+     - high
+     - ``samplecap delays`` measures OUT to PAD and INP_DIS to IN in the operating state at
+       every corner (5 pF on PAD, 10 fF on IN, 0.1 ns edges), the 50 percent delay and the
+       time until the output stays within 10 percent of its rail. The slowest is IN's rise
+       after INP_DIS falls at ss_100C_1v40, settled 9.46 ns after INP_DIS's 50 percent point
+       (7.87 ns at tt_025C_1v40, against the 7.9 ns of signoff's own run there). Vectors of
+       12 ns are read 1.34 ns after that, so step_ns stays 12 at every corner, with the run
+       named in its comment. In a run of ``signoff run signoff/gpiov2.toml`` on the Liberty of
+       all four corners, its logic check passed every item at ss_100C_1v40 and ff_n40C_1v95
+       but PAD's float test, which fails at every corner for the reason of its 'tool:' rows.
+     - ``doc/pad_delays.rst``, ``tests/test_delays.py`` (crossings off the sample grid, a
+       settle just inside and past its band, the slowest of unequal edges in both orders, a
+       missing, garbled or never-crossing output), signoff's logic check at ss_100C_1v40 in
+       CI, ``doc/ci_times.rst``
+   * - 5. The ss and ff fallback was chosen by the points that judge it.
+     - high
+     - The fallback is decided on the difference model's leave-one-out error, the mean at
+       each training run from all the others with the fitted hyperparameters held, worst
+       over its figures and runs, against half the bound. A plain model samples on to the
+       attempt limit. The hold-out points are read only by the gates. The CI build checks
+       that each pin's stored model is the one that its leave-one-out error gives. The ss
+       build fell back to plain models for INP_DIS, DM[2], DM[1], DM[0], VTRIP_SEL and
+       IB_MODE_SEL, the ff build for INP_DIS, DM[2], DM[1], DM[0], VTRIP_SEL and HLD_OVR; the
+       other 14 pins of each are difference models.
+     - ``tests/test_difference.py`` (the closed form against a refit without the point, a
+       limit just inside and just past the error, a stored kind that the error does not
+       give, a plain model sampling past a small deviation to the attempt limit),
+       ``doc/surrogate_ss.rst`` and ``doc/surrogate_ff.rst`` (each pin's model and error)
+   * - (our runs) ff's refinement split 0.3 to 0.6 ns: at ff_n40C_1v95 linear interpolation
+       of HLD_H_N's C2 fall between 0.3 and 0.6 ns missed its surrogate by 0.51 of the bound,
+       past the refinement's half. The build, which wrote every corner on tt's index and
+       failed a process whose refinement added to it, wrote no ff Liberty. In a comparison
+       outside the build, the ff Liberty on tt's index met all 140 ff hold-out points (worst
+       0.61 of the bound, IB_MODE_SEL's C2 rise at 0.5271 ns), so the miss lay between the
+       hold-out points.
+     - high
+     - The release index is the union of the three processes' refinements, 0.01, 0.03, 0.1,
+       0.1732, 0.3, 0.4243, 0.6, 1.0 and 1.5 ns, and every corner is written on it; a
+       process whose refinement adds an entry outside it writes no corner. The tables keep
+       their own refinements, so tt's and ss's were not changed by it. The interval 0.3 to
+       0.6 ns held one Liberty point per pin and corner, so the hold-out generator drew one
+       more in each half that held none, after all its other points (80 points, 80 runs).
+       Those points were drawn after the fits, which read no hold-out row, but after the ff
+       hold-out results had been seen.
+     - ``tests/test_holdout_draw.py`` (the draw in each split half, the committed file against
+       every interval of the release index, the release index against the union of the
+       committed tables' indexes), ``tests/test_difference.py`` (a refinement within and past
+       the release index), the surrogate pages (section Transition index)
+   * - (our runs) The first ss build missed at INP_DIS at ss_100C_1v40 (C2 rise at 0.7328 ns:
+       5.04 percent, 1.01 of the bound), where the box's corners hold no run at the corner's
+       VCCD and temperature.
+     - high
+     - The ss and ff start points gained the ends of the index at their written corner where
+       no box corner holds them (two for ss, none for ff). The rebuilt ss Liberty meets the
+       point at 4.80 percent, 0.96 of the bound. The hold-out points of ss_100C_1v40 had
+       shown the miss before the change, so they judge it as well as having found it, and
+       0.96 of the bound is a narrow pass.
+     - ``doc/surrogate_ss.rst``, the start points in ``char/ss.csv``'s header
+   * - (our runs) One ff start run failed: OUT at 1.5 ns, 1.35 V and 100 C, whose first rise
+       was still 24.4 nA from the rail's DC current at the end of its 40 ns settle interval
+       (limit 22.8 nA).
+     - low
+     - Not fixed. The run counts as one of OUT's attempts, enters no fit, and is listed on the
+       surrogate page. OUT's hold-out runs at ff passed.
+     - ``doc/surrogate_ff.rst`` (failed runs)
+   * - (our runs) A worker's memory grows with each circuit that it loads, about 0.5 GB for
+       each temperature of its chunk, because a loaded circuit is kept. Two workers of the
+       ff hold-out stage, whose chunks spanned many temperatures, reached 12 GB each, and a
+       views build beside it was stopped by the machine's memory.
+     - medium
+     - Not fixed, because the runner is measurement code that keys every cached run. The
+       builds were run with fewer workers side by side.
+     - none yet

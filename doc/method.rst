@@ -226,9 +226,12 @@ fixed random state. The fitted figures are C_rise, C_fall, the four receiver hal
 static values and both whole-edge values. The Miller parts and the charge after the ramp
 follow from them.
 
-Sampling starts from the 8 corners of the box, a Latin hypercube of 12 points (seed 7) and
-both ends of the index (0.01 and 1.5 ns) at the VCCD and temperature of each written
-corner of the process, the same 24 points for every pin. Each round then gives every pin
+Sampling of tt starts from the 8 corners of the box, a Latin hypercube of 12 points (seed 7)
+and both ends of the index (0.01 and 1.5 ns) at the VCCD and temperature of each written
+corner of the process, the same 24 points for every pin. Sampling of ss and ff, whose
+surrogates model the difference from tt, starts from the box's corners, a Latin hypercube
+of 4 points (seed 7) and those ends of the index at the written corner that no box corner
+holds (14 points for ss, 12 for ff). Each round then gives every pin
 up to 3 points of a fixed grid of 350 candidates, chosen one after the other by the
 largest predictive deviation relative to the bound (5 percent or 0.1 fF), each with the
 points chosen before it added to the fit. A pin stops when the largest relative deviation
@@ -236,16 +239,27 @@ on the grid is below 0.2, or after 40 attempts. A failed run is an attempt, and 
 candidate leaves the grid. The full build can be stopped and started again, because every
 finished run is in the cache and the choices read only the table.
 
+For ss and ff each figure is the tt surrogate's prediction, from the committed tt table and
+hyperparameters, plus a Gaussian process with the same kernel over the same box fitted to
+the differences of the process's runs from that prediction; its deviation drives the
+sampling. Where the difference model's leave-one-out error (the mean at each training run
+from all the others, with the fitted hyperparameters held, worst over the figures and runs)
+passes half the bound, the pin is fitted as a plain Gaussian process of its runs instead and
+samples on to the attempt limit. No hold-out run enters this choice.
+
 Liberty attributes
 ------------------
 
 The Liberty of every corner of a process is written from that process's surrogates at
 the corner's VCCD and temperature, on one transition index for every corner of the
-release. The index starts at 0.01, 0.03, 0.1, 0.3, 0.6, 1.0 and 1.5 ns, and gains the
-log middle of an interval wherever linear interpolation between its ends misses a
-surrogate by more than half the bound at 7 transitions inside it, at any corner, pin and
-curve, for up to 4 rounds. Values are divided by 1000 to pF and printed to 6 significant
-digits.
+release. Each process refines an index: it gains the log middle of an interval wherever
+linear interpolation between its ends misses one of the process's surrogates by more than
+half the bound at 7 transitions inside it, at any of its corners, pins and curves, for up
+to 4 rounds. tt refines 0.01, 0.03, 0.1, 0.3, 0.6, 1.0 and 1.5 ns, ss and ff refine tt's
+index, and the release index is the union of the three (0.01, 0.03, 0.1, 0.1732, 0.3,
+0.4243, 0.6, 1.0 and 1.5 ns). A process whose refinement adds an entry that the release
+index lacks writes no corner. Values are divided by 1000 to pF and printed to 6
+significant digits.
 
 .. list-table::
    :header-rows: 1
@@ -322,6 +336,21 @@ With steps of a tenth of a decade all three runs passed every check. Their harde
 points took 53, 109 and 101 steps, so the limit of 200 steps stays. The two PAD runs gave
 the same C_rise, C_fall and static values to 10 digits under source stepping alone and under
 this order, and ANALOG_EN the same as under dynamic gmin stepping.
+
+Where source stepping fails too, ngspice goes on to its last method, the transient operating
+point (a transient of 10 us in steps of 100 ns with the sources at their DC values), and a
+run is failed only where that fails as well (measurement version measure-8). Under measure-7
+a failed source stepping failed the run at once. Every PAD run at 100 C and 1.40 V on the ss
+models then failed in its first operating point (PAD at mid-rail), where source stepping
+stopped at 9.36 percent of the supplies, and so did the tt PAD start point at 0.34 ns,
+1.701 V and -39.3 C and 99 of the schematic view's 120 runs at tt_025C_1v80. With
+measure-8 the PAD runs at 0.3 and 1.5 ns at 100 C and 1.40 V on the ss models, that tt start
+point and the schematic view's OUT at 0.1 ns passed every check. The transient operating
+point is trusted because it agrees with a solution that stepping did reach. Run in ngspice
+as a program with its default threads, the same ss operating point was found by source
+stepping, and PAD drew -4.75145e-10 A there, the current that the transient operating point
+gives to six digits. The driver-off check, the settle checks and the whole-edge check judge
+every run whose operating point it gave, as they judge every other run.
 
 A run's cache key holds its deck text with the netlist and the models named rather than
 given by their paths, the contents of both, the ngspice version and the measurement version
