@@ -872,8 +872,9 @@ answer, and the faults that the builds of ss and ff found.
        point that had failed at 0.34 ns, 1.701 V and -39.3 C and the schematic view's OUT at
        0.1 ns. The tt table was measured again under measure-8: 911 runs, none failed, the
        same 111 sampled points, and the same worst hold-out errors to two decimals (0.72,
-       0.52 and 0.64 of the bound). Its figures moved by at most 6.3e-4 of a value (PAD's
-       C_static_low at a tt_025C_1v40 hold-out point), because the measure-7 table was
+       0.52 and 0.64 of the bound, before the hold-out points of the split interval, a row
+       below). Its figures moved by at most 6.3e-4 of a value (PAD's C_static_low at a
+       tt_025C_1v40 hold-out point), because the measure-7 table was
        assembled from builds whose workers reached each point by other chains of alteration.
        The views build at tt_025C_1v80 ran again under measure-8, and all 120 runs of the
        schematic view passed (99 had failed under measure-7), so the pending row
@@ -956,3 +957,12 @@ answer, and the faults that the builds of ss and ff found.
      - Not fixed, because the runner is measurement code that keys every cached run. The
        builds were run with fewer workers side by side.
      - none yet
+   * - (this issue, part 8) Two more corners double signoff's logic and arcs runs, which were
+       the largest items of CI, and two more CI builds join tt's.
+     - medium
+     - The three CI builds run beside each other, the first to start extracting while the
+       others wait on its lock, and the checks run beside signoff, which itself runs its
+       corners at once. Two runs of commit fec3d4e in clean clones with an empty HOME, one
+       after the other: 1099 s on all 8 cores (signoff 843 s) and 2787 s under ``taskset -c
+       0,1`` (signoff 2189 s), both exiting with 0. No check or corner was dropped.
+     - ``doc/ci_times.rst``

@@ -116,7 +116,7 @@ The kit finding (`samplecap check kit --corner CORNER`, `doc/kit_finding_CORNER.
 
 `samplecap delays` (`doc/pad_delays.rst`) found the slowest settle of signoff's vectors at ss_100C_1v40: IN rises 9.46 ns after INP_DIS falls, 1.34 ns before signoff reads it in a 12 ns vector. signoff's logic check passes at every corner but for PAD's float test, which pulls PAD through 34.1 kOhm for 8.04 ns against a time constant of 64 to 69 ns, and stands in `signoff/pending` under a 'tool:' row at each corner, with `samplecap check pad-deck` in its place. The maximum time step of 40 ps stays within 0.138 percent of the 2.5 ps result on every entry of the time-step table (`doc/step_table.rst`, 30 runs of measure-5, whose decks differ from measure-8's in the options line only).
 
-CI's stage times, on 8 cores and under `taskset -c 0,1` in clean clones with an empty HOME, are in `doc/ci_times.rst` with the commit that they ran.
+CI's stage times are in `doc/ci_times.rst`: two runs of commit fec3d4e in clean clones with an empty HOME, one after the other, took 1099 s on all 8 cores and 2787 s under `taskset -c 0,1`, both exiting with 0 and ending with SIGNOFF OPEN (logic open on PAD's float test at the four corners, under their 'tool:' rows). signoff's own stage at the four corners took 843 s and 2189 s, the CI builds of the three processes 232 s and 571 s, and the unit tests, beside them all, 891 s and 1684 s.
 
 ## Layout
 
