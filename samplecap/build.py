@@ -13,6 +13,7 @@ import numpy as np
 from . import MEASUREMENT_VERSION, bound, cache, corners, deck, holdout, kit, liberty, netlist, pins
 from . import runner, surrogate, sweep, table
 from .errors import ProjectError
+from .holdout import index_text
 from .ngspice import Ngspice
 
 ROOT = deck.ROOT
@@ -652,10 +653,6 @@ def rule_problems(header, process=corners.BASE_PROCESS):
         if not same:
             problems.append(f"{name} (table {written}, sampler {value})")
     return problems
-
-
-def index_text(index):
-    return " ".join(f"{tr:g}" for tr in index)
 
 
 def unchecked_text(unchecked):

@@ -56,7 +56,7 @@ def fitted_models(context, rows, process=None):
         raise CheckFailed(f"surrogates not loaded: {error}") from None
 
 
-def written_libraries(context, header, models, leave_out=None, process=None):
+def written_libraries(context, models, leave_out=None, process=None):
     """The Liberty of every corner of the process but those the pending list leaves out, written
     afresh from the surrogates on the release index by the current writer to the staging folder,
     then read back with every measured pin's figures."""
@@ -364,9 +364,9 @@ def fresh_rows(chosen, outcomes):
 
 
 def check_unseen(context, fresh=False):
-    header, rows = sweep_table(context.corner.process)
+    _, rows = sweep_table(context.corner.process)
     models = fitted_models(context, rows)
-    paths, _ = written_libraries(context, header, models, leave_out=())
+    paths, _ = written_libraries(context, models, leave_out=())
     extra = None
     if fresh:
         chosen = fresh_holdout_points(context)
@@ -422,8 +422,8 @@ def direct_runs(corner):
 
 
 def check_order(context):
-    header, rows = sweep_table(context.corner.process)
-    paths, parsed = written_libraries(context, header, fitted_models(context, rows))
+    _, rows = sweep_table(context.corner.process)
+    paths, parsed = written_libraries(context, fitted_models(context, rows))
     problems, total = [], 0
     for corner_name, library in parsed.items():
         runs = direct_runs(corners.corner(corner_name))
@@ -500,9 +500,9 @@ def value_problems(parsed, index, model, corner, pin):
 
 
 def check_values(context):
-    header, rows = sweep_table(context.corner.process)
+    _, rows = sweep_table(context.corner.process)
     models = fitted_models(context, rows)
-    paths, parsed = written_libraries(context, header, models)
+    paths, parsed = written_libraries(context, models)
     index = holdout.RELEASE_INDEX
     if liberty.TYPICAL_TRANSITION not in index:
         raise CheckFailed(f"the release index lacks the typical transition {liberty.TYPICAL_TRANSITION} ns")
@@ -723,7 +723,7 @@ def check_kit(context):
     kit_path = kit.kit_liberty_path(corner_name)
     process = context.corner.process
     header, rows = sweep_table(process)
-    paths, libraries = written_libraries(context, header, fitted_models(context, rows))
+    paths, libraries = written_libraries(context, fitted_models(context, rows))
     if corner_name not in paths:
         raise CheckFailed(f"kit finding: {corner_name} is left out of the written library, so it "
                           f"has no capacitance to compare")

@@ -759,9 +759,9 @@ def surrogate_text(process, header, rows, models, libraries, command, base_rows=
                   f"{', '.join(f'{left:g} to {right:g} ns' for left, right in intervals)}.")
     else:
         ending = "After the last round no interval misses."
-    start = (f"{base}'s index, {spoken(build.index_base(process), 'ns')}" if on_base
-             else f"the base index, {spoken(build.index_base(process), 'ns')}")
-    added = sorted(set(index) - set(build.index_base(process)))
+    start_index = build.index_base(process)
+    start = f"{base}'s index" if on_base else "the base index"
+    added = sorted(set(index) - set(start_index))
     gave = (f"adds {spoken(added, 'ns')}" if added else "adds nothing")
     lines += paragraph(
         f"The Liberty of every corner uses the transitions "
@@ -770,7 +770,7 @@ def surrogate_text(process, header, rows, models, libraries, command, base_rows=
         "Each adds the middle of an interval wherever linear interpolation between its ends "
         f"misses a surrogate by more than {build.REFINE_SHARE:g} of the bound at one of the "
         f"process's corners, in at most {build.INDEX_REFINE_ROUNDS} rounds. The refinement of "
-        f"process {process} starts from {start}, and {gave}. {ending} The build writes the "
+        f"process {process} starts from {start}, {spoken(start_index, 'ns')}, and {gave}. {ending} The build writes the "
         f"corners of a process only where its refinement lies within the release index.")
     return "\n".join(lines)
 
