@@ -1,5 +1,5 @@
 import sys
 
-from .cli import main
+from samplecap.cli import main
 
 sys.exit(main())

@@ -1,37 +1,38 @@
 import dataclasses
-import functools
-import hashlib
 import math
 import os
 import re
 import sys
 import time
-from dataclasses import dataclass
 
 import numpy as np
 
-from . import MEASUREMENT_VERSION, bound, cache, corners, deck, holdout, kit, liberty, netlist, pins
-from . import runner, surrogate, sweep, table
-from .errors import ProjectError
-from .holdout import index_text
-from .ngspice import Ngspice
+from samplecap.checks import pad as checks
+from samplecap.models import bound
+from samplecap import corners
+from samplecap.pad import deck
+from samplecap.models import holdout
+from samplecap import kit
+from samplecap.liberty import writer as liberty
+from samplecap.pad import netlist
+from samplecap.pad import views
+from samplecap.pad import pins
+from samplecap.engine import runner
+from samplecap.models import surrogate
+from samplecap.models import sweep
+from samplecap.pad import table
+from samplecap.errors import BuildFailed, ProjectError
+from samplecap.liberty import release
+from samplecap.models import stored
+from samplecap.models.holdout import index_text
+from samplecap.engine.context import Session
+from samplecap.engine.procedure import file_hash
 
 ROOT = deck.ROOT
 VIEWS_BASE_INDEX = (0.01, 0.1, 0.6, 1.5)    # transition index of the views table before refinement
 REFINE_ROUNDS = 3                  # each round measures the middle of every unchecked interval
 LIBERTY_CURVES = liberty.CURVES
-# the code that turns a deck into figures; its hash is part of every cache key and of the table
-MEASUREMENT_CODE = ("samplecap/measure.py", "samplecap/deck.py", "samplecap/runner.py",
-                    "samplecap/ngspice.py")
-DECK_TEMPLATES = ("decks/pin_cap.sp", "decks/side_states.toml")
-
-
-class BuildFailed(ProjectError):
-    pass
-
-
-def table_path(corner_name):
-    return os.path.join(ROOT, "char", f"{corner_name}.csv")
+PIN_CAP = "pin_cap"                # the measurement procedure of every pad run
 
 
 def netlist_folder(build_dir):
@@ -40,27 +41,23 @@ def netlist_folder(build_dir):
 
 # CONTEXT
 
-class Context:
+class Context(Session):
+    """The pad's pin capacitance at one corner on one netlist view."""
+
     def __init__(self, corner_name, jobs=None, build_dir=None, progress=True, view=None):
         self.corner = corners.corner(corner_name)
         self.view = view or netlist.LIBERTY_VIEW
-        self.build_dir = build_dir or os.path.join(ROOT, "build")
-        self.jobs = jobs or os.cpu_count() or 1
-        self.progress = progress
-        prepared = netlist.prepare(self.view, out_dir=netlist_folder(self.build_dir))
-        self.netlist = prepared.netlist_path
+        build_dir = build_dir or os.path.join(ROOT, "build")
+        prepared = views.prepare(self.view, out_dir=netlist_folder(build_dir))
         self.netlist_summary = list(prepared.summary)
-        self.models = kit.models_path()
-        self.included = [self.netlist] + corners.included_files(self.models, self.corner.process)
-        self.ngspice_version = Ngspice().version
-        self.measurement_version = f"{MEASUREMENT_VERSION} {file_hash(MEASUREMENT_CODE)}"
-        # taken now, so that a source edited during a long build cannot enter the table
-        self.hashes = table_hashes(self)
-        self.cache = cache.Cache(os.path.join(self.build_dir, "cache", "results.sqlite"))
-        self.tally = Tally()
+        models = kit.models_path()
+        included = [prepared.netlist_path] + corners.included_files(models, self.corner.process)
         # a folder of its own for each process and view, so that builds of two processes, or a
         # process build and the views build, can run at once with one run folder a worker
-        self.run_root = os.path.join(self.build_dir, "runs", f"{self.corner.process}-{self.view}")
+        super().__init__(PIN_CAP, prepared.netlist_path, models, included, build_dir,
+                         f"{self.corner.process}-{self.view}", jobs, progress)
+        # taken now, so that a source edited during a long build cannot enter the table
+        self.hashes = table_hashes(self)
 
     def point(self, pin, tr_ns, state=None, tmax_ps=deck.TMAX_PS, vccd=None):
         corner = self.corner
@@ -75,105 +72,16 @@ class Context:
                           self.corner.process, condition.vccd, sweep.VDDIO, condition.temp,
                           condition.tr_ns)
 
-    def key(self, point):
-        """The point's cache key and its deck text."""
-        return (run_key(point, self.included, self.ngspice_version, self.measurement_version),
-                deck.render(point, self.netlist, self.models))
-
-    def run(self, points, use_cache=True, stage="runs", committed=None):
-        """Outcomes of the points: a committed run with the same deck key, else from the cache
-        where present; new results go into the cache."""
-        keys = [self.key(point)[0] for point in points]
-        outcomes, missing = {}, []
-        for number, (point, key) in enumerate(zip(points, keys)):
-            taken = (committed or {}).get(key[:table.DECK_KEY_DIGITS])
-            if taken is not None:
-                outcomes[number] = taken
-                self.tally.committed += 1
-                continue
-            stored = self.cache.get(key) if use_cache else None
-            if stored is None:
-                missing.append(number)
-                self.tally.measured += 1
-                continue
-            self.tally.cached += 1
-            if stored.status == "ok":
-                figures = dict(stored.figures)
-                off = figures.pop("driver_off_current", None)
-                outcomes[number] = runner.Outcome(True, figures, driver_off_current=off)
-            else:
-                outcomes[number] = runner.Outcome(False, message=stored.message)
-        if missing:
-            target = functools.partial(cached_worker_main, self.cache.path,
-                                       {local: keys[number] for local, number in enumerate(missing)})
-            fresh = runner.run_points([points[n] for n in missing], self.netlist, self.models,
-                                      self.jobs, self.run_root, self.progress, stage=stage,
-                                      target=target)
-            # again from here, for a point whose worker died
-            for local, number in enumerate(missing):
-                outcomes[number] = fresh[local]
-                store(self.cache, keys[number], points[number], fresh[local])
-        return [outcomes[n] for n in range(len(points))], keys
-
-
-# The deck is keyed with the netlist and the models named, not by their paths, so that a checkout
-# in any folder, and a kit under any PDK_ROOT, give the same keys. Their contents enter the key as
-# included files.
-KEY_NETLIST = "NETLIST"
-KEY_MODELS = "MODELS"
-
-
-def run_key(point, included, ngspice_version, measurement_version):
-    """The cache key of a point: its deck text, the contents of the netlist and model files that
-    the deck includes, the ngspice version and the measurement version."""
-    return cache.cache_key(deck.render(point, KEY_NETLIST, KEY_MODELS), included, ngspice_version,
-                           measurement_version)
-
-
-def store(results, key, point, outcome):
-    if outcome.ok:
-        figures = dict(outcome.figures)
-        if outcome.driver_off_current is not None:
-            figures["driver_off_current"] = outcome.driver_off_current
-        results.put_ok(key, point, figures)
-    else:
-        results.put_failed(key, point, outcome.message)
-
-
-def cached_worker_main(cache_path, keys, folder, netlist, models, points, connection):
-    """The runner's worker loop, storing each outcome in the cache as soon as it is known, so a
-    build that is stopped keeps every run it finished."""
-    os.makedirs(folder, exist_ok=True)
-    os.chdir(folder)
-    results = cache.Cache(cache_path)
-    worker = runner.Worker(netlist, models)
-    for number, point in points:
-        outcome = worker.run(point)
-        store(results, keys[number], point, outcome)
-        connection.send((number, dataclasses.asdict(outcome)))
-        if outcome.retire:
-            break
-    results.close()
-    connection.close()
-
 
 # MEASUREMENT TABLE
-
-def file_hash(paths):
-    digest = hashlib.sha256()
-    for path in paths:
-        with open(os.path.join(ROOT, path) if not os.path.isabs(path) else path, "rb") as handle:
-            digest.update(handle.read())
-    return digest.hexdigest()
-
 
 def table_hashes(context):
     return {
         table.netlist_hash_name(context.view): file_hash([context.netlist]),
-        "deck_templates_sha256": file_hash(DECK_TEMPLATES),
-        "measurement_code_sha256": file_hash(MEASUREMENT_CODE),
+        "deck_templates_sha256": context.procedure.template_hash(),
+        "measurement_code_sha256": context.procedure.code_sha256(),
         "ngspice": context.ngspice_version,
-        "measurement_version": MEASUREMENT_VERSION,
+        "measurement_version": context.procedure.version,
     }
 
 
@@ -338,17 +246,12 @@ def views_build(context, out=sys.stdout):
     header["unchecked_intervals"] = " ".join(f"{left:g}-{right:g}" for left, right in unchecked) \
         or "none"
     header.update(note_header(summaries))
-    path = table_path(corner.name)
-    table.write_table(path, header, rows)
+    path = stored.table_path(corner.name)
+    table.write_table(path, header, rows, table.COLUMNS)
     return path, header, parsed(rows)
 
 
 # CI BUILD
-
-def hash_problems(header, current):
-    return [f"{name} (table {header.get(name)}, now {value})" for name, value in current.items()
-            if header.get(name) != value]
-
 
 def views_hash_problems(context, path):
     """The views table of a corner must come from the current netlist of every view, decks and
@@ -357,9 +260,9 @@ def views_hash_problems(context, path):
     current = dict(context.hashes)
     for view in netlist.VIEWS:
         if view != context.view:
-            prepared = netlist.prepare(view, out_dir=netlist_folder(context.build_dir))
+            prepared = views.prepare(view, out_dir=netlist_folder(context.build_dir))
             current[table.netlist_hash_name(view)] = file_hash([prepared.netlist_path])
-    return hash_problems(header, current)
+    return stored.hash_problems(header, current)
 
 
 # PROCESS BUILD: SWEEP, SURROGATES AND THE LIBERTY OF EVERY CORNER
@@ -369,53 +272,13 @@ REFINE_SHARE = 0.5                 # linear interpolation stays within half the 
 REFINE_PROBES = 7                  # ... at this many transitions inside each interval
 
 
-def sweep_table_path(process, root=ROOT):
-    return os.path.join(root, "char", f"{process}.csv")
-
-
-def record_path(process, root=ROOT):
-    """The record of the full build that wrote a process's sweep table."""
-    return os.path.join(root, "char", f"{process}_build.txt")
-
-
 def write_record(process, jobs, stages, generator):
     lines = [f"# written by {generator} beside char/{process}.csv: the workers and the stages of "
              "the build that wrote it", f"jobs = {jobs}"]
     for name, seconds, runs in stages.record:
         lines.append(f"stage {name} = {seconds:.0f} s" + (f", {runs.text()}" if runs else ""))
-    with open(record_path(process), "w") as handle:
+    with open(stored.record_path(process), "w") as handle:
         handle.write("\n".join(lines) + "\n")
-
-
-def models_path(process, root=ROOT):
-    """The committed hyperparameters of a process's surrogates, beside its sweep table."""
-    return os.path.join(root, "char", f"{process}.json")
-
-
-def liberty_path(build_dir, corner_name):
-    return os.path.join(build_dir, "lib", corner_name, "samplecap_gpiov2.lib")
-
-
-def staged_path(build_dir, corner_name):
-    """Where a corner's Liberty is written before the hold-out gates judge it."""
-    return os.path.join(build_dir, "staging", "lib", corner_name, "samplecap_gpiov2.lib")
-
-
-@dataclass
-class Tally:
-    """Runs a context was asked for: measured, taken from the committed table, or from the
-    cache."""
-    measured: int = 0
-    committed: int = 0
-    cached: int = 0
-
-    def since(self, before):
-        return Tally(self.measured - before.measured, self.committed - before.committed,
-                     self.cached - before.cached)
-
-    def text(self):
-        return (f"{self.measured} runs measured, {self.committed} taken from the committed table, "
-                f"{self.cached} from the cache")
 
 
 class Stages:
@@ -518,96 +381,6 @@ def refine_index(models, corner_list, base=holdout.BASE_INDEX):
     return index, [(left, right) for left, right in zip(index, index[1:]) if missing(left, right)]
 
 
-def corner_library(models, corner, index, generator):
-    """Liberty data of a corner from the surrogates, in pF."""
-    conditions = [sweep.Condition(tr, corner.vccd, corner.temp) for tr in index]
-    measured = {pin: {curve: [value / 1000.0 for value in model.predict(conditions, curve)[0]]
-                      for curve in LIBERTY_CURVES}
-                for pin, model in models.items()}
-    return {"name": "samplecap_gpiov2", "corner": corner.name, "process": corner.process,
-            "vccd": corner.vccd, "vddio": corner.vddio, "temp": corner.temp,
-            "generator": generator, "index": list(index), "pins": measured}
-
-
-PENDING_FILE = os.path.join(ROOT, "signoff", "pending")
-# signoff's own row for a corner of the lock that has no lib
-CORNER_ROW = re.compile(r"gpiov2:liberty:([A-Za-z0-9_]+)/present")
-
-
-def pending_corners(path=PENDING_FILE):
-    """The reason of every corner that stands on the pending list, by corner."""
-    try:
-        with open(path) as handle:
-            lines = [line.split(None, 1) for line in handle
-                     if line.strip() and not line.startswith("#")]
-    except OSError as error:
-        raise BuildFailed(f"pending list {path} not read: {error}") from None
-    found = {}
-    for parts in lines:
-        match = CORNER_ROW.fullmatch(parts[0])
-        if match:
-            found[match.group(1)] = parts[1].strip() if len(parts) > 1 else ""
-    return found
-
-
-def listed_corners(path=PENDING_FILE):
-    """Corners that stand on the pending list, whose Liberty is left out of the release."""
-    return set(pending_corners(path))
-
-
-def write_corner_libraries(models, process, index, build_dir, generator, leave_out=()):
-    """Every corner's Liberty but those left out, written to the staging folder, where no user
-    or signoff reads it until its gates have passed."""
-    paths = {}
-    for corner in corners.process_corners(process):
-        if corner.name in leave_out:
-            continue
-        path = staged_path(build_dir, corner.name)
-        os.makedirs(os.path.dirname(path), exist_ok=True)
-        liberty.write_library(corner_library(models, corner, index, generator), path)
-        paths[corner.name] = path
-    return paths
-
-
-def withdraw(build_dir, process):
-    """No corner of the process keeps a Liberty in build/lib."""
-    for corner in corners.process_corners(process):
-        path = liberty_path(build_dir, corner.name)
-        if os.path.exists(path):
-            os.remove(path)
-
-
-def release(staged, left_out, build_dir, process):
-    """The staged Liberty of every corner that passed its gates, moved into build/lib; a corner
-    left out keeps none there, nor does any corner of a process whose gates failed."""
-    withdraw(build_dir, process)
-    released = {}
-    for name, path in staged.items():
-        if name in left_out:
-            continue
-        target = liberty_path(build_dir, name)
-        os.makedirs(os.path.dirname(target), exist_ok=True)
-        os.replace(path, target)
-        released[name] = target
-    return released
-
-
-def judged(build_dir, process, gates):
-    """Runs the gates on the staged Liberty; on a miss no corner of the process is left in
-    build/lib."""
-    try:
-        return gates()
-    except ProjectError:
-        withdraw(build_dir, process)
-        raise
-
-
-def sweep_hashes(context):
-    name = table.netlist_hash_name(netlist.LIBERTY_VIEW)
-    return {name: context.hashes[name], **{key: value for key, value in context.hashes.items()
-                                           if not key.startswith("netlist_sha256_")}}
-
-
 def stop_header(stops, rows, models=None):
     """One header entry per pin: its attempts, failures and why sampling stopped, and for a
     process modelled on tt the pin's model and its difference model's leave-one-out error."""
@@ -675,50 +448,10 @@ def row_outcome(row):
     """A committed table row as the outcome of its run."""
     if row["status"] == "ok":
         figures = {name: float(row[name]) for name in table.SWEEP_FIGURES}
-        current = float(row["driver_off_current"]) if row["driver_off_current"] else None
-        return runner.Outcome(True, figures, driver_off_current=current)
+        recorded = {"driver_off_current": float(row["driver_off_current"])} \
+            if row["driver_off_current"] else {}
+        return runner.Outcome(True, figures, recorded=recorded)
     return runner.Outcome(False, message=row["message"])
-
-
-def base_hashes(process, root=ROOT):
-    """For a process modelled on tt, the hashes of the tt table and hyperparameters that its
-    surrogates stand on, so that a tt rebuild fails its hash check; none for tt."""
-    if process == corners.BASE_PROCESS:
-        return {}
-    paths = {"base_table_sha256": sweep_table_path(corners.BASE_PROCESS, root),
-             "base_models_sha256": models_path(corners.BASE_PROCESS, root)}
-    missing = [path for path in paths.values() if not os.path.exists(path)]
-    if missing:
-        raise BuildFailed(f"process {process} is modelled on the {corners.BASE_PROCESS} "
-                          f"surrogates, but {', '.join(missing)} is missing")
-    return {name: file_hash([path]) for name, path in paths.items()}
-
-
-def base_models(context, process):
-    """The frozen tt surrogates that a process modelled on tt stands on, from the committed tt
-    table and hyperparameters, which must come from the current netlist, decks and measurement
-    code; None for tt."""
-    return load_base(process, sweep_hashes(context))
-
-
-def load_base(process, current=None):
-    """The committed tt surrogates for a process modelled on tt, and None for tt; where the
-    current source hashes are given, the tt table must have been made by them."""
-    if process == corners.BASE_PROCESS:
-        return None
-    base = corners.BASE_PROCESS
-    try:
-        header, rows = table.read_sweep_table(sweep_table_path(base))
-    except table.TableError as error:
-        raise BuildFailed(f"the {base} surrogates are not read: {error}") from None
-    differ = hash_problems(header, current) if current is not None else []
-    if differ:
-        raise BuildFailed(f"the {base} table was made by other sources ({', '.join(differ)}), so "
-                          f"process {process} cannot stand on it: build {base} first")
-    try:
-        return surrogate.load_models(models_path(base), rows, base)
-    except surrogate.SurrogateError as error:
-        raise BuildFailed(f"the {base} surrogates are not loaded: {error}") from None
 
 
 def release_problems(index, unchecked):
@@ -735,12 +468,12 @@ def release_problems(index, unchecked):
 def committed_runs(context, process, out):
     """The runs of the committed sweep table by deck key, where the table was made by the current
     netlist, decks and measurement code; none where it was not, or where there is no table."""
-    path = sweep_table_path(process)
+    path = stored.sweep_table_path(process)
     if not os.path.exists(path):
         print(f"samplecap: no committed table {path}, so every run is measured", file=out)
         return {}
     header, body = table.header_and_body(path, "sweep table")
-    differ = hash_problems(header, sweep_hashes(context))
+    differ = stored.hash_problems(header, stored.sweep_hashes(context))
     if differ:
         print(f"samplecap: {path} was made by other sources ({', '.join(differ)}), so every run "
               f"is measured", file=out)
@@ -758,14 +491,14 @@ def process_build(context, generator, out=sys.stdout, fresh=False):
     then the table, the fitted models and the Liberty of every corner of the process; fails
     when a surrogate or a Liberty file misses a hold-out point. The runs of a committed table
     made by the current sources are taken as they stand unless fresh is set."""
-    from . import checks
+
 
     process = context.corner.process
     stages = Stages(out, context)
     started = time.monotonic()
     if context.view != netlist.LIBERTY_VIEW:
         raise BuildFailed(f"the process build measures the {netlist.LIBERTY_VIEW} view")
-    base = base_models(context, process)
+    base = stored.base_models(context, process)
     fit = surrogate.process_fit(process, base)
     held = holdout_specs(process)
     start_points = sweep.start_conditions(process)
@@ -811,8 +544,8 @@ def process_build(context, generator, out=sys.stdout, fresh=False):
                   file=out, flush=True)
 
     stages.start("table, models and Liberty")
-    header = sweep_hashes(context)
-    header.update(base_hashes(process))
+    header = stored.sweep_hashes(context)
+    header.update(stored.base_hashes(process))
     header.update({
         "process": process, "corners": " ".join(corner_names),
         "index": index_text(index), "unchecked_intervals": unchecked_text(unchecked),
@@ -820,22 +553,22 @@ def process_build(context, generator, out=sys.stdout, fresh=False):
     })
     header.update(stop_header(stops, rows, models))
     header.update(note_header({context.view: context.netlist_summary}))
-    path = sweep_table_path(process)
+    path = stored.sweep_table_path(process)
     table.write_table(path, header, [row["text"] for row in rows], table.SWEEP_COLUMNS)
     parsed = table.read_sweep_table(path)[1]
-    surrogate.save_models(models, parsed, models_path(process), process)
+    surrogate.save_models(models, parsed, stored.models_path(process), process)
     differ = release_problems(index, unchecked)
     if differ:
         raise BuildFailed(f"{path} is written, but its corners cannot be: " + ", ".join(differ))
-    staged = write_corner_libraries(models, process, holdout.RELEASE_INDEX, context.build_dir,
+    staged = release.write_corner_libraries(models, process, holdout.RELEASE_INDEX, context.build_dir,
                                     generator)
     stages.end()
     write_record(process, context.jobs, stages, generator)
 
     stages.start("hold-out comparison")
-    left_out = judged(context.build_dir, process,
+    left_out = release.judged(context.build_dir, process,
                       lambda: checks.holdout_gates(models, parsed, staged, process))
-    libraries = release(staged, left_out, context.build_dir, process)
+    libraries = release.release(staged, left_out, context.build_dir, process)
     stages.end()
     print(f"samplecap: process build took {time.monotonic() - started:.0f} s", file=out, flush=True)
     return path, libraries
@@ -848,7 +581,7 @@ def ci_process_build(context, generator, out=sys.stdout):
     sample (reproduction rows and fresh Liberty hold-out points) runs in one pool; the surrogates
     and the Liberty are compared with every stored hold-out row and the fresh runs, and only the
     corners that pass reach build/lib."""
-    from . import checks
+
 
     process = context.corner.process
     stages = Stages(out, context)
@@ -856,15 +589,15 @@ def ci_process_build(context, generator, out=sys.stdout):
 
     stages.start("table hashes")
     header, rows = checks.sweep_table(process)
-    differ = hash_problems(header, {**sweep_hashes(context), **base_hashes(process)})
+    differ = stored.hash_problems(header, {**stored.sweep_hashes(context), **stored.base_hashes(process)})
     for corner in corners.process_corners(process):
-        views = table_path(corner.name)
+        views = stored.table_path(corner.name)
         if os.path.exists(views):
             differ += [f"{os.path.basename(views)}: {line}"
                        for line in views_hash_problems(context, views)]
     if differ:
         raise BuildFailed("table hashes differ from the current sources: " + ", ".join(differ))
-    print(f"samplecap: {len(rows)} rows of {sweep_table_path(process)} were made by the current "
+    print(f"samplecap: {len(rows)} rows of {stored.sweep_table_path(process)} were made by the current "
           f"netlist, decks and measurement code", file=out, flush=True)
 
     stages.start("table rules")
@@ -874,9 +607,9 @@ def ci_process_build(context, generator, out=sys.stdout):
                           + ", ".join(differ))
 
     stages.start("posteriors")
-    base = base_models(context, process)
+    base = stored.base_models(context, process)
     try:
-        models = surrogate.load_models(models_path(process), rows, process, base=base)
+        models = surrogate.load_models(stored.models_path(process), rows, process, base=base)
     except surrogate.SurrogateError as error:
         raise BuildFailed(f"surrogates not loaded: {error}") from None
 
@@ -887,7 +620,7 @@ def ci_process_build(context, generator, out=sys.stdout):
                           + ", ".join(differ))
 
     stages.start("Liberty")
-    staged = write_corner_libraries(models, process, holdout.RELEASE_INDEX, context.build_dir,
+    staged = release.write_corner_libraries(models, process, holdout.RELEASE_INDEX, context.build_dir,
                                     generator)
     for corner_name, path in staged.items():
         print(f"liberty, staged: {path}", file=out, flush=True)
@@ -913,9 +646,9 @@ def ci_process_build(context, generator, out=sys.stdout):
     except checks.CheckFailed as error:
         missed.append(str(error))
     if missed:
-        withdraw(context.build_dir, process)
+        release.withdraw(context.build_dir, process)
         raise BuildFailed("\n".join(missed))
-    paths = release(staged, left_out, context.build_dir, process)
+    paths = release.release(staged, left_out, context.build_dir, process)
     for corner_name, path in paths.items():
         print(f"liberty: {path}", file=out, flush=True)
     stages.end()

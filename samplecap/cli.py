@@ -3,9 +3,13 @@ import os
 import sys
 import time
 
-from . import build, corners, holdout, steps, table
-from .errors import ProjectError
-from .ngspice import NgspiceError
+from samplecap import build
+from samplecap import corners
+from samplecap.models import holdout
+from samplecap.pad import steps
+from samplecap.pad import table
+from samplecap.errors import ProjectError
+from samplecap.engine.ngspice import NgspiceError
 
 
 def command_steps(arguments):
@@ -78,12 +82,12 @@ def command_views(arguments, started):
 
 
 def command_cost(arguments):
-    from . import cost
+    from samplecap.pad import cost
     return cost.main(arguments.corner, arguments.stage)
 
 
 def command_report(arguments):
-    from . import report
+    from samplecap import report
     if arguments.plane:
         process = corners.corner(arguments.corner).process
         context = build.Context(corners.process_corners(process)[0].name, arguments.jobs)
@@ -106,7 +110,7 @@ def command_report(arguments):
 
 
 def command_check(arguments):
-    from . import checks
+    from samplecap.checks import pad as checks
     options = {}
     if arguments.fresh:
         if arguments.name != "unseen":
@@ -118,7 +122,7 @@ def command_check(arguments):
 
 
 def command_delays(arguments):
-    from . import delays
+    from samplecap.pad import delays
     command = "samplecap delays " + " ".join(f"--corner {name}" for name in arguments.corner)
     return delays.main(arguments.corner, command)
 
@@ -127,7 +131,7 @@ def main(argv=None):
     try:
         return dispatch(argv)
     except ProjectError as error:
-        from .checks import CheckFailed
+        from samplecap.checks.pad import CheckFailed
         print(f"samplecap: {error}", file=sys.stdout if isinstance(error, CheckFailed) else sys.stderr)
         return 1
     except NgspiceError as error:

@@ -2,7 +2,7 @@ import os
 import re
 from dataclasses import dataclass
 
-from .errors import ProjectError
+from samplecap.errors import ProjectError
 
 
 @dataclass(frozen=True)

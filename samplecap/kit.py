@@ -2,9 +2,9 @@ import os
 import re
 import statistics
 
-from . import pins as pin_table
-from .errors import ProjectError
-from .liberty_reader import LibertyError, read_library
+from samplecap.pad import pins as pin_table
+from samplecap.errors import ProjectError
+from samplecap.liberty.reader import LibertyError, read_library
 
 KIT = "sky130A"
 DEFAULT_PDK_ROOT = "/opt/pdk"
@@ -88,7 +88,7 @@ def compared_pins(corner_name):
     """The pins compared with the kit's Liberty at a corner: every measured pin where the kit's
     VDDIO is ours, and only the core-class pins where it is not, because the hv pins and PAD
     swing to VDDIO."""
-    from .corners import corner
+    from samplecap.corners import corner
     if corner_name not in KIT_VDDIO:
         raise KitError(f"no kit Liberty is known for corner {corner_name}; known: "
                        f"{', '.join(KIT_VDDIO)}")

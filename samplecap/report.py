@@ -6,9 +6,19 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import bound, build, checks, corners, holdout, netlist, pins, sweep, table
-from .errors import ProjectError
-from .liberty_reader import LibertyError, read_library
+from samplecap.models import bound
+from samplecap import build
+from samplecap.liberty import release
+from samplecap.models import stored
+from samplecap.checks import pad as checks
+from samplecap import corners
+from samplecap.models import holdout
+from samplecap.pad import netlist
+from samplecap.pad import pins
+from samplecap.models import sweep
+from samplecap.pad import table
+from samplecap.errors import ProjectError
+from samplecap.liberty.reader import LibertyError, read_library
 
 
 SPLIT_TRANSITIONS = (0.1, 1.5)
@@ -210,7 +220,7 @@ def views_section(rows):
 
 
 def write_results(corner_name, command):
-    header, rows = table.read_table(build.table_path(corner_name))
+    header, rows = table.read_table(stored.table_path(corner_name))
     text = results_text(corner_name, header, rows, command)
     notes = [f"{view}: {value}" for view in netlist.VIEWS for name, value in header.items()
              if name.startswith(f"netlist_note_{view}_")]
@@ -352,7 +362,7 @@ def stop_text(header, rows, pin):
 
 def surrogate_errors(models, rows, process, pin_names):
     """Each pin's surrogate hold-out points of the process, each against every fitted figure."""
-    from . import surrogate
+    from samplecap.models import surrogate
     errors = {pin: Errors() for pin in pin_names}
     for listed in checks.listed_holdout("surrogate"):
         if listed["process"] != process:
@@ -439,7 +449,7 @@ def model_entries(header, models, pin_names):
     """Each pin's model kind and its difference model's worst leave-one-out error, as (kind,
     share of the bound, figure), from the loaded models. The pin's model_ header entry must give
     the same kind and error, and a kind that its error gives."""
-    from . import surrogate
+    from samplecap.models import surrogate
     found = {}
     for pin in pin_names:
         name = f"model_{pin}"
@@ -542,7 +552,7 @@ def base_table(process, header):
     if process == base:
         return None
     try:
-        current = build.base_hashes(process)
+        current = stored.base_hashes(process)
     except build.BuildFailed as error:
         raise ReportError(str(error)) from None
     for name, digest in current.items():
@@ -563,7 +573,7 @@ def base_table(process, header):
 def surrogate_text(process, header, rows, models, libraries, command, base_rows=None):
     """The surrogate page of a process from its sweep table, fitted models and the Liberty of each
     corner as read back; a process modelled on tt also needs the rows of the tt table."""
-    from . import surrogate
+    from samplecap.models import surrogate
     pin_names = pins.DRIVEN
     base = corners.BASE_PROCESS
     on_base = process != base
@@ -685,7 +695,7 @@ def surrogate_text(process, header, rows, models, libraries, command, base_rows=
             lines += paragraph(f"No pin needed a plain model. The leave-one-out error of every "
                                f"difference model lies within {surrogate.LOO_LIMIT:g} of the "
                                "bound.")
-    left_out = sorted(build.listed_corners() & set(corner_names))
+    left_out = sorted(release.listed_corners() & set(corner_names))
     if left_out:
         lines += paragraph(
             f"The Liberty of {', '.join(left_out)} misses the bound at a hold-out point, so that "
@@ -776,10 +786,10 @@ def surrogate_text(process, header, rows, models, libraries, command, base_rows=
 
 
 def fitted_models(process, rows, build_dir):
-    from . import surrogate
+    from samplecap.models import surrogate
     try:
-        return surrogate.load_models(build.models_path(process), rows, process, pins.DRIVEN,
-                                     base=build.load_base(process))
+        return surrogate.load_models(stored.models_path(process), rows, process, pins.DRIVEN,
+                                     base=stored.load_base(process))
     except (surrogate.SurrogateError, build.BuildFailed) as error:
         raise ReportError(f"surrogates not loaded: {error}. {FIT_FIRST}") from None
 
@@ -794,14 +804,14 @@ def read_libraries(process, header, models, build_dir):
                           f"{process} has {', '.join(expected)}")
     index = holdout.RELEASE_INDEX
     libraries = {}
-    left_out = build.listed_corners()
+    left_out = release.listed_corners()
     for name in names:
-        path = build.liberty_path(build_dir, name)
+        path = release.liberty_path(build_dir, name)
         if name in left_out:
             # a corner left out of the release is written here only to show its errors
             folder = os.path.join(build_dir, "left_out")
             generator = f"samplecap report --surrogate, {name} left out of the release"
-            path = build.write_corner_libraries(models, process, index, folder, generator,
+            path = release.write_corner_libraries(models, process, index, folder, generator,
                                                 leave_out=set(names) - {name})[name]
         try:
             parsed = read_library(path)
@@ -841,7 +851,7 @@ def optima_entries(rows, models, process, pin_names):
     """Every other optimum of the likelihood of a Liberty curve within OPTIMA_GAP of the committed
     model's: both log likelihoods and the largest difference between their predictions at the
     pin's hold-out points, as (pin, curve, committed, other, percent, share, point)."""
-    from . import surrogate
+    from samplecap.models import surrogate
     points = holdout_conditions(process, pin_names)
     entries = []
     for pin in pin_names:
@@ -876,7 +886,7 @@ def optima_entries(rows, models, process, pin_names):
 
 
 def optima_text(entries, process=corners.BASE_PROCESS):
-    from . import surrogate
+    from samplecap.models import surrogate
     lines = ["Other optima of the likelihood", "-" * 30, ""]
     lines += paragraph(
         "The full build optimises each Gaussian process's hyperparameters, and CI recomputes every "
@@ -909,7 +919,7 @@ RECORD_JOBS = re.compile(r"jobs = (\d+)")
 
 def record_text(process):
     """The workers and stages of the build that wrote the table, from its record."""
-    path = build.record_path(process)
+    path = stored.record_path(process)
     try:
         with open(path) as handle:
             lines = [line.strip() for line in handle if line.strip() and not line.startswith("#")]

@@ -5,7 +5,11 @@ from dataclasses import asdict
 
 import numpy as np
 
-from samplecap import deck, ngspice, pins, runner, table
+from samplecap.pad import deck
+from samplecap.engine import ngspice
+from samplecap.pad import pins
+from samplecap.engine import runner
+from samplecap.pad import table
 
 
 def figures(pin, tr_ns, vccd, temp):
@@ -30,7 +34,7 @@ def row(pin, condition, role, status="ok", message=""):
     return entry
 
 
-def worker(folder, netlist, models, points, connection):
+def worker(folder, procedure, netlist, models, points, connection):
     """worker_main's part without ngspice: one outcome per point, sent as worker_main sends it."""
     for number, point in points:
         outcome = runner.Outcome(True, figures(point.pin, point.tr_ns, point.vccd, point.temp))
@@ -41,7 +45,7 @@ def worker(folder, netlist, models, points, connection):
 # LIBNGSPICE STAND-IN
 
 class StubLibrary:
-    """Stands in for libngspice behind samplecap.ngspice.Ngspice. It keeps every command, prints
+    """Stands in for libngspice behind samplecap.engine.ngspice.Ngspice. It keeps every command, prints
     the given number of gmin step lines in each analysis named in steps, and then blocks in an
     analysis named in hang, as ngspice does in an operating point that it cannot leave. A
     transient gives the given waveforms, cut at ngspice's stop after, or one point when a pause

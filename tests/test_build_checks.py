@@ -9,17 +9,32 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from samplecap import bound, build, checks, cli, corners, holdout, liberty, netlist, pins, report
-from samplecap import surrogate, sweep, table
+from samplecap.models import bound
+from samplecap import build
+from samplecap.liberty import release
+from samplecap.models import stored as stored_files
+from samplecap.engine import context as engine_context
+from samplecap.checks import pad as checks
+from samplecap import cli
+from samplecap import corners
+from samplecap.models import holdout
+from samplecap.liberty import writer as liberty
+from samplecap.pad import netlist
+from samplecap.pad import views as pad_views
+from samplecap.pad import pins
+from samplecap import report
+from samplecap.models import surrogate
+from samplecap.models import sweep
+from samplecap.pad import table
 from samplecap.errors import ProjectError
-from samplecap.liberty_reader import RECEIVER_TABLES, read_library
-from samplecap.runner import Outcome
-from samplecap.sweep import Condition
+from samplecap.liberty.reader import RECEIVER_TABLES, read_library
+from samplecap.engine.runner import Outcome
+from samplecap.models.sweep import Condition
 
 PROCESS = "tt"
 CORNER = corners.corner("tt_025C_1v80")
-READ_LISTED = build.listed_corners
-READ_PENDING = build.pending_corners
+READ_LISTED = release.listed_corners
+READ_PENDING = release.pending_corners
 LOW = corners.corner("tt_025C_1v40")
 CORNER_LIST = corners.process_corners(PROCESS)
 CORNER_NAMES = [corner.name for corner in CORNER_LIST]
@@ -131,7 +146,7 @@ def views(monkeypatch):
     """The netlist views, and a preparation that writes a small file per view."""
     monkeypatch.setattr(netlist, "VIEWS", VIEWS, raising=False)
     monkeypatch.setattr(netlist, "LIBERTY_VIEW", "extracted", raising=False)
-    monkeypatch.setattr(netlist, "prepare", fake_prepare)
+    monkeypatch.setattr(pad_views, "prepare", fake_prepare)
 
 
 @pytest.fixture(autouse=True)
@@ -139,7 +154,7 @@ def listed(monkeypatch):
     """The corners that the pending list leaves out, each with its row's reason: none, unless a
     test names some."""
     names = {}
-    monkeypatch.setattr(build, "pending_corners", lambda path=None: dict(names))
+    monkeypatch.setattr(release, "pending_corners", lambda path=None: dict(names))
     return names
 
 
@@ -147,11 +162,11 @@ def listed(monkeypatch):
 def tables(tmp_path, monkeypatch):
     """The sweep table and every views table under tmp_path, never the committed ones."""
     folder = tmp_path / "char"
-    monkeypatch.setattr(build, "sweep_table_path",
+    monkeypatch.setattr(stored_files, "sweep_table_path",
                         lambda process, root=None: str(folder / f"{process}.csv"))
-    monkeypatch.setattr(build, "table_path", lambda corner_name: str(folder / f"{corner_name}.csv"))
-    monkeypatch.setattr(build, "models_path", lambda process, root=None: str(folder / f"{process}.json"))
-    monkeypatch.setattr(build, "record_path",
+    monkeypatch.setattr(stored_files, "table_path", lambda corner_name: str(folder / f"{corner_name}.csv"))
+    monkeypatch.setattr(stored_files, "models_path", lambda process, root=None: str(folder / f"{process}.json"))
+    monkeypatch.setattr(stored_files, "record_path",
                         lambda process, root=None: str(folder / f"{process}_build.txt"))
     return folder
 
@@ -204,9 +219,10 @@ class FakeContext:
         self.progress = True
         self.netlist = "netlist.spice"
         self.models = "models.spice"
+        self.procedure = "pin_cap"
         self.outcomes = outcomes
         self.stages, self.points, self.use_cache = [], [], []
-        self.tally = build.Tally()
+        self.tally = engine_context.Tally()
 
     def point(self, pin, tr_ns, state=None, vccd=None):
         return SimpleNamespace(pin=pin, tr_ns=float(tr_ns), state=pins.state_for(pin, state),
@@ -355,7 +371,7 @@ def sweep_header(**changes):
 
 
 def write_sweep(header=None, rows=None):
-    path = build.sweep_table_path(PROCESS)
+    path = stored_files.sweep_table_path(PROCESS)
     table.write_table(path, header or sweep_header(), sweep_rows() if rows is None else rows,
                       table.SWEEP_COLUMNS)
     return path
@@ -378,7 +394,7 @@ def direct_row(pin, tr, corner=CORNER, role="holdout", **changed):
 # LIBERTY FROM FAKE MODELS
 
 def write_liberty(path, models=None, corner=CORNER, index=INDEX):
-    library = build.corner_library(models or fake_models(), corner, list(index), "test")
+    library = release.corner_library(models or fake_models(), corner, list(index), "test")
     liberty.write_library(library, str(path))
     return path
 
@@ -512,8 +528,8 @@ def test_refine_index_names_the_intervals_that_still_miss_after_the_last_round()
 def test_each_corner_liberty_holds_the_surrogates_at_its_conditions(tmp_path):
     models = fake_models()
     build_dir = str(tmp_path / "build")
-    paths = build.write_corner_libraries(models, PROCESS, list(INDEX), build_dir, "test")
-    assert paths == {name: build.staged_path(build_dir, name) for name in CORNER_NAMES}
+    paths = release.write_corner_libraries(models, PROCESS, list(INDEX), build_dir, "test")
+    assert paths == {name: release.staged_path(build_dir, name) for name in CORNER_NAMES}
     assert not os.path.exists(os.path.join(build_dir, "lib"))
     receivers = {}
     for corner in CORNER_LIST:
@@ -534,9 +550,9 @@ def test_no_liberty_is_written_without_the_surrogate_of_every_pin(tmp_path):
     del models["SLOW"]
     build_dir = str(tmp_path / "build")
     with pytest.raises(liberty.WriteError, match="measured pins without figures: SLOW"):
-        build.write_corner_libraries(models, PROCESS, list(INDEX), build_dir, "test")
-    assert not os.path.exists(build.staged_path(build_dir, CORNER.name))
-    assert not os.path.exists(build.liberty_path(build_dir, CORNER.name))
+        release.write_corner_libraries(models, PROCESS, list(INDEX), build_dir, "test")
+    assert not os.path.exists(release.staged_path(build_dir, CORNER.name))
+    assert not os.path.exists(release.liberty_path(build_dir, CORNER.name))
 
 
 # A FAILED HOLD-OUT RUN
@@ -917,7 +933,7 @@ def test_order_check_compares_every_corner_with_its_liberty(tmp_path, monkeypatc
     out = capsys.readouterr().out
     for name in CORNER_NAMES:
         assert f"rise and fall order at {name}: " in out
-        assert build.staged_path(str(tmp_path / "build"), name) in out
+        assert release.staged_path(str(tmp_path / "build"), name) in out
     assert "rise and fall order check passed" in out
 
 
@@ -936,7 +952,7 @@ def test_order_check_fails_at_a_corner_where_no_run_differs_enough(tmp_path, mon
 
 def test_order_check_takes_the_extracted_rows_of_a_views_table(tmp_path, monkeypatch, capsys):
     header, extracted, rows = mixed_table()
-    table.write_table(build.table_path(CORNER.name), header, rows)
+    table.write_table(stored_files.table_path(CORNER.name), header, rows)
     write_sweep()
     found = checks.direct_runs(CORNER)
     sweep_at_corner = [entry for entry in parsed(sweep_rows())
@@ -1110,7 +1126,7 @@ def test_process_build_writes_the_table_models_and_every_corner_liberty(tmp_path
            f"start {len(sweep.start_conditions(PROCESS)) * len(pins.DRIVEN)} runs" in plan
     assert context.stages == ["start", "hold-out"]
 
-    assert path == build.sweep_table_path(PROCESS)
+    assert path == stored_files.sweep_table_path(PROCESS)
     header, rows = table.read_sweep_table(path)
     assert header["process"] == PROCESS and header["corners"] == " ".join(CORNER_NAMES)
     assert header["index"] == " ".join(f"{tr:g}" for tr in INDEX)
@@ -1127,12 +1143,12 @@ def test_process_build_writes_the_table_models_and_every_corner_liberty(tmp_path
     assert len(roles) == len(rows)
 
     # the hyperparameters are committed beside the table
-    with open(build.models_path(PROCESS)) as handle:
+    with open(stored_files.models_path(PROCESS)) as handle:
         saved = json.load(handle)
     assert saved["process"] == PROCESS and saved["training_sha256"] == surrogate.rows_hash(rows)
-    assert libraries == {name: build.liberty_path(context.build_dir, name) for name in CORNER_NAMES}
+    assert libraries == {name: release.liberty_path(context.build_dir, name) for name in CORNER_NAMES}
     assert all(os.path.exists(library) for library in libraries.values())
-    assert not any(os.path.exists(build.staged_path(context.build_dir, name))
+    assert not any(os.path.exists(release.staged_path(context.build_dir, name))
                    for name in CORNER_NAMES)
     assert "unseen-point check passed" in capsys.readouterr().out
 
@@ -1152,13 +1168,13 @@ def test_a_failed_gate_leaves_no_liberty_in_build_lib(tmp_path, monkeypatch):
     context = FakeContext(tmp_path, outcomes=outcome)
     # Liberty of an earlier build that passed
     for name in CORNER_NAMES:
-        os.makedirs(os.path.dirname(build.liberty_path(context.build_dir, name)))
-        write_liberty(build.liberty_path(context.build_dir, name), corner=corners.corner(name))
+        os.makedirs(os.path.dirname(release.liberty_path(context.build_dir, name)))
+        write_liberty(release.liberty_path(context.build_dir, name), corner=corners.corner(name))
     with pytest.raises(checks.CheckFailed):
         build.process_build(context, "test", out=io.StringIO())
-    assert not any(os.path.exists(build.liberty_path(context.build_dir, name))
+    assert not any(os.path.exists(release.liberty_path(context.build_dir, name))
                    for name in CORNER_NAMES)
-    assert os.path.exists(build.staged_path(context.build_dir, LOW.name))
+    assert os.path.exists(release.staged_path(context.build_dir, LOW.name))
 
 
 def missing_pad_at_low(monkeypatch, factor=1.06):
@@ -1185,8 +1201,8 @@ def test_a_listed_corner_that_misses_is_left_out(tmp_path, monkeypatch, listed, 
     context = FakeContext(tmp_path, outcomes=outcome)
     _, libraries = build.process_build(context, "test", out=io.StringIO())
     assert list(libraries) == [CORNER.name]
-    assert os.path.exists(build.liberty_path(context.build_dir, CORNER.name))
-    assert not os.path.exists(build.liberty_path(context.build_dir, LOW.name))
+    assert os.path.exists(release.liberty_path(context.build_dir, CORNER.name))
+    assert not os.path.exists(release.liberty_path(context.build_dir, LOW.name))
     out = capsys.readouterr().out
     assert f"{LOW.name} is left out of the written library" in out
     assert f"unseen-point check passed for {CORNER.name}" in out
@@ -1206,7 +1222,7 @@ def test_the_pending_row_of_a_left_out_corner_states_its_measured_error(tmp_path
         build.process_build(context, "test", out=io.StringIO())
     text = str(failure.value)
     assert f"{LOW.name}: its pending row " in text and PAD_MISS in text
-    assert not os.path.exists(build.liberty_path(context.build_dir, CORNER.name))
+    assert not os.path.exists(release.liberty_path(context.build_dir, CORNER.name))
 
 
 def test_a_listed_corner_that_no_longer_misses_fails(tmp_path, monkeypatch, listed):
@@ -1220,7 +1236,7 @@ def test_a_listed_corner_that_no_longer_misses_fails(tmp_path, monkeypatch, list
 
 
 def test_listed_corners_are_read_from_the_pending_list(tmp_path, monkeypatch):
-    monkeypatch.setattr(build, "pending_corners", READ_PENDING)
+    monkeypatch.setattr(release, "pending_corners", READ_PENDING)
     path = tmp_path / "pending"
     path.write_text("# rows\n\ngpiov2:liberty:nokit_025C_1v40/present    misses: 1.00 percent\n"
                     "gpiov2:liberty:nokit_100C_1v40    no item\n"
@@ -1309,8 +1325,8 @@ def test_ci_build_recomputes_the_posteriors_writes_every_corner_and_runs_the_ci_
     out = io.StringIO()
     paths = build.ci_process_build(context, "test", out=out)
 
-    assert loaded == [build.models_path(PROCESS)]
-    assert paths == {name: build.liberty_path(context.build_dir, name) for name in CORNER_NAMES}
+    assert loaded == [stored_files.models_path(PROCESS)]
+    assert paths == {name: release.liberty_path(context.build_dir, name) for name in CORNER_NAMES}
     assert all(os.path.exists(library) for library in paths.values())
 
     # one pool of the reproduction rows and the fresh points, never from the cache
@@ -1414,7 +1430,7 @@ def test_ci_build_checks_the_netlist_hash_of_every_view_of_a_views_table(tmp_pat
     use_models(monkeypatch)
     write_sweep()
     header, rows = table_of()
-    views_path = build.table_path(CORNER.name)
+    views_path = stored_files.table_path(CORNER.name)
     table.write_table(views_path, header, rows)
     build.ci_process_build(FakeContext(tmp_path, outcomes=world_outcome), "test", out=io.StringIO())
 
@@ -1453,7 +1469,7 @@ def test_a_build_takes_the_runs_of_a_committed_table_made_by_the_current_sources
         assert handle.read() == made
     assert f"its {len(table.read_sweep_table(path)[1])} runs are taken" in out.getvalue()
 
-    with open(build.record_path(PROCESS)) as handle:
+    with open(stored_files.record_path(PROCESS)) as handle:
         record = handle.read().splitlines()
     assert record[1] == f"jobs = {again.jobs}"
     start = len(sweep.start_conditions(PROCESS)) * len(pins.DRIVEN)
@@ -1464,7 +1480,7 @@ def test_a_build_takes_the_runs_of_a_committed_table_made_by_the_current_sources
     fresh = FakeContext(tmp_path, outcomes=world_outcome)
     build.process_build(fresh, "test", out=io.StringIO(), fresh=True)
     assert fresh.stages == ["start", "hold-out"]
-    with open(build.record_path(PROCESS)) as handle:
+    with open(stored_files.record_path(PROCESS)) as handle:
         record = handle.read()
     assert f"stage start points = 0 s, {start} runs measured, 0 taken from the committed table, " \
            f"0 from the cache" in record
@@ -1502,8 +1518,8 @@ def test_a_committed_failed_run_is_taken_as_a_failure(tmp_path, monkeypatch):
 
 
 def test_a_context_takes_a_committed_run_by_its_deck_key_before_the_cache(tmp_path, monkeypatch):
-    monkeypatch.setattr(build, "Ngspice", lambda: SimpleNamespace(version="ngspice-test"))
-    monkeypatch.setattr(build.runner, "run_points",
+    monkeypatch.setattr(engine_context, "Ngspice", lambda: SimpleNamespace(version="ngspice-test"))
+    monkeypatch.setattr(engine_context.runner, "run_points",
                         lambda *args, **kwargs: pytest.fail("a committed run was measured"))
     context = build.Context(CORNER.name, 1, str(tmp_path / "build"), False)
     point = context.sweep_point("OUT", sweep.start_conditions(PROCESS)[0])
@@ -1524,7 +1540,7 @@ ALL_TABLE_CHECKS = (checks.check_values, checks.check_order, checks.check_unseen
 
 def test_a_missing_table_fails_cleanly(tmp_path, monkeypatch):
     use_models(monkeypatch)
-    path = build.sweep_table_path(PROCESS)
+    path = stored_files.sweep_table_path(PROCESS)
     with pytest.raises(ProjectError) as failure:
         build.ci_process_build(FakeContext(tmp_path, outcomes=world_outcome), "test",
                                out=io.StringIO())
@@ -1572,7 +1588,7 @@ def test_unreadable_holdout_points_fail_the_checks_and_the_build(tmp_path, monke
 def test_checks_and_ci_build_fail_clearly_without_the_committed_models(tmp_path, case):
     write_sweep()
     context = FakeContext(tmp_path)
-    path = build.models_path(PROCESS)
+    path = stored_files.models_path(PROCESS)
     if case == "not JSON":
         with open(path, "w") as handle:
             handle.write('{"process": "tt", ')
@@ -1606,7 +1622,7 @@ def test_a_garbled_views_table_fails_the_order_check(tmp_path, monkeypatch):
     use_models(monkeypatch)
     write_sweep()
     header, rows = table_of()
-    path = build.table_path(CORNER.name)
+    path = stored_files.table_path(CORNER.name)
     table.write_table(path, header, rows)
     with open(path) as handle:
         text = handle.read()
@@ -1619,7 +1635,7 @@ def test_a_garbled_views_table_fails_the_order_check(tmp_path, monkeypatch):
 # PROGRESS
 
 class FakeWorker:
-    def __init__(self, netlist, models):
+    def __init__(self, procedure, netlist, models):
         pass
 
     def run(self, point):
@@ -1629,7 +1645,7 @@ class FakeWorker:
 def fresh_outcomes(shift=0.0):
     """A stand-in for the fresh loads: the FakeWorker's figures, moved by a share."""
     def loads(context, targets):
-        figures = FakeWorker(None, None).run(None).figures
+        figures = FakeWorker(None, None, None).run(None).figures
         moved = {name: value * (1 + shift) for name, value in figures.items()}
         return {number: Outcome(True, dict(moved)) for number in range(len(targets))}
     return loads
@@ -1651,7 +1667,7 @@ def test_alter_prints_progress_before_and_after_each_run(tmp_path, monkeypatch, 
 def test_alter_loads_each_target_in_a_worker_of_its_own(tmp_path, monkeypatch):
     seen = []
 
-    def run_points(points, netlist, models, jobs, run_root, progress=True, stage="runs"):
+    def run_points(procedure, points, netlist, models, jobs, run_root, progress=True, stage="runs"):
         seen.append((len(points), jobs, stage))
         return {number: Outcome(True, {}) for number in range(len(points))}
 
@@ -1678,7 +1694,7 @@ def test_alter_compares_the_altered_chain_with_the_fresh_loads(tmp_path, monkeyp
 def test_alter_fails_without_a_fresh_load_or_when_the_loads_fail(tmp_path, monkeypatch):
     monkeypatch.setattr(checks, "Worker", FakeWorker)
     monkeypatch.setattr(checks, "fresh_loads",
-                        lambda context, targets: {0: FakeWorker(None, None).run(None)})
+                        lambda context, targets: {0: FakeWorker(None, None, None).run(None)})
     missing = re.escape("alteration check: no fresh load of DM[0]")
     with pytest.raises(checks.CheckFailed, match=missing):
         checks.check_alter(FakeContext(tmp_path))
@@ -1720,7 +1736,7 @@ def test_pad_deck_prints_progress_before_and_after_its_run(tmp_path, monkeypatch
 # NETLIST VIEWS
 
 def test_context_prepares_the_liberty_view_unless_told(tmp_path, monkeypatch):
-    monkeypatch.setattr(build, "Ngspice", lambda: SimpleNamespace(version="ngspice-test"))
+    monkeypatch.setattr(engine_context, "Ngspice", lambda: SimpleNamespace(version="ngspice-test"))
     folder = tmp_path / "build"
     for view in (None, "devices"):
         context = build.Context(CORNER.name, 1, str(folder), False, view=view)
@@ -1772,7 +1788,7 @@ def test_views_build_measures_every_view_and_writes_their_rows(tmp_path, monkeyp
     assert contexts["schematic"].stages == ["schematic, index"]
 
     # the views table holds every view, the other views on the final index
-    assert path == build.table_path(CORNER.name)
+    assert path == stored_files.table_path(CORNER.name)
     index = table.index_of(header)
     assert set(build.VIEWS_BASE_INDEX) <= set(index)
     read_header, read_rows = table.read_table(path)
@@ -1818,7 +1834,7 @@ def test_report_refuses_a_views_table_without_extracted_rows():
 def test_order_check_refuses_a_views_table_without_extracted_rows(tmp_path, monkeypatch, capsys):
     header, extracted, rows = mixed_table()
     others = [entry for entry in rows if entry["view"] != "extracted"]
-    table.write_table(build.table_path(CORNER.name), header, others)
+    table.write_table(stored_files.table_path(CORNER.name), header, others)
     write_sweep()
     use_models(monkeypatch)
     with pytest.raises(checks.CheckFailed, match="no rows of the extracted view"):
@@ -1919,7 +1935,7 @@ def test_report_splits_each_pin_into_devices_and_wiring():
 def test_kit_page_names_the_liberty_the_view_and_the_runs(tmp_path, monkeypatch, capsys):
     use_models(monkeypatch)
     write_sweep()
-    monkeypatch.setattr(build, "ROOT", str(tmp_path))
+    monkeypatch.setattr(checks, "ROOT", str(tmp_path))
     (tmp_path / "doc").mkdir()
     monkeypatch.setattr(checks.kit, "kit_liberty_path",
                         lambda corner: os.path.join(CASES, "liberty_kit_small.lib"))
@@ -1942,7 +1958,7 @@ def test_check_command_prints_a_miss_as_one_line_and_exits_1(tmp_path, monkeypat
     assert cli.main(["check", "values"]) == 1
     out = capsys.readouterr().out
     assert out == f"samplecap: measurement table not read: sweep table " \
-                  f"{build.sweep_table_path(PROCESS)} is missing (samplecap build writes it)\n"
+                  f"{stored_files.sweep_table_path(PROCESS)} is missing (samplecap build writes it)\n"
 
     write_sweep()
     assert cli.main(["check", "unseen"]) == 1

@@ -3,8 +3,9 @@ import sqlite3
 
 import pytest
 
-from samplecap import runner
-from samplecap.cache import Cache, cache_key
+from samplecap.engine import context as engine_context
+from samplecap.engine import runner
+from samplecap.engine.cache import Cache, cache_key
 
 KEY = "ab12" * 16
 POINT = {"pin": "OUT", "state": "input", "corner": "tt", "tr_ns": 0.1}
@@ -128,7 +129,8 @@ def test_key_follows_included_file(tmp_path):
 def test_run_key_names_no_folder(tmp_path):
     """A checkout in another folder and a kit under another PDK_ROOT give the same key; the
     files' contents, the point and the measurement version still change it."""
-    from samplecap import build, deck
+    from samplecap import build
+    from samplecap.pad import deck
     point = deck.Point("OUT", "operating", "tt sweep", "tt", 1.8, 3.3, 25.0, 0.1)
     keys = []
     for folder in ("first", "second/deeper"):
@@ -138,18 +140,18 @@ def test_run_key_names_no_folder(tmp_path):
         models.parent.mkdir(parents=True)
         netlist.write_bytes(b"* netlist\nR1 a b 1k\n")
         models.write_bytes(b"* models\n")
-        keys.append(build.run_key(point, [str(netlist), str(models)], "ngspice-45", "measure-1"))
-        assert str(tmp_path) not in deck.render(point, build.KEY_NETLIST, build.KEY_MODELS)
+        keys.append(engine_context.run_key("pin_cap", point, [str(netlist), str(models)], "ngspice-45", "measure-1"))
+        assert str(tmp_path) not in deck.render(point, engine_context.KEY_NETLIST, engine_context.KEY_MODELS)
     assert keys[0] == keys[1]
 
     included = [str(netlist), str(models)]
     netlist.write_bytes(b"* netlist\nR1 a b 2k\n")
-    assert build.run_key(point, included, "ngspice-45", "measure-1") != keys[0]
+    assert engine_context.run_key("pin_cap", point, included, "ngspice-45", "measure-1") != keys[0]
     netlist.write_bytes(b"* netlist\nR1 a b 1k\n")
-    assert build.run_key(point, included, "ngspice-45", "measure-1") == keys[0]
-    assert build.run_key(point, included, "ngspice-45", "measure-2") != keys[0]
+    assert engine_context.run_key("pin_cap", point, included, "ngspice-45", "measure-1") == keys[0]
+    assert engine_context.run_key("pin_cap", point, included, "ngspice-45", "measure-2") != keys[0]
     other = deck.Point("OUT", "operating", "tt sweep", "tt", 1.8, 3.3, 25.0, 0.11)
-    assert build.run_key(other, included, "ngspice-45", "measure-1") != keys[0]
+    assert engine_context.run_key("pin_cap", other, included, "ngspice-45", "measure-1") != keys[0]
 
 
 # A STOPPED BUILD KEEPS EVERY FINISHED RUN
@@ -157,7 +159,7 @@ def test_run_key_names_no_folder(tmp_path):
 class StoppingWorker:
     """Stands in for runner.Worker: the third point stops the process as a kill would."""
 
-    def __init__(self, netlist, models):
+    def __init__(self, procedure, netlist, models):
         self.runs = 0
 
     def run(self, point):
@@ -190,7 +192,7 @@ def test_each_run_is_in_the_cache_as_soon_as_it_finishes(tmp_path, monkeypatch):
     keys = {0: "a0", 1: "b1", 2: "c2"}
     connection = Connection()
     with pytest.raises(KeyboardInterrupt):
-        build.cached_worker_main(path, keys, str(tmp_path / "w00"), "netlist", "models", points,
+        engine_context.cached_worker_main(path, keys, str(tmp_path / "w00"), "pin_cap", "netlist", "models", points,
                                  connection)
     with Cache(path) as cache:
         assert cache.get("a0").figures == {"c_rise": 11.0}

@@ -5,7 +5,15 @@ import subprocess
 
 import pytest
 
-from samplecap import build, cli, kit, netlist, ngspice, runner, surrogate, table
+from samplecap import build
+from samplecap.models import stored
+from samplecap import cli
+from samplecap import kit
+from samplecap.pad import netlist
+from samplecap.engine import ngspice
+from samplecap.engine import runner
+from samplecap.models import surrogate
+from samplecap.pad import table
 from samplecap.errors import ProjectError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -69,7 +77,7 @@ def project(tmp_path, extraction):
 @pytest.fixture
 def fitted_project(project, models_file):
     """The project copy, which holds the committed hyperparameters that the checks load."""
-    assert os.path.exists(build.models_path(PROCESS, root=str(project)))
+    assert os.path.exists(stored.models_path(PROCESS, root=str(project)))
     return project
 
 

@@ -3,8 +3,11 @@ import stat
 
 import pytest
 
-from samplecap import compare, extracted, kit, netlist
-from samplecap.extracted import Element
+from samplecap.pad import compare
+from samplecap.pad import extracted
+from samplecap import kit
+from samplecap.pad import netlist
+from samplecap.pad.extracted import Element
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 SCHEMATIC = os.path.join(CASES, "compare_schematic.spice")

@@ -2,7 +2,8 @@ import json
 
 import pytest
 
-from samplecap import build, cost
+from samplecap import build
+from samplecap.pad import cost
 
 
 def engine_times():

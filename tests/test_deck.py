@@ -2,8 +2,9 @@ import tomllib
 
 import pytest
 
-from samplecap import deck, pins
-from samplecap.ngspice import Ngspice, NgspiceError
+from samplecap.pad import deck
+from samplecap.pad import pins
+from samplecap.engine.ngspice import Ngspice, NgspiceError
 
 POINT = deck.Point("OUT", "operating", "tt_025C_1v80", "tt", 1.8, 3.3, 25.0, 0.1)
 

@@ -6,8 +6,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from samplecap import corners, delays
-from samplecap.ngspice import Ngspice, NgspiceError
+from samplecap import corners
+from samplecap.pad import delays
+from samplecap.engine.ngspice import Ngspice, NgspiceError
 
 CASES = Path(__file__).parent / "cases"
 VDD = 1.8

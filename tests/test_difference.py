@@ -5,9 +5,15 @@ import numpy as np
 import pytest
 from sklearn.gaussian_process import GaussianProcessRegressor
 
-from samplecap import bound, build, corners, holdout, surrogate, sweep
-from samplecap.surrogate import SurrogateError
-from samplecap.sweep import Condition
+from samplecap.models import bound
+from samplecap import build
+from samplecap.models import stored
+from samplecap import corners
+from samplecap.models import holdout
+from samplecap.models import surrogate
+from samplecap.models import sweep
+from samplecap.models.surrogate import SurrogateError
+from samplecap.models.sweep import Condition
 
 TWO_PINS = ("OUT", "OE_N")
 # three figures keep each fit near a second; every figure is fitted by the same code
@@ -294,15 +300,15 @@ def test_a_process_on_tt_records_its_own_rules():
 def test_base_hashes_follow_the_tt_table_and_models(tmp_path):
     (tmp_path / "char").mkdir()
     table_file, models_file = tmp_path / "char" / "tt.csv", tmp_path / "char" / "tt.json"
-    assert build.base_hashes("tt", tmp_path) == {}
+    assert stored.base_hashes("tt", tmp_path) == {}
     with pytest.raises(build.BuildFailed, match="modelled on the tt surrogates, but .* missing"):
-        build.base_hashes("ss", tmp_path)
+        stored.base_hashes("ss", tmp_path)
     table_file.write_text("rows\n")
     models_file.write_text("{}\n")
-    first = build.base_hashes("ss", tmp_path)
+    first = stored.base_hashes("ss", tmp_path)
     assert set(first) == {"base_table_sha256", "base_models_sha256"}
     table_file.write_text("rows rebuilt\n")
-    second = build.base_hashes("ff", tmp_path)
+    second = stored.base_hashes("ff", tmp_path)
     assert second["base_table_sha256"] != first["base_table_sha256"]
     assert second["base_models_sha256"] == first["base_models_sha256"]
 

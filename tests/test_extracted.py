@@ -7,8 +7,16 @@ from pathlib import Path
 
 import pytest
 
-from samplecap import build, compare, extracted, kit, netlist, pins, table
-from samplecap.extracted import ExtractionError
+from samplecap import build
+from samplecap.models import stored
+from samplecap.pad import compare
+from samplecap.pad import extracted
+from samplecap import kit
+from samplecap.pad import netlist
+from samplecap.pad import views
+from samplecap.pad import pins
+from samplecap.pad import table
+from samplecap.pad.extracted import ExtractionError
 
 CASES = Path(__file__).parent / "cases"
 AC_LIMIT = 0.005           # shorts and merging move OUT's AC capacitance by less than 0.5 percent
@@ -19,11 +27,14 @@ REAL_COUNTS = {"ties": 150, "shorted": 224, "links": 1, "clamps": 2, "merged": 6
 
 AC_PROBE = """
 import math, sys
-from samplecap import deck, kit, pins, runner
+from samplecap.pad import deck
+from samplecap import kit
+from samplecap.pad import pins
+from samplecap.engine import runner
 frequency = float(sys.argv[2])
 point = deck.Point("OUT", pins.state_for("OUT"), "tt_025C_1v80", "tt", 1.8, 3.3, 25.0, 0.1)
-worker = runner.Worker(sys.argv[1], kit.models_path())
-worker.prepare(point)
+worker = runner.Worker("pin_cap", sys.argv[1], kit.models_path())
+worker.load(point)
 worker.spice.run_commands([f"alter V_WAVE dc = {deck.STEP_DV / 2:.9g}", "alter V_WAVE acmag = 1",
                            "save v_out#branch", f"ac lin 1 {frequency:g} {frequency:g}"])
 current = worker.spice.complex_vector("v_out#branch")[0]
@@ -101,8 +112,7 @@ def test_ports_that_differ_from_the_kit_fail(tmp_path, monkeypatch, name, messag
                         lambda pdk_root, folder: (str(raw), str(tmp_path / "lvs.spice"), "flat.gds"))
     monkeypatch.setattr(compare, "compare", lambda *arguments, **options: None)
     with pytest.raises(ExtractionError, match=message):
-        extracted.prepare("extracted", "sky130A", kit.pdk_root(), str(tmp_path / "netlist"),
-                          str(tmp_path / "extract"))
+        views.prepare("extracted", "sky130A", kit.pdk_root(), str(tmp_path / "netlist"))
     assert not (tmp_path / "netlist").exists()
 
 
@@ -257,7 +267,7 @@ def first_extraction(tmp_path_factory):
 
 def table_hash():
     """The extracted netlist's hash that the committed measurement table records."""
-    header = table.read_header(build.table_path("tt_025C_1v80"))
+    header = table.read_header(stored.table_path("tt_025C_1v80"))
     return header[table.netlist_hash_name("extracted")]
 
 
@@ -276,7 +286,8 @@ def test_two_extractions_prepare_to_the_shipped_bytes(first_extraction, tmp_path
     outputs = []
     for number, folder in enumerate((first_extraction, second)):
         result = extracted.prepare("extracted", "sky130A", kit.pdk_root(),
-                                   str(tmp_path / f"netlist{number}"), str(folder))
+                                   str(tmp_path / f"netlist{number}"), str(folder), compare.compare,
+                                   compare.DIFFERENCES_TABLE)
         outputs.append(Path(result.netlist_path).read_bytes())
     assert outputs[0] == outputs[1]
     assert hashlib.sha256(outputs[0]).hexdigest() == table_hash()

@@ -9,21 +9,34 @@ import tomllib
 
 import pytest
 
-from samplecap import build, checks, corners, holdout, liberty_reader, netlist, pins, surrogate
-from samplecap import sweep, table
+from samplecap import build
+from samplecap.liberty import release
+from samplecap.models import stored
+from samplecap.checks import pad as checks
+from samplecap import corners
+from samplecap.models import holdout
+from samplecap.liberty import reader as liberty_reader
+from samplecap.pad import netlist
+from samplecap.pad import views
+from samplecap.pad import pins
+from samplecap.models import surrogate
+from samplecap.models import sweep
+from samplecap.pad import table
 
 ROOT = build.ROOT
 FAULT_FOLDER = os.path.join(ROOT, "tests", "faults")
 CONFIGURATION = os.path.join(ROOT, "signoff", "gpiov2.toml")
 CORNER = "tt_025C_1v80"
 PROCESS = "tt"
-SWEEP_TABLE = build.sweep_table_path(PROCESS)
+SWEEP_TABLE = stored.sweep_table_path(PROCESS)
 NAMES = ("pf_as_ff", "swapped_rise_fall", "pad_driver_on", "out_input_length")
 COMMANDS = {"pf_as_ff": "check unseen", "swapped_rise_fall": "check order",
             "pad_driver_on": "check pad-deck", "out_input_length": "check reproduce --jobs 2"}
 PROBE = """
 import json
-from samplecap import liberty, liberty_reader, pins
+from samplecap.liberty import writer as liberty
+from samplecap.liberty import reader as liberty_reader
+from samplecap.pad import pins
 index = [0.01, 0.1, 1.5]
 measured = {}
 for number, pin in enumerate(pins.DRIVEN):
@@ -62,7 +75,7 @@ def project_copy(target, models=None):
     for extraction in EXTRACTION:
         shutil.copytree(extraction, os.path.join(target, "build", "extract"))
     if models is not None:
-        assert os.path.exists(build.models_path(PROCESS, root=str(target)))
+        assert os.path.exists(stored.models_path(PROCESS, root=str(target)))
     return target
 
 
@@ -139,7 +152,7 @@ def process_corners():
     """The corners of the process whose Liberty is written: all but those the pending list
     leaves out."""
     return [corner.name for corner in corners.process_corners(PROCESS)
-            if corner.name not in build.listed_corners()]
+            if corner.name not in release.listed_corners()]
 
 
 @pytest.mark.parametrize("name", ("pf_as_ff", "swapped_rise_fall"))
@@ -295,7 +308,8 @@ def test_pad_driver_on_turns_the_driver_on(tmp_path):
     # the PAD deck of the copy is the one that changed
     code = """
 import json
-from samplecap import deck, pins
+from samplecap.pad import deck
+from samplecap.pad import pins
 point = deck.Point("PAD", pins.state_for("PAD"), "tt_025C_1v80", "tt", 1.8, 3.3, 25.0, 0.1)
 print(json.dumps(deck.source_values(point)))
 """
@@ -309,10 +323,13 @@ print(json.dumps(deck.source_values(point)))
 
 OUT_PROBE = """
 import math
-from samplecap import deck, kit, pins, runner
+from samplecap.pad import deck
+from samplecap import kit
+from samplecap.pad import pins
+from samplecap.engine import runner
 point = deck.Point("OUT", pins.state_for("OUT"), "tt sweep", "tt", {vccd!r}, 3.3, {temp!r}, {tr_ns!r})
-worker = runner.Worker({path!r}, kit.models_path())
-worker.prepare(point)
+worker = runner.Worker("pin_cap", {path!r}, kit.models_path())
+worker.load(point)
 worker.spice.run_commands([f"alter V_WAVE dc = {{deck.STEP_DV / 2:.9g}}", "alter V_WAVE acmag = 1",
                            "save v_out#branch", "ac lin 1 1e6 1e6"])
 current = worker.spice.complex_vector("v_out#branch")[0]
@@ -327,9 +344,9 @@ def length_fault(tmp_path_factory):
     folder = tmp_path_factory.mktemp("out_input_length")
     copy = project_copy(folder / "project")
     apply_patch(copy, "out_input_length")
-    python_in(copy, "from samplecap import netlist; "
-                    f"netlist.prepare('extracted', out_dir={str(folder / 'planted')!r})")
-    clean = netlist.prepare("extracted", out_dir=str(folder / "clean"))
+    python_in(copy, "from samplecap.pad import views; "
+                    f"views.prepare('extracted', out_dir={str(folder / 'planted')!r})")
+    clean = views.prepare("extracted", out_dir=str(folder / "clean"))
     return copy, clean.netlist_path, os.path.join(folder, "planted", "extracted", netlist.NETLIST_NAME)
 
 

@@ -3,8 +3,15 @@ import math
 import numpy as np
 import pytest
 
-from samplecap import build, corners, holdout, pins, sweep, table
-from samplecap.holdout import HoldoutError
+from samplecap import build
+from samplecap.liberty import release
+from samplecap.models import stored
+from samplecap import corners
+from samplecap.models import holdout
+from samplecap.pad import pins
+from samplecap.models import sweep
+from samplecap.pad import table
+from samplecap.models.holdout import HoldoutError
 
 CORNER_NAMES = list(corners.CORNERS)
 SURROGATE_ROW = ['[[surrogate]]', 'process = "tt"', 'pin = "OUT"', 'tr_ns = 0.2', 'vccd = 1.65',
@@ -140,7 +147,7 @@ def test_split_of_an_index_whose_intervals_all_hold_a_point_draws_nothing():
 
 def test_tt_index_is_the_committed_tt_table_index_and_the_release_index_the_union():
     indexes = {process: tuple(table.index_of(table.read_sweep_table(
-        build.sweep_table_path(process))[0])) for process in corners.PROCESSES}
+        stored.sweep_table_path(process))[0])) for process in corners.PROCESSES}
     assert indexes["tt"] == holdout.TT_INDEX
     union = set().union(*indexes.values())
     assert tuple(sorted(union)) == holdout.RELEASE_INDEX

@@ -5,8 +5,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from samplecap import deck, measure, runner
-from samplecap.ngspice import Ngspice
+from samplecap.pad import deck
+from samplecap.pad import measure
+from samplecap.engine import runner
+from samplecap.pad import procedure as pad_procedure
+from samplecap.engine.ngspice import Ngspice
 
 CASES = Path(__file__).parent / "cases"
 SWING = 1.8
@@ -20,7 +23,7 @@ def run_case(name, tr_ns, tmax, **values):
         wave=wave, tstop=f"{line.stop:.9g}", tmax=tmax, **values)
     spice = Ngspice()
     spice.load(text)
-    dc = runner.rail_currents(spice, "v_pin#branch", SWING, 0.0)
+    dc = pad_procedure.rail_currents(spice, "v_pin#branch", SWING, 0.0)
     spice.run_commands(["save time v_pin#branch q", f"tran 1p {line.stop:.9g} 0 {tmax}"])
     waves = measure.Waveforms(np.array(spice.vector("time")), np.array(spice.vector("v_pin#branch")),
                               np.array(spice.vector("q")))

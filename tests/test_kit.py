@@ -4,7 +4,9 @@ import re
 
 import pytest
 
-from samplecap import kit, liberty_reader, pins
+from samplecap import kit
+from samplecap.liberty import reader as liberty_reader
+from samplecap.pad import pins
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 

@@ -4,8 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from samplecap import deck
-from samplecap.ngspice import LimitReached, Ngspice
+from samplecap.pad import deck
+from samplecap.engine.ngspice import LimitReached, Ngspice
 
 CASES = Path(__file__).parent / "cases"
 GMIN_STEPS = 11                 # steps of tests/cases/gmin_steps.sp in ngspice-45
@@ -91,7 +91,7 @@ SOURCE_FAILED = "stderr Supplies reduced to   9.3628% Warning: source stepping f
       "stderr Note: Transient op finished successfully"], 1),
 ])
 def test_failed_source_stepping_is_an_error_unless_the_transient_op_succeeds(after, kept):
-    from samplecap.ngspice import error_lines
+    from samplecap.engine.ngspice import error_lines
     found = error_lines(["stderr Note: Starting source stepping", SOURCE_FAILED] + after)
     assert len(found) == kept
     if kept:
@@ -99,7 +99,7 @@ def test_failed_source_stepping_is_an_error_unless_the_transient_op_succeeds(aft
 
 
 def test_a_later_success_does_not_clear_another_error():
-    from samplecap.ngspice import error_lines
+    from samplecap.engine.ngspice import error_lines
     lines = ["stderr Error: timestep too small", SOURCE_FAILED,
              "stderr Note: Transient op finished successfully"]
     assert error_lines(lines) == ["stderr Error: timestep too small"]

@@ -3,7 +3,12 @@ import dataclasses
 import numpy as np
 import pytest
 
-from samplecap import build, deck, measure, pins, table
+from samplecap import build
+from samplecap.models import stored
+from samplecap.pad import deck
+from samplecap.pad import measure
+from samplecap.pad import pins
+from samplecap.pad import table
 
 SWING = 1.8
 CAP = 10e-15
@@ -423,7 +428,7 @@ def test_missing_or_garbled_rail_currents_fail(dc):
 def after_ramp_figures(pin):
     """after_rise and after_fall of the pin's written state at 0.01 and 0.1 ns, from the extracted
     rows of the table."""
-    _, rows = table.read_table(build.table_path("tt_025C_1v80"))
+    _, rows = table.read_table(stored.table_path("tt_025C_1v80"))
     found = {}
     for row in table.view_rows(rows):
         if (row["pin"], row["state"], row["role"]) == (pin, pins.state_for(pin), "index") \

@@ -4,7 +4,9 @@ import shutil
 
 import pytest
 
-from samplecap import kit, netlist
+from samplecap import kit
+from samplecap.pad import netlist
+from samplecap.pad import views
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 
@@ -28,7 +30,7 @@ def snapshot(folder):
 
 def test_real_kit(tmp_path):
     out = tmp_path / "netlist"
-    result = netlist.prepare("schematic", "sky130A", os.environ.get("PDK_ROOT"), str(out))
+    result = views.prepare("schematic", "sky130A", os.environ.get("PDK_ROOT"), str(out))
 
     assert len(result.changes) == 1
     change = result.changes[0]
@@ -53,7 +55,7 @@ def test_real_kit(tmp_path):
 
 def test_other_subcircuits_left_alone(tmp_path):
     root = make_kit(tmp_path / "pdk", "netlist_one_clamp.spice")
-    result = netlist.prepare("schematic", "sky130A", str(root), str(tmp_path / "out"))
+    result = views.prepare("schematic", "sky130A", str(root), str(tmp_path / "out"))
 
     assert [change.line_number for change in result.changes] == [5]
     text = open(result.netlist_path).read()
@@ -64,16 +66,16 @@ def test_other_subcircuits_left_alone(tmp_path):
 def test_two_prepares_identical(tmp_path):
     root = make_kit(tmp_path / "pdk", "netlist_one_clamp.spice")
     out = tmp_path / "out"
-    netlist.prepare("schematic", "sky130A", str(root), str(out))
+    views.prepare("schematic", "sky130A", str(root), str(out))
     first = snapshot(out / "schematic")
-    netlist.prepare("schematic", "sky130A", str(root), str(out))
+    views.prepare("schematic", "sky130A", str(root), str(out))
     assert snapshot(out / "schematic") == first
 
 
 def test_pdk_root_from_environment(tmp_path, monkeypatch):
     root = make_kit(tmp_path / "pdk", "netlist_one_clamp.spice")
     monkeypatch.setenv("PDK_ROOT", str(root))
-    result = netlist.prepare("schematic", out_dir=str(tmp_path / "out"))
+    result = views.prepare("schematic", out_dir=str(tmp_path / "out"))
     assert len(result.changes) == 1
     assert f"kit file: {root / 'sky130A' / netlist.KIT_FILE}\n" in open(result.log_path).read()
 
@@ -85,7 +87,7 @@ def test_pdk_root_default(tmp_path, monkeypatch, value):
         monkeypatch.delenv("PDK_ROOT", raising=False)
     else:
         monkeypatch.setenv("PDK_ROOT", value)
-    result = netlist.prepare("schematic", out_dir=str(tmp_path / "out"))
+    result = views.prepare("schematic", out_dir=str(tmp_path / "out"))
     expected = os.path.join(kit.DEFAULT_PDK_ROOT, "sky130A", netlist.KIT_FILE)
     assert f"kit file: {expected}\n" in open(result.log_path).read()
 
@@ -99,7 +101,7 @@ def test_pdk_root_without_kit(tmp_path, monkeypatch, folder):
     monkeypatch.setenv("PDK_ROOT", str(root))
     out = tmp_path / "out"
     with pytest.raises(kit.KitError, match=rf"no sky130A in {re.escape(str(root))} "):
-        netlist.prepare("schematic", out_dir=str(out))
+        views.prepare("schematic", out_dir=str(out))
     assert not out.exists()
 
 
@@ -115,7 +117,7 @@ def test_error_writes_nothing(tmp_path, kit, case, message):
     root = make_kit(tmp_path / "pdk", case)
     out = tmp_path / "out"
     with pytest.raises(netlist.NetlistError, match=message):
-        netlist.prepare("schematic", kit, str(root), str(out))
+        views.prepare("schematic", kit, str(root), str(out))
     assert not out.exists()
 
 
@@ -123,16 +125,16 @@ def test_failed_prepare_keeps_old_file(tmp_path):
     good = make_kit(tmp_path / "good", "netlist_one_clamp.spice")
     bad = make_kit(tmp_path / "bad", "netlist_two_clamps.spice")
     out = tmp_path / "out"
-    netlist.prepare("schematic", "sky130A", str(good), str(out))
+    views.prepare("schematic", "sky130A", str(good), str(out))
     before = snapshot(out / "schematic")
 
     with pytest.raises(netlist.NetlistError):
-        netlist.prepare("schematic", "sky130A", str(bad), str(out))
+        views.prepare("schematic", "sky130A", str(bad), str(out))
     assert snapshot(out / "schematic") == before
 
 
 def test_unknown_view_writes_nothing(tmp_path):
     out = tmp_path / "out"
     with pytest.raises(netlist.NetlistError, match="unknown view 'layout'"):
-        netlist.prepare("layout", out_dir=str(out))
+        views.prepare("layout", out_dir=str(out))
     assert not out.exists()

@@ -4,7 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from samplecap import deck, kit, runner
+from samplecap.pad import deck
+from samplecap import kit
+from samplecap.engine import runner
 
 SMALL_PAD = str(Path(__file__).parent / "cases" / "small_pad.spice")
 TMAX = 20.0
@@ -42,7 +44,7 @@ def thin_oxide_cox():
 
 
 def test_static_capacitance_against_ac_analysis(models):
-    worker = runner.Worker(SMALL_PAD, models)
+    worker = runner.Worker("pin_cap", SMALL_PAD, models)
     outcome = worker.run(point("OUT", 1.5))
     assert outcome.ok, outcome.message
 
@@ -71,8 +73,8 @@ def test_static_capacitance_against_ac_analysis(models):
 def test_same_results_with_one_and_two_workers(models, tmp_path):
     pins = ("OUT", "OE_N", "DM[0]")
     points = [point(pin, tr) for pin in pins for tr in (0.6, 1.5)]
-    one = runner.run_points(points, SMALL_PAD, models, 1, str(tmp_path / "one"), progress=False)
-    two = runner.run_points(points, SMALL_PAD, models, 2, str(tmp_path / "two"), progress=False)
+    one = runner.run_points("pin_cap", points, SMALL_PAD, models, 1, str(tmp_path / "one"), progress=False)
+    two = runner.run_points("pin_cap", points, SMALL_PAD, models, 2, str(tmp_path / "two"), progress=False)
     for number, item in enumerate(points):
         assert one[number].ok and two[number].ok, (item, one[number].message, two[number].message)
         assert one[number].figures == two[number].figures, item

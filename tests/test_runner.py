@@ -6,7 +6,13 @@ import threading
 
 import pytest
 
-from samplecap import build, cache, deck, ngspice, runner
+from samplecap import build
+from samplecap.engine import cache
+from samplecap.pad import deck
+from samplecap.engine import ngspice
+from samplecap.engine import context as engine_context
+from samplecap.engine import runner
+from samplecap.pad import procedure as pad_procedure
 from stub_engine import StubLibrary, ideal_waves
 
 
@@ -24,7 +30,7 @@ class FakePoint:
         return ("tt", 25.0)
 
 
-def fake_worker(folder, netlist, models, points, connection):
+def fake_worker(folder, procedure, netlist, models, points, connection):
     """worker_main's part for fake points: one file per run in the run root, and death by SIGKILL."""
     os.makedirs(folder, exist_ok=True)
     root = os.path.dirname(folder)
@@ -52,7 +58,7 @@ def test_dead_worker_is_retried_once_then_stored_as_a_failure(tmp_path):
               FakePoint("D", "always"), FakePoint("C", "ok"), FakePoint("F", "ok"),
               FakePoint("G", "ok"), FakePoint("H", "ok"), FakePoint("I", "ok")]
     root = str(tmp_path)
-    results = runner.run_points(points, "netlist", "models", 2, root, progress=False,
+    results = runner.run_points("pin_cap", points, "netlist", "models", 2, root, progress=False,
                                 target=fake_worker)
     assert sorted(results) == list(range(len(points)))
 
@@ -79,7 +85,7 @@ def test_dead_worker_is_retried_once_then_stored_as_a_failure(tmp_path):
 
 # TEMPERATURE BY FRESH LOAD
 
-def load_counting_worker(folder, netlist, models, points, connection):
+def load_counting_worker(folder, procedure, netlist, models, points, connection):
     """Counts the loads a Worker would make: one each time the process key changes."""
     loaded, loads = None, 0
     for number, point in points:
@@ -92,11 +98,12 @@ def load_counting_worker(folder, netlist, models, points, connection):
 
 
 def test_points_at_other_temperatures_are_grouped_so_each_worker_loads_each_once(tmp_path):
-    from samplecap import deck, pins
+    from samplecap.pad import deck
+    from samplecap.pad import pins
     temps = (100.0, -40.0, 25.0, 62.5)
     points = [deck.Point(pin, "operating", "tt sweep", "tt", 1.6, 3.3, temp, tr)
               for tr in (0.01, 1.5) for pin in pins.DRIVEN[:5] for temp in temps]
-    results = runner.run_points(points, "netlist", "models", 3, str(tmp_path), progress=False,
+    results = runner.run_points("pin_cap", points, "netlist", "models", 3, str(tmp_path), progress=False,
                                 target=load_counting_worker)
     by_worker = {}
     for number, outcome in results.items():
@@ -110,7 +117,7 @@ def test_points_at_other_temperatures_are_grouped_so_each_worker_loads_each_once
 
 # LIMITS BY COUNT
 
-def retiring_worker(folder, netlist, models, points, connection):
+def retiring_worker(folder, procedure, netlist, models, points, connection):
     """worker_main's part for fake points: a point of fate 'limit' ends at its count limit with
     ngspice still busy, so the worker sends its failure and blocks until the runner ends it."""
     os.makedirs(folder, exist_ok=True)
@@ -132,7 +139,7 @@ def test_worker_at_its_limit_is_ended_and_its_other_points_run_in_a_fresh_worker
     points = [FakePoint("A", "ok"), FakePoint("B", "limit"), FakePoint("C", "ok"),
               FakePoint("D", "ok")]
     root = str(tmp_path)
-    results = runner.run_points(points, "netlist", "models", 1, root, progress=False,
+    results = runner.run_points("pin_cap", points, "netlist", "models", 1, root, progress=False,
                                 target=retiring_worker)
     assert sorted(results) == list(range(len(points)))
 
@@ -164,12 +171,12 @@ def stub_worker(monkeypatch, point, points, steps=None, hang=()):
                                           "q": waves["charge"]}},
                           steps=steps, hang=hang)
     monkeypatch.setattr(ngspice.ctypes, "CDLL", lambda path, mode=0: library)
-    return runner.Worker("/netlist.spice", "/models.lib"), library
+    return runner.Worker("pin_cap", "/netlist.spice", "/models.lib"), library
 
 
 def test_stub_run_past_the_step_limit_is_stored_as_a_failure(monkeypatch, tmp_path):
     point = pad_point()
-    limit = runner.time_point_limit(point)
+    limit = pad_procedure.time_point_limit(point)
 
     # one step short of the limit, the run ends with figures
     worker, _ = stub_worker(monkeypatch, point, limit // 2, steps={"op": ngspice.STEP_LIMIT - 1})
@@ -189,7 +196,7 @@ def test_stub_run_past_the_step_limit_is_stored_as_a_failure(monkeypatch, tmp_pa
                                    "gmin and source steps (stderr Note: Starting dynamic gmin "
                                    f"stepping; stderr Trying gmin = {last} Note: One successful "
                                    "gmin step)")
-        build.store(results, key, point, outcome)
+        engine_context.store(results, key, point, outcome)
         stored = results.get(key)
         assert stored.status == "failed" and stored.figures is None
         assert stored.message == outcome.message
@@ -202,7 +209,7 @@ def test_stub_run_past_the_step_limit_is_stored_as_a_failure(monkeypatch, tmp_pa
 
 def test_stub_transient_past_its_time_point_limit_is_stored_as_a_failure(monkeypatch):
     point = pad_point(0.3)
-    limit = runner.time_point_limit(point)
+    limit = pad_procedure.time_point_limit(point)
 
     worker, _ = stub_worker(monkeypatch, point, limit - 1)
     outcome = worker.run(point)
@@ -233,7 +240,7 @@ def test_stub_transient_past_its_time_point_limit_is_stored_as_a_failure(monkeyp
 def test_limit_settings_reach_ngspice(monkeypatch):
     point = pad_point()
     expected = math.ceil(4 * deck.timeline(0.1, "PAD").stop / (deck.TMAX_PS * 1e-12))
-    assert runner.time_point_limit(point) == expected
+    assert pad_procedure.time_point_limit(point) == expected
 
     worker, library = stub_worker(monkeypatch, point, 3000)
     assert worker.run(point).ok
@@ -256,4 +263,4 @@ def test_missing_or_garbled_count_fails(monkeypatch, count):
     with pytest.raises(ValueError, match="step limit must be a whole number of at least 1"):
         ngspice.Ngspice(step_limit=count)
     with pytest.raises(ValueError, match="time point factor must be a whole number of at least 1"):
-        runner.time_point_limit(pad_point(), factor=count)
+        pad_procedure.time_point_limit(pad_point(), factor=count)

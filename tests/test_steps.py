@@ -1,6 +1,7 @@
 import pytest
 
-from samplecap import runner, steps
+from samplecap.engine import runner
+from samplecap.pad import steps
 
 
 LARGEST = max(steps.STEPS_PS)

@@ -5,9 +5,11 @@ import random
 import numpy as np
 import pytest
 
-from samplecap import bound, surrogate, sweep
-from samplecap.surrogate import SurrogateError
-from samplecap.sweep import Condition
+from samplecap.models import bound
+from samplecap.models import surrogate
+from samplecap.models import sweep
+from samplecap.models.surrogate import SurrogateError
+from samplecap.models.sweep import Condition
 
 TWO_PINS = ("OUT", "OE_N")
 # three figures keep each fit near a second; every figure is fitted by the same code

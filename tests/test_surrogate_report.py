@@ -7,10 +7,22 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from samplecap import build, cli, corners, holdout, liberty, netlist, pins, report, surrogate
-from samplecap import sweep, table
-from samplecap.liberty_reader import read_library
-from samplecap.runner import Outcome
+from samplecap import build
+from samplecap.liberty import release
+from samplecap.models import stored
+from samplecap.engine import procedure
+from samplecap import cli
+from samplecap import corners
+from samplecap.models import holdout
+from samplecap.liberty import writer as liberty
+from samplecap.pad import netlist
+from samplecap.pad import pins
+from samplecap import report
+from samplecap.models import surrogate
+from samplecap.models import sweep
+from samplecap.pad import table
+from samplecap.liberty.reader import read_library
+from samplecap.engine.runner import Outcome
 
 PROCESS = "tt"
 CORNER_NAMES = ("tt_025C_1v80", "tt_025C_1v40")
@@ -114,7 +126,7 @@ def listed(monkeypatch):
     """The corners that the pending list leaves out, with their reasons: none, unless a test
     names some."""
     names = {}
-    monkeypatch.setattr(build, "pending_corners", lambda path=None: dict(names))
+    monkeypatch.setattr(release, "pending_corners", lambda path=None: dict(names))
     return names
 
 
@@ -129,9 +141,9 @@ def fitted(tmp_path_factory):
               for pin in pins.DRIVEN}
     model_file = str(folder / f"{PROCESS}.json")
     surrogate.save_models(models, rows, model_file, PROCESS)
-    staged = build.write_corner_libraries(models, PROCESS, holdout.RELEASE_INDEX, build_dir,
+    staged = release.write_corner_libraries(models, PROCESS, holdout.RELEASE_INDEX, build_dir,
                                           "test_surrogate_report")
-    paths = build.release(staged, set(), build_dir, PROCESS)
+    paths = release.release(staged, set(), build_dir, PROCESS)
     return SimpleNamespace(build_dir=build_dir, models=models, paths=paths, model_file=model_file,
                            libraries={name: read_library(path) for name, path in paths.items()})
 
@@ -140,10 +152,10 @@ def fitted(tmp_path_factory):
 def table_file(tmp_path, monkeypatch):
     path = str(tmp_path / "char" / f"{PROCESS}.csv")
     table.write_table(path, header(), text_rows(), table.SWEEP_COLUMNS)
-    monkeypatch.setattr(build, "sweep_table_path", lambda process: path)
-    monkeypatch.setattr(build, "models_path",
+    monkeypatch.setattr(stored, "sweep_table_path", lambda process: path)
+    monkeypatch.setattr(stored, "models_path",
                         lambda process, root=None: str(tmp_path / "char" / f"{process}.json"))
-    monkeypatch.setattr(build, "record_path",
+    monkeypatch.setattr(stored, "record_path",
                         lambda process, root=None: str(tmp_path / "char" / f"{process}_build.txt"))
     (tmp_path / "char" / f"{PROCESS}_build.txt").write_text(RECORD)
     return path
@@ -159,7 +171,7 @@ stage fit and index = 52 s
 @pytest.fixture
 def committed(fitted, table_file):
     """The fitted hyperparameters, committed beside the table."""
-    shutil.copyfile(fitted.model_file, build.models_path(PROCESS))
+    shutil.copyfile(fitted.model_file, stored.models_path(PROCESS))
     return fitted
 
 
@@ -366,7 +378,7 @@ def test_write_surrogate_writes_the_page_from_the_files(fitted, committed, tmp_p
     assert path == str(tmp_path / f"surrogate_{PROCESS}.rst")
     with open(path) as handle:
         text = handle.read()
-    _, rows = table.read_sweep_table(build.sweep_table_path(PROCESS))
+    _, rows = table.read_sweep_table(stored.sweep_table_path(PROCESS))
     entries = original(rows, fitted.models, PROCESS, ("OUT", "DM[0]"))
     assert text == "the page\n\n" + "\n".join(report.record_text(PROCESS)).rstrip("\n") \
         + "\n\n" + "\n".join(report.optima_text(entries)).rstrip("\n") + "\n"
@@ -441,7 +453,7 @@ def test_missing_models_fail_and_name_the_command_to_run(table_file, tmp_path):
 def test_missing_liberty_fails(fitted, committed, tmp_path):
     build_dir = tmp_path / "build"
     shutil.copytree(fitted.build_dir, build_dir)
-    os.remove(build.liberty_path(str(build_dir), CORNER))
+    os.remove(release.liberty_path(str(build_dir), CORNER))
     with pytest.raises(report.ReportError, match="samplecap build --ci"):
         report.write_surrogate(PROCESS, COMMAND, str(build_dir), doc_dir=str(tmp_path))
 
@@ -450,10 +462,10 @@ def test_a_liberty_not_written_from_the_models_fails(fitted, committed, tmp_path
     build_dir = tmp_path / "build"
     shutil.copytree(fitted.build_dir, build_dir)
     corner_name = CORNER
-    library = build.corner_library(fitted.models, corners.corner(corner_name), INDEX,
+    library = release.corner_library(fitted.models, corners.corner(corner_name), INDEX,
                                    "test_surrogate_report")
     library["pins"]["DM[0]"]["c1_rise"][2] *= 1.01
-    liberty.write_library(library, build.liberty_path(str(build_dir), corner_name))
+    liberty.write_library(library, release.liberty_path(str(build_dir), corner_name))
     with pytest.raises(report.ReportError, match="does not hold the fitted models"):
         report.write_surrogate(PROCESS, COMMAND, str(build_dir), doc_dir=str(tmp_path))
 
@@ -466,7 +478,7 @@ def test_plots_are_one_png_per_pin_under_the_build_folder(fitted, table_file, tm
     drawn = ("OUT", "ENABLE_H", "PAD")
     build_dir = str(tmp_path / "build")
     surrogate.save_models({pin: fitted.models[pin] for pin in drawn}, parsed(text_rows()),
-                          build.models_path(PROCESS), PROCESS)
+                          stored.models_path(PROCESS), PROCESS)
     monkeypatch.setattr(pins, "DRIVEN", drawn)
     paths = report.write_plots(PROCESS, build_dir)
     folder = os.path.join(build_dir, "plots", PROCESS)
@@ -517,12 +529,12 @@ def test_a_corner_left_out_shows_its_errors_from_a_liberty_of_its_own(fitted, co
     listed[CORNER] = "model misses"
     build_dir = tmp_path / "build"
     shutil.copytree(fitted.build_dir, build_dir)
-    os.remove(build.liberty_path(str(build_dir), CORNER))
+    os.remove(release.liberty_path(str(build_dir), CORNER))
     path = report.write_surrogate(PROCESS, COMMAND, str(build_dir), doc_dir=str(tmp_path))
     text = open(path).read()
     assert f"The Liberty of {CORNER} misses the bound at a hold-out point" in text
-    assert os.path.exists(build.staged_path(str(build_dir / "left_out"), CORNER))
-    assert not os.path.exists(build.liberty_path(str(build_dir), CORNER))
+    assert os.path.exists(release.staged_path(str(build_dir / "left_out"), CORNER))
+    assert not os.path.exists(release.liberty_path(str(build_dir), CORNER))
 
 
 # DIRECT RUNS ON A PLANE
@@ -663,7 +675,7 @@ def on_tt(fitted, tmp_path_factory):
     tt's."""
     models = on_tt_models(fitted)
     folder = str(tmp_path_factory.mktemp("on_tt"))
-    paths = build.write_corner_libraries(models, ON_TT, RELEASE, folder, "test_surrogate_report")
+    paths = release.write_corner_libraries(models, ON_TT, RELEASE, folder, "test_surrogate_report")
     return SimpleNamespace(models=models,
                            libraries={name: read_library(path) for name, path in paths.items()},
                            rows=parsed(text_rows(process=ON_TT)), base_rows=parsed(text_rows()))
@@ -828,19 +840,19 @@ def on_tt_files(tmp_path, monkeypatch, on_tt):
     """The process's table and record and the tt table and hyperparameters in a folder of their
     own; the header records the sha256 of both tt files."""
     folder = tmp_path / "char"
-    monkeypatch.setattr(build, "sweep_table_path",
+    monkeypatch.setattr(stored, "sweep_table_path",
                         lambda process, root=None: str(folder / f"{process}.csv"))
-    monkeypatch.setattr(build, "models_path",
+    monkeypatch.setattr(stored, "models_path",
                         lambda process, root=None: str(folder / f"{process}.json"))
-    monkeypatch.setattr(build, "record_path",
+    monkeypatch.setattr(stored, "record_path",
                         lambda process, root=None: str(folder / f"{process}_build.txt"))
-    table.write_table(build.sweep_table_path("tt"), header(), text_rows(), table.SWEEP_COLUMNS)
+    table.write_table(stored.sweep_table_path("tt"), header(), text_rows(), table.SWEEP_COLUMNS)
     (folder / "tt.json").write_text("{}\n")
     (folder / f"{ON_TT}_build.txt").write_text(RECORD)
-    hashes = {name: build.file_hash([path]) for name, path in (
-        ("base_table_sha256", build.sweep_table_path("tt")),
-        ("base_models_sha256", build.models_path("tt")))}
-    table.write_table(build.sweep_table_path(ON_TT), on_tt_header(**hashes),
+    hashes = {name: procedure.file_hash([path]) for name, path in (
+        ("base_table_sha256", stored.sweep_table_path("tt")),
+        ("base_models_sha256", stored.models_path("tt")))}
+    table.write_table(stored.sweep_table_path(ON_TT), on_tt_header(**hashes),
                       text_rows(process=ON_TT), table.SWEEP_COLUMNS)
     monkeypatch.setattr(report, "fitted_models", lambda process, rows, build_dir: on_tt.models)
     monkeypatch.setattr(report, "read_libraries",
@@ -956,6 +968,7 @@ def test_optima_of_a_difference_pin_are_taken_on_the_differences(two_pins):
 
 def test_optima_entries_take_a_difference_pin_on_its_differences(two_pins, monkeypatch):
     monkeypatch.setattr(build, "LIBERTY_CURVES", ("c_rise",))
+    monkeypatch.setattr(release, "LIBERTY_CURVES", ("c_rise",))
     shift = 0.05                   # fF of every other optimum's difference above the committed one
     model = two_pins.models[DIFFERENCE_PIN]
     called = {}

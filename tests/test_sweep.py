@@ -4,8 +4,13 @@ import numpy as np
 import pytest
 
 import stub_engine
-from samplecap import deck, pins, runner, surrogate, sweep, table
-from samplecap.sweep import Condition, Stop
+from samplecap.pad import deck
+from samplecap.pad import pins
+from samplecap.engine import runner
+from samplecap.models import surrogate
+from samplecap.models import sweep
+from samplecap.pad import table
+from samplecap.models.sweep import Condition, Stop
 
 PIN = "OUT"
 TWO_PINS = ("OUT", "OE_N")
@@ -216,7 +221,7 @@ def worker_measure(jobs, root, batches):
     def measure(batch, round_number):
         batches.append(list(batch))
         points = [sweep_point(pin, condition) for pin, condition in batch]
-        results = runner.run_points(points, "netlist", "models", jobs,
+        results = runner.run_points("pin_cap", points, "netlist", "models", jobs,
                                     str(root / f"round{round_number}"), progress=False,
                                     target=stub_engine.worker)
         assert sorted(results) == list(range(len(batch)))
@@ -308,7 +313,7 @@ def table_rows(role="start"):
     failed_point = sweep_point("PAD", Condition(1.23, 1.4, -5.0))
     ok = runner.Outcome(True, stub_engine.figures("OUT", 0.2, 1.65, 30.0))
     failed = runner.Outcome(False, message="measurement: ramp\nnot settled",
-                            driver_off_current=1.234567e-12)
+                            recorded={"driver_off_current": 1.234567e-12})
     return [table.sweep_row(ok_point, role, ok, KEY),
             table.sweep_row(failed_point, "sampled", failed, KEY)]
 

@@ -1,6 +1,7 @@
 import os
 
-from . import build, deck
+from samplecap import build
+from samplecap.pad import deck
 
 PINS = ("OUT", "PAD")
 TRANSITIONS = (0.01, 0.3, 1.5)

@@ -2,6 +2,8 @@ import os
 import tomllib
 from dataclasses import dataclass
 
+from samplecap.paths import ROOT
+
 CELL = "sky130_fd_io__top_gpiov2"
 
 # port order of the kit's subcircuit
@@ -58,8 +60,7 @@ PINS = (
 PIN_BY_NAME = {pin.name: pin for pin in PINS}
 DRIVEN = tuple(pin.name for pin in PINS)
 
-SIDE_STATE_FILE = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
-                               "decks", "side_states.toml")
+SIDE_STATE_FILE = os.path.join(ROOT, "decks", "side_states.toml")
 
 
 def load_states(path=SIDE_STATE_FILE):

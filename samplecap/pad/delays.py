@@ -12,10 +12,14 @@ from dataclasses import asdict, dataclass, field
 
 import numpy as np
 
-from . import corners, deck, kit, netlist
-from . import pins as pin_table
-from .errors import ProjectError
-from .ngspice import Ngspice, NgspiceError
+from samplecap import corners
+from samplecap.pad import deck
+from samplecap import kit
+from samplecap.pad import netlist
+from samplecap.pad import views
+from samplecap.pad import pins as pin_table
+from samplecap.errors import ProjectError
+from samplecap.engine.ngspice import Ngspice, NgspiceError
 
 TEMPLATE = os.path.join(deck.ROOT, "decks", "pad_delay.sp")
 PAGE = os.path.join(deck.ROOT, "doc", "pad_delays.rst")
@@ -491,7 +495,7 @@ def render_page(runs, command, sha256, day):
 def main(names, command, page=PAGE, out=sys.stdout):
     for name in names:
         corners.corner(name)
-    prepared = netlist.prepare(netlist.LIBERTY_VIEW, out_dir=os.path.join(deck.ROOT, "build", "netlist"))
+    prepared = views.prepare(netlist.LIBERTY_VIEW, out_dir=os.path.join(deck.ROOT, "build", "netlist"))
     models_path = kit.models_path()
     day = datetime.date.today().isoformat()
 

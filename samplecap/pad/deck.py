@@ -2,10 +2,10 @@ import os
 import string
 from dataclasses import dataclass
 
-from . import pins as pin_table
+from samplecap.pad import pins as pin_table
+from samplecap.paths import ROOT
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-TEMPLATE = os.path.join(ROOT, "decks", "pin_cap.sp")
+TEMPLATE = os.path.join(ROOT, "decks", "pin_cap.sp")    # its hash enters the table
 
 # shipped simulation settings; doc/step_table.rst gives the run that chose them
 TMAX_PS = 40.0                     # ps, largest time step
@@ -17,7 +17,7 @@ T_START = 200e-12                  # s, before the first edge
 T_EDGE = 20e-12                    # s, each edge of the static step
 # PAD's ESD resistors and its large capacitance make its 20 mV step settle slowly, so it
 # holds longer
-T_HOLD = {"core": 300e-12, "hv": 300e-12, "pad": 2.5e-9}
+T_HOLD = {"core": 300e-12, "hv": 300e-12, "pad": 2.5e-9}    # s, by pin class
 
 # The first rise from the DC solution draws more charge than every later one on some pins
 # (PAD and ENABLE_VDDIO), because internal nodes do not start in the state that an edge leaves
@@ -28,7 +28,7 @@ T_HOLD = {"core": 300e-12, "hv": 300e-12, "pad": 2.5e-9}
 # edge was still 60 nA at -40 C, against 7.5 nA after 40 ns, so OUT settles for 40 ns.
 # ANALOG_EN's current still moved 35 nA (-40 C) and 62 nA (100 C) in the last ns of a 10 ns
 # interval at 1.5 ns and 1.35 V, against about 24 nA allowed, and settled within 40 ns.
-T_SETTLE = {"OUT": 40e-9, "ANALOG_EN": 40e-9}
+T_SETTLE = {"OUT": 40e-9, "ANALOG_EN": 40e-9}             # s, by pin
 T_SETTLE_OTHER = 10e-9             # s, settle interval of every other pin
 
 

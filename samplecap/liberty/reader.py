@@ -1,8 +1,8 @@
 import os
 import re
 
-from . import pins as pin_table
-from .errors import ProjectError
+from samplecap.pad import pins as pin_table
+from samplecap.errors import ProjectError
 
 RECEIVER_TABLES = {
     "receiver_capacitance1_rise": "c1_rise",

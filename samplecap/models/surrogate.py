@@ -9,8 +9,11 @@ from sklearn.exceptions import ConvergenceWarning
 from sklearn.gaussian_process import GaussianProcessRegressor
 from sklearn.gaussian_process.kernels import RBF, ConstantKernel, WhiteKernel
 
-from . import bound, corners, pins, sweep
-from .errors import ProjectError
+from samplecap.models import bound
+from samplecap import corners
+from samplecap.pad import pins
+from samplecap.models import sweep
+from samplecap.errors import ProjectError
 
 # every figure that the Liberty or the report needs; the split figures follow from these
 FIGURES = ("c_rise", "c_fall", "c1_rise", "c2_rise", "c1_fall", "c2_fall",

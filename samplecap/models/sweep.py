@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import corners
+from samplecap import corners
 
 # SWEEP BOX
 TR_RANGE = (0.01, 1.5)             # ns, on a log scale

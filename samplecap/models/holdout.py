@@ -4,9 +4,11 @@ import tomllib
 
 import numpy as np
 
-from . import corners, pins, sweep
-from .deck import ROOT
-from .errors import ProjectError
+from samplecap import corners
+from samplecap.pad import pins
+from samplecap.models import sweep
+from samplecap.pad.deck import ROOT
+from samplecap.errors import ProjectError
 
 SEED = 11
 # transition index of every corner of the release before any refinement

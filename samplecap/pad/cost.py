@@ -7,7 +7,9 @@ import sys
 import tempfile
 import time
 
-from . import build, netlist, runner
+from samplecap import build
+from samplecap.pad import netlist
+from samplecap.engine import runner
 
 COST_POINTS = (("OUT", 0.1), ("PAD", 0.1))
 SIGNOFF_CHECKS = "logic,arcs"
@@ -33,8 +35,8 @@ def time_view(corner_name, view, core, connection):
         point = context.point(pin, tr)
         with tempfile.TemporaryDirectory(prefix="samplecap-cost-") as folder:
             started, cpu_before = time.monotonic(), child_cpu()
-            outcome = runner.run_points([point], context.netlist, context.models, 1, folder,
-                                        progress=False)[0]
+            outcome = runner.run_points(context.procedure, [point], context.netlist, context.models,
+                                        1, folder, progress=False)[0]
             seconds, cpu = time.monotonic() - started, child_cpu() - cpu_before
         results.append((pin, tr, seconds, cpu, outcome.ok, outcome.message,
                         outcome.figures.get("points") if outcome.ok else None))
@@ -144,7 +146,7 @@ def render(engine, signoff, command, day):
 
 def ci_sample(engine):
     """The runs that CI makes on the extracted view, and their cost at the measured rate."""
-    from . import checks
+    from samplecap.checks import pad as checks
     per_run = (engine[(netlist.LIBERTY_VIEW, "OUT")][1] + engine[(netlist.LIBERTY_VIEW, "PAD")][1]) / 2
     sample = [("build --ci, fresh Liberty hold-out points", len(checks.FRESH_HOLDOUT)),
               ("build --ci, reproduction rows", len(checks.REPRODUCTION_SAMPLE)),

@@ -1,15 +1,12 @@
-import csv
-import io
-import math
-import os
-
-from . import measure, netlist
-from .errors import ProjectError
+from samplecap.engine import table as engine_table
+from samplecap.engine.table import (DECK_KEY_DIGITS, DIGITS, MESSAGE_LENGTH, TableError, body_rows,
+                                    header_and_body)
+from samplecap.pad import measure, netlist
 
 FIGURES = measure.FIGURES
 COLUMNS = ("view", "pin", "state", "role", "tr_ns", "vccd", "vddio", "temp", "status") \
     + FIGURES + ("driver_off_current", "deck_sha256", "message")
-DIGITS = 7                  # significant digits of a stored figure
+CONDITIONS = ("tr_ns", "vccd", "vddio", "temp")
 
 # The sweep table of a process keeps the figures that are measured; the split figures follow
 # from them (measure.split) and the whole-edge charges from C_whole and the swing. Its deck key
@@ -19,58 +16,10 @@ SWEEP_FIGURES = ("c_rise", "c_fall", "c1_rise", "c2_rise", "c1_fall", "c2_fall",
 SWEEP_COLUMNS = ("pin", "state", "role", "tr_ns", "vccd", "vddio", "temp", "status") \
     + SWEEP_FIGURES + ("driver_off_current", "deck_key", "message")
 SWEEP_ROLES = ("start", "sampled", "holdout")
-DECK_KEY_DIGITS = 16
-MESSAGE_LENGTH = 200
-
-
-class TableError(ProjectError, ValueError):
-    pass
 
 
 def write_table(path, header, rows, columns=COLUMNS):
-    buffer = io.StringIO()
-    buffer.write("# measurement table written by samplecap build; one row per run\n")
-    for name, value in header.items():
-        buffer.write(f"# {name} = {value}\n")
-    writer = csv.DictWriter(buffer, fieldnames=columns, lineterminator="\n")
-    writer.writeheader()
-    for row in rows:
-        writer.writerow(row)
-    os.makedirs(os.path.dirname(path), exist_ok=True)
-    with open(path, "w") as handle:
-        handle.write(buffer.getvalue())
-
-
-def header_and_body(path, what="measurement table"):
-    """The header entries and the CSV lines of a table file."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except FileNotFoundError:
-        raise TableError(f"{what} {path} is missing (samplecap build writes it)") from None
-    except OSError as error:
-        raise TableError(f"{what} {path} cannot be read: {error}") from None
-    header, body = {}, []
-    for line in lines:
-        if line.startswith("# ") and " = " in line:
-            name, value = line[2:].split(" = ", 1)
-            header[name] = value
-        elif not line.startswith("#"):
-            body.append(line)
-    return header, body
-
-
-def body_rows(path, body, columns, parse):
-    """The parsed rows of a table's CSV lines, which must have exactly the given columns."""
-    reader = csv.DictReader(body)
-    if tuple(reader.fieldnames or ()) != columns:
-        raise TableError(f"{path}: columns are not {columns}")
-    rows = []
-    for number, row in enumerate(reader, start=2):
-        if None in row or any(value is None for value in row.values()):
-            raise TableError(f"{path}: row {number} is short or long")
-        rows.append(parse(row, f"{path}: row {number}"))
-    return rows
+    engine_table.write_table(path, header, rows, columns)
 
 
 def read_table(path):
@@ -91,23 +40,7 @@ def read_header(path):
 
 def parse_numbers(row, where, figures):
     """A row with its conditions and, for an ok run, the named figures as numbers."""
-    entry = dict(row)
-    try:
-        for name in ("tr_ns", "vccd", "vddio", "temp"):
-            entry[name] = float(entry[name])
-        if entry["status"] == "ok":
-            for name in figures:
-                value = float(entry[name])
-                if not math.isfinite(value):
-                    raise TableError(f"{where}: {name} is not finite")
-                entry[name] = value
-        elif entry["status"] != "failed":
-            raise TableError(f"{where}: status {entry['status']!r}")
-    except ValueError as error:
-        if isinstance(error, TableError):
-            raise
-        raise TableError(f"{where}: {error}") from None
-    return entry
+    return engine_table.parse_numbers(row, where, figures, CONDITIONS)
 
 
 def parse_row(row, where):
@@ -121,8 +54,8 @@ def table_row(view, point, role, outcome, key):
     row = {"view": view, "pin": point.pin, "state": point.state, "role": role, "tr_ns": point.tr_ns,
            "vccd": point.vccd, "vddio": point.vddio, "temp": point.temp,
            "status": "ok" if outcome.ok else "failed", "deck_sha256": key,
-           "driver_off_current": "" if outcome.driver_off_current is None
-           else f"{outcome.driver_off_current:.4g}",
+           "driver_off_current": "" if outcome.recorded.get("driver_off_current") is None
+           else f"{outcome.recorded['driver_off_current']:.4g}",
            "message": outcome.message.replace("\n", " ")[:300]}
     for name in FIGURES:
         row[name] = f"{outcome.figures[name]:.{DIGITS}g}" if outcome.ok else ""
@@ -154,8 +87,8 @@ def sweep_row(point, role, outcome, key):
     row = {"pin": point.pin, "state": point.state, "role": role, "tr_ns": point.tr_ns,
            "vccd": point.vccd, "vddio": point.vddio, "temp": point.temp,
            "status": "ok" if outcome.ok else "failed", "deck_key": key[:DECK_KEY_DIGITS],
-           "driver_off_current": "" if outcome.driver_off_current is None
-           else f"{outcome.driver_off_current:.4g}",
+           "driver_off_current": "" if outcome.recorded.get("driver_off_current") is None
+           else f"{outcome.recorded['driver_off_current']:.4g}",
            "message": outcome.message.replace("\n", " ")[:MESSAGE_LENGTH]}
     for name in SWEEP_FIGURES:
         row[name] = f"{outcome.figures[name]:.{DIGITS}g}" if outcome.ok else ""

@@ -6,16 +6,30 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
-from . import bound, build, corners, deck, holdout, kit, liberty, measure, netlist, pins
-from . import runner, sweep, table
-from .errors import ProjectError
-from .liberty_reader import RECEIVER_TABLES, LibertyError, pin_figures, read_library
-from .ngspice import Ngspice, NgspiceError
-from .runner import Worker
+from samplecap.models import bound
+from samplecap import errors
+from samplecap.liberty import release
+from samplecap.models import stored
+from samplecap.paths import ROOT
+from samplecap import corners
+from samplecap.pad import deck
+from samplecap.models import holdout
+from samplecap import kit
+from samplecap.liberty import writer as liberty
+from samplecap.pad import measure
+from samplecap.pad import netlist
+from samplecap.pad import pins
+from samplecap.engine import runner
+from samplecap.models import sweep
+from samplecap.pad import table
+from samplecap.errors import ProjectError
+from samplecap.liberty.reader import RECEIVER_TABLES, LibertyError, pin_figures, read_library
+from samplecap.engine.ngspice import Ngspice, NgspiceError
+from samplecap.engine.runner import Worker
 
 ORDER_THRESHOLD = 0.015           # direct runs must differ by more than this to fix an order
-REPRODUCTION_LIMIT = 0.005
-ALTER_LIMIT = 1e-6
+REPRODUCTION_LIMIT = 0.005         # share, a rerun of a table point agrees within 0.5 percent
+ALTER_LIMIT = 1e-6                # share, an altered circuit agrees with a fresh load
 # CI SAMPLE, A FIXED TOTAL OVER THE PROCESSES AND CORNERS
 # Nine runs, three a process, hold a core, an hv and a pad pin in each process; at about two
 # core-minutes a run they take about 9 minutes of 2 cores.
@@ -26,7 +40,7 @@ REPRODUCTION_SAMPLE = {"tt": (("OUT", 8),), "ss": (("ENABLE_H", 8),), "ff": (("P
 FRESH_HOLDOUT = (("tt_025C_1v80", "PAD", "1-1.5"), ("tt_025C_1v40", "HLD_H_N", "0.01-0.03"),
                  ("ss_100C_1v40", "OUT", "0.01-0.03"), ("ss_100C_1v40", "PAD", "1-1.5"),
                  ("ff_n40C_1v95", "DM[0]", "1-1.5"), ("ff_n40C_1v95", "HLD_H_N", "0.01-0.03"))
-PAD_DECK_TRANSITION = 0.1
+PAD_DECK_TRANSITION = 0.1         # ns, the library's typical transition
 # A table figure has seven digits and the Liberty prints six, so an expected value often lies
 # exactly half a unit from the printed one; this share of the half unit covers binary rounding.
 FLOAT_SLACK = 1e-6                # share of half a printed unit
@@ -39,7 +53,7 @@ class CheckFailed(ProjectError):
 def sweep_table(process):
     """The header and rows of the process's committed sweep table."""
     try:
-        return table.read_sweep_table(build.sweep_table_path(process))
+        return table.read_sweep_table(stored.sweep_table_path(process))
     except table.TableError as error:
         raise CheckFailed(f"measurement table not read: {error}") from None
 
@@ -47,12 +61,12 @@ def sweep_table(process):
 def fitted_models(context, rows, process=None):
     """The surrogates of the table, each posterior recomputed with the committed
     hyperparameters, on the committed tt surrogates for a process modelled on tt."""
-    from . import surrogate
+    from samplecap.models import surrogate
     process = process or context.corner.process
     try:
-        base = build.base_models(context, process)
-        return surrogate.load_models(build.models_path(process), rows, process, base=base)
-    except (surrogate.SurrogateError, build.BuildFailed) as error:
+        base = stored.base_models(context, process)
+        return surrogate.load_models(stored.models_path(process), rows, process, base=base)
+    except (surrogate.SurrogateError, errors.BuildFailed) as error:
         raise CheckFailed(f"surrogates not loaded: {error}") from None
 
 
@@ -60,11 +74,11 @@ def written_libraries(context, models, leave_out=None, process=None):
     """The Liberty of every corner of the process but those the pending list leaves out, written
     afresh from the surrogates on the release index by the current writer to the staging folder,
     then read back with every measured pin's figures."""
-    leave_out = build.listed_corners() if leave_out is None else leave_out
+    leave_out = release.listed_corners() if leave_out is None else leave_out
     process = process or context.corner.process
     generator = f"samplecap build --process {process}"
     try:
-        paths = build.write_corner_libraries(models, process, holdout.RELEASE_INDEX,
+        paths = release.write_corner_libraries(models, process, holdout.RELEASE_INDEX,
                                              context.build_dir, generator, leave_out)
         parsed = {name: read_library(path) for name, path in paths.items()}
     except ProjectError as error:
@@ -169,7 +183,7 @@ def unseen_problems(parsed, compared):
             unjudged.append(f"{label}: run failed, so it cannot be judged: {row['message']}")
             continue
         try:
-            share, (figure, measured, predicted) = compare_row(parsed, row, build.LIBERTY_CURVES)
+            share, (figure, measured, predicted) = compare_row(parsed, row, liberty.CURVES)
         except (LibertyError, ValueError) as error:
             unjudged.append(f"{label}: not compared: {error}")
             continue
@@ -186,7 +200,7 @@ def surrogate_problems(models, rows, process):
     """Every surrogate hold-out point of the process against every fitted figure: problems, the
     worst of each pin class, and the number of points compared. A missing or failed hold-out run
     cannot be judged, and is a problem."""
-    from . import surrogate
+    from samplecap.models import surrogate
     problems, worst_by_class, compared = [], {}, 0
     for listed in listed_holdout("surrogate"):
         if listed["process"] != process:
@@ -309,7 +323,7 @@ def holdout_gates(models, rows, paths, process, extra=None, listed=None):
                 from None
         measured_figures(parsed[corner_name], path)
     verdicts = liberty_unseen(parsed, paths, rows, extra)
-    listed = build.pending_corners() if listed is None else listed
+    listed = release.pending_corners() if listed is None else listed
     left_out = set()
     for corner_name, verdict in verdicts.items():
         problems += verdict.missing
@@ -412,7 +426,7 @@ def direct_runs(corner):
     has one."""
     _, rows = sweep_table(corner.process)
     found = corner_runs(rows, corner)
-    views = build.table_path(corner.name)
+    views = stored.table_path(corner.name)
     if os.path.exists(views):
         try:
             found += corner_runs(table.view_rows(table.read_table(views)[1]), corner)
@@ -548,7 +562,7 @@ def reproduction_problems(rows, outcomes):
         if not outcome.ok:
             problems.append(f"{label}: run failed: {outcome.message}")
             continue
-        for figure in build.LIBERTY_CURVES:
+        for figure in liberty.CURVES:
             stored, rerun = row[figure], outcome.figures[figure]
             if stored <= 0:
                 problems.append(f"{label} {figure}: stored {stored:.4f} fF is not positive")
@@ -622,7 +636,7 @@ def alteration_problems(pairs):
             problems.append(f"{target.pin}: altered {by_alter.message or 'ok'}, "
                             f"fresh {fresh.message or 'ok'}")
             continue
-        for figure in build.LIBERTY_CURVES:
+        for figure in liberty.CURVES:
             a, b = by_alter.figures[figure], fresh.figures[figure]
             error = abs(a - b) / abs(b) if b else math.inf
             lines.append(f"  {target.pin} at {target.tr_ns:g} ns, VCCD {target.vccd:g} V, {figure}: "
@@ -634,7 +648,7 @@ def alteration_problems(pairs):
 
 def fresh_loads(context, targets):
     """Each target in a worker of its own, so that each is a freshly loaded deck."""
-    return runner.run_points(targets, context.netlist, context.models, len(targets),
+    return runner.run_points(context.procedure, targets, context.netlist, context.models, len(targets),
                              os.path.join(context.build_dir, "runs", "alter"), context.progress,
                              stage="alter, fresh loads")
 
@@ -657,7 +671,7 @@ def check_alter(context):
 
     with ThreadPoolExecutor(max_workers=1) as beside:
         loading = beside.submit(fresh_loads, context, targets)
-        altered = Worker(context.netlist, context.models)
+        altered = Worker(context.procedure, context.netlist, context.models)
         first = timed(altered, start, "loaded")
         by_alter = [timed(altered, target, "altered circuit") for target in targets] \
             if first.ok else []
@@ -713,7 +727,7 @@ def kit_text(corner_name, ours, theirs, source, header):
 
 
 def kit_page(corner_name, root=None):
-    return os.path.join(root or build.ROOT, "doc", f"kit_finding_{corner_name}.rst")
+    return os.path.join(root or ROOT, "doc", f"kit_finding_{corner_name}.rst")
 
 
 def check_kit(context):
@@ -733,7 +747,7 @@ def check_kit(context):
         theirs = kit.kit_pin_capacitances(kit_path)
     except LibertyError as error:
         raise CheckFailed(f"kit Liberty not read: {error}") from None
-    source = os.path.relpath(build.sweep_table_path(process), build.ROOT)
+    source = os.path.relpath(stored.sweep_table_path(process), ROOT)
     text = kit_text(corner_name, ours, theirs, source, header)
     with open(kit_page(corner_name), "w") as handle:
         handle.write(text)

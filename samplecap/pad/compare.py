@@ -6,12 +6,12 @@ import time
 import tomllib
 from dataclasses import dataclass, field
 
-from . import kit as kit_files
-from .extracted import (METAL_PIECES, SHORT_LIMIT_OHM, Element, ExtractionError, Nodes,
-                        joined_lines, parameter, parse_flat, spice_number)
-from .pins import CELL
+from samplecap import kit as kit_files
+from samplecap.pad.extracted import (METAL_PIECES, SHORT_LIMIT_OHM, Element, ExtractionError, Nodes,
+                                     joined_lines, parameter, parse_flat, spice_number)
+from samplecap.pad.pins import CELL
+from samplecap.paths import ROOT
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DIFFERENCES_TABLE = os.path.join(ROOT, "extract", "differences.toml")
 NETGEN_SETUP = os.path.join("libs.tech", "netgen", "sky130A_setup.tcl")
 NETGEN_COMMAND = ("netgen",)

@@ -1,0 +1,3 @@
+import os
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))    # the checkout
