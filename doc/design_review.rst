@@ -966,3 +966,21 @@ answer, and the faults that the builds of ss and ff found.
        after the other: 1099 s on all 8 cores (signoff 843 s) and 2787 s under ``taskset -c
        0,1`` (signoff 2189 s), both exiting with 0. No check or corner was dropped.
      - ``doc/ci_times.rst``
+   * - (third review, finding 6) The checks table gave the driver cells' kit median as 25
+       percent, while signoff's reference bound is 10 percent for an extracted netlist, and at
+       tt_025C_1v40 the kit ships no hd Liberty, so signoff compares no table there.
+     - low
+     - The architecture's checks table now gives 10 percent at the three kit corners and names
+       our own unseen-point gate as the only judge at tt_025C_1v40. The cells' measurement
+       procedure, decks, Liberty writer and hold-out draw (``tests/cases/hd_holdout.toml``)
+       are in place, but no cells build writes ``samplecap_hd.lib`` yet, so neither bound has
+       judged a table.
+     - not covered yet: ``samplecap:driver-cells`` in ``signoff/pending``
+   * - (our runs) A cell deck run by loading it afresh each time is slow: each load of the
+       kit's models into one libngspice takes longer than the last (about 4, 11, 20 and 40 s
+       in a row).
+     - medium
+     - Not fixed. The cells build must load a corner's models once per worker and reach its
+       points by alter, as the pad's engine does; the one real cell run of the unit tests runs
+       in a process of its own.
+     - ``tests/test_cell_deck.py`` (one arc run of inv_1 in its own process)
