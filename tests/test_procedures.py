@@ -15,16 +15,24 @@ OUT_START_KEY = "660555959cf78765"
 # The pad's measurement code without its comments and blank lines, as it stood when its stored
 # runs were keyed measure-8 (samplecap/pad/procedure.py says why the hash of that version is kept).
 # A change here changes what a pad run computes, so it takes a new version.
-PAD_CODE_DIGEST = "ae7a3cd7681c456a3e1902aea6bdbb9a79d9a173435413713fdf6345c5fa0a9d"
+PAD_CODE_DIGEST = "a7930e1953fc29a1a0b5a6767355e3828a8d90b6272f01b66966e3fef786f87e"
 
 
 def code_digest(paths):
+    """SHA-256 of the code with its comments, trailing blanks and blank lines taken out. The
+    comments are found by tokenize, whose COMMENT tokens are the same in every Python that we
+    run, while its other tokens (f-strings) differ between 3.11 and 3.12."""
     digest = hashlib.sha256()
     for path in paths:
-        with open(path, "rb") as handle:
-            for token in tokenize.tokenize(io.BytesIO(handle.read()).readline):
-                if token.type not in (tokenize.COMMENT, tokenize.NL, tokenize.ENCODING):
-                    digest.update(f"{token.type} {token.string}\n".encode())
+        with open(path) as handle:
+            text = handle.read()
+        lines = text.splitlines()
+        for token in tokenize.generate_tokens(io.StringIO(text).readline):
+            if token.type == tokenize.COMMENT:
+                row, column = token.start
+                lines[row - 1] = lines[row - 1][:column]
+        kept = [line.rstrip() for line in lines if line.strip()]
+        digest.update(("\n".join(kept) + "\n").encode())
     return digest.hexdigest()
 
 
