@@ -1,5 +1,4 @@
 import itertools
-import re
 from dataclasses import dataclass
 
 from samplecap import kit
@@ -42,22 +41,12 @@ def lef_path():
 def lef_areas(names, path=None):
     """Width times height of each named MACRO's SIZE in the kit's LEF, in um2."""
     path = path or lef_path()
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise LibraryError(f"cannot read the kit LEF {path}: {error}") from error
-
     areas = {}
     for name in names:
-        macro = re.search(rf"^MACRO\s+{re.escape(name)}\s*$(.*?)^END\s+{re.escape(name)}\s*$",
-                          text, re.MULTILINE | re.DOTALL)
-        if not macro:
-            raise LibraryError(f"MACRO {name} not found in {path}")
-        size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro.group(1), re.MULTILINE)
-        if not size:
-            raise LibraryError(f"MACRO {name} in {path} has no SIZE")
-        areas[name] = float(size.group(1)) * float(size.group(2))
+        try:
+            areas[name] = kit.cell_area(path, name)
+        except kit.KitError as error:
+            raise LibraryError(f"area of {name}: {error}") from error
     return areas
 
 

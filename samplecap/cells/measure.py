@@ -260,9 +260,8 @@ def simulate_arc(spice, point, netlist, models):
 def run_arc(spice, point, netlist, models):
     """Figures of one arc point, rounded; raises CellMeasurementError on a failed run.
 
-    ngspice keeps the parameters of every circuit loaded into an instance, and each load takes
-    longer than the last (about 4, 11, 20 and 40 s in a row with the kit's models), so an
-    instance should load only a few decks."""
+    Each load of the kit's models into one ngspice takes longer than the last (about 4, 11, 20
+    and 40 s in a row, in the ngspice program too), so an instance should load only a few decks."""
     waves, dc = simulate_arc(spice, point, netlist, models)
     arc = library.arc(point.cell, point.pin)
     return rounded(measure_arc(waves, deck.timeline(point), point.vdd, point.load_pf, arc.sense, dc))

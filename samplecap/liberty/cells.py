@@ -1,10 +1,9 @@
 import math
 import numbers
-import os
 import re
 
 from samplecap.corners import Corner
-from samplecap.liberty.header import WriteError, Writer, number, number_list, open_library
+from samplecap.liberty.header import WriteError, Writer, number, number_list, open_library, write_text
 
 LIBRARY_KEYS = ("name", "corner", "generator", "cells")
 CELL_KEYS = ("name", "area", "output", "function", "max_capacitance", "pins", "leakage", "arcs")
@@ -317,9 +316,4 @@ def render_cells_library(library):
 
 
 def write_cells_library(library, path):
-    text = render_cells_library(library)
-    path = os.fspath(path)
-    partial = path + ".partial"
-    with open(partial, "w") as handle:
-        handle.write(text)
-    os.replace(partial, path)
+    write_text(render_cells_library(library), path)

@@ -1,3 +1,5 @@
+import os
+
 from samplecap.engine.thresholds import HD
 from samplecap.errors import ProjectError
 
@@ -78,3 +80,13 @@ def open_library(writer, name, generator, description, corner, voltage, temperat
     writer.attribute("voltage", number(voltage))
     writer.close()
     writer.attribute("default_operating_conditions", f'"{corner}"')
+
+
+def write_text(text, path):
+    """Write a library's text through a partial file, so that a stopped write leaves no half
+    library under the final name."""
+    path = os.fspath(path)
+    partial = path + ".partial"
+    with open(partial, "w") as handle:
+        handle.write(text)
+    os.replace(partial, path)

@@ -1,9 +1,9 @@
 import math
-import os
 
 from samplecap import kit
 from samplecap.pad import pins as pin_table
-from samplecap.liberty.header import PRINT_DIGITS, WriteError, Writer, number, number_list, open_library
+from samplecap.liberty.header import (PRINT_DIGITS, WriteError, Writer, number, number_list, open_library,
+                                      write_text)
 from samplecap.liberty.reader import RECEIVER_TABLES
 
 POWER_PINS = ("VCCD", "VCCHIB", "VDDA", "VDDIO", "VDDIO_Q", "VSWITCH")
@@ -185,9 +185,4 @@ def render_library(library):
 
 
 def write_library(library, path):
-    text = render_library(library)
-    path = os.fspath(path)
-    partial = path + ".partial"
-    with open(partial, "w") as handle:
-        handle.write(text)
-    os.replace(partial, path)
+    write_text(render_library(library), path)
