@@ -12,7 +12,7 @@ V_VGND vgnd 0 dc 0
 
 * RELATED INPUT: HOLD, RISE, SETTLE, FALL, SETTLE
 * the DC value, the high level, serves only the operating point of the high state's leakage
-V_DRIVE_$pin drive_$pin_node 0 dc $vdd pwl($wave)
+V_DRIVE_$pin drive_$pin_node 0 dc $vdd pulse($pulse)
 
 * SIDE INPUTS AT THEIR LEVELS
 $side_sources

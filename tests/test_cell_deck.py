@@ -40,12 +40,22 @@ def test_arc_deck_holds_every_value(tmp_path):
 
 def test_ramp_meets_the_transition():
     point = deck.arc_point(INV, "A", "ss_100C_1v40", 0.3, 0.01)
-    times, values = np.array(deck.wave_points(point)).T
+    low, high, delay, rise, fall, width, period = deck.pulse_values(point)
     line = deck.timeline(point)
-    rising = (times >= line.rise) & (times <= line.rise + line.ramp)
-    low, high = np.interp([0.2 * 1.4, 0.8 * 1.4], values[rising], times[rising])
-    assert (high - low) * 1e9 == pytest.approx(0.3)
-    assert np.all(np.diff(times) > 0) and times[-1] == line.stop
+    assert (low, high) == (0.0, 1.4)
+    # 20 to 80 percent of a straight ramp is 0.6 of it
+    assert 0.6 * rise * 1e9 == pytest.approx(0.3) and fall == rise
+    assert delay == line.rise and delay + rise + width == pytest.approx(line.fall)
+    assert period > line.stop
+
+
+def test_alter_commands_take_the_deck_to_the_point(tmp_path):
+    path = netlist(tmp_path, INV, "A VGND VNB VPB VPWR Y")
+    point = deck.arc_point(INV, "A", "tt_025C_1v80", 1.5, 0.04)
+    text = deck.render(point, path, "/models.lib")
+    pulse = " ".join(deck.format_number(value) for value in deck.pulse_values(point))
+    assert f"pulse({pulse})" in text and "C_LOAD y 0 4e-14" in text
+    assert deck.alter_commands(point) == ["alter c_load = 4e-14", f"alter @v_drive_a[pulse] = [ {pulse} ]"]
 
 
 @pytest.mark.parametrize("cell, level", [(NAND, "1.8"), (NOR, "0")])
@@ -116,18 +126,28 @@ def test_area_from_lef_size(tmp_path):
 # ONE REAL RUN
 
 # Each load of the kit's models into one libngspice takes longer than the last, and other tests
-# load them in this process, so the run has a process of its own.
+# load them in this process, so each load has a process of its own. The first loads the deck of
+# one point, runs it, alters it to a second point and runs that; the second loads the second
+# point's deck afresh.
 ARC_PROBE = """
 import json, sys
 from samplecap import kit
 from samplecap.cells import deck, measure
 from samplecap.engine.ngspice import Ngspice
-point = deck.arc_point("sky130_fd_sc_hd__inv_1", "A", "tt_025C_1v80", 0.1, 0.005)
-print(json.dumps(measure.run_arc(Ngspice(), point, sys.argv[1], kit.models_path())))
+points = [deck.arc_point("sky130_fd_sc_hd__inv_1", "A", "tt_025C_1v80", tr, load)
+          for tr, load in json.loads(sys.argv[2])]
+spice = Ngspice()
+spice.load(deck.render(points[0], sys.argv[1], kit.models_path()))
+figures = [measure.run_arc(spice, points[0])]
+for point in points[1:]:
+    spice.run_commands(deck.alter_commands(point))
+    figures.append(measure.run_arc(spice, point))
+print(json.dumps(figures))
 """
 
-def test_inverter_run_is_physical(tmp_path):
-    """signoff's own extraction of inv_1, then one arc run at tt_025C_1v80."""
+
+def test_inverter_runs_are_physical_and_an_altered_deck_runs_as_a_fresh_one(tmp_path):
+    """signoff's own extraction of inv_1, then arc runs at tt_025C_1v80."""
     (tmp_path / "signoff").mkdir()
     for name in ("hd.toml", "hd.limits.toml"):
         shutil.copy(f"{ROOT}/signoff/{name}", tmp_path / "signoff" / name)
@@ -135,11 +155,21 @@ def test_inverter_run_is_physical(tmp_path):
                    capture_output=True)
     path = str(tmp_path / "build" / "extracted" / f"{INV}.spice")
 
-    run = subprocess.run([sys.executable, "-c", ARC_PROBE, path], cwd=tmp_path, check=True,
-                         capture_output=True, text=True)
-    figures = json.loads(run.stdout.splitlines()[-1])
-    assert set(figures) == set(measure.ARC_FIGURES)
+    def runs(points):
+        run = subprocess.run([sys.executable, "-c", ARC_PROBE, path, json.dumps(points)],
+                             cwd=tmp_path, check=True, capture_output=True, text=True)
+        return json.loads(run.stdout.splitlines()[-1])
+
+    altered_first, altered = runs([[0.1, 0.005], [1.5, 0.04]])
+    (fresh,) = runs([[1.5, 0.04]])
+    for figures in (altered_first, altered):
+        assert set(figures) == set(measure.ARC_FIGURES)
+        for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            assert 0.0 < figures[name] < 1.5, name
+        assert 0.0005 < figures["c_in_rise"] < 0.01 and 0.0005 < figures["c_in_fall"] < 0.01
+        assert figures["rise_energy"] > 0.0
+    # the slower input and the larger load make every edge slower
     for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        assert 0.0 < figures[name] < 0.2, name
-    assert 0.0005 < figures["c_in_rise"] < 0.01 and 0.0005 < figures["c_in_fall"] < 0.01
-    assert figures["rise_energy"] > 0.0
+        assert altered[name] > 2 * altered_first[name], name
+    for name in measure.ARC_FIGURES:
+        assert altered[name] == pytest.approx(fresh[name], rel=1e-4, abs=1e-9), name

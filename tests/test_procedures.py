@@ -12,10 +12,14 @@ from samplecap.pad import procedure as pad_procedure
 # first run of char/tt.csv: OUT at 0.01 ns, 1.35 V, -40 C, a start point of the tt sweep
 OUT_START_KEY = "660555959cf78765"
 
-# The pad's measurement code without its comments and blank lines, as it stood when its stored
-# runs were keyed measure-8 (samplecap/pad/procedure.py says why the hash of that version is kept).
-# A change here changes what a pad run computes, so it takes a new version.
-PAD_CODE_DIGEST = "a7930e1953fc29a1a0b5a6767355e3828a8d90b6272f01b66966e3fef786f87e"
+# The pad's measurement code without its comments and blank lines (samplecap/pad/procedure.py says
+# why the hash of the measure-8 files is kept). When it changes, either a pad run computes
+# something else, and pin_cap takes a new version, or the change only schedules runs and the
+# digest is recorded again here with the change named:
+#   a7930e19... as the stored runs were keyed measure-8;
+#   28c15284... the runner's load groups, which give each load key of a procedure that asks for it
+#   a worker of its own (pin_cap does not ask, and its chunks are as before).
+PAD_CODE_DIGEST = "28c1528417fe771512755673b21d368787898d1491552bb18b079fc075ed71a2"
 
 
 def code_digest(paths):

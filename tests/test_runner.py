@@ -264,3 +264,20 @@ def test_missing_or_garbled_count_fails(monkeypatch, count):
         ngspice.Ngspice(step_limit=count)
     with pytest.raises(ValueError, match="time point factor must be a whole number of at least 1"):
         pad_procedure.time_point_limit(pad_point(), factor=count)
+
+
+# LOAD GROUPS
+
+def test_load_groups_give_each_load_key_its_own_chunks_none_longer_than_a_share():
+    items = list(enumerate("aaaaabbc"))
+    chunks = runner.load_groups(items, key=lambda letter: letter, count=2)
+    # 8 items on 2 workers: chunks of at most 4, never mixing two keys
+    assert [[letter for _, letter in chunk] for chunk in chunks] == [["a"] * 4, ["a"], ["b", "b"], ["c"]]
+    assert [number for chunk in chunks for number, _ in chunk] == list(range(8))
+
+
+def test_load_groups_of_one_worker_keep_each_key_whole():
+    items = list(enumerate("abba"))
+    chunks = runner.load_groups(items, key=lambda letter: letter, count=1)
+    # groups follow the order given: a key met again after another is a new chunk
+    assert [[letter for _, letter in chunk] for chunk in chunks] == [["a"], ["b", "b"], ["a"]]

@@ -18,7 +18,8 @@ LOCK = os.path.join(ROOT, "signoff", "hd.limits.toml")
 OPTIONS = "reltol=1e-3"            # ngspice's default, written out; 1e-4 moved no figure 0.02 percent
 TSTEP = 1e-12                      # s, ngspice's print step, which only bounds the first step
 # The largest step follows the fastest output edge that the ramp and the load allow, so that
-# a long settle interval takes few steps. The ramp's own PWL corners resolve a fast input.
+# a long settle interval takes few steps. ngspice steps onto the pulse's corners, and the largest
+# step, a share of the ramp where the ramp is short, resolves the ramp itself.
 TMAX_SHARE = 0.02                  # largest time step as a share of that edge ...
 OUTPUT_FIXED = 40e-12              # s, buf_4's unloaded edge at ff_n40C_1v95 under 1.5 ns (47 ps)
 OUTPUT_PER_PF = 0.75e-9            # s per pF, inv_4 falling at ff_n40C_1v95 (0.31 ns at 0.4 pF)
@@ -26,7 +27,7 @@ TMAX_LIMIT = 10e-12                # s, ... and never above this
 
 # timeline
 T_START = 50e-12                   # s, at the DC point before the first edge
-RAMP_SEGMENTS = 40                 # straight pieces of each ramp, one PWL corner apiece
+PERIOD_SHARE = 2.0                 # of the run's stop time, so that the pulse never repeats
 # An edge's window is the ramp plus a settle interval long enough for the weakest output to
 # come within a small share of its rail (tested by measure.py at 1 percent).
 SETTLE_FIXED = 0.5e-9              # s, the unloaded cell and the slow ramp's tail
@@ -121,15 +122,13 @@ def tmax(point):
     return min(TMAX_SHARE * edge, TMAX_LIMIT)
 
 
-def wave_points(point):
-    """PWL corners of the related input. Each ramp has a corner at every 40th of its swing, so
-    that the simulator lands on the 20, 50 and 80 percent points and steps through a fast ramp
-    finely while the largest step is set by a slow output."""
+def pulse_values(point):
+    """Values of the related input's PULSE source: low, high, delay, rise, fall, width, period.
+    Both ramps are straight, from 0 to 100 percent of the swing in the ramp time; the input is
+    high from the end of its rise to the start of its fall, and the period outlasts the run."""
     line = timeline(point)
-    shares = [k / RAMP_SEGMENTS for k in range(RAMP_SEGMENTS + 1)]
-    rise = [(line.rise + share * line.ramp, share * point.vdd) for share in shares]
-    fall = [(line.fall + share * line.ramp, (1.0 - share) * point.vdd) for share in shares]
-    return [(0.0, 0.0)] + rise + fall + [(line.stop, 0.0)]
+    width = line.fall - line.rise - line.ramp
+    return (0.0, point.vdd, line.rise, line.ramp, line.ramp, width, PERIOD_SHARE * line.stop)
 
 
 # TEXT
@@ -192,7 +191,7 @@ def arc_values(point, netlist, models):
         "pin": point.pin, "pin_node": node(point.pin), "output": arc.output,
         "output_node": node(arc.output), "tr_ns": format_number(point.tr_ns),
         "load_pf": format_number(point.load_pf), "load": format_number(point.load_pf * 1e-12),
-        "wave": " ".join(f"{format_number(t)} {format_number(v)}" for t, v in wave_points(point)),
+        "pulse": " ".join(format_number(value) for value in pulse_values(point)),
         "side_sources": level_lines(arc.side, point.vdd) or "* none",
         "tstep": format_number(TSTEP), "tstop": format_number(line.stop),
         "tmax": format_number(tmax(point)),
@@ -204,12 +203,16 @@ def state_text(state):
     return " ".join(f"{pin}={level}" for pin, level in state)
 
 
-def leakage_values(point, netlist, models):
+def checked_state(point):
     inputs = library.cell(point.cell).inputs
     if sorted(pin for pin, _ in point.state) != sorted(inputs) or \
             any(level not in (0, 1) for _, level in point.state):
         raise DeckError(f"state {point.state} of {point.cell} must give every input "
                         f"({', '.join(inputs)}) a level of 0 or 1")
+
+
+def leakage_values(point, netlist, models):
+    checked_state(point)
     values = common_values(point, netlist, models)
     values.update({"state": state_text(point.state),
                    "level_sources": level_lines(point.state, point.vdd)})
@@ -232,3 +235,18 @@ def render(point, netlist, models, template=None):
 def tran_command(point):
     line = timeline(point)
     return f"tran {format_number(TSTEP)} {format_number(line.stop)} 0 {format_number(tmax(point))}"
+
+
+def alter_commands(point):
+    """Commands that take a loaded arc deck of the same cell, pin and corner to this point: the
+    load and the input's pulse. Its transient is then run by tran_command."""
+    return [f"alter c_load = {format_number(point.load_pf * 1e-12)}",
+            f"alter @v_drive_{node(point.pin)}[pulse] = "
+            f"[ {' '.join(format_number(value) for value in pulse_values(point))} ]"]
+
+
+def level_alter_commands(point):
+    """Commands that take a loaded leakage deck of the same cell and corner to this state."""
+    checked_state(point)
+    return [f"alter v_drive_{node(pin)} dc = {format_number(point.vdd if level else 0.0)}"
+            for pin, level in point.state]

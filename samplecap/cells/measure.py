@@ -230,21 +230,20 @@ def discard(spice):
         pass
 
 
-def simulate_arc(spice, point, netlist, models):
-    """Waves of the arc's transient and the DC currents of both input states."""
+def simulate_arc(spice, point):
+    """Waves of the arc's transient and the DC currents of both input states, on the loaded arc
+    deck of the point (fresh, or taken there by deck.alter_commands)."""
     arc = library.arc(point.cell, point.pin)
     sense = f"v_{deck.node(point.pin)}#branch"
     pin, out = deck.node(point.pin), deck.node(arc.output)
     try:
-        spice.command("set num_threads=1")
-        spice.load(deck.render(point, netlist, models))
-
         # high state from an operating point at the input's DC value
         spice.run_commands([f"save {SUPPLY} {sense}", "op"])
         high = (-float(spice.vector(SUPPLY)[0]), float(spice.vector(sense)[0]))
         spice.destroy_plots()
 
-        spice.run_commands([f"save time {pin} {out} {SUPPLY} {sense}",
+        # a stop breakpoint stays set in ngspice until deleted, and an altered deck runs again
+        spice.run_commands(["delete all", f"save time {pin} {out} {SUPPLY} {sense}",
                             f"stop after {time_point_limit(point)}", deck.tran_command(point)])
         vectors = {name: spice.vector(name) for name in ("time", pin, out, SUPPLY, sense)}
         spice.destroy_plots()
@@ -257,23 +256,23 @@ def simulate_arc(spice, point, netlist, models):
     return waves, dc
 
 
-def run_arc(spice, point, netlist, models):
-    """Figures of one arc point, rounded; raises CellMeasurementError on a failed run.
+def run_arc(spice, point):
+    """Figures of one arc point on its loaded deck, rounded; raises CellMeasurementError on a
+    failed run.
 
     Each load of the kit's models into one ngspice takes longer than the last (about 4, 11, 20
-    and 40 s in a row, in the ngspice program too), so an instance should load only a few decks."""
-    waves, dc = simulate_arc(spice, point, netlist, models)
+    and 40 s in a row, in the ngspice program too), so an instance loads one deck and alters it."""
+    waves, dc = simulate_arc(spice, point)
     arc = library.arc(point.cell, point.pin)
     return rounded(measure_arc(waves, deck.timeline(point), point.vdd, point.load_pf, arc.sense, dc))
 
 
-def run_leakage(spice, point, netlist, models):
-    """Leakage of one input state in nW, rounded; raises CellMeasurementError on a failed run."""
+def run_leakage(spice, point):
+    """Leakage of one input state in nW on its loaded deck, rounded; raises
+    CellMeasurementError on a failed run."""
     cell = library.cell(point.cell)
     out = deck.node(cell.output)
     try:
-        spice.command("set num_threads=1")
-        spice.load(deck.render(point, netlist, models))
         spice.run_commands([f"save {SUPPLY} {out}", "op"])
         supply, output = spice.vector(SUPPLY), spice.vector(out)
         spice.destroy_plots()

@@ -22,16 +22,22 @@ class CellArc(procedure.Procedure):
         return (point.process, point.temp, point.vdd, point.cell, point.pin, point.tr_ns,
                 point.load_pf)
 
+    # Each load of the kit's models takes seconds, and longer in an instance that loaded before,
+    # so the runner gives each load key a fresh worker, which loads the deck once and alters it.
+    fresh_worker_per_load = True
+
     def load_key(self, point):
-        return None              # a cell deck loads in milliseconds, so every point loads afresh
+        return (point.process, point.temp, point.vdd, point.cell, point.pin)
 
     def render(self, point, netlist, models):
         return deck.render(point, netlist.format(cell=point.cell), models)
 
+    def alter_commands(self, point):
+        return deck.alter_commands(point)
+
     def measure(self, worker, point):
-        figures = measure.run_arc(worker.spice, point, worker.netlist.format(cell=point.cell),
-                                  worker.models)
-        return Outcome(True, figures)
+        worker.load(point)
+        return Outcome(True, measure.run_arc(worker.spice, point))
 
 
 class CellLeakage(CellArc):
@@ -44,10 +50,15 @@ class CellLeakage(CellArc):
     def sort_key(self, point):
         return (point.process, point.temp, point.vdd, point.cell, point.state)
 
+    def load_key(self, point):
+        return (point.process, point.temp, point.vdd, point.cell)
+
+    def alter_commands(self, point):
+        return deck.level_alter_commands(point)
+
     def measure(self, worker, point):
-        figures = measure.run_leakage(worker.spice, point, worker.netlist.format(cell=point.cell),
-                                      worker.models)
-        return Outcome(True, figures)
+        worker.load(point)
+        return Outcome(True, measure.run_leakage(worker.spice, point))
 
 
 PROCEDURES = {"cell_arc": CellArc(), "cell_leakage": CellLeakage()}

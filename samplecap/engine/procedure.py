@@ -30,6 +30,7 @@ class Procedure:
     recorded = ()                # values of a run's self-checks, stored beside its figures
     failures = ()                # exception types of a run that fails a self-check
     liberty_group = ""           # the Liberty group that its figures are written into
+    fresh_worker_per_load = False    # each load key's points go to a worker of their own
 
     def sort_key(self, point):
         raise NotImplementedError

@@ -1,3 +1,5 @@
+import itertools
+import math
 import multiprocessing
 import multiprocessing.connection
 import os
@@ -89,6 +91,17 @@ def partition(items, count):
     return [chunk for chunk in chunks if chunk]
 
 
+def load_groups(items, key, count):
+    """Chunks of items in their order, one load key each, none longer than an even share of
+    count workers, so that every worker loads one circuit and the workers stay busy."""
+    longest = max(1, math.ceil(len(items) / max(1, count)))
+    chunks = []
+    for _, group in itertools.groupby(items, key=lambda item: key(item[1])):
+        group = list(group)
+        chunks += [group[start:start + longest] for start in range(0, len(group), longest)]
+    return chunks
+
+
 def run_points(procedure, points, netlist, models, jobs, run_root, progress=True, out=sys.stderr,
                stage="runs", target=worker_main):
     """Run every point; returns {index: Outcome}. A point whose worker dies is retried once, in a
@@ -98,7 +111,10 @@ def run_points(procedure, points, netlist, models, jobs, run_root, progress=True
     ordered = sorted(enumerate(points), key=lambda item: procedure.sort_key(item[1]))
     context = multiprocessing.get_context("spawn")
     jobs = max(1, jobs)
-    pending = partition(ordered, jobs)
+    if procedure.fresh_worker_per_load:
+        pending = load_groups(ordered, procedure.load_key, jobs)
+    else:
+        pending = partition(ordered, jobs)
     free_slots = list(range(jobs))
     results, attempts = {}, {}
     running = {}
