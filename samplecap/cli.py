@@ -59,6 +59,11 @@ def command_build(arguments):
         print(f"table: {table_path}")
         for corner_name, path in libraries.items():
             print(f"liberty: {path}")
+    # the whole job also characterises the driver cells
+    if arguments.process == "all" and not arguments.ci:
+        code = command_build_cells(argparse.Namespace(corner=None, jobs=arguments.jobs, ci=False))
+        if code:
+            return code
     print(f"build took {time.monotonic() - started:.0f} s")
     return 0
 
@@ -127,6 +132,17 @@ def command_delays(arguments):
     return delays.main(arguments.corner, command)
 
 
+def command_build_cells(arguments):
+    from samplecap.cells import build as cells_build
+    started = time.monotonic()
+    results = cells_build.build(arguments.corner or cells_build.CORNERS, jobs=arguments.jobs)
+    code = cells_build.report(results, compare=arguments.ci)
+    if set(results) == set(cells_build.CORNERS):
+        print(f"wrote {cells_build.write_results(results)}")
+    print(f"build took {time.monotonic() - started:.0f} s")
+    return code
+
+
 def main(argv=None):
     try:
         return dispatch(argv)
@@ -185,6 +201,15 @@ def dispatch(argv=None):
                                       "alter"])
     sub.add_argument("--fresh", action="store_true",
                      help="unseen: also rerun a fixed subset of the hold-out points afresh")
+    sub = commands.add_parser("build-cells", help="characterise the hd driver cells at every corner "
+                              "and write build/lib/CORNER/samplecap_hd.lib, checked at the hold-out points")
+    sub.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
+                     help="worker processes (default: the core count)")
+    sub.add_argument("--ci", action="store_true",
+                     help="also compare each corner's Liberty with the committed one, entry by entry")
+    sub.add_argument("--corner", action="append", choices=sorted(corners.CORNERS),
+                     help="build only this corner (again for more); default: every corner")
+    sub.set_defaults(function=command_build_cells)
     sub = commands.add_parser("delays", help="measure OUT to PAD and INP_DIS to IN on the pad, "
                               "two corners at a time, and write doc/pad_delays.rst")
     sub.add_argument("--corner", action="append", required=True, choices=sorted(corners.CORNERS))

@@ -398,3 +398,21 @@ def test_out_input_length_is_caught(length_fault):
     print(f"OUT AC capacitance at the low rail at {condition.label()}: clean {clean:.4f} fF, "
           f"planted {planted:.4f} fF")
     assert abs(planted - clean) / clean > checks.REPRODUCTION_LIMIT
+
+
+# CELLS FAULT
+
+def test_the_cells_fault_is_planted_and_applies_cleanly(tmp_path):
+    with open(os.path.join(ROOT, "signoff", "hd.toml"), "rb") as handle:
+        entries = {entry["name"]: entry for entry in tomllib.load(handle)["fault"]}
+    assert sorted(entries) == ["hd_swapped_transitions"]
+    entry = entries["hd_swapped_transitions"]
+    assert entry["command"] == "python3 -m samplecap build-cells --corner tt_025C_1v80"
+    path = os.path.join(ROOT, entry["patch"])
+    with open(path) as handle:
+        assert handle.read().lower().startswith("deliberate test bug")
+    copy = project_copy(tmp_path / "project")
+    result = subprocess.run(["patch", "-p1", "--dry-run", "-i", path], cwd=copy,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "offset" not in result.stdout and "fuzz" not in result.stdout, result.stdout

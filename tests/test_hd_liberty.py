@@ -153,13 +153,15 @@ def test_every_table_has_its_own_index(tmp_path):
         assert [float(value) for value in index_2.split(",")] == INDEX_2
 
 
-def test_numbers_keep_six_digits_and_negative_energy(tmp_path):
+def test_numbers_keep_six_digits_and_negative_energy_and_delay(tmp_path):
     library = small_library()
     library["cells"][0]["arcs"][0]["tables"]["fall_power"][0][0] = -0.0123456789
     library["cells"][0]["arcs"][0]["tables"]["cell_rise"][1][2] = 0.123456789
+    library["cells"][0]["arcs"][0]["tables"]["cell_fall"][3][0] = -0.0223716
     text = written(tmp_path, library).read_text()
     assert '"-0.0123457, ' in text
     assert ", 0.123457, " in text
+    assert '"-0.0223716, ' in text
 
 
 # REFUSALS
@@ -194,7 +196,6 @@ TABLES = ARC + ("tables",)
     (spoil(TABLES + ("cell_rise", 1, 1), None), "not a number"),
     (spoil(TABLES + ("cell_rise", 1, 1), True), "not a number"),
     (spoil(TABLES + ("fall_transition", 3, 0), -0.001), "negative"),
-    (spoil(TABLES + ("cell_fall", 0, 4), -1e-6), "negative"),
     (spoil(ARC + ("index_1",), [-0.01, 0.08, 0.5, 1.5]), "negative"),
     (spoil(ARC + ("index_2",), [-0.0005, 0.004, 0.03, 0.12, 0.25]), "negative"),
     (spoil(("cells", 1, "pins", "B", "rise_capacitance"), -0.0026), "negative"),

@@ -175,18 +175,19 @@ def level_lines(levels, vdd):
                      for pin, level in levels)
 
 
-def common_values(point, netlist, models):
+def common_values(point, netlist, models, names=None):
     ports, digest = read_netlist(point.cell, netlist)
-    return {"cell": point.cell, "corner": point.corner, "models": models, "process": point.process,
-            "netlist": netlist, "netlist_sha256": digest, "temp": format_number(point.temp),
+    netlist_name, models_name = names or (netlist, models)
+    return {"cell": point.cell, "corner": point.corner, "models": models_name,
+            "process": point.process, "netlist": netlist_name, "netlist_sha256": digest, "temp": format_number(point.temp),
             "vdd": format_number(point.vdd), "cell_nodes": cell_nodes(ports),
             "sense_sources": sense_lines(library.cell(point.cell).inputs), "options": OPTIONS}
 
 
-def arc_values(point, netlist, models):
+def arc_values(point, netlist, models, names=None):
     arc = library.arc(point.cell, point.pin)
     line = timeline(point)
-    values = common_values(point, netlist, models)
+    values = common_values(point, netlist, models, names)
     values.update({
         "pin": point.pin, "pin_node": node(point.pin), "output": arc.output,
         "output_node": node(arc.output), "tr_ns": format_number(point.tr_ns),
@@ -211,20 +212,22 @@ def checked_state(point):
                         f"({', '.join(inputs)}) a level of 0 or 1")
 
 
-def leakage_values(point, netlist, models):
+def leakage_values(point, netlist, models, names=None):
     checked_state(point)
-    values = common_values(point, netlist, models)
+    values = common_values(point, netlist, models, names)
     values.update({"state": state_text(point.state),
                    "level_sources": level_lines(point.state, point.vdd)})
     return values
 
 
-def render(point, netlist, models, template=None):
-    """Deck text of one point with every value written out, so the text names the circuit run."""
+def render(point, netlist, models, template=None, names=None):
+    """Deck text of one point with every value written out, so the text names the circuit run.
+    names, a pair, is written in place of the netlist's and the models' paths, while the
+    netlist's own file still gives its ports and hash."""
     if isinstance(point, ArcPoint):
-        values, default = arc_values(point, netlist, models), ARC_TEMPLATE
+        values, default = arc_values(point, netlist, models, names), ARC_TEMPLATE
     elif isinstance(point, LeakagePoint):
-        values, default = leakage_values(point, netlist, models), LEAKAGE_TEMPLATE
+        values, default = leakage_values(point, netlist, models, names), LEAKAGE_TEMPLATE
     else:
         raise DeckError(f"no deck for {type(point).__name__}")
     with open(template or default) as handle:

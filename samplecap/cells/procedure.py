@@ -35,6 +35,11 @@ class CellArc(procedure.Procedure):
     def alter_commands(self, point):
         return deck.alter_commands(point)
 
+    def key_text(self, point, netlist, models):
+        # the netlist's hash, not its path, keys the run
+        return deck.render(point, netlist.format(cell=point.cell), models,
+                           names=(procedure.KEY_NETLIST, procedure.KEY_MODELS))
+
     def measure(self, worker, point):
         worker.load(point)
         return Outcome(True, measure.run_arc(worker.spice, point))

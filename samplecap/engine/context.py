@@ -8,11 +8,7 @@ from samplecap.engine import procedure as procedure_registry
 from samplecap.engine.ngspice import Ngspice
 from samplecap.engine.table import DECK_KEY_DIGITS
 
-# The deck is keyed with the netlist and the models named, not by their paths, so that a checkout
-# in any folder, and a kit under any PDK_ROOT, give the same keys. Their contents enter the key as
-# included files.
-KEY_NETLIST = "NETLIST"
-KEY_MODELS = "MODELS"
+from samplecap.engine.procedure import KEY_MODELS, KEY_NETLIST  # noqa: F401, named here too
 
 
 @dataclass
@@ -55,7 +51,7 @@ class Session:
     def key(self, point):
         """The point's cache key and its deck text."""
         return (run_key(self.procedure, point, self.included, self.ngspice_version,
-                        self.measurement_version),
+                        self.measurement_version, self.netlist, self.models),
                 self.procedure.render(point, self.netlist, self.models))
 
     def run(self, points, use_cache=True, stage="runs", committed=None):
@@ -89,11 +85,12 @@ class Session:
         return [outcomes[n] for n in range(len(points))], keys
 
 
-def run_key(procedure, point, included, ngspice_version, measurement_version):
+def run_key(procedure, point, included, ngspice_version, measurement_version, netlist=None,
+            models=None):
     """The cache key of a point: its deck text, the contents of the netlist and model files that
     the deck includes, the ngspice version and the measurement version."""
     procedure = procedure_registry.get(procedure)
-    return cache.cache_key(procedure.render(point, KEY_NETLIST, KEY_MODELS), included,
+    return cache.cache_key(procedure.key_text(point, netlist, models), included,
                            ngspice_version, measurement_version)
 
 

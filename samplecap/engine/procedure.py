@@ -13,6 +13,13 @@ MODULES = {
 }
 
 
+# The deck is keyed with the netlist and the models named, not by their paths, so that a checkout
+# in any folder, and a kit under any PDK_ROOT, give the same keys. Their contents enter the key as
+# included files.
+KEY_NETLIST = "NETLIST"
+KEY_MODELS = "MODELS"
+
+
 class ProcedureError(ProjectError, KeyError):
     def __str__(self):
         return str(self.args[0])
@@ -41,6 +48,11 @@ class Procedure:
 
     def render(self, point, netlist, models):
         raise NotImplementedError
+
+    def key_text(self, point, netlist, models):
+        """The deck text that keys a point, with the netlist and models named by KEY_NETLIST and
+        KEY_MODELS; netlist and models are the paths that the session runs."""
+        return self.render(point, KEY_NETLIST, KEY_MODELS)
 
     def measure(self, worker, point):
         """The run's figures as an Outcome; a self-check raises one of the failure types."""

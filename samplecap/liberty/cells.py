@@ -12,6 +12,8 @@ LEAKAGE_KEYS = ("when", "value")
 ARC_KEYS = ("related_pin", "sense", "when", "index_1", "index_2", "tables")
 DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")    # ns
 POWER_TABLES = ("rise_power", "fall_power")                                        # pJ, may be negative
+# a slow input into a light load crosses its 50 percent point after the output does
+SIGNED_TABLES = POWER_TABLES + ("cell_rise", "cell_fall")
 SENSES = ("positive_unate", "negative_unate", "non_unate")
 
 MAX_TRANSITION = 1.5               # ns, the slew up to which the pad is characterised
@@ -119,7 +121,7 @@ def checked_arc(arc, cell, inputs, where):
     tables = {}
     for name in DELAY_TABLES + POWER_TABLES:
         tables[name] = checked_table(arc["tables"][name], index_1, index_2, f"{where} {name}",
-                                     negative=name in POWER_TABLES)
+                                     negative=name in SIGNED_TABLES)
     return {"related_pin": related, "sense": arc["sense"], "when": arc["when"],
             "sdf_cond": sdf_condition(literals) if literals else None,
             "index_1": index_1, "index_2": index_2, "tables": tables}
