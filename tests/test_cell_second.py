@@ -51,6 +51,9 @@ X1 in 0 0 vdd vdd out $cell
 .meas tran cell_rise TRIG v(in) VAL=0.9 FALL=1 TARG v(out) VAL=0.9 RISE=1
 .meas tran fall_transition TRIG v(out) VAL=1.44 FALL=1 TARG v(out) VAL=0.36 FALL=1
 .meas tran rise_transition TRIG v(out) VAL=0.36 RISE=1 TARG v(out) VAL=1.44 RISE=1
+
+* CHARGE FROM VDD WHILE THE INPUT FALLS AND THE OUTPUT RISES
+.meas tran drawn INTEG i(VDD) FROM=2.1n TO=4n
 .end
 """
 
@@ -208,3 +211,16 @@ def test_nand_leakage_agrees_with_a_batch_operating_point(tmp_path, netlists):
     assert second > 0.0
     assert agrees(ours, second, LEAKAGE_LIMIT), (ours, second)
     assert not agrees(2 * ours, second, LEAKAGE_LIMIT)
+
+
+def test_rise_energy_agrees_with_the_plain_batch_deck(tmp_path, netlists, arc_run):
+    """A second simulation of the same edge: the charge that the plain deck's supply delivers
+    while the output rises, less the load's C V^2. Leakage over the 1.9 ns window is below 1e-5
+    of it (the hand calculation above)."""
+    log = batch(tmp_path, INV_DECK, INV, netlists[INV])
+    charge = -float(re.search(r"^drawn\s+=\s+(\S+)\s+from=", log, re.MULTILINE).group(1))
+    second = (VDD * charge - LOAD_PF * 1e-12 * VDD ** 2) * 1e12
+    ours = arc_run["figures"]["rise_energy"]
+    assert agrees(ours, second, ENERGY_LIMIT), (ours, second)
+    assert not agrees(2 * ours, second, ENERGY_LIMIT)
+    assert not agrees(ours, VDD * charge * 1e12, ENERGY_LIMIT)

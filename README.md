@@ -31,7 +31,7 @@ The second runs the tests (the unit-test stage in `doc/ci_times.rst`). `scripts/
 
 ## Driver cells
 
-The cells that drive the pad pins (sky130_fd_sc_hd inv_1, inv_4, buf_1, buf_4, nand2_1 and nor2_1) are characterised on signoff's own C-only extraction of the kit's layout (`signoff extract signoff/hd.toml`), which is the netlist that signoff simulates. `samplecap build-cells` (part of the main job) loads each cell, pin and corner once and alters its load and input ramp for each run, finds max_capacitance at ss_100C_1v40, measures 7 by 7 tables over the kit's input transitions and loads up to max_capacitance, splits each interval where linear interpolation misses a midpoint run by half the bound (5 percent or 2 ps), and adds pin capacitance, leakage per input state and internal power. Each corner's hold-out points (`tests/cases/hd_holdout.toml`) are then run and compared with the Liberty read back, and a cell that misses is left out (`doc/hd_results.rst` gives the figures). `--ci` also compares each corner's Liberty with the committed `liberty/CORNER/samplecap_hd.lib` entry by entry. signoff judges tt_025C_1v80 and tt_025C_1v40 (`signoff/hd.toml`). ss_100C_1v40 and ff_n40C_1v95 pass signoff's arcs check but miss its kit median and stand in `signoff/pending`.
+The cells that drive the pad pins (sky130_fd_sc_hd inv_1, inv_4, buf_1, buf_4, nand2_1 and nor2_1) are characterised on signoff's own C-only extraction of the kit's layout (`signoff extract signoff/hd.toml`), which is the netlist that signoff simulates. `samplecap build-cells` (part of the main job) loads each cell, pin and corner once and alters its load and input ramp for each run, finds max_capacitance at ss_100C_1v40, measures 7 by 7 tables over the kit's input transitions and loads up to max_capacitance, splits each interval where linear interpolation misses a midpoint run by half the bound (5 percent or 2 ps), and adds pin capacitance, leakage per input state and internal power. Each corner's hold-out points (`tests/cases/hd_holdout.toml`) are then run and compared with the Liberty read back, and a cell that misses is left out (`doc/hd_results.rst` gives the figures). `--ci` also compares each corner's Liberty with the committed `liberty/CORNER/samplecap_hd.lib` entry by entry. signoff judges tt_025C_1v80 and tt_025C_1v40 (`signoff/hd.toml`). At tt_025C_1v40 its reference check compares nothing and notes that the kit ships none of the cells at tt, 1.4 V, 25 C, so its arcs check and our hold-out points are the judges there. ss_100C_1v40 and ff_n40C_1v95 pass signoff's arcs check but miss its kit median and stand in `signoff/pending`.
 
 ## Sign-off
 
