@@ -1,7 +1,6 @@
 import math
 import os
 import subprocess
-import sys
 import time
 from dataclasses import dataclass, field
 
@@ -40,7 +39,7 @@ REFINE_ROUNDS = 3                  # an interval is split at most this many time
 TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 # pin capacitance from the arc's run at this index position (transition, load)
-PIN_CAP_POSITION = (3, 0)          # 0.12 ns into the least load, where the kit's hd pins are quoted
+PIN_CAP_POSITION = (3, 0)          # the middle transition (0.1225 ns) into the least load
 
 
 def rounded(value, digits=INDEX_DIGITS):
@@ -62,7 +61,7 @@ def print_stage(name, started):
 
 # NETLISTS
 
-def extract(out=sys.stdout):
+def extract():
     """signoff's own C-only extraction of the cells' layout, which signoff simulates too."""
     run = subprocess.run(["signoff", "extract", CONFIGURATION], cwd=ROOT, capture_output=True,
                          text=True)
