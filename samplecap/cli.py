@@ -203,8 +203,8 @@ def dispatch(argv=None):
                      help="unseen: also rerun a fixed subset of the hold-out points afresh")
     sub = commands.add_parser("build-cells", help="characterise the hd driver cells at every corner "
                               "and write build/lib/CORNER/samplecap_hd.lib, checked at the hold-out points")
-    sub.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
-                     help="worker processes (default: the core count)")
+    sub.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
+                     help="worker processes (default: the cores that this process may run on)")
     sub.add_argument("--ci", action="store_true",
                      help="also compare each corner's Liberty with the committed one, entry by entry")
     sub.add_argument("--corner", action="append", choices=sorted(corners.CORNERS),
