@@ -2004,6 +2004,9 @@ def test_build_command_chooses_the_flow(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(build, "process_build", process_build)
     monkeypatch.setattr(build, "ci_process_build", lambda context, generator: called.append(("ci", generator)))
     monkeypatch.setattr(build, "views_build", views_build)
+    # the whole job ends with the cells build, which is stood in for here
+    monkeypatch.setattr(cli, "command_build_cells",
+                        lambda arguments: called.append(("cells", arguments.corner, arguments.ci)) or 0)
 
     first = [corners.process_corners(process)[0].name for process in corners.PROCESSES]
     assert cli.main(["build"]) == 0
@@ -2012,12 +2015,12 @@ def test_build_command_chooses_the_flow(tmp_path, monkeypatch, capsys):
     assert cli.main(["build", "--fresh", "--process", "ss"]) == 0
     assert made == first + [CORNER.name, LOW.name, "ss_100C_1v40"]
     assert called == [("process", f"samplecap build --process {process}", False)
-                      for process in corners.PROCESSES] + [
+                      for process in corners.PROCESSES] + [("cells", None, False)] + [
                       ("ci", "samplecap build --process tt"), ("views", LOW.name),
                       ("process", "samplecap build --process ss", True)]
     assert cli.main(["build", "--ci", "--fresh"]) == 2
     assert cli.main(["build", "--views", "--fresh"]) == 2
-    assert len(called) == 6 and len(made) == 6
+    assert len(called) == 7 and len(made) == 6
     out = capsys.readouterr().out
     assert all(f"liberty: {name}.lib" in out for name in CORNER_NAMES)
     assert "table: views.csv" in out
