@@ -51,6 +51,7 @@ def runs_class(value, made):
         def __init__(self, corner_name, jobs, build_dir, progress):
             super().__init__(value)
             self.corner_name = corner_name
+            self.corner = corners.corner(corner_name)
             made.append(self)
     return Runs
 
@@ -288,15 +289,15 @@ def curved(table, tr, load):
 
 
 @pytest.mark.parametrize("value, bilinear", [(plane, True), (curved, False)])
-def test_unseen_points(tmp_path, monkeypatch, value, bilinear):
+def test_unseen_points(tmp_path, value, bilinear):
     index = (build.geometric(build.TR_FIRST, build.TR_LAST), build.geometric(build.LOAD_FIRST, 0.2))
     path = written(tmp_path / "all.lib", cell_entry(CELL, value, *index))
     made = []
-    monkeypatch.setattr(build, "Runs", runs_class(value, made))
+    runs = runs_class(value, made)(CORNER, 1, "unused", False)
     positions = {(CELL, PIN, CORNER): (holdout.Position(3, 0.5, 3, 0.5),),
                  (CELL, PIN, "ss_100C_1v40"): (holdout.Position(0, 0.3, 0, 0.3),),
                  (OTHER, PIN, CORNER): (holdout.Position(0, 0.3, 0, 0.3),)}
-    found = build.unseen_points(CORNER, path, {CELL: index}, 1, "unused", False, positions=positions)
+    found = build.unseen_points(runs, path, {CELL: index}, positions=positions)
     tr, load = holdout.resolve(holdout.Position(3, 0.5, 3, 0.5), *index)
     assert [(entry.table, entry.tr_ns, entry.load_pf) for entry in found] \
         == [(table, build.rounded(tr, 6), build.rounded(load, 6)) for table in build.TIMING_TABLES]
@@ -309,7 +310,8 @@ def test_unseen_points(tmp_path, monkeypatch, value, bilinear):
 
 def test_unseen_points_of_a_missing_library_fail(tmp_path):
     with pytest.raises(LibertyError):
-        build.unseen_points(CORNER, tmp_path / "absent.lib", {}, 1, "unused", False, positions={})
+        build.unseen_points(runs_class(plane, [])(CORNER, 1, "unused", False), tmp_path / "absent.lib",
+                            {}, positions={})
 
 
 # COMMITTED LIBRARY

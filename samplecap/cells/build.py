@@ -36,7 +36,8 @@ BOUND_SHARE = 0.05                 # of the direct run's value ...
 BOUND_FLOOR = 0.002                # ns, ... or this, whichever is larger
 REFINE_SHARE = 0.5                 # an interval is split where interpolation misses by this share of the bound
 REFINE_ROUNDS = 3                  # an interval is split at most this many times over
-TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+TIMING_TABLES = liberty_cells.DELAY_TABLES
+FIGURE_OF_TABLE = {"rise_power": "rise_energy", "fall_power": "fall_energy"}  # else the same name
 
 # pin capacitance from the arc's run at this index position (transition, load)
 PIN_CAP_POSITION = (3, 0)          # the middle transition (0.1225 ns) into the least load
@@ -55,8 +56,13 @@ def bound(direct):
     return max(BOUND_SHARE * abs(direct), BOUND_FLOOR)
 
 
+def say(text):
+    # flushed, so that the lines keep their place among the runner's progress lines on stderr
+    print(f"samplecap: cells: {text}", flush=True)
+
+
 def print_stage(name, started):
-    print(f"samplecap: cells: {name}: {time.monotonic() - started:.1f} s", flush=True)
+    say(f"{name}: {time.monotonic() - started:.1f} s")
 
 
 # NETLISTS
@@ -258,10 +264,8 @@ def refine(arcs, corner_runs):
 
 def arc_tables(arc, figures):
     tables = {}
-    for name, figure in (("cell_rise", "cell_rise"), ("cell_fall", "cell_fall"),
-                         ("rise_transition", "rise_transition"),
-                         ("fall_transition", "fall_transition"),
-                         ("rise_power", "rise_energy"), ("fall_power", "fall_energy")):
+    for name in liberty_cells.DELAY_TABLES + liberty_cells.POWER_TABLES:
+        figure = FIGURE_OF_TABLE.get(name, name)
         tables[name] = [[figures[(arc.cell, arc.pin, tr, load)][figure] for load in arc.index_2]
                         for tr in arc.index_1]
     return tables
@@ -276,6 +280,7 @@ class CornerBuild:
     arcs: dict                          # (cell, pin): ArcTable
     unrefined: list                     # (cell, pin, axis, low, high, table, miss share)
     seconds: float
+    runs: Runs                          # the corner's runs, which the hold-out points join
 
 
 def build_corner(corner_name, max_capacitance, base_index, jobs, build_dir, progress):
@@ -312,7 +317,8 @@ def build_corner(corner_name, max_capacitance, base_index, jobs, build_dir, prog
                       "arcs": arc_entries})
     library_entry = {"name": f"samplecap_hd__{corner_name}", "corner": corners.corner(corner_name),
                      "generator": GENERATOR, "cells": cells}
-    return CornerBuild(corner_name, library_entry, arcs, unrefined, time.monotonic() - started)
+    return CornerBuild(corner_name, library_entry, arcs, unrefined, time.monotonic() - started,
+                       corner_runs)
 
 
 # UNSEEN POINTS
@@ -333,9 +339,10 @@ class Unseen:
         return abs(self.interpolated - self.direct) / bound(self.direct)
 
 
-def unseen_points(corner_name, path, base_index, jobs, build_dir, progress, positions=None):
+def unseen_points(corner_runs, path, base_index, positions=None):
     """Direct runs at the corner's hold-out points against the written Liberty, read back and
     interpolated as OpenSTA does."""
+    corner_name = corner_runs.corner.name
     positions = holdout.load() if positions is None else positions
     parsed = cells_reader.read_cells_library(path)
     wanted = {}
@@ -345,7 +352,6 @@ def unseen_points(corner_name, path, base_index, jobs, build_dir, progress, posi
         for position in cell_positions:
             tr, load = holdout.resolve(position, *base_index[cell])
             wanted[cell, pin, rounded(tr, 6), rounded(load, 6)] = None
-    corner_runs = Runs(corner_name, jobs, build_dir, progress)
     figures = corner_runs.arc_figures(list(wanted), "unseen points")
     found = []
     for cell, pin, tr, load in wanted:
@@ -386,7 +392,7 @@ def build(corner_names=CORNERS, jobs=None, build_dir=None, progress=True):
     """Every corner's samplecap_hd.lib under build/lib, less the cells whose hold-out points miss;
     returns {corner: (path, CornerBuild, unseen entries, cells left out)}."""
     build_dir = build_dir or os.path.join(ROOT, "build")
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or len(os.sched_getaffinity(0))
     started = time.monotonic()
     extract()
     print_stage("extraction", started)
@@ -394,7 +400,7 @@ def build(corner_names=CORNERS, jobs=None, build_dir=None, progress=True):
     stage = time.monotonic()
     max_capacitance = search_max_capacitance(jobs, build_dir, progress)
     for cell, value in max_capacitance.items():
-        print(f"samplecap: cells: max_capacitance {cell} {value:g} pF")
+        say(f"max_capacitance {cell} {value:g} pF")
     print_stage("max_capacitance", stage)
     base_index = base_indexes(max_capacitance)
 
@@ -406,7 +412,7 @@ def build(corner_names=CORNERS, jobs=None, build_dir=None, progress=True):
         os.makedirs(folder, exist_ok=True)
         whole = os.path.join(folder, "samplecap_hd.all.lib")
         liberty_cells.write_cells_library(built.library, whole)
-        found = unseen_points(corner_name, whole, base_index, jobs, build_dir, progress)
+        found = unseen_points(built.runs, whole, base_index)
         worst = worst_by_arc(found)
         missed = sorted({cell for (cell, _), entry in worst.items() if entry.miss > 1.0})
         path = os.path.join(folder, LIBRARY_FILE)
@@ -416,15 +422,15 @@ def build(corner_names=CORNERS, jobs=None, build_dir=None, progress=True):
             os.remove(path)
         results[corner_name] = (path, built, found, missed)
         for (cell, pin), entry in sorted(worst.items()):
-            print(f"samplecap: cells: unseen {corner_name} {cell} {pin}: worst {entry.table} at "
-                  f"{entry.tr_ns:g} ns {entry.load_pf:g} pF, table {entry.interpolated:.6g} ns, "
-                  f"run {entry.direct:.6g} ns, {100 * entry.miss:.0f} percent of the bound")
+            say(f"unseen {corner_name} {cell} {pin}: worst {entry.table} at "
+                f"{entry.tr_ns:g} ns {entry.load_pf:g} pF, table {entry.interpolated:.6g} ns, "
+                f"run {entry.direct:.6g} ns, {100 * entry.miss:.0f} percent of the bound")
         for (cell, pin), table in built.arcs.items():
-            print(f"samplecap: cells: {corner_name} {cell} {pin}: {len(table.index_1)} by "
-                  f"{len(table.index_2)} after {len(table.splits)} splits")
+            say(f"{corner_name} {cell} {pin}: {len(table.index_1)} by "
+                f"{len(table.index_2)} after {len(table.splits)} splits")
         for cell, pin, axis, low, high, name, miss in built.unrefined:
-            print(f"samplecap: cells: refinement left {corner_name} {cell} {pin} {axis} "
-                  f"{low:g} to {high:g}: {name} misses by {100 * miss:.0f} percent of the bound")
+            say(f"refinement left {corner_name} {cell} {pin} {axis} "
+                f"{low:g} to {high:g}: {name} misses by {100 * miss:.0f} percent of the bound")
         print_stage(f"corner {corner_name}", stage)
     print_stage("build", started)
     return results
@@ -557,31 +563,31 @@ def report(results, compare=False, pending=PENDING, committed=COMMITTED):
             key = LEFT_OUT_KEY.format(cell=cell, corner=corner_name)
             if cell in missed and key not in keys:
                 worst = max((entry.miss for entry in found if entry.cell == cell), default=math.nan)
-                print(f"samplecap: cells: {cell} misses at its hold-out points at {corner_name} "
-                      f"({100 * worst:.0f} percent of the bound) and is left out, but {key} is not "
-                      f"in {pending}")
+                say(f"{cell} misses at its hold-out points at {corner_name} "
+                    f"({100 * worst:.0f} percent of the bound) and is left out, but {key} is not "
+                    f"in {pending}")
                 code = 1
             elif cell not in missed and key in keys:
-                print(f"samplecap: cells: {key} stands in {pending}, but {cell} meets its hold-out "
-                      f"points at {corner_name}")
+                say(f"{key} stands in {pending}, but {cell} meets its hold-out "
+                    f"points at {corner_name}")
                 code = 1
         if not os.path.exists(path):
-            print(f"samplecap: cells: no library at {corner_name}: every cell's hold-out points miss")
+            say(f"no library at {corner_name}: every cell's hold-out points miss")
             code = 1
         elif compare:
             reference = committed.format(corner=corner_name)
             if not os.path.exists(reference):
-                print(f"samplecap: cells: the committed {reference} is missing")
+                say(f"the committed {reference} is missing")
                 code = 1
                 continue
             found_differences = differences(path, reference)
             for key, new, old in found_differences[:20]:
-                print(f"samplecap: cells: {corner_name} {' '.join(map(str, key))}: built {new}, "
-                      f"committed {old}")
+                say(f"{corner_name} {' '.join(map(str, key))}: built {new}, "
+                    f"committed {old}")
             if found_differences:
-                print(f"samplecap: cells: {corner_name}: {len(found_differences)} entries differ "
-                      f"from {reference}")
+                say(f"{corner_name}: {len(found_differences)} entries differ "
+                    f"from {reference}")
                 code = 1
             else:
-                print(f"samplecap: cells: {corner_name}: every entry equals {reference}")
+                say(f"{corner_name}: every entry equals {reference}")
     return code

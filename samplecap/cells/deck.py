@@ -179,7 +179,8 @@ def common_values(point, netlist, models, names=None):
     ports, digest = read_netlist(point.cell, netlist)
     netlist_name, models_name = names or (netlist, models)
     return {"cell": point.cell, "corner": point.corner, "models": models_name,
-            "process": point.process, "netlist": netlist_name, "netlist_sha256": digest, "temp": format_number(point.temp),
+            "process": point.process, "netlist": netlist_name, "netlist_sha256": digest,
+            "temp": format_number(point.temp),
             "vdd": format_number(point.vdd), "cell_nodes": cell_nodes(ports),
             "sense_sources": sense_lines(library.cell(point.cell).inputs), "options": OPTIONS}
 
